@@ -32,8 +32,8 @@ def load_wave(path, names):
         raise WaveformError(f"{path}: no column {', '.join(missing)} (has {', '.join(header)})")
     if not np.all(np.isfinite(data)):
         raise WaveformError(f"{path}: values that are not numbers")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise WaveformError(f"{path}: time does not rise")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise WaveformError(f"{path}: time runs backwards")
     return {name: columns[name.lower()] for name in ["time", *names]}
 
 

@@ -1,0 +1,109 @@
+"""Closed-loop transistor run: a short pre-run places the reference edge, then the measured run."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from model import lockmeasure
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD = 1 / 150e6
+
+
+def deck(body, header, netlist, params, probes, wave):
+    """The bench body with the corner's header and cells, its parameters set and a wrdata of the probes."""
+    lines = [f"* {os.path.basename(body)} at {params}", f".include {header}", f".include {netlist}"]
+    for line in Path(body).read_text().splitlines()[1:]:
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+        if match and not os.path.isabs(match[1]):
+            line = f".include {ROOT / match[1]}"
+        match = re.match(r"\s*\.param\s+(\w+)\s*=", line, re.I)
+        if match and match[1] in params:
+            line = f".param {match[1]}={params[match[1]]}"
+        if re.match(r"\s*\.end\s*$", line, re.I):
+            continue
+        lines.append(line.replace("$ROOT", str(ROOT)))
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+              "run", "rusage time totiter traniter", f"wrdata {wave} {' '.join(probes)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(text, folder, name, minutes):
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(text)
+    log = Path(folder) / f"{name}.log"
+    start = time.time()
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                              timeout=minutes * 60)
+    output = log.read_text(errors="replace")
+    bad = [line for line in output.splitlines()
+           if re.search(r"^\s*(Error|ERROR|Fatal)|Timestep too small|simulation\(s\) aborted|Unable to open", line)]
+    if done.returncode or bad:
+        raise RuntimeError(f"{name}: ngspice failed ({done.returncode}): {'; '.join(bad[:3])}")
+    steps = re.search(r"(?i)transient (?:time)?steps?\D*(\d+)|traniter\s*=\s*(\d+)", output)
+    return output, time.time() - start
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--body", default=str(ROOT / "benches/lock.sp"))
+    parser.add_argument("--stop", type=float, default=800e-9)
+    parser.add_argument("--error", type=float, default=100e-12, help="feedback late by this much at the start, s")
+    parser.add_argument("--prerun", type=float, default=30e-9)
+    parser.add_argument("--minutes", type=float, default=60)
+    args = parser.parse_args(argv)
+
+    folder = os.environ.get("SIGNOFF_DIR", "build/lockrun")
+    os.makedirs(folder, exist_ok=True)
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    if not header or not netlist:
+        print("error: SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and cells", file=sys.stderr)
+        return 2
+    probes = ["v(ref)", "v(fb)", "i(vdd)"]
+
+    # pre-run: where does the free-running feedback edge fall
+    text = deck(args.body, header, netlist, {"tstop": f"{args.prerun:g}", "tref": "0"}, probes, "prerun.txt")
+    simulate(text, folder, "prerun", args.minutes)
+    wave = lockmeasure.load_wave(os.path.join(folder, "prerun.txt"), ["v(ref)", "v(fb)"])
+    fb_edges = lockmeasure.rising_edges(wave["time"], wave["v(fb)"], vdd / 2)
+    ref_edges = lockmeasure.rising_edges(wave["time"], wave["v(ref)"], vdd / 2)
+    if len(fb_edges) < 3 or len(ref_edges) < 2:
+        print(f"error: pre-run gave {len(fb_edges)} feedback and {len(ref_edges)} reference edges", file=sys.stderr)
+        return 1
+    # refbuf delay, taken from the pre-run, is kept when the source moves
+    buffer_delay = ref_edges[0] - 0.1e-9
+    source_edge = fb_edges[2] - args.error - buffer_delay - 2 * PERIOD
+    tref = source_edge % PERIOD
+
+    # measured run
+    text = deck(args.body, header, netlist, {"tstop": f"{args.stop:g}", "tref": f"{tref:.6e}"}, probes, "lock.txt")
+    output, seconds = simulate(text, folder, "lock", args.minutes)
+    try:
+        figures, errors = lockmeasure.measure(os.path.join(folder, "lock.txt"), args.stop, vdd,
+                                              ref="v(ref)", fb="v(fb)", supply="i(vdd)")
+    except lockmeasure.WaveformError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    np.savetxt(os.path.join(folder, "lock_errors_ps.txt"), errors * 1e12, fmt="%.4f")
+    steps = re.search(r"(?m)^\s*Transient iterations\s*=\s*(\d+)", output)
+    points = re.search(r"(?m)^\s*Transient timepoints\s*=\s*(\d+)", output)
+    print(f"initial_error_ps = {errors[0] * 1e12:.4g}")
+    for name in ("slips", "residual_ps", "mean_error_ps", "power_mw", "cycles"):
+        print(f"{name} = {figures[name]:.6g}")
+    print(f"cpu_minutes = {seconds / 60:.4g}")
+    if points:
+        print(f"timepoints = {points[1]}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
