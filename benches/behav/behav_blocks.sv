@@ -25,9 +25,11 @@ module behav_blocks #(
     // multi-modulus divider and DTC
     always @(posedge vco) begin
         count = count + 1;
+        // p is read a few cycles into each division cycle, after the logic has launched it on fb
+        if (count == 8)
+            modulus = $isunknown(p) ? 30 : 16 + p;
         if (count >= modulus) begin
             count = 0;
-            modulus = $isunknown(p) ? 30 : 16 + p;
             fb <= #((DTC_DELAY0_PS + DTC_LSB_PS * dtc_code) / 1000.0) 1'b1;
             fb <= #((DTC_DELAY0_PS + DTC_LSB_PS * dtc_code + 1500.0) / 1000.0) 1'b0;
         end
