@@ -14,7 +14,8 @@ cprop vp 0 0.67p
 
 * oscillator
 nosc outp outn vp c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 vdd 0 vco_model
-.model vco_model vco_behav
+* trap integration at 4 ps steps slows the resonator by about 0.5%
+.model vco_model vco_behav ftop=4.923e9
 
 * converter: sample and hold, comparator against the DAC threshold
 ssample vp vheld track 0 sample_switch
@@ -31,7 +32,7 @@ avco [outp] [d_vco] tank_digital
 * d_cosim takes the first node of a vector as its most significant bit
 alogic [d_rst d_cmpraw d_ref d_vco]
 + [d_a5 d_a4 d_a3 d_a2 d_a1 d_a0 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_c4 d_c3 d_c2 d_c1 d_c0 d_track d_dn d_up d_fb] loop_logic
-.model loop_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/behav/behav_top.vvp"]
+.model loop_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/behav/behav_top.vvp"] delay=1p
 aout [d_fb d_up d_dn d_track d_c0 d_c1 d_c2 d_c3 d_c4 d_f0 d_f1 d_f2 d_f3 d_f4 d_f5 d_f6 d_f7 d_a0 d_a1 d_a2 d_a3 d_a4 d_a5]
 + [fb up dn track c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 a0 a1 a2 a3 a4 a5] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vsup} t_rise=30p t_fall=30p

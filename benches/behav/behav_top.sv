@@ -12,12 +12,12 @@ module behav_top #(
     input  logic [3:0]  din,
     output logic [22:0] dout
 );
-    logic [32:0] logic_out;
+    logic [31:0] logic_out;
     logic [4:0] blocks_out;
     logic fb, cmp;
 
     cosim_top #(.FCW(FCW), .COARSE(COARSE), .FINE(FINE), .GAIN(GAIN)) loop_logic (
-        .din({din[3], cmp, fb, din[1]}), .dout(logic_out));
+        .din({din[3], cmp, fb, din[1]}), .hold(), .dout(logic_out));
 
     // blocks: {sample, dtc_code, p, cmp_raw, ref, vco}
     behav_blocks blocks (
