@@ -1,0 +1,152 @@
+vestigespur vco testbench: every coarse code at fine 0, 128 and 255, loaded by div2 and mmd_cml
+
+* Each run holds one coarse code and steps the fine code (and vp) at tstep1 and
+* tstep2, so one start-up serves three measurements.
+.param cc=16 fine1=0 fine2=128 fine3=255 vp1={vdd/2} vp2={vdd/2} vp3={vdd/2}
+.param tstep1=4.7n tstep2=7.6n
+.func bitv(code, weight) {vdd*(floor(code/weight) - 2*floor(code/(2*weight)))}
+
+* supplies and bias
+* The loads have their own supply, so ivdd is the oscillator with its 50 uA reference.
+Vdd vdd 0 {vdd}
+Vload vload 0 {vdd}
+Ibias vdd ibias 50u
+Ibdiv vload ibdiv 50u
+Ibmmd vload ibmmd 50u
+
+* proportional port
+* vp is held through 50 ohm so that the varactor charge at start-up does not pull
+* it off its value within the short run. The cap stands in for the loop filter.
+Vvp vpsrc 0 pwl(0 {vp1} {tstep1} {vp1} {tstep1+30p} {vp2} {tstep2} {vp2} {tstep2+30p} {vp3})
+Rvp vpsrc vp 50
+Cvp vp 0 0.6p
+
+* coarse code
+Vc0 c0 0 {bitv(cc, 1)}
+Vc1 c1 0 {bitv(cc, 2)}
+Vc2 c2 0 {bitv(cc, 4)}
+Vc3 c3 0 {bitv(cc, 8)}
+Vc4 c4 0 {bitv(cc, 16)}
+
+* fine code, 30 ps edges
+Vf0 f0 0 pwl(0 {bitv(fine1, 1)} {tstep1} {bitv(fine1, 1)} {tstep1+30p} {bitv(fine2, 1)} {tstep2} {bitv(fine2, 1)} {tstep2+30p} {bitv(fine3, 1)})
+Vf1 f1 0 pwl(0 {bitv(fine1, 2)} {tstep1} {bitv(fine1, 2)} {tstep1+30p} {bitv(fine2, 2)} {tstep2} {bitv(fine2, 2)} {tstep2+30p} {bitv(fine3, 2)})
+Vf2 f2 0 pwl(0 {bitv(fine1, 4)} {tstep1} {bitv(fine1, 4)} {tstep1+30p} {bitv(fine2, 4)} {tstep2} {bitv(fine2, 4)} {tstep2+30p} {bitv(fine3, 4)})
+Vf3 f3 0 pwl(0 {bitv(fine1, 8)} {tstep1} {bitv(fine1, 8)} {tstep1+30p} {bitv(fine2, 8)} {tstep2} {bitv(fine2, 8)} {tstep2+30p} {bitv(fine3, 8)})
+Vf4 f4 0 pwl(0 {bitv(fine1, 16)} {tstep1} {bitv(fine1, 16)} {tstep1+30p} {bitv(fine2, 16)} {tstep2} {bitv(fine2, 16)} {tstep2+30p} {bitv(fine3, 16)})
+Vf5 f5 0 pwl(0 {bitv(fine1, 32)} {tstep1} {bitv(fine1, 32)} {tstep1+30p} {bitv(fine2, 32)} {tstep2} {bitv(fine2, 32)} {tstep2+30p} {bitv(fine3, 32)})
+Vf6 f6 0 pwl(0 {bitv(fine1, 64)} {tstep1} {bitv(fine1, 64)} {tstep1+30p} {bitv(fine2, 64)} {tstep2} {bitv(fine2, 64)} {tstep2+30p} {bitv(fine3, 64)})
+Vf7 f7 0 pwl(0 {bitv(fine1, 128)} {tstep1} {bitv(fine1, 128)} {tstep1+30p} {bitv(fine2, 128)} {tstep2} {bitv(fine2, 128)} {tstep2+30p} {bitv(fine3, 128)})
+
+* oscillator
+Xvco outp outn vp c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 ibias vdd 0 vco
+
+* start-up kick, 0.8 pC across the tank
+Ikick outp outn pulse(0 8m 10p 10p 10p 100p 1)
+
+* loads: divide-by-2 and the first divider cell, held at divide by 2
+Xdiv2 outp outn i ib q qb ibdiv vload 0 div2
+Xmmd outp outn 0 0 mmdout ibmmd vload 0 mmd_cml
+* lane buffer inputs and the next TSPC cell, estimates
+Ci i 0 15f
+Cib ib 0 15f
+Cq q 0 15f
+Cqb qb 0 15f
+Cmmd mmdout 0 20f
+
+.control
+set num_threads=1
+
+* results, -1 until measured
+* fhi, fmid and flo are the frequencies in GHz at fine 0, 128 and 255.
+let fhi = vector(32)*0 - 1
+let fmid = vector(32)*0 - 1
+let flo = vector(32)*0 - 1
+let swing = vector(96)*0 - 1
+let idd = vector(32)*0
+let fvp = vector(2)*0 - 1
+
+* coarse sweep
+* The first window opens 2.2 ns after the kick, when amplitude and bank bias are
+* within 1 MHz of settled, and the later ones 0.4 ns after each fine step. Eight
+* periods must fit in a 2.5 ns window, so below 3.45 GHz the measure fails.
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  alterparam cc = $code
+  reset
+  tran 4p 10.5n 0 4p
+  let vd = v(outp) - v(outn)
+  meas tran ta1 when vd=0 rise=1 from=2.2n to=4.7n
+  meas tran tb1 when vd=0 rise=9 from=2.2n to=4.7n
+  meas tran ta2 when vd=0 rise=1 from=5.1n to=7.6n
+  meas tran tb2 when vd=0 rise=9 from=5.1n to=7.6n
+  meas tran ta3 when vd=0 rise=1 from=8.0n to=10.5n
+  meas tran tb3 when vd=0 rise=9 from=8.0n to=10.5n
+  meas tran max1 max vd from=2.2n to=4.7n
+  meas tran min1 min vd from=2.2n to=4.7n
+  meas tran max2 max vd from=5.1n to=7.6n
+  meas tran min2 min vd from=5.1n to=7.6n
+  meas tran max3 max vd from=8.0n to=10.5n
+  meas tran min3 min vd from=8.0n to=10.5n
+  meas tran iavg avg i(vdd) from=5.1n to=7.6n
+  let const.fhi[$code] = 8e-9/(tb1 - ta1)
+  let const.fmid[$code] = 8e-9/(tb2 - ta2)
+  let const.flo[$code] = 8e-9/(tb3 - ta3)
+  let const.swing[3*$code] = (max1 - min1)/2
+  let const.swing[3*$code + 1] = (max2 - min2)/2
+  let const.swing[3*$code + 2] = (max3 - min3)/2
+  let const.idd[$code] = iavg
+end
+
+* Kvp at the middle coarse code and fine 128, vp stepped from 0.5 to 0.7 V
+alterparam cc = 16
+alterparam fine1 = 128
+alterparam fine3 = 128
+alterparam vp1 = 0.5
+alterparam vp2 = 0.7
+alterparam vp3 = 0.7
+reset
+tran 4p 7.6n 0 4p
+let vd = v(outp) - v(outn)
+meas tran ta1 when vd=0 rise=1 from=2.2n to=4.7n
+meas tran tb1 when vd=0 rise=9 from=2.2n to=4.7n
+meas tran ta2 when vd=0 rise=1 from=5.1n to=7.6n
+meas tran tb2 when vd=0 rise=9 from=5.1n to=7.6n
+let const.fvp[0] = 8e-9/(tb1 - ta1)
+let const.fvp[1] = 8e-9/(tb2 - ta2)
+
+* figures
+setplot const
+let overlap = vector(31)
+let spansteps = vector(31)
+let k = 0
+while k < 31
+  let overlap[k] = fhi[k + 1] - flo[k]
+  let spansteps[k] = (fhi[k] - flo[k])/(fmid[k] - fmid[k + 1])
+  let k = k + 1
+end
+print fhi fmid flo
+if (vecmin(fhi) > 0) & (vecmin(fmid) > 0) & (vecmin(flo) > 0) & (vecmin(fvp) > 0)
+  let fmin_ghz = vecmin(flo)
+  let fmax_ghz = vecmax(fhi)
+  let band_overlap_mhz = 1e3*vecmin(overlap)
+  let fine_span_steps = vecmin(spansteps)
+  let kvp_mhz_per_v = 1e3*(fvp[1] - fvp[0])/0.2
+  let fine_lsb_mhz = 1e3*(fhi[16] - flo[16])/255
+  let coarse_step_mhz = 1e3*(fmid[0] - fmid[31])/31
+  let swing_v = vecmin(swing)
+  let ivdd_ma = -1e3*idd[16]
+  echo "fmin_ghz = $&fmin_ghz"
+  echo "fmax_ghz = $&fmax_ghz"
+  echo "band_overlap_mhz = $&band_overlap_mhz"
+  echo "fine_span_steps = $&fine_span_steps"
+  echo "kvp_mhz_per_v = $&kvp_mhz_per_v"
+  echo "fine_lsb_mhz = $&fine_lsb_mhz"
+  echo "coarse_step_mhz = $&coarse_step_mhz"
+  echo "swing_v = $&swing_v"
+  echo "ivdd_ma = $&ivdd_ma"
+else
+  echo "vco bench: a frequency measurement failed, no figures printed"
+end
+.endc
+
+.end

@@ -1,0 +1,20 @@
+* quadgen: divide-by-2 and the four lane buffers, drawn as one cell
+
+.subckt quadgen inp inn ck0 ck90 ck180 ck270 ib_div ib_lane0 ib_lane1 ib_lane2 ib_lane3 vdd vss
+
+Xdiv inp inn i ib q qb ib_div vdd vss div2
+
+* lanes
+* Every div2 output drives the inp of exactly one lane, so the four phases see the same load.
+Xlane0 i ib ck0 ib_lane0 vdd vss lanebuf
+Xlane1 q qb ck90 ib_lane1 vdd vss lanebuf
+Xlane2 ib i ck180 ib_lane2 vdd vss lanebuf
+Xlane3 qb q ck270 ib_lane3 vdd vss lanebuf
+
+* wire estimates
+Cwi i vss 8f
+Cwib ib vss 8f
+Cwq q vss 8f
+Cwqb qb vss 8f
+
+.ends quadgen

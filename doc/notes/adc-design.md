@@ -1,0 +1,96 @@
+# SAR ADC
+
+The converter samples the proportional node vp onto a capacitor, samples vref onto a matched capacitive DAC, and lets the logic run a binary search by moving the DAC side. The comparator is a StrongARM (circuits/strongarm.sp) followed by a latch, and the logic reads its decision one reference edge after setting each word. The window is 64 mV about vref with a 1 mV LSB, and cmp is 1 when the sampled vp lies above the threshold of the current word.
+
+## Thresholds
+
+The threshold of word w (d5..d0, d0 the LSB) is
+
+    vref - 32 mV + (w + 0.5) mV
+
+so that the search result is the code, 0 below the window and 63 above it. The logic uses words 0 to 62 only.
+
+The DAC is built on vn, the node that holds vref. It has two groups of unit capacitors (1.5 um cap_cmim, about 3.6 fF) in the ratios 4, 2, 1:
+
+| bits | capacitors | bottom plate when the bit is set |
+|---|---|---|
+| d5, d4, d3 | 4, 2, 1 units | t8 |
+| d2, d1, d0 | 4, 2, 1 units | t1 |
+| offset | 4 units | t8 while tracking, ground while converting |
+| half step | 1 unit | th while tracking, ground while converting |
+| fill | 9 units | ground |
+
+The taps t8, t1 and th come from an rppd ladder fed with 50 uA mirrored from ibias, with t8 = 8 t1 = 16 th. A bit that is clear, and every bit while tracking, has its bottom plate on ground. The sampling side has the same 28 units to ground, so both held nodes see the same capacitance and the charge that the two sampling switches inject cancels.
+
+Because the ladder current is vbg over an rppd resistor and the taps are rppd too, the LSB goes as vbg times a resistor ratio times a capacitor ratio. It tracks vbg, which is 5% high at the slow corner and 6% low at the fast one. Note that the pump ripple Icp times R goes the same way, so the ripple in codes stays nearly constant.
+
+## Timing
+
+Everything runs on the reference clock ref. Times are after the ref rising edge.
+
+| event | time at tt |
+|---|---|
+| logic changes sample and the word | about 0.3 ns |
+| refd rises (ramp of 25 uA into XCR, then two inverters) | about 1.7 ns |
+| track flip-flop captures sample on refd, switch opens or closes | 1.99 ns |
+| comparator evaluates on refd, cmp valid | about 1.9 ns |
+| ref falls, refd falls, comparator precharges | 3.3 ns |
+
+The switch therefore closes at t(k-1) + 2 ns and opens at t(k) + 2 ns when the logic holds sample for the cycle between edges k-1 and k. The delay is a ramp current times a capacitor against an inverter threshold, so it moves with the bias current and the cap corner. It has to stay after the pump pulse (at most 1.5 ns) and well before the next edge.
+
+Three details matter for accuracy:
+
+- The DAC enters its track state when sample rises, before the switch closes, and leaves it only after the switch has opened (dg, dgb from a non-overlapping NOR pair, with trkd delayed behind trk). The DAC charge then never flows into vref, whose source impedance is 60 kohm.
+- The comparator skips the refd edges at which the switch closes and opens (enable latched by dlhq while refd is high). It never kicks vp through a closed switch, and the kick of a decision never lands on a node that is being sampled.
+- The StrongARM tail is precharged to vdd along with the other internal nodes. The input pair is then off between decisions, and the held nodes come back to the same voltage after every comparison.
+
+## Ports
+
+| port | direction | meaning |
+|---|---|---|
+| vp | in | proportional node, sampled |
+| vref | in | vdd/2 from the bias block |
+| ref | in | reference clock |
+| sample | in | high for one reference cycle, tracks while high |
+| d0 to d5 | in | DAC word from the logic, d0 the LSB |
+| cmp | out | 1 when the sampled vp is above the threshold |
+| ibias | in | 50 uA from the bias block, into XMB0 |
+| vdd, vss | supply | |
+
+The load on vp is the 100 fF sampling capacitor through a 0.5 um transmission gate, and only while sample is high. The subcircuit sets `.ic` on its two held nodes because they float at DC when the switch is open. A deck that runs .ac or .noise with sar_adc in it needs `option rshunt=1e12` to find its operating point.
+
+## Testbench
+
+The adc testbench runs nine conversions, nine reference cycles apart, with vp from 40 mV below to 40 mV above vref through 7.5 kohm and 0.6 pF. The ADC is fed by the bias block, ref comes from a 50 ohm source with 200 ps edges, and sample and the DAC word come from sources through kit inverters. Each conversion tracks with word 31, keeps word 31 for the MSB comparison, then steps through six words around the expected code. The code is the lowest of those words plus the number of comparisons that found vp above. An MSB decision that disagrees with the code by more than two codes counts as an error of 32.
+
+The comparator offset is measured on a second StrongARM with ideal inputs and a ramp of 0.5 mV per cycle. The noise is an estimate. A third StrongARM is held in its integration phase (clock high, outputs tied to vdd through noiseless 200 ohm resistors), .noise gives its input-referred density, and the density is integrated with the window of the measured integration time (sinc squared, about 108 ps at tt). It is not a transient noise simulation.
+
+## Results
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| code_err_lsb | 1 | 2 | 2 |
+| sample_delay_ns | 1.99 | 2.38 | 1.68 |
+| offset_mv | -0.21 | -0.19 | -0.22 |
+| noise_mv | 0.26 | 0.34 | 0.22 |
+| ivdd_ma (bias block and ADC) | 0.669 | 0.622 | 0.709 |
+
+These come from `signoff sim signoff/vestigespur.toml adc --corner CORNER`. At tt the bias block and the ADC together take 0.80 mW, of which 0.65 mW is the bias block with its ten outputs.
+
+The converted codes at the three corners, for the test points of the testbench, are:
+
+| expected | 0 | 3 | 14 | 25 | 32 | 41 | 52 | 60 | 63 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 3 | 13 | 25 | 33 | 41 | 52 | 60 | 63 |
+| slow | 0 | 2 | 13 | 23 | 31 | 41 | 51 | 59 | 63 |
+| fast | 0 | 2 | 13 | 25 | 34 | 42 | 53 | 61 | 63 |
+
+Two effects add up at the corners. The LSB follows vbg (1.05 mV at the slow corner, 0.94 mV at the fast one), which moves codes near the window edges by up to two. The thresholds near mid-scale also move by about -1 mV at the slow corner and +1.5 mV at the fast one, because the comparator kick and the switch charge are not exactly alike on the two held nodes. The half-LSB step was set to cancel this offset at tt only.
+
+Without mismatch the offset figure is zero by symmetry. With mismatch, 30 samples of the comparator alone (the same ramp measurement, plain ngspice, mos_tt_mismatch, seeds 1 to 30) gave a mean of 0.4 mV and a standard deviation of 3.6 mV, with one sample at -10.2 mV and the rest within 6.2 mV.
+
+## Known limits
+
+The sampling capacitor keeps the previous sample, and closing the switch shares that charge with vp. With 7.5 kohm and 0.67 pF on vp, about 5% of the change of vp since the previous conversion is still missing at the sampling instant. The testbench steps vp by about 10 mV between conversions, which costs about half an LSB. In lock the steps are a few millivolts.
+
+The converter contains about 160 transistors, 98 of them in kit cells (the track flip-flop alone has 32). A custom flip-flop would cut that if the transistor-level loop runs too long.
