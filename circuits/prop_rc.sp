@@ -1,0 +1,15 @@
+* prop_rc: divider to vdd/2 and capacitor on the proportional node
+.subckt prop_rc vp vdd vss
+
+* 15 kohm each side, 7.5 kohm Thevenin
+XRU vdd vp vss rppd w=1u l=58.1u b=0 ; 15 kohm
+XRD vp vss vss rppd w=1u l=58.1u b=0 ; 15 kohm
+
+* The cap brings vp to 0.67 pF with the varactor pair (quiet tank), the pump,
+* the ADC sampling cap (100 fF) and the wire, for a 5 ns time constant.
+XC1 vp vss cap_cmim w=15.4u l=15.4u
+
+* wire estimate
+CWV vp vss 10f
+
+.ends prop_rc
