@@ -10,7 +10,11 @@ all: logic
 
 logic: $(if $(RTL),build/logic/lock_tt.vvp)
 
-# lock run at typical: fcw 29.7, presets from the block benches
+# lock run at typical: fcw 29.7 (1946419 / 2^16), coarse and fine for 4.455 GHz from the
+# oscillator bench at tt, gain from the DTC bench at tt (6 fraction bits)
+LOCK_TT_PRESETS = -P cosim_top.FCW=1946419 -P cosim_top.COARSE=14 -P cosim_top.FINE=138 -P cosim_top.GAIN=$(LOCK_TT_GAIN)
+LOCK_TT_GAIN ?= 10778
+
 build/logic/lock_tt.vvp: $(RTL) Makefile
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s cosim_top $(LOCK_TT_PRESETS) $(RTL)

@@ -23,9 +23,8 @@ def deck(body, header, netlist, params, probes, wave):
         match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
         if match and not os.path.isabs(match[1]):
             line = f".include {ROOT / match[1]}"
-        match = re.match(r"\s*\.param\s+(\w+)\s*=", line, re.I)
-        if match and match[1] in params:
-            line = f".param {match[1]}={params[match[1]]}"
+        if re.match(r"\s*\.param\s", line, re.I):
+            line = re.sub(r"(\w+)\s*=\s*(\S+)", lambda m: f"{m[1]}={params.get(m[1], m[2])}", line)
         if re.match(r"\s*\.end\s*$", line, re.I):
             continue
         lines.append(line.replace("$ROOT", str(ROOT)))
@@ -47,7 +46,6 @@ def simulate(text, folder, name, minutes):
            if re.search(r"^\s*(Error|ERROR|Fatal)|Timestep too small|simulation\(s\) aborted|Unable to open", line)]
     if done.returncode or bad:
         raise RuntimeError(f"{name}: ngspice failed ({done.returncode}): {'; '.join(bad[:3])}")
-    steps = re.search(r"(?i)transient (?:time)?steps?\D*(\d+)|traniter\s*=\s*(\d+)", output)
     return output, time.time() - start
 
 

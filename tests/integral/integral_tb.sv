@@ -1,0 +1,86 @@
+`timescale 1ns / 1ps
+
+// Self-checking bench of the integral path: direction, gain, acquisition gear and clamps
+module integral_tb;
+    logic ref_clk = 0, rst_n = 0, code_valid = 0;
+    logic [5:0] code = 6'd32;
+    logic [5:0] latest;
+    logic [7:0] code_sum, fine;
+    logic sum_valid, acquire;
+    integer failures = 0;
+
+    integral #(.FINE(8'd100)) dut (
+        .ref_clk(ref_clk), .rst_n(rst_n), .code(code), .code_valid(code_valid), .latest(latest),
+        .code_sum(code_sum), .sum_valid(sum_valid), .fine(fine), .acquire(acquire));
+
+    always #3.333 ref_clk = ~ref_clk;
+
+    task automatic convert(input int count);
+        repeat (count) begin
+            @(posedge ref_clk) code_valid <= 1'b1;
+            @(posedge ref_clk) code_valid <= 1'b0;
+            repeat (6) @(posedge ref_clk);
+        end
+    endtask
+
+    task automatic check(input string what, input bit ok);
+        if (ok) $display("PASS %s", what);
+        else begin
+            $display("FAIL %s (fine %0d, acquire %b)", what, fine, acquire);
+            failures++;
+        end
+    endtask
+
+    // mean fine code over 256 reference cycles, in 1/256 LSB
+    task automatic mean_fine(output int sum);
+        sum = 0;
+        repeat (256) begin
+            @(posedge ref_clk);
+            sum += fine;
+        end
+    endtask
+
+    int start_sum, end_sum;
+
+    initial begin
+        repeat (3) @(posedge ref_clk);
+        rst_n = 1'b1;
+
+        // mid-scale codes hold the preset and leave acquisition
+        convert(8);
+        check("mid-scale holds the preset", fine == 8'd100);
+        check("acquisition ends inside the window", !acquire);
+
+        // a code 8 above mid-scale is a slow oscillator: 8 * 2^-6 = 0.125 LSB less capacitance a conversion
+        mean_fine(start_sum);
+        code = 6'd40;
+        convert(64);
+        code = 6'd32;
+        convert(4);
+        mean_fine(end_sum);
+        check("high code lowers the fine code by 8 LSB in 64 conversions",
+              (start_sum - end_sum) >= 7 * 256 && (start_sum - end_sum) <= 9 * 256);
+
+        // a low code raises it by the same amount
+        mean_fine(start_sum);
+        code = 6'd24;
+        convert(64);
+        code = 6'd32;
+        convert(4);
+        mean_fine(end_sum);
+        check("low code raises the fine code by 8 LSB in 64 conversions",
+              (end_sum - start_sum) >= 7 * 256 && (end_sum - start_sum) <= 9 * 256);
+
+        // the accumulator clamps at the top instead of wrapping
+        code = 6'd0;
+        convert(2000);
+        check("clamped at the top", fine == 8'd255);
+        code = 6'd63;
+        convert(4000);
+        check("clamped at the bottom", fine == 8'd0);
+
+        $display("failures = %0d", failures);
+        if (failures) $fatal(1, "integral bench failed");
+        $finish;
+    end
+endmodule
