@@ -16,8 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 1 / 150e6
 
 
-def deck(body, header, netlist, params, probes, wave):
-    """The bench body with the corner's header and cells, its parameters set and a wrdata of the probes."""
+def deck(body, header, netlist, params, control, extra=()):
+    """The bench body with the corner's header and cells, its parameters set, extra lines and a control block."""
     lines = [f"* {os.path.basename(body)} at {params}", f".include {header}", f".include {netlist}"]
     for line in Path(body).read_text().splitlines()[1:]:
         match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
@@ -28,9 +28,31 @@ def deck(body, header, netlist, params, probes, wave):
         if re.match(r"\s*\.end\s*$", line, re.I):
             continue
         lines.append(line.replace("$ROOT", str(ROOT)))
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
-              "run", "rusage time totiter traniter", f"wrdata {wave} {' '.join(probes)}", ".endc", ".end"]
+    lines += [*extra, ".control", "set num_threads=1", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def transient(probes, wave):
+    return ["set wr_singlescale", "set wr_vecnames", "option numdgt=10", "run", "rusage all",
+            f"wrdata {wave} {' '.join(probes)}"]
+
+
+def start_state(header, netlist, folder, minutes):
+    """.ic lines for the slow-settling blocks, from their operating point at this corner."""
+    text = deck(str(ROOT / "benches/lock_start.sp"), header, netlist, {}, ["op", "print all > start_op.txt"])
+    simulate(text, folder, "start", minutes)
+    lines = []
+    for line in Path(folder, "start_op.txt").read_text().splitlines():
+        match = re.match(r"\s*([\w.]+)\s*=\s*(\S+)\s*$", line)
+        if not match or "#" in line:
+            continue
+        name, value = match[1], float(match[2])
+        if name.startswith(("xbias.", "xrefbuf.", "xcp.", "xprop.", "xdtc.", "xadc.")) or name in (
+                "vbg", "vref", "vp") or name.startswith("ib_"):
+            lines.append(f".ic v({name})={value:.6g}")
+    if len(lines) < 50:
+        raise RuntimeError(f"start state: only {len(lines)} nodes read from the operating point")
+    return lines
 
 
 def simulate(text, folder, name, minutes):
@@ -68,8 +90,11 @@ def main(argv=None):
         return 2
     probes = ["v(ref)", "v(fb)", "i(vdd)"]
 
+    start = start_state(header, netlist, folder, args.minutes)
+
     # pre-run: where does the free-running feedback edge fall
-    text = deck(args.body, header, netlist, {"tstop": f"{args.prerun:g}", "tref": "0"}, probes, "prerun.txt")
+    text = deck(args.body, header, netlist, {"tstop": f"{args.prerun:g}", "tref": "0"},
+                transient(probes, "prerun.txt"), start)
     simulate(text, folder, "prerun", args.minutes)
     wave = lockmeasure.load_wave(os.path.join(folder, "prerun.txt"), ["v(ref)", "v(fb)"])
     fb_edges = lockmeasure.rising_edges(wave["time"], wave["v(fb)"], vdd / 2)
@@ -77,13 +102,15 @@ def main(argv=None):
     if len(fb_edges) < 3 or len(ref_edges) < 2:
         print(f"error: pre-run gave {len(fb_edges)} feedback and {len(ref_edges)} reference edges", file=sys.stderr)
         return 1
-    # refbuf delay, taken from the pre-run, is kept when the source moves
+
+    # The reference source moves so that its buffered edge comes the chosen error ahead of the last
+    # feedback edge of the pre-run; the buffer's delay is the pre-run's, with the source edge 0.1 ns in.
     buffer_delay = ref_edges[0] - 0.1e-9
-    source_edge = fb_edges[2] - args.error - buffer_delay - 2 * PERIOD
-    tref = source_edge % PERIOD
+    tref = (fb_edges[-1] - args.error - buffer_delay - 0.1e-9) % PERIOD
 
     # measured run
-    text = deck(args.body, header, netlist, {"tstop": f"{args.stop:g}", "tref": f"{tref:.6e}"}, probes, "lock.txt")
+    text = deck(args.body, header, netlist, {"tstop": f"{args.stop:g}", "tref": f"{tref:.6e}"},
+                transient(probes, "lock.txt"), start)
     output, seconds = simulate(text, folder, "lock", args.minutes)
     try:
         figures, errors = lockmeasure.measure(os.path.join(folder, "lock.txt"), args.stop, vdd,
@@ -92,7 +119,6 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
     np.savetxt(os.path.join(folder, "lock_errors_ps.txt"), errors * 1e12, fmt="%.4f")
-    steps = re.search(r"(?m)^\s*Transient iterations\s*=\s*(\d+)", output)
     points = re.search(r"(?m)^\s*Transient timepoints\s*=\s*(\d+)", output)
     print(f"initial_error_ps = {errors[0] * 1e12:.4g}")
     for name in ("slips", "residual_ps", "mean_error_ps", "power_mw", "cycles"):

@@ -40,11 +40,20 @@ module vestigespur_logic #(
 
     assign coarse = COARSE;
 
+    // detector hold after reset
+    // The detector is released four reference cycles after reset, so that the
+    // modulator and the DTC already shape the feedback edges it compares.
+    logic [2:0] hold_count;
+
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
-        if (!ref_rst_n)
-            hold <= 1'b1;
-        else
+        if (!ref_rst_n) begin
+            hold       <= 1'b1;
+            hold_count <= '0;
+        end else if (hold_count != 3'd4) begin
+            hold_count <= hold_count + 3'd1;
+        end else begin
             hold <= 1'b0;
+        end
     end
 
     // feedback domain

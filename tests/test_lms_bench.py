@@ -92,8 +92,8 @@ def test_cosim_wrapper_runs_in_ngspice(tmp_path):
     figures = dict(re.findall(r"^(\w+) = ([-+.\deE]+)$", result.stdout, re.MULTILINE))
     assert set(figures) == {"hold_fall_ns", "sample_cycles", "p0_step", "dtc6_step"}, result.stdout
 
-    # reset released at 20 ns, hold falls on the third ref edge after it
-    assert 34.0 < float(figures["hold_fall_ns"]) < 35.0
+    # reset released at 20 ns, hold falls four cycles after the third ref edge after it
+    assert 60.5 < float(figures["hold_fall_ns"]) < 61.5
     # spacings 9, 9, 9, 9 and 8 from the LFSR seed
     assert float(figures["sample_cycles"]) == pytest.approx(44.0, abs=0.01)
     # at N = 29.5 the modulus and the DTC code alternate every cycle
