@@ -11,9 +11,9 @@ all: logic
 logic: $(if $(RTL),build/logic/lock_tt.vvp)
 
 # lock run at typical: fcw 29.7 (1946419 / 2^16), coarse and fine for 4.455 GHz from the
-# oscillator bench at tt, gain from the DTC bench at tt (6 fraction bits)
+# oscillator bench at tt, gain 224.5 ps over the 1.3297 ps DTC LSB at tt (6 fraction bits)
 LOCK_TT_PRESETS = -P cosim_top.FCW=1946419 -P cosim_top.COARSE=14 -P cosim_top.FINE=138 -P cosim_top.GAIN=$(LOCK_TT_GAIN)
-LOCK_TT_GAIN ?= 10778
+LOCK_TT_GAIN ?= 10805
 
 build/logic/lock_tt.vvp: $(RTL) Makefile
 	@mkdir -p $(@D)
@@ -27,8 +27,9 @@ pytest:
 signoff:
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
+# the whole transistor loop at tt, outside signoff (see signoff/pending for why)
 lock: all
-	signoff sim signoff/vestigespur.toml lock --corner tt
+	python3 -m model.lockrun
 
 clean:
 	rm -rf build

@@ -6,16 +6,11 @@ lock: the whole loop on transistors at fcw 29.7 with the logic in d_cosim
 vdd vdd 0 {vdd}
 
 * start state: the run skips the operating point, which does not converge with the logic's
-* bridges and the ADC's held nodes; the bias starts at its operating point, because its own
-* start-up from a dead supply takes microseconds, and vp at vref
-.ic v(vbg)=0.3994 v(vref)={vdd / 2} v(vp)={vdd / 2}
-+ v(xbias.ng)=0.2039 v(xbias.oa)=0.7899 v(xbias.pb)=0.6657 v(xbias.pg)=0.6911 v(xbias.rs)=0.0740
-+ v(xbias.sx)=1.1787 v(xbias.tail)=0.1621 v(xbias.vr)=0.3951 v(xbias.vx)=0.2290
-+ v(xbias.xc1.1)={vdd} v(xbias.xc2.1)={vdd / 2}
-+ v(ib_cp)=0.6333 v(ib_dtc)=0.6333 v(ib_vco)=0.6333 v(ib_div2)=0.6333 v(ib_mmd)=0.6333
-+ v(ib_lane0)=0.6333 v(ib_lane1)=0.6333 v(ib_lane2)=0.6333 v(ib_lane3)=0.6333 v(ib_adc)=0.6333
-* the first divider cell is symmetric and needs a nudge
-+ v(xmmd.xc0.qsp)=1.1 v(xmmd.xc0.qsn)=0.8
+* bridges and the ADC's held nodes. model/lockrun.py adds .ic lines for the bias, pump, DTC,
+* converter and reference buffer from their own operating point (benches/lock_start.sp),
+* because the bias takes microseconds to start from a dead supply and the DTC's trip level
+* tens of nanoseconds. The first divider cell is symmetric and needs a nudge.
+.ic v(xmmd.xc0.qsp)=1.1 v(xmmd.xc0.qsn)=0.8
 
 * start-up kick across the tank, standing in for the device noise that a transient lacks
 ikick outp outn pulse(0 8m 1n 10p 10p 100p 1)
@@ -55,7 +50,7 @@ xdtc div fb k0 k1 k2 k3 k4 k5 k6 k7 ib_dtc vdd 0 dtc
 xadc vp vref ref sample a0 a1 a2 a3 a4 a5 cmp ib_adc vdd 0 sar_adc
 
 * logic in d_cosim; the first node of a vector is its most significant bit
-vrst rst 0 pwl(0 0 12n 0 12.2n {vdd})
+vrst rst 0 pwl(0 0 5n 0 5.2n {vdd})
 ain [rst cmp fb ref] [d_rst d_cmp d_fb d_ref] to_digital
 .model to_digital adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
 alogic [d_rst d_cmp d_fb d_ref]

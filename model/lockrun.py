@@ -71,36 +71,57 @@ def simulate(text, folder, name, minutes):
     return output, time.time() - start
 
 
+def typical_setup(folder):
+    """Models at tt, 1.2 V and 27 C and every cell, for a run outside signoff."""
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+    models = kit / "libs.tech/ngspice/models"
+    sections = [("MOSlv", "mos_tt"), ("MOShv", "mos_tt"), ("RES", "res_typ"), ("CAP", "cap_typ"),
+                ("HBT", "hbt_typ"), ("DIO", "dio_tt")]
+    header = Path(folder, "header.spice")
+    header.write_text("".join(f".lib {models}/corner{part}.lib {section}\n" for part, section in sections)
+                      + ".option seed=1 method=trap\n.temp 27\n.param vdd=1.2\n")
+    netlist = Path(folder, "cells.spice")
+    cells = [path for path in sorted((ROOT / "circuits").glob("*.sp")) if path.stem not in ("mmd", "quadgen")]
+    netlist.write_text("".join(f".include {path}\n" for path in cells)
+                       + f".include {kit}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\n")
+    osdi = sorted((kit / "libs.tech/ngspice/osdi").glob("*.osdi"))
+    Path(folder, ".spiceinit").write_text("".join(f"osdi {path}\n" for path in osdi))
+    return str(header), str(netlist)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--body", default=str(ROOT / "benches/lock.sp"))
     parser.add_argument("--stop", type=float, default=800e-9)
     parser.add_argument("--error", type=float, default=100e-12, help="feedback late by this much at the start, s")
-    parser.add_argument("--prerun", type=float, default=30e-9)
+    parser.add_argument("--prerun", type=float, default=45e-9)
     parser.add_argument("--minutes", type=float, default=60)
     args = parser.parse_args(argv)
 
-    folder = os.environ.get("SIGNOFF_DIR", "build/lockrun")
+    folder = os.path.abspath(os.environ.get("SIGNOFF_DIR", "build/lockrun"))
     os.makedirs(folder, exist_ok=True)
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     if not header or not netlist:
-        print("error: SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and cells", file=sys.stderr)
-        return 2
+        header, netlist = typical_setup(folder)
     probes = ["v(ref)", "v(fb)", "i(vdd)"]
 
     start = start_state(header, netlist, folder, args.minutes)
 
     # pre-run: where does the free-running feedback edge fall
     text = deck(args.body, header, netlist, {"tstop": f"{args.prerun:g}", "tref": "0"},
-                transient(probes, "prerun.txt"), start)
+                transient([*probes, "v(hold)"], "prerun.txt"), start)
     simulate(text, folder, "prerun", args.minutes)
-    wave = lockmeasure.load_wave(os.path.join(folder, "prerun.txt"), ["v(ref)", "v(fb)"])
-    fb_edges = lockmeasure.rising_edges(wave["time"], wave["v(fb)"], vdd / 2)
+    wave = lockmeasure.load_wave(os.path.join(folder, "prerun.txt"), ["v(ref)", "v(fb)", "v(hold)"])
     ref_edges = lockmeasure.rising_edges(wave["time"], wave["v(ref)"], vdd / 2)
+    released = lockmeasure.rising_edges(wave["time"], vdd - wave["v(hold)"], vdd / 2)
+    fb_edges = lockmeasure.rising_edges(wave["time"], wave["v(fb)"], vdd / 2)
+    if len(released):
+        fb_edges = fb_edges[fb_edges < released[0]]
     if len(fb_edges) < 3 or len(ref_edges) < 2:
-        print(f"error: pre-run gave {len(fb_edges)} feedback and {len(ref_edges)} reference edges", file=sys.stderr)
+        print(f"error: pre-run gave {len(fb_edges)} feedback edges before the detector's release "
+              f"and {len(ref_edges)} reference edges", file=sys.stderr)
         return 1
 
     # The reference source moves so that its buffered edge comes the chosen error ahead of the last

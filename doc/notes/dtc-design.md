@@ -1,0 +1,79 @@
+# DTC
+
+The DTC delays each divider edge by the modulator residue before it reaches the detector. We use a gated current ramp. On the rising edge of `in` a PMOS source starts charging the node `ramp`, which carries a fixed parasitic load plus an 8-bit binary bank of cap_cmim units switched in by the code. A comparator fires `out` when the ramp crosses the trip level, and the DTC then clears the ramp and waits for the next edge.
+
+## How it works
+
+A kit flip-flop (sg13g2_dfrbp_1, D tied high) captures the input edge, so the input pulse can be of any width. Its inverted output, buffered as `reset_ramp`, holds the ramp at ground through XMZ while idle. When it falls, XMZ opens and XMS connects the ramp source XMR (650 uA) to the ramp.
+
+The trip level is a copy of the same reference current (XMT, 100 uA) through an rppd resistor (XRT, about 4.9 kohm), so it sits near 0.48 V at typical and is filtered by 3.7 pF. Both currents come from the bias block's 50 uA, which is vbg over an rppd resistor. The ramp time is C times I_trip R over I_ramp, so the current cancels and the range goes as R times C. The mobility and vbg drop out, and the spread of rppd and cap_cmim (about 10% each) is what is left.
+
+The comparator is a PMOS pair (40 um each on a 300 uA tail) with diode loads, followed by a mirror stage that gives a single-ended output, two inverters and the output driver (sg13g2_inv_4). When `out` rises, three inverters later `rearm_n` resets the flip-flop, which clears the ramp and ends the output pulse. At typical `out` stays high for about 0.75 ns at code 255, and the ramp is back at ground long before the next edge.
+
+Each bit is 2^k cells of 1.2 um square (about 2.35 fF drawn). The switch sits on the bottom plate, so its gate sees the full supply, and its width scales with the bit (1 um a cell), which gives every bit the same RC of about 2 ps. An off bit still couples through its switch junction, so about 1.8 fF of each cell counts towards the range.
+
+Because the code switches the load, the slope at the trip point falls from about 2.5 mV/ps at code 0 to about 1 mV/ps at code 255. Two effects then bend the transfer in opposite directions. The comparator delay grows as the slope falls, and the ramp source kicks pbias when it switches on, so its current is a little higher early in the ramp (see dtc-source-kick.md).
+
+## Ports
+
+| port | direction | meaning |
+|---|---|---|
+| in | in | divider output, one rising edge per reference cycle |
+| out | out | delayed edge to the detector's feedback flip-flop |
+| d0 to d7 | in | code, d0 the LSB, 0 or vdd, delay rising with the code |
+| ibias | in | 50 uA sourced by the bias block (ib_dtc) into an NMOS diode |
+| vdd, vss | supply | 1.2 V |
+
+The code must be stable from the input edge until `out` falls again, which takes up to 2.4 ns at the slow corner. A bit that switches while the ramp is still high pulls the ramp down and can cut the output pulse short.
+
+## Results
+
+All figures are from the `dtc` bench on the schematic, with every code from 0 to 255 swept. The DTC is driven by an mmd_tspc cell (the divider's last stage), biased by the bias block's ib_dtc output, and loaded by an sg13g2_dfrbp_1 clock pin plus 10 fF of wire.
+
+| condition | range_ps | lsb_ps | inl_ps | dnl_lsb | delay0_ps | ivdd_ma |
+|---|---|---|---|---|---|---|
+| tt, 27 C, 1.2 V | 339.1 | 1.330 | 0.70 | 0.06 | 671 | 0.614 |
+| slow: ss, wcs passives, 125 C, 1.14 V | 439.0 | 1.722 | 0.66 | 0.03 | 905 | 0.571 |
+| fast: ff, bcs passives, -40 C, 1.26 V | 262.5 | 1.029 | 0.19 | 0.07 | 511 | 0.655 |
+| crossing: ss, wcs passives, -40 C, 1.14 V | 392.0 | 1.537 | 1.84 | 0.05 | 985 | 0.540 |
+| crossing: ff, bcs passives, 125 C, 1.26 V | 278.7 | 1.093 | 1.47 | 0.09 | 531 | 0.748 |
+
+The runs were made with `signoff sim signoff/vestigespur.toml dtc --corner tt` (and `slow`, `fast`), and the crossings with `--corner slow --at temp=-40` and `--corner fast --at temp=125`. The slow row comes from the previous version of the bench, which clocked the divider cell at 556 MHz and had no node shunt. At typical that version gave the same range and current, with an INL of 0.83 ps instead of 0.70 ps.
+
+The INL is mostly a smooth bow with its peak near mid-code, and its sign changes with the corner. At typical and slow the line sags (-0.7 to -0.8 ps), because the pbias kick of the ramp source still gives short ramps a little extra current. At the fast and hot crossing it bulges (+1.5 ps), because the comparator slows down and its delay then grows with the ramp time. At the slow and cold crossing it is S-shaped, +0.6 ps near code 32 and -1.8 ps near code 160. Both crossings miss the 1 ps target.
+
+The range row of the specification asks for at least 230 ps at every corner. The design target is 257 ps at the shortest corner or crossing, and the shortest run is the fast corner at 262.5 ps.
+
+ivdd_ma is the DTC's own supply over one 6.667 ns reference period at code 255 (the worst case), and excludes the 50 uA that the bias block sources into `ibias`. It is above the 0.42 mA (0.5 mW) in the plan. Most of it is static: 300 uA in the comparator tail, 100 uA in the trip copy and 50 uA in the reference branch. The rest is mostly the ramp source, which keeps running after the trip until the reset arrives a few hundred picoseconds later.
+
+A run with two edges at full code gives a second delay 2 to 6 ps longer than the single-edge sweep (6.0 ps at typical). We expect it comes from the previous cycle's disturbance of pbias and the trip node, which recover over several reference periods. We have not yet checked how much of it depends on the previous code.
+
+## Jitter
+
+ngspice has no noise in transient, so the jitter is an estimate. We take the comparator's input noise from a .noise run with the ramp node held at the balance point, integrated from 10 kHz to 100 GHz and divided by the low-frequency gain. Noise of the bias path is left out, because it moves the ramp current and the trip level together. We divide by the ramp slope at the trip point at code 255 (the worst code). The ramp source's own thermal noise, integrated over the ramp, and the kT/C of the reset are added by hand.
+
+| source | at the ramp | jitter at code 255 |
+|---|---|---|
+| comparator, including the trip copy | 0.265 mV | 0.28 ps |
+| ramp source thermal noise | 0.20 mV | 0.21 ps |
+| reset kT/C | 0.08 mV | 0.08 ps |
+| total (root sum square) | | 0.36 ps |
+
+The ramp source figure takes 4kT gm with gm of about 4.6 mS (650 uA at the reference's overdrive of about 0.28 V), integrated over the 0.5 ns ramp onto the 0.68 pF that the ramp sees at code 255. The slope at the trip point is 0.96 mV/ps at code 255 and 2.5 mV/ps at code 0, so the low codes are about 2.5 times quieter. The flip-flop and the buffers in front of the ramp are not included.
+
+The ramp source alone uses up the 0.2 ps target. A larger overdrive on the ramp source (lower gm for the same current) and a higher trip level are the next things to try, and both need the comparator tail to get its own bias so that it keeps its headroom.
+
+## Bench
+
+The bench runs one transient for each code, from an operating point with the DTC idle, and measures from the 50% crossing of `in` to that of `out`. Codes 0 and 255 run first, and every other code stops 150 ps after its expected output edge. A last run at 6.667 ns with two edges gives the supply current and checks that the output falls and the ramp is back near ground before the second edge. When any of these measures fails, the bench prints no figures.
+
+The divider cell is clocked at 1 GHz during the sweep and at 300 MHz for the current run. The bench also sets a 1 Tohm shunt on every node, because the floating nodes of the TSPC cell stop the operating point from converging at ss and -40 C (see dtc-bench-cold-start.md).
+
+The maximum time step is 8 ps, which leaves about 0.05 ps of numerical scatter on each code-to-code step. One corner takes 7 to 13 minutes on one thread.
+
+## Open items
+
+- Jitter is estimated at about 0.36 ps rms at code 255, above the 0.2 ps target.
+- The INL is 1.5 ps at the fast and hot crossing and 1.8 ps at the slow and cold crossing, above the 1 ps target. The corners themselves stay under 1 ps.
+- The supply current is about 0.6 mA, above the 0.42 mA in the plan.
+- The dependence of the delay on the previous code has not been measured.
