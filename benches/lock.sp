@@ -5,11 +5,10 @@ lock: the whole loop on transistors at fcw 29.7 with the logic in d_cosim
 
 vdd vdd 0 {vdd}
 
-* start state: the run skips the operating point, which does not converge with the logic's
-* bridges and the ADC's held nodes. model/lockrun.py adds .ic lines for the bias, pump, DTC,
-* converter and reference buffer from their own operating point (benches/lock_start.sp),
-* because the bias takes microseconds to start from a dead supply and the DTC's trip level
-* tens of nanoseconds. The first divider cell is symmetric and needs a nudge.
+* start state: model/lockrun.py adds .ic lines for the bias, pump, DTC, converter and reference
+* buffer from their own operating point (benches/lock_start.sp). Without them the loop's operating
+* point does not converge; with them it does by source stepping. The first divider cell is
+* symmetric and needs a nudge.
 .ic v(xmmd.xc0.qsp)=1.1 v(xmmd.xc0.qsn)=0.8
 
 * start-up kick across the tank, standing in for the device noise that a transient lacks
@@ -65,5 +64,5 @@ aout [d_hold d_sample d_a5 d_a4 d_a3 d_a2 d_a1 d_a0 d_f7 d_f6 d_f5 d_f4 d_f3 d_f
 
 * bridges would otherwise cut the step with trtol=1
 .option xtrtol=7
-.tran 4p {tstop} 0 4p uic
+.tran 4p {tstop} 0 4p
 .end

@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - A beta-multiplier ramp current goes as 1/(mu R^2), and the range fell to 116 ps hot with fast passives.
      - serious
      - Ramp current vbg over rppd with the trip level from the same ladder, so the range goes as R times C.
-     - dtc bench, row dtc_range at the three corners; the crossings wait (pending: corner_crossings).
+     - dtc bench, row dtc_range at the three corners (262.5 ps at its shortest, fast). The two crossings were run once on the DTC bench; the range held there (279 and 392 ps) but the INL reached 1.47 and 1.84 ps, as doc/notes/dtc-crossing-inl.md records.
    * - R7 peaking at the fast corner
      - ADC latency and averaging lift the peaking to 1.4 to 1.6 dB at the fast corner.
      - serious
@@ -56,12 +56,12 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - About 530 transistors at 50 steps a cycle take 31 minutes for 1.0 us.
      - minor
      - Run 0.8 us with a 60-minute time-out.
-     - lock bench; its simulated time, steps and CPU minutes are recorded in the README.
+     - The transistor loop runs at 5 to 8 s of CPU a simulated ns here, so 0.8 us takes well over the 60-minute time-out; the run and its figures are recorded in the README, and the lock rows stay pending.
    * - R10 ADC sample during the pump pulse
      - A 1.0 ns sample lands inside the 1.5 ns pump pulse at the slow corner.
      - minor
      - Sample 2.0 ns after the reference edge.
-     - sar_adc's delayed reference; pfdcp bench slope at 2.0 ns; adc bench sample_delay_ns.
+     - sar_adc's delayed reference opens the switch 1.99 ns after the edge at tt (2.38 slow, 1.68 fast, adc bench); the pump pulse ends by 1.0 ns at slow (pfdcp bench), and the pfdcp bench prints the slope at 2.0 ns (0.52 mV/ps at tt).
    * - R11 gain crossing from ref to fb
      - The gain launched on the rising edge of ref could be captured torn on the coinciding fb edge.
      - minor
@@ -76,7 +76,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The detector kept pumping during band search, so vp moved 0.3 V and bands within 30 MHz all counted 4096.
      - serious
      - A hold input on the detector keeps both flip-flops in reset and both pump switches off; the logic drives it.
-     - pfdcp bench prints pfdcp.hold_offset_mv with ref and fb running. Band search itself: not built yet (pending: sequencer).
+     - Row detector_hold on pfdcp.hold_offset_mv, with ref and fb running (0.01 mV or less at the three corners). Band search itself: not built yet (pending: sequencer).
    * - S2 near-integer gain held for good
      - The gain calibrated cold at 29.003 drifts 2.8% with rppd as the die warms, giving -37 dBc.
      - serious
@@ -91,4 +91,4 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - Seven bits at 0.5 MHz span 2.3 coarse steps and leave 15 MHz for drift instead of 24 MHz.
      - moderate
      - fine[7:0], eight bits, in the bank and the logic.
-     - vco bench vco.fine_span_steps; vco_drift bench for the drift at fixed codes from -40 to 125 C.
+     - vco bench vco.fine_span_steps (3.3 to 4.7 steps); row vco_drift on the drift at fixed codes from -40 to 125 C (4.0 MHz, 9.8 fine LSB at tt) against the 86 LSB left after search error and guard.

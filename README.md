@@ -24,7 +24,30 @@ vestigespur is a fractional-N hybrid PLL for IHP SG13G2 (1.2 V CMOS), the shared
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic with estimated wire loads; nothing is drawn or extracted yet, and no figure comes from the loop model, which is not written. The block figures were made by `signoff run signoff/vestigespur.toml` (its table is build/signoff/vestigespur/spec/table.md), at the three corners of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives).
+
+| figure | limit | tt | slow | fast | source |
+|---|---|---|---|---|---|
+| lowest oscillator frequency, GHz | at most 4.35 | 4.014 | 3.974 | 4.049 | schematic, vco bench |
+| highest oscillator frequency, GHz | at least 4.57 | 4.967 | 5.009 | 4.910 | schematic, vco bench |
+| smallest band overlap, MHz | at least 0 | 62.7 | 53.6 | 70.1 | schematic, vco bench |
+| fine span, coarse steps | at least 1.5 | 3.95 | 3.33 | 4.65 | schematic, vco bench |
+| Kvp at vp = 0.6 V, MHz/V | about 100 | 103.7 | 102.3 | 105.2 | schematic, pfdcp bench |
+| DTC range, ps | at least 230 | 339.1 | 439.0 | 262.5 | schematic, dtc bench |
+| reference spur, dBc | at most -40 | -70.5 | -62.5 | -78.1 | schematic, pfdcp bench |
+| quadrature error, worst of 12 mismatch samples, deg | at most 3 | 2.09 | 2.40 | 1.60 | schematic, quad bench |
+| divide-by-2 highest input frequency, GHz | at least 6.0 (project) | 7.0 or more | 7.0 or more | 7.0 or more | schematic, quad bench |
+| pump mismatch over vp 0.3 to 0.9 V, % | at most 3 (project) | 0.47 | 2.20 | 0.34 | schematic, pfdcp bench |
+| vp against vdd/2 with the detector held, mV | within 10 (project) | 0.00 | 0.01 | 0.00 | schematic, pfdcp bench |
+| ADC code error, LSB | at most 1 (project) | 1 | 2 | 2 | schematic, adc bench (not met at slow and fast) |
+| oscillator drift -40 to 125 C at fixed codes, fine LSB | at most 86 (project) | 9.8 | | | schematic, vco_drift bench |
+
+The rows that are not met yet, and every part of the specification that is not built yet, stand in signoff/pending with their reasons. The jitter, fractional spur, peaking, settling and model-agreement rows need the loop model, which does not exist yet.
+
+### The transistor loop
+
+LOCK_RUN_TEXT
+
 
 ## Running
 
