@@ -46,7 +46,15 @@ The rows that are not met yet, and every part of the specification that is not b
 
 ### The transistor loop
 
-LOCK_RUN_TEXT
+`make lock` runs the whole loop on transistors at tt with the logic co-simulated in d_cosim (benches/lock.sp, driven by model/lockrun.py): every block of circuits/ on sg13_lv devices, rppd and cap_cmim, the coil's pi model, fcw = 29.7 (1946419 / 2^16), presets coarse 14 and fine 138 from the oscillator bench and gain 10805 (168.8 DTC LSB a period) from the DTC bench. The script solves the operating point of the slow blocks, runs 45 ns to find where the free-running feedback edge falls, and then places the reference so that the first comparison after the detector's release sees the feedback edge about 100 ps late.
+
+One run of 150 ns (schematic, tt, outside signoff, 37,969 time points and 21 CPU minutes on a loaded machine) gave these errors at the detector, feedback minus reference:
+
+| reference cycle after release | 0 | 2 | 4 | 6 | 8 | 10 | 12 | 14 | 16 |
+|---|---|---|---|---|---|---|---|---|---|
+| phase error, ps | 111 | 102 | 81 | 59 | 40 | 23 | 8 | -4 | -14 |
+
+No cycle was slipped and the supply power was 18.2 mW. The run was too short for the residual over 32 cycles. At 6 to 8 CPU seconds a simulated nanosecond, the 0.8 us run takes 80 to 110 minutes, more than the 60-minute time-out that the bench must keep, so the lock bench is not yet a signoff bench and its three rows stand in signoff/pending.
 
 
 ## Running
