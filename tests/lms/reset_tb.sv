@@ -28,6 +28,8 @@ module reset_tb;
     logic [31:0] dout;
 
     int unknown_count = 0;
+    logic [55:0] outputs;
+    logic [55:0] unknown_bits = '0;
     int vector_count = 0;
     int hold_errors = 0;
     int failures = 0;
@@ -66,9 +68,13 @@ module reset_tb;
             @(negedge ref_clk);
             if (rst_n === 1'b0 && hold !== 1'b1)
                 hold_errors++;
-            if ($isunknown({p, dtc_code, coarse, fine, dac, sample, hold,
-                            gain, code, code_valid, acquire, gain_at_limit}))
+            outputs = {p, dtc_code, coarse, fine, dac, sample, hold,
+                       gain, code, code_valid, acquire, gain_at_limit};
+            if ($isunknown(outputs))
                 unknown_count++;
+            for (int i = 0; i < 56; i++)
+                if ($isunknown(outputs[i]))
+                    unknown_bits[i] = 1'b1;
             if ({wrapper_hold, dout} !== {hold, sample, dac, fine, coarse, dtc_code, p})
                 vector_count++;
             if (rst_n === 1'b0 && $time > 40.0)
@@ -99,6 +105,7 @@ module reset_tb;
             failures++;
         end
 
+        $display("reset_unknowns = %0d", $countones(unknown_bits));
         $display("failures = %0d", failures);
         if (failures != 0)
             $fatal(1, "reset test failed");
