@@ -41,8 +41,13 @@ Every figure below is from the schematic with estimated wire loads; nothing is d
 | vp against vdd/2 with the detector held, mV | within 10 (project) | 0.00 | 0.01 | 0.00 | schematic, pfdcp bench |
 | ADC code error, LSB | at most 1 (project) | 1 | 2 | 2 | schematic, adc bench (not met at slow and fast) |
 | oscillator drift -40 to 125 C at fixed codes, fine LSB | at most 86 (project) | 9.8 | | | schematic, vco_drift bench |
+| loop logic outputs unknown after reset | at most 0 | 0 | | | RTL in Icarus, logic bench (tests/logic_reset.sh) |
 
 The rows that are not met yet, and every part of the specification that is not built yet, stand in signoff/pending with their reasons. The jitter, fractional spur, peaking, settling and model-agreement rows need the loop model, which does not exist yet.
+
+### The logic
+
+The LMS bench (tests/lms/lms_tb.sv, RTL in Icarus with synthetic converter answers, run by tests/test_lms_bench.py) starts the gain 5% high and 5% low at fractions 1/4, 3/8 and 1/2. In every case the error falls within 1% after 26 to 42 conversions (about 2.4 us) and stays under 0.7% rms. The two planted bugs in tests/faults, a sign flip of the update and a residue paired one cycle off, each drive the gain to a clamp and fail the bench. `yosys` with read_slang synthesises vestigespur_logic to about 2,500 cells with no latch.
 
 ### The transistor loop
 
