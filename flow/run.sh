@@ -1,0 +1,47 @@
+#!/usr/bin/env bash
+# Stock ORFS run of the loop logic, then its three sign-off figures
+set -euo pipefail
+
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+work=$root/build/flow
+log=$work/flow.log
+results=$work/results/ihp-sg13g2/vestigespur_logic/base
+figures=$work/figures.txt
+
+# Yosys's abc hangs with a long TMPDIR
+export TMPDIR=/tmp
+
+rm -rf "$work"
+mkdir -p "$work"
+cd "$work"
+
+if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
+        WORK_HOME="$work" NUM_CORES=2 >"$log" 2>&1; then
+  echo "flow failed, see $log" >&2
+  exit 1
+fi
+
+if ! RESULTS=$results SDC=$root/flow/constraint.sdc FIGURES=$figures \
+        openroad -no_init -exit "$root/flow/figures.tcl" >>"$log" 2>&1; then
+  echo "final checks failed, see $log" >&2
+  exit 1
+fi
+
+read_figure() {
+  local value
+  value=$(awk -v key="$1" '$1 == key { print $2 }' "$figures")
+  if [[ ! $value =~ ^-?[0-9]+(\.[0-9]+)?$ ]]; then
+    echo "no $1 figure in $figures" >&2
+    exit 1
+  fi
+  echo "$value"
+}
+
+drc=$(read_figure drc)
+antenna=$(read_figure antenna)
+setup=$(read_figure setup)
+hold=$(read_figure hold)
+
+echo "route_violations = $((drc + antenna))"
+echo "setup_slack_ns = $setup"
+echo "hold_slack_ns = $hold"

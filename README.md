@@ -42,6 +42,9 @@ Every figure below is from the schematic with estimated wire loads; nothing is d
 | ADC code error, LSB | at most 1 (project) | 1 | 2 | 2 | schematic, adc bench (not met at slow and fast) |
 | oscillator drift -40 to 125 C at fixed codes, fine LSB | at most 86 (project) | 9.8 | | | schematic, vco_drift bench |
 | loop logic outputs unknown after reset | at most 0 | 0 | | | RTL in Icarus, logic bench (tests/logic_reset.sh) |
+| routing and antenna violations of the logic | at most 0 | 0 | | | stock OpenROAD flow, flow bench (flow/run.sh) |
+| worst setup slack, slow and fast with a 5% derate, ns | at least 0 | 0.226 | | | stock OpenROAD flow, flow bench |
+| worst hold slack, slow and fast with a 5% derate, ns | at least 0 | 0.059 | | | stock OpenROAD flow, flow bench |
 
 The rows that are not met yet, and every part of the specification that is not built yet, stand in signoff/pending with their reasons. The jitter, fractional spur, peaking, settling and model-agreement rows need the loop model, which does not exist yet.
 
@@ -81,6 +84,7 @@ make test     # pytest, then a whole `signoff run` of each configuration in sign
 | benches/ | ngspice decks, one a block, and the loop benches |
 | rtl/ | the SystemVerilog logic and its d_cosim wrapper |
 | va/ | the Verilog-A oscillator of the behavioural loop |
+| flow/ | the stock OpenROAD flow of the logic: configuration, constraints and run script |
 | model/ | the lock-run script and its waveform measurement |
 | tests/ | pytest: the measurement, the LMS bench and its planted bugs |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
