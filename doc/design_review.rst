@@ -66,7 +66,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The gain launched on the rising edge of ref could be captured torn on the coinciding fb edge.
      - minor
      - Residue captured and gain launched on the falling edge of ref.
-     - rtl/lms.sv; the flow's setup and hold rows wait (pending: openroad_flow).
+     - rtl/lms.sv; the flow bench times ref and fb as clocks of one period at zero phase with the 5% derate, worst setup 0.226 ns and hold 0.059 ns over slow and fast. The gate-level case with fb moved by 100 ps is not run yet.
    * - R12 residue pairing
      - A residue one cycle late inverts the gradient at fraction one half.
      - minor
