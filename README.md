@@ -74,7 +74,7 @@ make lock     # the main job: the typical-corner transistor lock run
 make test     # pytest, then a whole `signoff run` of each configuration in signoff/
 ```
 
-`.ci/run` installs the Python packages of requirements.txt and calls `make test`, which took about 30 minutes on 8 cores in a clean clone (SIGNOFF OPEN, 17 of 30 rows met, the rest on the pending list). `signoff` is a tool the project needs; it is installed on the machine image and is not part of this repository. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, signoff/pending, which CI prints.
+`.ci/run` installs the Python packages of requirements.txt and calls `make test`, which took about 30 minutes on 8 cores in a clean clone (SIGNOFF OPEN: 17 of 30 row items passed, every other one on the pending list). `signoff` is a tool the project needs; it is installed on the machine image and is not part of this repository. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, signoff/pending, which CI prints.
 
 ## Layout of the repository
 
