@@ -1,4 +1,4 @@
-"""Closed-loop transistor run: a short pre-run places the reference edge, then the measured run."""
+"""Closed-loop transistor run: the slow blocks' operating point as start state, a pre-run that places the reference edge, then the measured run."""
 
 import argparse
 import os
