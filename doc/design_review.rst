@@ -56,7 +56,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - About 530 transistors at 50 steps a cycle take 31 minutes for 1.0 us.
      - minor
      - Run 0.8 us with a 60-minute time-out.
-     - The transistor loop runs at 5 to 8 s of CPU a simulated ns here, so 0.8 us takes well over the 60-minute time-out; the run and its figures are recorded in the README, and the lock rows stay pending.
+     - The transistor loop runs at about 8 s of CPU a simulated ns here, also on an idle machine, so 0.8 us takes well over the 60-minute time-out; the run and its figures are recorded in the README, and the lock rows stay pending.
    * - R10 ADC sample during the pump pulse
      - A 1.0 ns sample lands inside the 1.5 ns pump pulse at the slow corner.
      - minor

@@ -42,6 +42,17 @@ module integral_tb;
 
     int start_sum, end_sum;
 
+    // 64 conversions at one code, then the move of the mean fine code in LSB times direction
+    task automatic step_response(input logic [5:0] level, input int direction, input string what);
+        mean_fine(start_sum);
+        code = level;
+        convert(64);
+        code = 6'd32;
+        convert(4);
+        mean_fine(end_sum);
+        check(what, direction * (end_sum - start_sum) >= 7 * 256 && direction * (end_sum - start_sum) <= 9 * 256);
+    endtask
+
     initial begin
         repeat (3) @(posedge ref_clk);
         rst_n = 1'b1;
@@ -52,24 +63,8 @@ module integral_tb;
         check("acquisition ends inside the window", !acquire);
 
         // a code 8 above mid-scale is a slow oscillator: 8 * 2^-6 = 0.125 LSB less capacitance a conversion
-        mean_fine(start_sum);
-        code = 6'd40;
-        convert(64);
-        code = 6'd32;
-        convert(4);
-        mean_fine(end_sum);
-        check("high code lowers the fine code by 8 LSB in 64 conversions",
-              (start_sum - end_sum) >= 7 * 256 && (start_sum - end_sum) <= 9 * 256);
-
-        // a low code raises it by the same amount
-        mean_fine(start_sum);
-        code = 6'd24;
-        convert(64);
-        code = 6'd32;
-        convert(4);
-        mean_fine(end_sum);
-        check("low code raises the fine code by 8 LSB in 64 conversions",
-              (end_sum - start_sum) >= 7 * 256 && (end_sum - start_sum) <= 9 * 256);
+        step_response(6'd40, -1, "high code lowers the fine code by 8 LSB in 64 conversions");
+        step_response(6'd24, 1, "low code raises the fine code by 8 LSB in 64 conversions");
 
         // the accumulator clamps at the top instead of wrapping
         code = 6'd0;

@@ -62,7 +62,7 @@ One run of 150 ns (schematic, tt, outside signoff, 37,969 time points and 21 CPU
 |---|---|---|---|---|---|---|---|---|---|
 | phase error, ps | 111 | 102 | 81 | 59 | 40 | 23 | 8 | -4 | -14 |
 
-No cycle was slipped and the supply power was 18.2 mW. The run was too short for the residual over 32 cycles. At 6 to 8 CPU seconds a simulated nanosecond, the 0.8 us run takes 80 to 110 minutes, more than the 60-minute time-out that the bench must keep, so the lock bench is not yet a signoff bench and its three rows stand in signoff/pending.
+No cycle was slipped and the supply power was 18.2 mW. The run was too short for the residual over 32 cycles. At about 8 CPU seconds a simulated nanosecond, also on an idle machine, the 0.8 us run takes well over 100 minutes, more than the 60-minute time-out that the bench must keep, so the lock bench is not yet a signoff bench and its three rows stand in signoff/pending.
 
 
 ## Running
