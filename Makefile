@@ -8,16 +8,12 @@ RTL := $(sort $(wildcard rtl/*.sv))
 
 all: logic
 
-logic: $(if $(RTL),build/logic/lock_tt.vvp)
+# the logic as d_cosim loads it; the lock run builds its own with the presets of its pre-runs
+logic: $(if $(RTL),build/logic/cosim_top.vvp)
 
-# lock run at typical: fcw 29.7 (1946419 / 2^16), coarse and fine for 4.455 GHz from the
-# oscillator bench at tt, gain 224.5 ps over the 1.3297 ps DTC LSB at tt (6 fraction bits)
-LOCK_TT_PRESETS = -P cosim_top.FCW=1946419 -P cosim_top.COARSE=14 -P cosim_top.FINE=138 -P cosim_top.GAIN=$(LOCK_TT_GAIN)
-LOCK_TT_GAIN ?= 10805
-
-build/logic/lock_tt.vvp: $(RTL) Makefile
+build/logic/cosim_top.vvp: $(RTL)
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ -s cosim_top $(LOCK_TT_PRESETS) $(RTL)
+	iverilog -g2012 -o $@ -s cosim_top $(RTL)
 
 test: all pytest signoff
 
@@ -27,9 +23,9 @@ pytest:
 signoff:
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-# the whole transistor loop at tt, outside signoff (see signoff/pending for why)
+# the whole transistor loop at tt, as the lock bench runs it
 lock: all
-	python3 -m model.lockrun
+	$(PYTHON) -m model.lockrun
 
 clean:
 	rm -rf build

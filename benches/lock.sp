@@ -6,9 +6,10 @@ lock: the whole loop on transistors at fcw 29.7 with the logic in d_cosim
 vdd vdd 0 {vdd}
 
 * start state: model/lockrun.py adds .ic lines for the bias, pump, DTC, converter and reference
-* buffer from their own operating point (benches/lock_start.sp). Without them the loop's operating
-* point does not converge; with them it does by source stepping. The first divider cell is
-* symmetric and needs a nudge.
+* buffer from their own operating point (benches/lock_start.sp), and builds the logic with the
+* presets of its pre-runs as $LOGIC. Without the .ic lines the loop's operating point does not
+* converge; with them it does by source stepping. The first divider cell is symmetric and needs a
+* nudge.
 .ic v(xmmd.xc0.qsp)=1.1 v(xmmd.xc0.qsn)=0.8
 
 * start-up kick across the tank, standing in for the device noise that a transient lacks
@@ -55,7 +56,7 @@ ain [rst cmp fb ref] [d_rst d_cmp d_fb d_ref] to_digital
 alogic [d_rst d_cmp d_fb d_ref]
 + [d_hold d_sample d_a5 d_a4 d_a3 d_a2 d_a1 d_a0 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0
 +  d_c4 d_c3 d_c2 d_c1 d_c0 d_k7 d_k6 d_k5 d_k4 d_k3 d_k2 d_k1 d_k0 d_p3 d_p2 d_p1 d_p0] loop_logic
-.model loop_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/lock_tt.vvp"] delay=10p
+.model loop_logic d_cosim simulation="ivlng" sim_args=["$LOGIC"] delay=10p
 aout [d_hold d_sample d_a5 d_a4 d_a3 d_a2 d_a1 d_a0 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0
 +  d_c4 d_c3 d_c2 d_c1 d_c0 d_k7 d_k6 d_k5 d_k4 d_k3 d_k2 d_k1 d_k0 d_p3 d_p2 d_p1 d_p0]
 + [hold sample a5 a4 a3 a2 a1 a0 f7 f6 f5 f4 f3 f2 f1 f0 c4 c3 c2 c1 c0 k7 k6 k5 k4 k3 k2 k1 k0 p3 p2 p1 p0] to_analog

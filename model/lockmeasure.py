@@ -45,6 +45,27 @@ def rising_edges(time, value, threshold):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def mean_frequency(edges):
+    """Mean frequency of a run of rising edges, from the first to the last."""
+    if len(edges) < 3:
+        raise WaveformError(f"{len(edges)} edges are too few for a frequency")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def outputs_toggling(time, waves, vdd, frequency, start, tolerance=0.01):
+    """How many of the waves rise at the given frequency, within the tolerance, after start."""
+    span = time[-1] - start
+    if span * frequency < 10:
+        raise WaveformError(f"{span * 1e9:.3g} ns after the start is too short to count edges")
+    good = 0
+    for wave in waves:
+        edges = rising_edges(time, wave, vdd / 2)
+        count = np.count_nonzero(edges >= start)
+        if abs(count - span * frequency) <= tolerance * span * frequency + 1:
+            good += 1
+    return good
+
+
 def phase_errors(ref_edges, fb_edges, settle_cycles=10):
     """Per-cycle error (fb minus ref, positive when the feedback is late) and slips after the settling cycles.
 

@@ -1,6 +1,7 @@
-"""Closed-loop transistor run: the slow blocks' operating point as start state, a pre-run that places the reference edge, then the measured run."""
+"""Closed-loop transistor run: start state, pre-runs that measure the free-running oscillator, then the measured run."""
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -13,10 +14,23 @@ import numpy as np
 from model import lockmeasure
 
 ROOT = Path(__file__).resolve().parent.parent
-PERIOD = 1 / 150e6
+REFERENCE = 150e6
+PERIOD = 1 / REFERENCE
+
+# design presets: fcw 29.7 and the DTC gain of 168.8 LSB a period (224.5 ps over the 1.3297 ps LSB
+# of the dtc bench at tt, 6 fraction bits); coarse and fine are where the pre-runs start looking
+FCW = 1946419
+GAIN = 10805
+COARSE = 14
+FINE = 138
+
+# the fine bank's span in codes, and roughly one coarse step in fine codes
+FINE_LOW, FINE_HIGH = 16, 239
+COARSE_STEP_FINE = 64
+PRERUN_STEP = 8
 
 
-def deck(body, header, netlist, params, control, extra=()):
+def deck(body, header, netlist, params, control, extra=(), logic=None):
     """The bench body with the corner's header and cells, its parameters set, extra lines and a control block."""
     lines = [f"* {os.path.basename(body)} at {params}", f".include {header}", f".include {netlist}"]
     for line in Path(body).read_text().splitlines()[1:]:
@@ -27,6 +41,10 @@ def deck(body, header, netlist, params, control, extra=()):
             line = re.sub(r"(\w+)\s*=\s*(\S+)", lambda m: f"{m[1]}={params.get(m[1], m[2])}", line)
         if re.match(r"\s*\.end\s*$", line, re.I):
             continue
+        if "$LOGIC" in line:
+            if logic is None:
+                raise RuntimeError(f"{body}: the deck needs a logic image")
+            line = line.replace("$LOGIC", str(logic))
         lines.append(line.replace("$ROOT", str(ROOT)))
     lines += [*extra, ".control", "set num_threads=1", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -37,10 +55,24 @@ def transient(probes, wave):
             f"wrdata {wave} {' '.join(probes)}"]
 
 
+def build_logic(folder, name, coarse, fine, fraction=0):
+    """The logic for d_cosim, with the presets of this run."""
+    image = Path(folder) / f"{name}.vvp"
+    presets = {"FCW": FCW, "COARSE": coarse, "FINE": fine, "FRACTION": fraction, "GAIN": GAIN}
+    command = ["iverilog", "-g2012", "-o", str(image), "-s", "cosim_top"]
+    for key, value in presets.items():
+        command += ["-P", f"cosim_top.{key}={value}"]
+    command += [str(path) for path in sorted((ROOT / "rtl").glob("*.sv"))]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode:
+        raise RuntimeError(f"iverilog failed: {done.stderr.strip()}")
+    return image
+
+
 def start_state(header, netlist, folder, minutes):
     """.ic lines for the slow-settling blocks, from their operating point at this corner."""
     text = deck(str(ROOT / "benches/lock_start.sp"), header, netlist, {}, ["op", "print all > start_op.txt"])
-    simulate(text, folder, "start", minutes)
+    finish(launch(text, folder, "start"), minutes)
     lines = []
     for line in Path(folder, "start_op.txt").read_text().splitlines():
         match = re.match(r"\s*([\w.]+)\s*=\s*(\S+)\s*$", line)
@@ -55,20 +87,31 @@ def start_state(header, netlist, folder, minutes):
     return lines
 
 
-def simulate(text, folder, name, minutes):
+def launch(text, folder, name):
     path = Path(folder) / f"{name}.sp"
     path.write_text(text)
-    log = Path(folder) / f"{name}.log"
-    start = time.time()
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
-                              timeout=minutes * 60)
-    output = log.read_text(errors="replace")
+    log = open(Path(folder) / f"{name}.log", "w")
+    process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    return name, process, log, time.time(), Path(folder) / f"{name}.log"
+
+
+def finish(run, minutes):
+    """Wait for an ngspice run; its output and CPU seconds, or an error on any failure."""
+    name, process, log, start, path = run
+    try:
+        process.wait(timeout=max(1, minutes * 60 - (time.time() - start)))
+    except subprocess.TimeoutExpired:
+        process.kill()
+        raise RuntimeError(f"{name}: ngspice ran out of time")
+    finally:
+        log.close()
+    output = path.read_text(errors="replace")
     bad = [line for line in output.splitlines()
            if re.search(r"^\s*(Error|ERROR|Fatal)|Timestep too small|simulation\(s\) aborted|Unable to open", line)]
-    if done.returncode or bad:
-        raise RuntimeError(f"{name}: ngspice failed ({done.returncode}): {'; '.join(bad[:3])}")
-    return output, time.time() - start
+    if process.returncode or bad:
+        raise RuntimeError(f"{name}: ngspice failed ({process.returncode}): {'; '.join(bad[:3])}")
+    cpu = re.search(r"(?m)^\s*Total analysis time \(seconds\)\s*=\s*([\d.]+)", output)
+    return output, float(cpu[1]) if cpu else time.time() - start
 
 
 def typical_setup(folder):
@@ -89,14 +132,32 @@ def typical_setup(folder):
     return str(header), str(netlist)
 
 
+def prerun_edges(path, vdd):
+    """Oscillator frequency while the detector is held, and the feedback edges before its release."""
+    wave = lockmeasure.load_wave(path, ["v(ref)", "v(fb)", "v(hold)", "v(outp)", "v(outn)"])
+    times = wave["time"]
+    released = lockmeasure.rising_edges(times, vdd - wave["v(hold)"], vdd / 2)
+    end = released[0] if len(released) else times[-1]
+    tank = lockmeasure.rising_edges(times, wave["v(outp)"] - wave["v(outn)"], 0)
+    # the last half of the held stretch, after the tank's start-up
+    frequency = lockmeasure.mean_frequency(tank[(tank > end / 2) & (tank < end)])
+    fb_edges = lockmeasure.rising_edges(times, wave["v(fb)"], vdd / 2)
+    ref_edges = lockmeasure.rising_edges(times, wave["v(ref)"], vdd / 2)
+    return frequency, fb_edges[fb_edges < end], ref_edges
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--body", default=str(ROOT / "benches/lock.sp"))
-    parser.add_argument("--stop", type=float, default=800e-9)
-    parser.add_argument("--error", type=float, default=100e-12, help="feedback late by this much at the start, s")
+    parser.add_argument("--stop", type=float, default=300e-9)
+    parser.add_argument("--error", type=float, default=30e-12, help="feedback late by this much at the start, s")
     parser.add_argument("--prerun", type=float, default=45e-9)
-    parser.add_argument("--minutes", type=float, default=60)
+    parser.add_argument("--minutes", type=float, default=58, help="for the whole run")
     args = parser.parse_args(argv)
+    begun = time.time()
+
+    def left():
+        return args.minutes - (time.time() - begun) / 60
 
     folder = os.path.abspath(os.environ.get("SIGNOFF_DIR", "build/lockrun"))
     os.makedirs(folder, exist_ok=True)
@@ -105,50 +166,103 @@ def main(argv=None):
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     if not header or not netlist:
         header, netlist = typical_setup(folder)
-    probes = ["v(ref)", "v(fb)", "i(vdd)"]
+    target = FCW / 2**16 * REFERENCE
 
-    start = start_state(header, netlist, folder, args.minutes)
+    start = start_state(header, netlist, folder, left())
 
-    # pre-run: where does the free-running feedback edge fall
-    text = deck(args.body, header, netlist, {"tstop": f"{args.prerun:g}", "tref": "0"},
-                transient([*probes, "v(hold)"], "prerun.txt"), start)
-    simulate(text, folder, "prerun", args.minutes)
-    wave = lockmeasure.load_wave(os.path.join(folder, "prerun.txt"), ["v(ref)", "v(fb)", "v(hold)"])
-    ref_edges = lockmeasure.rising_edges(wave["time"], wave["v(ref)"], vdd / 2)
-    released = lockmeasure.rising_edges(wave["time"], vdd - wave["v(hold)"], vdd / 2)
-    fb_edges = lockmeasure.rising_edges(wave["time"], wave["v(fb)"], vdd / 2)
-    if len(released):
-        fb_edges = fb_edges[fb_edges < released[0]]
-    if len(fb_edges) < 3 or len(ref_edges) < 2:
-        print(f"error: pre-run gave {len(fb_edges)} feedback edges before the detector's release "
-              f"and {len(ref_edges)} reference edges", file=sys.stderr)
+    # Pre-runs: the same deck with the same step, detector held, at two fine codes. The tank
+    # frequency is linear enough in the code over a few LSB to place the preset by interpolation,
+    # and the feedback edges move with it.
+    coarse, fine = COARSE, FINE
+    for attempt in range(3):
+        runs = []
+        for name, code in (("prerun_a", fine), ("prerun_b", fine + PRERUN_STEP)):
+            logic = build_logic(folder, name, coarse, code)
+            text = deck(args.body, header, netlist, {"tstop": f"{args.prerun:g}", "tref": "0"},
+                        transient(["v(ref)", "v(fb)", "v(hold)", "v(outp)", "v(outn)"], f"{name}.txt"),
+                        start, logic)
+            runs.append(launch(text, folder, name))
+        for run in runs:
+            finish(run, left())
+        (f_a, fb_a, ref_a), (f_b, fb_b, _) = (prerun_edges(os.path.join(folder, f"{name}.txt"), vdd)
+                                              for name in ("prerun_a", "prerun_b"))
+        lsb = (f_a - f_b) / PRERUN_STEP
+        if not lsb > 0:
+            print(f"error: the fine bank moves the tank by {-lsb / 1e6:.4g} MHz a code the wrong way",
+                  file=sys.stderr)
+            return 1
+        preset = fine + (f_a - target) / lsb
+        print(f"prerun {attempt}: coarse {coarse}, fine {fine} gives {f_a / 1e9:.6f} GHz, "
+              f"{lsb / 1e6:.4f} MHz a fine code, preset {preset:.3f}", file=sys.stderr)
+        if FINE_LOW <= preset <= FINE_HIGH:
+            break
+        # larger codes on either bank lower the frequency
+        coarse += round((preset - (FINE_LOW + FINE_HIGH) / 2) / COARSE_STEP_FINE)
+        if not 0 <= coarse <= 31:
+            print(f"error: no coarse band holds {target / 1e9:.4f} GHz", file=sys.stderr)
+            return 1
+        fine = (FINE_LOW + FINE_HIGH) // 2
+    else:
+        print(f"error: fine preset {preset:.2f} outside {FINE_LOW} to {FINE_HIGH} after three pre-runs",
+              file=sys.stderr)
         return 1
 
+    whole = math.floor(preset)
+    fraction = min(round((preset - whole) * 2**16), 2**16 - 1)
+
     # The reference source moves so that its buffered edge comes the chosen error ahead of the last
-    # feedback edge of the pre-run; the buffer's delay is the pre-run's, with the source edge 0.1 ns in.
-    buffer_delay = ref_edges[0] - 0.1e-9
-    tref = (fb_edges[-1] - args.error - buffer_delay - 0.1e-9) % PERIOD
+    # feedback edge before the release, as it falls at the preset; later feedback edges come a
+    # reference period apart. The buffer's delay is the pre-run's, with the source edge 0.1 ns in.
+    count = min(len(fb_a), len(fb_b))
+    if count < 3 or len(ref_a) < 2:
+        print(f"error: pre-runs gave {count} feedback edges before the detector's release", file=sys.stderr)
+        return 1
+    weight = (preset - fine) / PRERUN_STEP
+    fb_last = fb_a[count - 1] + weight * (fb_b[count - 1] - fb_a[count - 1])
+    buffer_delay = ref_a[0] - 0.1e-9
+    tref = (fb_last - args.error - buffer_delay - 0.1e-9) % PERIOD
 
     # measured run
+    logic = build_logic(folder, "lock", coarse, whole, fraction)
+    probes = ["v(ref)", "v(fb)", "i(vdd)", "v(hold)", "v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)"]
     text = deck(args.body, header, netlist, {"tstop": f"{args.stop:g}", "tref": f"{tref:.6e}"},
-                transient(probes, "lock.txt"), start)
-    output, seconds = simulate(text, folder, "lock", args.minutes)
+                transient(probes, "lock.txt"), start, logic)
+    output, seconds = finish(launch(text, folder, "lock"), left())
     try:
         figures, errors = lockmeasure.measure(os.path.join(folder, "lock.txt"), args.stop, vdd,
                                               ref="v(ref)", fb="v(fb)", supply="i(vdd)")
+        wave = lockmeasure.load_wave(os.path.join(folder, "lock.txt"), ["v(ref)", *probes[3:]])
+        released = lockmeasure.rising_edges(wave["time"], vdd - wave["v(hold)"], vdd / 2)
+        if not len(released):
+            raise lockmeasure.WaveformError("the detector was never released")
+        outputs = lockmeasure.outputs_toggling(
+            wave["time"], [wave[name] for name in probes[4:]], vdd, target / 2, released[0])
     except lockmeasure.WaveformError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     np.savetxt(os.path.join(folder, "lock_errors_ps.txt"), errors * 1e12, fmt="%.4f")
+    ref_edges = lockmeasure.rising_edges(wave["time"], wave["v(ref)"], vdd / 2)
+    first = int(np.searchsorted(ref_edges, released[0]))
     points = re.search(r"(?m)^\s*Transient timepoints\s*=\s*(\d+)", output)
-    print(f"initial_error_ps = {errors[0] * 1e12:.4g}")
+
+    print(f"coarse = {coarse}")
+    print(f"fine_preset = {preset:.4f}")
+    print(f"prerun_ghz = {f_a / 1e9:.6f}")
+    print(f"fine_lsb_mhz = {lsb / 1e6:.4f}")
+    print(f"initial_error_ps = {errors[first] * 1e12:.4g}")
     for name in ("slips", "residual_ps", "mean_error_ps", "power_mw", "cycles"):
         print(f"{name} = {figures[name]:.6g}")
+    print(f"outputs_toggling = {outputs}")
     print(f"cpu_minutes = {seconds / 60:.4g}")
+    print(f"bench_minutes = {(time.time() - begun) / 60:.4g}")
     if points:
         print(f"timepoints = {points[1]}")
-    return 0
+    return 0 if outputs == 4 else 1
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except RuntimeError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -25,6 +25,7 @@ module cosim_top #(
     parameter logic [20:0] FCW        = 21'd1933312,
     parameter logic [4:0]  COARSE     = 5'd16,
     parameter logic [7:0]  FINE       = 8'd128,
+    parameter logic [15:0] FRACTION   = 16'd0,
     parameter logic [13:0] GAIN       = 14'd10752,
     parameter int          STEP_SHIFT = 0
 ) (
@@ -41,7 +42,7 @@ module cosim_top #(
     logic        sample;
 
     vestigespur_logic #(
-        .COARSE(COARSE), .FINE(FINE), .GAIN(GAIN), .STEP_SHIFT(STEP_SHIFT)
+        .COARSE(COARSE), .FINE(FINE), .FRACTION(FRACTION), .GAIN(GAIN), .STEP_SHIFT(STEP_SHIFT)
     ) logic_core (
         .ref_clk(din[0]), .fb(din[1]), .cmp(din[2]), .rst_n(din[3]),
         .fcw(FCW),

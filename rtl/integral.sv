@@ -6,7 +6,8 @@
 // The fine code is the accumulator's integer part, and a first-order dither
 // of the fraction toggles its LSB at the reference rate.
 module integral #(
-    parameter logic [7:0] FINE = 8'd128
+    parameter logic [7:0]  FINE     = 8'd128,
+    parameter logic [15:0] FRACTION = 16'd0
 ) (
     input  logic       ref_clk,
     input  logic       rst_n,
@@ -90,7 +91,7 @@ module integral #(
     // clamped accumulator
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n)
-            accumulator <= {FINE, {FRACTION_BITS{1'b0}}};
+            accumulator <= {FINE, FRACTION, 2'b00};
         else if (update) begin
             if (sum < 0)
                 accumulator <= '0;

@@ -4,6 +4,7 @@
 module vestigespur_logic #(
     parameter logic [4:0]  COARSE     = 5'd16,
     parameter logic [7:0]  FINE       = 8'd128,
+    parameter logic [15:0] FRACTION   = 16'd0,
     parameter logic [13:0] GAIN       = 14'd10752,
     parameter int          STEP_SHIFT = 0
 ) (
@@ -74,7 +75,7 @@ module vestigespur_logic #(
         .sample(sample), .dac(dac), .code(code), .code_valid(code_valid)
     );
 
-    integral #(.FINE(FINE)) integrator (
+    integral #(.FINE(FINE), .FRACTION(FRACTION)) integrator (
         .ref_clk(ref_clk), .rst_n(ref_rst_n), .code(code), .code_valid(code_valid),
         .latest(latest), .code_sum(code_sum), .sum_valid(sum_valid),
         .fine(fine), .acquire(acquire)

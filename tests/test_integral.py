@@ -11,4 +11,4 @@ def test_integral_bench(tmp_path):
     done = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, done.stdout[-2000:]
     assert "failures = 0" in done.stdout
-    assert done.stdout.count("PASS") == 6
+    assert done.stdout.count("PASS") == 8

@@ -110,3 +110,32 @@ def test_main_prints_figures_and_fails_without_file(tmp_path, monkeypatch, capsy
     assert lm.main(["wave.txt", "--stop", "3.9e-7"]) == 0
     out = capsys.readouterr().out
     assert "slips = 0" in out and "mean_error_ps = 7" in out
+
+
+def sine(time, frequency, phase=0.0):
+    return np.sin(2 * np.pi * frequency * time + phase)
+
+
+def test_frequency_of_a_known_tone():
+    time = np.arange(0, 20e-9, 4e-12)
+    edges = lm.rising_edges(time, sine(time, 4.455e9, 0.3), 0)
+    assert lm.mean_frequency(edges) == pytest.approx(4.455e9, rel=2e-5)
+    assert lm.mean_frequency(lm.rising_edges(time, sine(time, 2 * 4.455e9), 0)) == pytest.approx(
+        8.91e9, rel=2e-5)
+
+
+def test_frequency_needs_edges():
+    with pytest.raises(lm.WaveformError):
+        lm.mean_frequency(np.array([1e-9, 2e-9]))
+
+
+def test_outputs_toggling_counts_each_wave(tmp_path):
+    time = np.arange(0, 60e-9, 4e-12)
+    good = VDD / 2 * (1 + sine(time, 2.2e9))
+    stuck = np.full_like(time, VDD / 2 + 0.01)
+    half = VDD / 2 * (1 + sine(time, 1.1e9))
+    assert lm.outputs_toggling(time, [good, good, good, good], VDD, 2.2e9, 5e-9) == 4
+    assert lm.outputs_toggling(time, [good, stuck, good, half], VDD, 2.2e9, 5e-9) == 2
+    assert lm.outputs_toggling(time, [half, good, stuck, good], VDD, 2.2e9, 5e-9) == 2
+    with pytest.raises(lm.WaveformError):
+        lm.outputs_toggling(time, [good], VDD, 2.2e9, 59e-9)

@@ -13,6 +13,15 @@ module integral_tb;
         .ref_clk(ref_clk), .rst_n(rst_n), .code(code), .code_valid(code_valid), .latest(latest),
         .code_sum(code_sum), .sum_valid(sum_valid), .fine(fine), .acquire(acquire));
 
+    // a second path preset a quarter LSB above its fine code
+    logic [5:0] latest_q;
+    logic [7:0] code_sum_q, fine_q;
+    logic sum_valid_q, acquire_q;
+
+    integral #(.FINE(8'd100), .FRACTION(16'h4000)) quarter (
+        .ref_clk(ref_clk), .rst_n(rst_n), .code(code), .code_valid(code_valid), .latest(latest_q),
+        .code_sum(code_sum_q), .sum_valid(sum_valid_q), .fine(fine_q), .acquire(acquire_q));
+
     always #3.333 ref_clk = ~ref_clk;
 
     task automatic convert(input int count);
@@ -61,6 +70,19 @@ module integral_tb;
         convert(8);
         check("mid-scale holds the preset", fine == 8'd100);
         check("acquisition ends inside the window", !acquire);
+
+        // the preset fraction dithers the fine code between 100 and 101 to a mean of 100.25
+        begin
+            int quarter_sum = 0;
+            bit quarter_in_range = 1;
+            repeat (256) begin
+                @(posedge ref_clk);
+                quarter_sum += fine_q;
+                quarter_in_range &= (fine_q == 8'd100 || fine_q == 8'd101);
+            end
+            check("preset fraction gives its mean", quarter_sum == 100 * 256 + 64);
+            check("preset fraction toggles one LSB", quarter_in_range);
+        end
 
         // a code 8 above mid-scale is a slow oscillator: 8 * 2^-6 = 0.125 LSB less capacitance a conversion
         step_response(6'd40, -1, "high code lowers the fine code by 8 LSB in 64 conversions");
