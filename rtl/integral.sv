@@ -29,7 +29,7 @@ module integral #(
     localparam logic [WIDTH-1:0] TOP = '1;
 
     logic [5:0]       history [3];
-    logic [1:0]       fill;
+    logic             primed;
     logic [WIDTH-1:0] accumulator;
     logic [15:0]      dither;
 
@@ -44,14 +44,22 @@ module integral #(
     assign latest = history[0];
 
     // last four codes and their sum
+    // The first conversion after reset fills the whole history, so the
+    // average is a real one from the start and the gear can judge it at once.
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             for (int i = 0; i < 3; i++)
                 history[i] <= 6'd32;
             code_sum  <= 8'd128;
             sum_valid <= 1'b0;
+            primed    <= 1'b0;
         end else begin
-            if (code_valid) begin
+            if (code_valid && !primed) begin
+                for (int i = 0; i < 3; i++)
+                    history[i] <= code;
+                code_sum <= {code, 2'b00};
+                primed   <= 1'b1;
+            end else if (code_valid) begin
                 history[0] <= code;
                 history[1] <= history[0];
                 history[2] <= history[1];
@@ -63,6 +71,8 @@ module integral #(
     end
 
     // integral step, with the acquisition gear
+    // The raised gain only serves while the converter is saturated, so an
+    // average inside the window takes the normal gain and ends the gear.
     assign deviation = $signed({1'b0, code_sum}) - 9'sd128;
     assign in_window = (code_sum >= 8'd4) && (code_sum <= 8'd251);
     // A high code means a slow oscillator, and a larger fine code adds
@@ -71,17 +81,14 @@ module integral #(
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
-            fill    <= '0;
             acquire <= 1'b1;
             step    <= '0;
             update  <= 1'b0;
         end else begin
             if (sum_valid) begin
-                step <= acquire ? (WIDTH + 2)'(deviation) <<< 14
-                                : (WIDTH + 2)'(deviation) <<< 10;
-                if (fill != 2'd3)
-                    fill <= fill + 2'd1;
-                else if (in_window)
+                step <= (acquire && !in_window) ? (WIDTH + 2)'(deviation) <<< 14
+                                                : (WIDTH + 2)'(deviation) <<< 10;
+                if (in_window)
                     acquire <= 1'b0;
             end
             update <= sum_valid;
