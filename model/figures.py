@@ -21,8 +21,9 @@ CALIBRATION = 45000
 RETURN_SETTLE = 30000
 RECORD_LEAST = 300000
 SPUR_PERIODS = 25
-# gain averaged over about 32 conversions when judging its settling
-SETTLE_SMOOTH = 272
+# LMS settling is judged on the mean gain of several seeds, which keeps its trajectory and drops the
+# step noise of about 1% that a single run carries
+SETTLE_SEEDS = 8
 
 # near-integer words calibrate at a helper word 2^-4 toward mid-range
 NEAR_INTEGER = 1 << 10
@@ -95,13 +96,22 @@ def word_figures(params, fcw, ripple_phase=0.0, seed=1):
     fundamental = fundamental_hz(fcw)
     spur_hz, spur = measure.spur_dbc(output, loop.REFERENCE_HZ, carrier, 0.8 * fundamental, JITTER_HIGH_HZ)
     calibration = result.gain[LMS_START:CALIBRATION].astype(float)
-    times = np.arange(len(calibration)) * loop.REFERENCE_PERIOD
-    settle = measure.settle_time(times, calibration, smooth=SETTLE_SMOOTH)
     target = loop.ideal_gain(params, helper_word(fcw) or fcw)
     return {
-        "jitter_s": jitter, "spur_dbc": spur, "spur_hz": spur_hz, "settle_s": settle,
+        "jitter_s": jitter, "spur_dbc": spur, "spur_hz": spur_hz,
         "gain_error": measure.converged_error(calibration, target), "at_limit": bool(result.at_limit[first:].any()),
     }
+
+
+def settle_figure(params, fcw, seeds=SETTLE_SEEDS):
+    """Time from the LMS start until the mean gain over the seeds stays within 1% of its final value."""
+    traces = []
+    for seed in range(1, seeds + 1):
+        result, _ = calibrated_run(params, fcw, seed=100 + seed, noise=loop.Noise())
+        traces.append(result.gain[LMS_START:CALIBRATION])
+    mean = np.mean(traces, axis=0)
+    times = np.arange(len(mean)) * loop.REFERENCE_PERIOD
+    return measure.settle_time(times, mean)
 
 
 def transfer(params, kvp=None, seed=3):
@@ -126,17 +136,21 @@ def transfer(params, kvp=None, seed=3):
 def corner_figures(params, ratios=SWEEP_RATIOS, phases=RIPPLE_PHASES, report=None):
     """The bench's figures, worst over the word sweep, the ripple phases and the Kvp spread."""
     params = loop.check_parameters(params)
-    worst = {"jitter_s": 0.0, "spur_dbc": -np.inf, "settle_s": 0.0}
+    worst = {"jitter_s": 0.0, "spur_dbc": -np.inf}
+    settle = 0.0
     for ratio in ratios:
         fcw = loop.word(ratio)
+        word_settle = settle_figure(params, fcw)
+        settle = max(settle, word_settle)
+        if report:
+            report(f"word {ratio:.6f}: LMS settling {word_settle * 1e6:.2f} us")
         for phase in phases:
             figures = word_figures(params, fcw, phase)
             if figures["at_limit"]:
                 raise loop.ModelError(f"the gain sits at a clamp at word {ratio}, ripple phase {phase:.2f}")
             if report:
                 report(f"word {ratio:.6f} ripple phase {phase:.2f}: jitter {figures['jitter_s'] * 1e12:.3f} ps, "
-                       f"spur {figures['spur_dbc']:.1f} dBc at {figures['spur_hz'] / 1e3:.1f} kHz, "
-                       f"settling {figures['settle_s'] * 1e6:.2f} us, gain error {figures['gain_error'] * 100:+.2f}%")
+                       f"spur {figures['spur_dbc']:.1f} dBc at {figures['spur_hz'] / 1e3:.1f} kHz, gain error {figures['gain_error'] * 100:+.2f}%")
             for key in worst:
                 worst[key] = max(worst[key], figures[key])
     peaking = 0.0
@@ -154,5 +168,5 @@ def corner_figures(params, ratios=SWEEP_RATIOS, phases=RIPPLE_PHASES, report=Non
         "frac_spur_dbc": worst["spur_dbc"],
         "jtf_peaking_db": peaking,
         "bandwidth_mhz": bandwidth / 1e6,
-        "lms_settle_us": worst["settle_s"] * 1e6,
+        "lms_settle_us": settle * 1e6,
     }

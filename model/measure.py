@@ -118,22 +118,14 @@ def bandwidth_hz(frequencies, gains):
     return float(10 ** (logs[0] + fraction * (logs[1] - logs[0])))
 
 
-def settle_time(times, values, tolerance=0.01, tail=0.2, smooth=1):
+def settle_time(times, values, tolerance=0.01, tail=0.2):
     """Time after which values stay within tolerance (relative) of their final value.
 
-    The final value is the mean over the last `tail` of the record, which must itself stay inside.
-    A centred running mean over `smooth` samples is taken first, so that the LMS's own step noise
-    does not count as unsettled."""
+    The final value is the mean over the last `tail` of the record, which must itself stay inside."""
     times = check_sequence(times, 16, "times")
     values = check_sequence(values, 16, "values")
     if len(times) != len(values) or np.any(np.diff(times) <= 0):
         raise MeasureError("settling needs rising times and as many values")
-    if not 1 <= smooth <= len(values) // 4:
-        raise MeasureError(f"a running mean of {smooth} samples does not fit {len(values)} samples")
-    if smooth > 1:
-        kept = slice(smooth // 2, len(values) - (smooth - 1 - smooth // 2))
-        values = np.convolve(values, np.ones(smooth) / smooth, mode="valid")
-        times = times[kept]
     last = max(2, int(len(values) * tail))
     final = values[-last:].mean()
     if final == 0:
