@@ -449,3 +449,18 @@ def _loop(
         if white_step > 0.0:
             phase += white_step * np.random.normal()
         x = x * decay + values_at_end
+
+
+def phase_error_response(params, *, phase_error, fine, fraction, coarse, gain, fcw, cycles,
+                         step_cycle=0, phase_step=0.0, frequency_step=0.0, fine_lock=None, coarse_lock=None,
+                         fcw_lock=None, vp=None, hold_cycles=0, noise=False, seed=1):
+    """Per-cycle phase error at the detector (fb minus ref, s) from a start state, for the comparison
+    with the transistor loop. A phase step delays the reference edges, a frequency step raises the
+    oscillator's free-running frequency, both from step_cycle on. The LMS runs from the start."""
+    run = Run(
+        cycles=cycles, fcw=fcw, fine=fine, fraction=fraction, coarse=coarse, gain=gain, phase_error=phase_error,
+        vp=vp, fcw_lock=fcw_lock, fine_lock=fine_lock, coarse_lock=coarse_lock, hold_cycles=hold_cycles,
+        step_cycle=step_cycle, phase_step=phase_step, frequency_step=frequency_step,
+        noise=Noise() if noise else Noise.off(), seed=seed,
+    )
+    return simulate(params, run).error

@@ -1,0 +1,131 @@
+import importlib.util
+import json
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import figures
+from model import loop
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def plan_parameters():
+    with open(ROOT / "tests/cases/model_params_plan.json") as handle:
+        params = json.load(handle)
+    params.pop("_note")
+    return params
+
+
+def lms_run(module, params, ratio, preset_ratio, cycles=45000):
+    fcw = module.word(ratio)
+    ideal = module.ideal_gain(params, fcw)
+    run = module.Run(cycles=cycles, fcw=fcw, gain=int(round(ideal * preset_ratio)), lms_on=1500, seed=5)
+    result = module.simulate(params, run)
+    return result, result.gain[-cycles // 5:].mean() / ideal - 1
+
+
+@pytest.mark.parametrize("fraction", [1 / 4, 3 / 8, 1 / 2])
+@pytest.mark.parametrize("preset", [1.2, 0.8])
+def test_lms_converges_from_20_percent(fraction, preset):
+    result, error = lms_run(loop, plan_parameters(), 29 + fraction, preset)
+    assert not result.at_limit.any()
+    assert abs(error) < 0.015
+
+
+def load_patched(tmp_path, patch):
+    copy = tmp_path / "copy"
+    (copy / "model").mkdir(parents=True)
+    shutil.copy(ROOT / "model/loop.py", copy / "model/loop.py")
+    subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(ROOT / patch)], check=True, capture_output=True)
+    spec = importlib.util.spec_from_file_location("patched_loop", copy / "model/loop.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_planted_lms_sign_flip_diverges(tmp_path):
+    patched = load_patched(tmp_path, "tests/faults/model_lms_sign_flip.patch")
+    result, error = lms_run(patched, plan_parameters(), 29.375, 1.2, cycles=15000)
+    assert result.at_limit.any() or abs(error) > 0.1
+
+
+def test_missing_key_is_an_error():
+    params = plan_parameters()
+    del params["kvp"]
+    with pytest.raises(loop.ModelError, match="kvp"):
+        loop.check_parameters(params)
+
+
+@pytest.mark.parametrize("key, value", [
+    ("icp_up", float("nan")), ("r_prop", -1.0), ("dtc_inl", [0.0, 1e-12]), ("osc_pn_1mhz", 3.0), ("kvp", "fast"),
+])
+def test_bad_values_are_errors(key, value):
+    params = plan_parameters()
+    params[key] = value
+    with pytest.raises(loop.ModelError):
+        loop.check_parameters(params)
+
+
+def test_unknown_key_is_an_error():
+    params = plan_parameters()
+    params["kvp_typo"] = 1.0
+    with pytest.raises(loop.ModelError, match="kvp_typo"):
+        loop.check_parameters(params)
+
+
+def test_word_out_of_range_is_an_error():
+    with pytest.raises(loop.ModelError):
+        loop.simulate(plan_parameters(), loop.Run(cycles=10, fcw=loop.FCW_MAX + 1))
+
+
+def response(**changes):
+    params = plan_parameters()
+    fcw = loop.word(29.7)
+    settings = dict(phase_error=0.0, fine=128, fraction=0, coarse=14, gain=loop.ideal_gain(params, fcw),
+                    fcw=fcw, cycles=600)
+    settings.update(changes)
+    return loop.phase_error_response(params, **settings)
+
+
+@pytest.mark.parametrize("start", [30e-12, -30e-12])
+def test_start_error_is_seen_and_pulled_in(start):
+    error = response(phase_error=start)
+    assert error[0] == pytest.approx(start, abs=0.5e-12)
+    # the proportional path alone takes about 8% a cycle
+    assert 0.55 < error[5] / start < 0.85
+    assert abs(error[-100:].mean()) < 1e-12
+
+
+def test_late_reference_reads_as_early_feedback():
+    error = response(step_cycle=200, phase_step=20e-12)
+    assert error[200] == pytest.approx(-20e-12, abs=2e-12)
+    assert abs(error[-100:].mean()) < 1e-12
+
+
+def test_faster_oscillator_reads_as_early_feedback():
+    error = response(step_cycle=200, frequency_step=1e6, cycles=3000)
+    # one cycle at 1 MHz more gains 1e6 / f_osc of a reference period
+    expected = -1e6 / (29.7 * 150e6) / 150e6
+    assert error[201] - error[200] == pytest.approx(expected, rel=0.3)
+    assert error[220] < -5e-12
+    assert abs(error[-200:].mean()) < 1e-12
+
+
+def test_helper_words():
+    assert figures.helper_word(loop.word(29 + 2 ** -9)) == loop.word(29 + 2 ** -9) + 4096
+    assert figures.helper_word(loop.word(30 - 2 ** -9)) == loop.word(30 - 2 ** -9) - 4096
+    assert figures.helper_word(loop.word(29.375)) is None
+    assert figures.helper_word(loop.word(29.0)) is None
+
+
+def test_two_milliseconds_run_fast():
+    params = plan_parameters()
+    loop.simulate(params, loop.Run(cycles=100, fcw=loop.word(29.375)))
+    started = time.process_time()
+    loop.simulate(params, loop.Run(cycles=300000, fcw=loop.word(29.375)))
+    assert time.process_time() - started < 10
