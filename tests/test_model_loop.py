@@ -129,3 +129,21 @@ def test_two_milliseconds_run_fast():
     started = time.process_time()
     loop.simulate(params, loop.Run(cycles=300000, fcw=loop.word(29.375)))
     assert time.process_time() - started < 10
+
+
+def test_plain_lms_stalls_near_an_integer_word():
+    # The loop tracks the slow residue sawtooth and the gradient is lost, which the helper word avoids.
+    params = plan_parameters()
+    _, error = lms_run(loop, params, 29 + 2 ** -9, 1.2, cycles=150000)
+    assert error > 0.05
+
+
+@pytest.mark.parametrize("ratio", [29 + 2 ** -9, 30 - 2 ** -9])
+def test_helper_word_calibrates_near_an_integer_word(ratio):
+    params = plan_parameters()
+    helper = figures.helper_word(loop.word(ratio))
+    preset = int(round(loop.ideal_gain(params, helper) * 1.2))
+    result, first = figures.calibrated_run(params, loop.word(ratio), gain=preset)
+    held = result.gain[first:]
+    assert np.all(held == held[0])
+    assert abs(held[0] / loop.ideal_gain(params, helper) - 1) < 0.015
