@@ -147,3 +147,17 @@ def test_helper_word_calibrates_near_an_integer_word(ratio):
     held = result.gain[first:]
     assert np.all(held == held[0])
     assert abs(held[0] / loop.ideal_gain(params, helper) - 1) < 0.015
+
+
+def test_ripple_at_the_sample_biases_the_gain_both_ways():
+    # 3 mV of ripple correlates with the residue by 3 mV / (4 pi) at the worst phase, against about
+    # 10 mV for each unit of gain error, so the gain settles a few percent off, with the phase's sign.
+    params = dict(plan_parameters(), ripple_sample=3e-3)
+    fcw = loop.word(29.25)
+    ideal = loop.ideal_gain(params, fcw)
+    errors = []
+    for phase in (0.5 * np.pi, 1.5 * np.pi):
+        result = loop.simulate(params, loop.Run(cycles=60000, fcw=fcw, gain=ideal, lms_on=1500, ripple_phase=phase, seed=5))
+        errors.append(result.gain[-20000:].mean() / ideal - 1)
+    assert errors[0] < -0.015
+    assert errors[1] > 0.015
