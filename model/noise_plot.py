@@ -35,7 +35,7 @@ def budget(params, ratio, seed=7):
     fcw = loop.word(ratio)
     carrier = fcw * loop.REFERENCE_HZ / loop.FRACTION_ONE / 2
     cases = [(label, loop.Noise.only(name)) for name, label in SOURCES]
-    cases += [("fractional residue, no noise", loop.Noise.off()), ("all sources", loop.Noise())]
+    cases += [("no noise: dither, residue, steps", loop.Noise.off()), ("all sources", loop.Noise())]
     rows = []
     for label, noise in cases:
         result, first = figures.calibrated_run(params, fcw, seed=seed, noise=noise)

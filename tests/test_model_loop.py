@@ -10,6 +10,7 @@ import pytest
 
 from model import figures
 from model import loop
+from model import measure
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -161,3 +162,20 @@ def test_ripple_at_the_sample_biases_the_gain_both_ways():
         errors.append(result.gain[-20000:].mean() / ideal - 1)
     assert errors[0] < -0.015
     assert errors[1] > 0.015
+
+
+def test_free_running_oscillator_noise_at_the_outputs():
+    # A pump of 1 fA and a converter step of 10 V leave the oscillator free-running. At the outputs the
+    # phase noise is the oscillator's less 6 dB.
+    params = dict(plan_parameters(), icp_up=1e-15, icp_dn=1e-15, adc_lsb=10.0)
+    fcw = loop.word(29.375)
+    run = loop.Run(cycles=600000, fcw=fcw, lms_off=0, noise=loop.Noise.only("oscillator"), seed=3)
+    output = loop.simulate(params, run).output
+    frequencies, psd = measure.time_error_psd(output, loop.REFERENCE_HZ)
+    carrier = fcw * loop.REFERENCE_HZ / loop.FRACTION_ONE / 2
+    for offset in (50e3, 10e6):
+        band = (frequencies > 0.9 * offset) & (frequencies < 1.1 * offset)
+        level = 10 * np.log10((2 * np.pi * carrier) ** 2 * psd[band].mean() / 2)
+        expected = (params["osc_pn_1mhz"] - 20 * np.log10(offset / 1e6) - 6.02
+                    + 10 * np.log10(1 + params["osc_flicker_corner"] / offset))
+        assert level == pytest.approx(expected, abs=1.0)

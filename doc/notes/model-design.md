@@ -12,7 +12,7 @@ The oscillator's phase is kept against the word's running count, so it stays sma
 
 ## Logic
 
-The converter sequencer, the integral path and the LMS are emulated from the RTL, with every register updated from the values before the edge. The LFSR and its 8 or 9 cycle spacing, the sample taken `t_sample` after the falling edge of `sample`, the code seven edges later, the four-code sum, the acquisition gear, the clamp and the first-order dither all match the RTL bit for bit. The fine code changes 11 cycles after its sample.
+The converter sequencer, the integral path and the LMS are emulated from the RTL, with every register updated from the values before the edge. tests/test_model_rtl.py drives the RTL in Icarus with the model's codes and residues and compares the fine code and the gain every cycle. The LFSR and its 8 or 9 cycle spacing, the sample taken `t_sample` after the falling edge of `sample`, the code seven edges later, the four-code sum, the acquisition gear, the clamp and the first-order dither all match the RTL bit for bit. The fine code changes 11 cycles after its sample.
 
 The LMS takes the residue of the sampled cycle's own feedback edge (the pairing of R12), and steps the 26-bit accumulator by the product of the deviation in quarter codes and the centred 8-bit residue, shifted up by 8. The launched gain reaches the DTC four feedback edges after the update, as the falling-edge launch and the two stages of dtc_gain take it.
 
@@ -28,6 +28,8 @@ Three things that the RTL does not hold yet are modelled as the plan describes t
 | DTC | white on the feedback edge |
 | ADC | `adc_noise` at the sample, then `adc_offset` and the 1-LSB steps |
 | tank ripple | `ripple_sample` times the sine of twice the oscillator phase at the sampling instant |
+
+Runs with every source off still carry the fine bank's dither, the DTC's rounding and INL, and the converter's steps. The dither alone sits near -134 dBc/Hz, white, at the outputs, which is above the oscillator's own noise beyond about 10 MHz with the plan's values.
 
 The ripple term follows the oscillator's phase, which at the sample is the modulator's accumulated fraction, so it correlates with the residue and biases the LMS. Its phase against the residue depends on delays that we do not know, so every word is run at four ripple phases and the worst is kept.
 
