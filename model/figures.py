@@ -25,6 +25,10 @@ SPUR_PERIODS = 25
 # step noise of about 1% that a single run carries
 SETTLE_SEEDS = 8
 
+# The lock point sits between two fine codes, as it will on silicon, so that the dither runs. A lock
+# point on a whole code would leave the dither idle and hide its noise.
+FINE_LOCK = loop.FINE_RESET + 0.318
+
 # near-integer words calibrate at a helper word 2^-4 toward mid-range
 NEAR_INTEGER = 1 << 10
 HELPER_SHIFT = 1 << 12
@@ -58,7 +62,7 @@ def calibrated_run(params, fcw, ripple_phase=0.0, seed=1, noise=None, gain=loop.
     """Run from the gain preset: calibrate (at the helper word where needed), then record.
 
     Returns the result and the first cycle of the record. The oscillator starts on frequency at the
-    calibration word with fine near mid-range, so only the gain starts off."""
+    calibration word, so only the gain starts off."""
     helper = helper_word(fcw)
     fundamental = fundamental_hz(fcw)
     record = RECORD_LEAST
@@ -66,7 +70,7 @@ def calibrated_run(params, fcw, ripple_phase=0.0, seed=1, noise=None, gain=loop.
         record = max(record, int(np.ceil(SPUR_PERIODS * loop.REFERENCE_HZ / fundamental)))
     start_word = fcw if helper is None else helper
     fine_shift = (start_word - fcw) * loop.REFERENCE_HZ / loop.FRACTION_ONE / params["fine_lsb"]
-    fine_start = loop.FINE_RESET - fine_shift
+    fine_start = FINE_LOCK - fine_shift
     if not 8 <= fine_start <= 247:
         raise loop.ModelError(f"the helper word needs fine code {fine_start:.1f}, beyond the bank")
     fine = int(np.floor(fine_start))
@@ -79,7 +83,7 @@ def calibrated_run(params, fcw, ripple_phase=0.0, seed=1, noise=None, gain=loop.
         changes, lms_off, first = [(CALIBRATION, fcw)], CALIBRATION, CALIBRATION + RETURN_SETTLE
     run = loop.Run(
         cycles=cycles, fcw=start_word, fine=fine, fraction=fraction, gain=gain,
-        fcw_lock=fcw, fine_lock=float(loop.FINE_RESET), word_changes=changes,
+        fcw_lock=fcw, fine_lock=FINE_LOCK, word_changes=changes,
         lms_on=LMS_START, lms_off=lms_off, ripple_phase=ripple_phase, seed=seed,
         noise=loop.Noise() if noise is None else noise,
     )

@@ -49,17 +49,20 @@ def budget(params, ratio, seed=7):
 
 def draw(rows, title, path):
     figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=90)
-    for label, frequencies, phase_noise, jitter in rows:
+    # the tonal noiseless curve goes underneath, the total on top
+    for label, frequencies, phase_noise, jitter in rows[-2:-1] + rows[:-2] + rows[-1:]:
         band = (frequencies >= figures.JITTER_LOW_HZ) & (frequencies <= figures.JITTER_HIGH_HZ)
-        width = 1.6 if label == "all sources" else 0.9
-        axes.semilogx(frequencies[band], phase_noise[band], linewidth=width, label=f"{label}, {jitter * 1e12:.3f} ps")
+        style = {"color": "0.75", "linewidth": 0.6} if label.startswith("no noise") else {"linewidth": 0.9}
+        if label == "all sources":
+            style = {"color": "black", "linewidth": 1.4}
+        axes.semilogx(frequencies[band], phase_noise[band], label=f"{label}, {jitter * 1e12:.3f} ps", **style)
     axes.set_xlim(figures.JITTER_LOW_HZ, figures.JITTER_HIGH_HZ)
     axes.set_ylim(-170, -90)
     axes.set_xlabel("offset from the output carrier, Hz")
     axes.set_ylabel("phase noise at the outputs, dBc/Hz")
     axes.set_title(title, fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=7, loc="upper right", title="source, jitter 10 kHz to 75 MHz", title_fontsize=7)
+    axes.legend(fontsize=7, loc="lower left", title="source, jitter 10 kHz to 75 MHz", title_fontsize=7)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)

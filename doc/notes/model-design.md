@@ -1,6 +1,6 @@
 # Loop model
 
-The loop model (model/loop.py) steps the whole loop once per reference cycle, in the phase domain, with the logic emulated register by register in integer arithmetic. It is what the jitter, fractional spur, jitter-transfer and LMS settling figures come from, and it gives the per-cycle phase error for the comparison with the transistor loop. A 2 ms run (300,000 cycles) takes about 0.4 s on one core after a compile of about 5 s.
+The loop model (model/loop.py) steps the whole loop once per reference cycle, in the phase domain, with the logic emulated register by register in integer arithmetic. It is what the jitter, fractional spur, jitter-transfer and LMS settling figures come from, and it gives the per-cycle phase error for the comparison with the transistor loop. A 2 ms run (300,000 cycles) takes about 0.4 s on one core after a compile of about 5 s, and the whole bench about 2 minutes after the characterisation.
 
 ## One reference cycle
 
@@ -57,8 +57,8 @@ With those plan values (not a corner), the bench printed:
 
 | figure | value |
 |---|---|
-| jitter, ps rms | 0.53 |
-| fractional spur, dBc | -49.8 (at 29 + 2^-9) |
+| jitter, ps rms | 0.54 |
+| fractional spur, dBc | -49.9 (at 29 + 2^-9) |
 | peaking, dB | 1.73 (at 0.7 of nominal Kvp, 0.89 at nominal) |
 | bandwidth, MHz | 1.96 |
-| LMS settling, us | 1.4 |
+| LMS settling, us | 1.6 (at 30.467) |
