@@ -15,6 +15,10 @@ SWEEP_RATIOS = (
 )
 RIPPLE_PHASES = (0.0, 0.5 * np.pi, np.pi, 1.5 * np.pi)
 
+# Near-integer words and 3/8 also start 20% either side of the ideal gain, at the first ripple phase.
+PRESET_ERRORS = (0.2, -0.2)
+PRESET_RATIOS = (29 + 2 ** -16, 29 + 2 ** -10, 29 + 2 ** -9, 29 + 2 ** -8, 30 - 2 ** -9, 29.375)
+
 # schedule in reference cycles
 LMS_START = 1500
 CALIBRATION = 45000
@@ -90,9 +94,9 @@ def calibrated_run(params, fcw, ripple_phase=0.0, seed=1, noise=None, gain=loop.
     return loop.simulate(params, run), first
 
 
-def word_figures(params, fcw, ripple_phase=0.0, seed=1):
-    """Jitter, spur, settling and converged gain error of one word at one ripple phase."""
-    result, first = calibrated_run(params, fcw, ripple_phase, seed)
+def word_figures(params, fcw, ripple_phase=0.0, seed=1, gain=loop.GAIN_RESET):
+    """Jitter, spur and converged gain error of one word at one ripple phase, from a gain preset."""
+    result, first = calibrated_run(params, fcw, ripple_phase, seed, gain=gain)
     carrier = fcw * loop.REFERENCE_HZ / loop.FRACTION_ONE / 2
     output = result.output[first:]
     frequencies, psd = measure.time_error_psd(output, loop.REFERENCE_HZ)
@@ -138,7 +142,7 @@ def transfer(params, kvp=None, seed=3):
 
 
 def corner_figures(params, ratios=SWEEP_RATIOS, phases=RIPPLE_PHASES, report=None):
-    """The bench's figures, worst over the word sweep, the ripple phases and the Kvp spread."""
+    """The bench's figures, worst over the word sweep, the ripple phases, the gain presets and the Kvp spread."""
     params = loop.check_parameters(params)
     worst = {"jitter_s": 0.0, "spur_dbc": -np.inf}
     settle = 0.0
@@ -148,13 +152,18 @@ def corner_figures(params, ratios=SWEEP_RATIOS, phases=RIPPLE_PHASES, report=Non
         settle = max(settle, word_settle)
         if report:
             report(f"word {ratio:.6f}: LMS settling {word_settle * 1e6:.2f} us")
-        for phase in phases:
-            figures = word_figures(params, fcw, phase)
+        cases = [(phase, loop.GAIN_RESET) for phase in phases]
+        if ratio in PRESET_RATIOS:
+            ideal = loop.ideal_gain(params, helper_word(fcw) or fcw)
+            cases += [(phases[0], int(round(ideal * (1 + error)))) for error in PRESET_ERRORS]
+        for phase, preset in cases:
+            figures = word_figures(params, fcw, phase, gain=preset)
             if figures["at_limit"]:
-                raise loop.ModelError(f"the gain sits at a clamp at word {ratio}, ripple phase {phase:.2f}")
+                raise loop.ModelError(f"the gain sits at a clamp at word {ratio}, ripple phase {phase:.2f}, preset {preset}")
             if report:
-                report(f"word {ratio:.6f} ripple phase {phase:.2f}: jitter {figures['jitter_s'] * 1e12:.3f} ps, "
-                       f"spur {figures['spur_dbc']:.1f} dBc at {figures['spur_hz'] / 1e3:.1f} kHz, gain error {figures['gain_error'] * 100:+.2f}%")
+                report(f"word {ratio:.6f} ripple phase {phase:.2f} preset {preset}: "
+                       f"jitter {figures['jitter_s'] * 1e12:.3f} ps, spur {figures['spur_dbc']:.1f} dBc "
+                       f"at {figures['spur_hz'] / 1e3:.1f} kHz, gain error {figures['gain_error'] * 100:+.2f}%")
             for key in worst:
                 worst[key] = max(worst[key], figures[key])
     peaking = 0.0

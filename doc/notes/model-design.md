@@ -1,6 +1,6 @@
 # Loop model
 
-The loop model (model/loop.py) steps the whole loop once per reference cycle, in the phase domain, with the logic emulated register by register in integer arithmetic. It is what the jitter, fractional spur, jitter-transfer and LMS settling figures come from, and it gives the per-cycle phase error for the comparison with the transistor loop. A 2 ms run (300,000 cycles) takes about 0.4 s on one core after a compile of about 5 s, and the whole bench about 2 minutes after the characterisation.
+The loop model (model/loop.py) steps the whole loop once per reference cycle, in the phase domain, with the logic emulated register by register in integer arithmetic. It is what the jitter, fractional spur, jitter-transfer and LMS settling figures come from, and it gives the per-cycle phase error for the comparison with the transistor loop. A 2 ms run (300,000 cycles) takes about 0.4 s on one core after a compile of about 5 s, and the whole bench about 2.5 minutes after the characterisation.
 
 ## One reference cycle
 
@@ -37,7 +37,7 @@ The outputs are the oscillator divided by 2. Their edges carry the oscillator's 
 
 ## Figures
 
-model/figures.py runs every word of the sweep (29 + 2^-16, 29 + 2^-10, 29 + 2^-9, 29 + 2^-8, 30 - 2^-9, 29.25, 29.375, 29.5, 29.7, 30.125 and 30.467) at four ripple phases, from the reset gain preset of 10752. The LMS starts after 1500 cycles and calibrates for 45,000 cycles. The record that follows is at least 2 ms long and holds at least 25 periods of the word's lowest fractional offset, so at 29 + 2^-16 it is 11 ms.
+model/figures.py runs every word of the sweep (29 + 2^-16, 29 + 2^-10, 29 + 2^-9, 29 + 2^-8, 30 - 2^-9, 29.25, 29.375, 29.5, 29.7, 30.125 and 30.467) at four ripple phases, from the reset gain preset of 10752. The near-integer words and 29.375 also start 20% above and below the ideal gain, at one ripple phase. The LMS starts after 1500 cycles and calibrates for 45,000 cycles. The record that follows is at least 2 ms long and holds at least 25 periods of the word's lowest fractional offset, so at 29 + 2^-16 it is 11 ms.
 
 | figure | measured as |
 |---|---|
@@ -57,8 +57,8 @@ With those plan values (not a corner), the bench printed:
 
 | figure | value |
 |---|---|
-| jitter, ps rms | 0.54 |
-| fractional spur, dBc | -49.9 (at 29 + 2^-9) |
+| jitter, ps rms | 0.56 (at 29 + 2^-10) |
+| fractional spur, dBc | -49.1 (at 29 + 2^-8) |
 | peaking, dB | 1.73 (at 0.7 of nominal Kvp, 0.89 at nominal) |
 | bandwidth, MHz | 1.96 |
 | LMS settling, us | 1.6 (at 30.467) |

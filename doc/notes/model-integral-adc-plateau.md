@@ -9,6 +9,6 @@ The model's output phase noise has a plateau of about -100 to -110 dBc/Hz from 1
 | converter noise 0.3 mV only | 0.27 | 0.25 |
 | converter noise 1.0 mV only | 0.51 | 0.47 |
 
-This takes about 0.2 to 0.3 ps of the jitter, against 0.1 ps for the converter through the integral path in the plan's budget. The total is still 0.54 ps against 2.0. Because the plateau appears with any source, the per-source curves of doc/phase_noise_by_source.png do not add up as a root sum square (0.75 ps against 0.50 ps with every source on). No fix is needed for the row. A finer converter step or a lower integral gain with a longer average would lower the plateau.
+This takes about 0.2 to 0.3 ps of the jitter, against 0.1 ps for the converter through the integral path in the plan's budget. The total is still 0.56 ps against 2.0. Because the plateau appears with any source, the per-source curves of doc/phase_noise_by_source.png do not add up as a root sum square (0.75 ps against 0.50 ps with every source on). No fix is needed for the row. A finer converter step or a lower integral gain with a longer average would lower the plateau.
 
 Shown by `python3 -m model.noise_plot --params tests/cases/model_params_plan.json`, and by runs of `figures.calibrated_run` with `loop.Noise.only(...)` for the table.
