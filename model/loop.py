@@ -167,6 +167,8 @@ def simulate(params, run):
         raise ModelError(f"word {run.fcw} is outside {FCW_MIN} to {FCW_MAX}")
     if run.cycles < 1:
         raise ModelError("a run needs at least one cycle")
+    if not (0 <= run.fine <= 255 and 0 <= run.fraction < FRACTION_ONE and GAIN_MIN <= run.gain <= GAIN_MAX):
+        raise ModelError(f"presets fine {run.fine}, fraction {run.fraction} or gain {run.gain} outside their registers")
     changes = sorted(run.word_changes)
     for cycle, value in changes:
         if not FCW_MIN <= value <= FCW_MAX:

@@ -42,7 +42,8 @@ def load_patched(tmp_path, patch):
     copy = tmp_path / "copy"
     (copy / "model").mkdir(parents=True)
     shutil.copy(ROOT / "model/loop.py", copy / "model/loop.py")
-    subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(ROOT / patch)], check=True, capture_output=True)
+    applied = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(ROOT / patch)], check=True, capture_output=True, text=True)
+    assert "fuzz" not in applied.stdout and "offset" not in applied.stdout, applied.stdout
     spec = importlib.util.spec_from_file_location("patched_loop", copy / "model/loop.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
@@ -179,3 +180,9 @@ def test_free_running_oscillator_noise_at_the_outputs():
         expected = (params["osc_pn_1mhz"] - 20 * np.log10(offset / 1e6) - 6.02
                     + 10 * np.log10(1 + params["osc_flicker_corner"] / offset))
         assert level == pytest.approx(expected, abs=1.0)
+
+
+@pytest.mark.parametrize("preset", [{"fine": 256}, {"fraction": -1}, {"gain": loop.GAIN_MAX + 1}])
+def test_presets_outside_their_registers_are_errors(preset):
+    with pytest.raises(loop.ModelError):
+        loop.simulate(plan_parameters(), loop.Run(cycles=10, fcw=loop.word(29.5), **preset))
