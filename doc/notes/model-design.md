@@ -12,11 +12,11 @@ The oscillator's phase is kept against the word's running count, so it stays sma
 
 ## Logic
 
-The converter sequencer, the integral path and the LMS are emulated from the RTL, with every register updated from the values before the edge. tests/test_model_rtl.py drives the RTL in Icarus with the model's codes and residues and compares the fine code and the gain every cycle. The LFSR and its 8 or 9 cycle spacing, the sample taken `t_sample` after the falling edge of `sample`, the code seven edges later, the four-code sum, the acquisition gear, the clamp and the first-order dither all match the RTL bit for bit. The fine code changes 11 cycles after its sample.
+The converter sequencer, the integral path and the LMS are emulated from the RTL, with every register updated from the values before the edge. The LFSR and its 8 or 9 cycle spacing, the sample taken `t_sample` after the falling edge of `sample`, the code seven edges later, the four-code sum, the acquisition gear, the clamp and the first-order dither all match the RTL bit for bit, which tests/test_model_rtl.py checks by driving the RTL in Icarus with the model's codes and residues and comparing the fine code and the gain every cycle. The fine code changes 11 cycles after its sample.
 
-The LMS takes the residue of the sampled cycle's own feedback edge (the pairing of R12), and steps the 26-bit accumulator by the product of the deviation in quarter codes and the centred 8-bit residue, shifted up by 8. The launched gain reaches the DTC four feedback edges after the update, as the falling-edge launch and the two stages of dtc_gain take it.
+The LMS takes the residue of the sampled cycle's own feedback edge (a residue one cycle late would invert the gradient at fraction 1/2), and steps the 26-bit accumulator by the product of the deviation in quarter codes and the centred 8-bit residue, shifted up by 8. The launched gain reaches the DTC four feedback edges after the update, as the falling-edge launch and the two stages of dtc_gain take it.
 
-Three things that the RTL does not hold yet are modelled as the plan describes the sequencer. A word change re-arms the acquisition gear. The LMS runs only inside a window of cycles. Near-integer words (fraction within 2^-6 of an integer) calibrate at a helper word moved by 2^-4 toward mid-range, then return to the word with the gain held.
+Three things that belong to the sequencer, which the RTL does not hold yet, are modelled as the plan describes them. A word change re-arms the acquisition gear. The LMS runs only inside a window of cycles. Near-integer words (fraction within 2^-6 of an integer) calibrate at a helper word moved by 2^-4 toward mid-range, then return to the word with the gain held.
 
 ## Noise and the ripple term
 
