@@ -148,3 +148,8 @@ def test_response_lengths_must_agree():
 def test_converged_error():
     values = np.concatenate((np.full(800, 120.0), np.full(200, 101.0)))
     assert measure.converged_error(values, 100.0) == pytest.approx(0.01)
+
+
+def test_one_picosecond_tone_on_2p2_ghz():
+    # beta = 2 pi 2.2 GHz 1 ps = 0.01382, and the sideband is beta / 2
+    assert measure.time_error_to_dbc(1e-12, 2.2e9) == pytest.approx(-43.21, abs=0.01)
