@@ -144,3 +144,16 @@ def converged_error(values, target, tail=0.2):
     if target == 0 or not np.isfinite(target):
         raise MeasureError(f"target {target} cannot scale an error")
     return float(values[-max(2, int(len(values) * tail)):].mean() / target - 1)
+
+
+def residue_correlation(values, residues):
+    """Mean of (value minus its mean) times (residue minus one half), the LMS's gradient.
+
+    A term A sin(4 pi r + phi) that follows the oscillator's phase gives -A cos(phi) / (4 pi)."""
+    values = check_sequence(values, 16, "values")
+    residues = check_sequence(residues, 16, "residues")
+    if len(values) != len(residues):
+        raise MeasureError(f"{len(values)} values against {len(residues)} residues")
+    if np.any(residues < 0) or np.any(residues >= 1):
+        raise MeasureError("residues must lie in [0, 1)")
+    return float(np.mean((values - values.mean()) * (residues - 0.5)))

@@ -153,3 +153,15 @@ def test_converged_error():
 def test_one_picosecond_tone_on_2p2_ghz():
     # beta = 2 pi 2.2 GHz 1 ps = 0.01382, and the sideband is beta / 2
     assert measure.time_error_to_dbc(1e-12, 2.2e9) == pytest.approx(-43.21, abs=0.01)
+
+
+@pytest.mark.parametrize("phase, expected", [(0.0, -1.4e-3 / (4 * np.pi)), (np.pi, 1.4e-3 / (4 * np.pi))])
+def test_residue_correlation_of_a_ripple(phase, expected):
+    residues = np.random.default_rng(4).random(200000)
+    values = 1.4e-3 * np.sin(4 * np.pi * residues + phase) + 0.6
+    assert measure.residue_correlation(values, residues) == pytest.approx(expected, rel=0.03)
+
+
+def test_residue_correlation_needs_fractions():
+    with pytest.raises(measure.MeasureError):
+        measure.residue_correlation(np.ones(100), np.linspace(0, 2, 100))

@@ -186,3 +186,21 @@ def test_free_running_oscillator_noise_at_the_outputs():
 def test_presets_outside_their_registers_are_errors(preset):
     with pytest.raises(loop.ModelError):
         loop.simulate(plan_parameters(), loop.Run(cycles=10, fcw=loop.word(29.5), **preset))
+
+
+def test_ripple_reaches_the_codes_with_its_amplitude():
+    # With the LMS held, the codes' correlation with the residue over two ripple phases a quarter turn
+    # apart gives the ripple's amplitude over 4 pi, whatever its phase against the residue.
+    params = dict(plan_parameters(), ripple_sample=3e-3)
+    fcw = loop.word(29.318)
+    residues = ((np.arange(1, 90001) * (fcw % loop.FRACTION_ONE)) % loop.FRACTION_ONE) / loop.FRACTION_ONE
+    correlations = []
+    for ripple, phase in ((0.0, 0.0), (3e-3, 0.0), (3e-3, 0.5 * np.pi)):
+        run = loop.Run(cycles=90000, fcw=fcw, gain=loop.ideal_gain(params, fcw), lms_off=0, ripple_phase=phase,
+                       noise=loop.Noise.only("adc"), seed=9)
+        codes = loop.simulate(dict(params, ripple_sample=ripple), run).code
+        sampled = codes >= 0
+        correlations.append(measure.residue_correlation(codes[sampled] * params["adc_lsb"], residues[sampled]))
+    baseline, first, second = correlations
+    amplitude = 4 * np.pi * np.hypot(first - baseline, second - baseline)
+    assert amplitude == pytest.approx(3e-3, rel=0.1)
