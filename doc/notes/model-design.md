@@ -31,7 +31,7 @@ Three things that belong to the sequencer, which the RTL does not hold yet, are 
 
 Runs with every source off still carry the fine bank's dither, the DTC's rounding and INL, and the converter's steps. The dither alone sits near -134 dBc/Hz, white, at the outputs, which is above the oscillator's own noise beyond about 10 MHz with the plan's values.
 
-The ripple term follows the oscillator's phase, which at the sample is the modulator's accumulated fraction, so it correlates with the residue and biases the LMS. Its phase against the residue depends on delays that we do not know, so every word is run at four ripple phases and the worst is kept. With the plan's values a gain error of 1 correlates with the residue by 8 to 9.3 mV, and 3 mV of ripple at 29.25 moved the converged gain between -5.1% and +3.8% over the phases, against -0.5% without ripple. The 0.25 mV that the pfdcp rows allow therefore costs about 0.4% of gain.
+The ripple term follows the oscillator's phase, which at the sample is the modulator's accumulated fraction, so it correlates with the residue and biases the LMS. Its phase against the residue depends on delays that we do not know, so every word is run at four ripple phases and the worst is kept. With the plan's values a gain error of 1 correlates with the residue by 8 to 9.3 mV, and 3 mV of ripple at 29.25 moved the converged gain between -5.1% and +3.8% over the phases, against -0.5% without ripple. The 0.45 ps at the detector (about 0.25 mV) that the plan allows at the sample therefore costs about 0.4% of gain.
 
 The outputs are the oscillator divided by 2. Their edges carry the oscillator's time error unchanged, so jitter in seconds is the same at both, while phase in radians and phase noise are half and 6 dB lower at the outputs.
 
