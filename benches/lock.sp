@@ -1,7 +1,7 @@
 lock: the whole loop on transistors at fcw 29.7 with the logic in d_cosim
 .include circuits/mmd.sp
 .include circuits/quadgen.sp
-.param tstop=800n tref=1n
+.param tstop=330n tref=1n trst=30n
 
 vdd vdd 0 {vdd}
 
@@ -50,7 +50,9 @@ xdtc div fb k0 k1 k2 k3 k4 k5 k6 k7 ib_dtc vdd 0 dtc
 xadc vp vref ref sample a0 a1 a2 a3 a4 a5 cmp ib_adc vdd 0 sar_adc
 
 * logic in d_cosim; the first node of a vector is its most significant bit
-vrst rst 0 pwl(0 0 5n 0 5.2n {vdd})
+* reset held until the tank and the bias have settled, so that the pre-runs see the frequency
+* that the run starts from
+vrst rst 0 pwl(0 0 {trst} 0 {trst + 0.2n} {vdd})
 ain [rst cmp fb ref] [d_rst d_cmp d_fb d_ref] to_digital
 .model to_digital adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
 alogic [d_rst d_cmp d_fb d_ref]

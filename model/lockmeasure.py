@@ -82,6 +82,33 @@ def phase_errors(ref_edges, fb_edges, settle_cycles=10):
     return errors, slips
 
 
+def count_error(ref_edges, fb_edges, start, cycles=10, period=1 / 150e6):
+    """Feedback edges counted over the given reference cycles after start, less that number of cycles.
+
+    The window runs from half a period before the first reference edge after start to half a period
+    before the edge that many cycles later, so edges near alignment fall inside it either way."""
+    following = ref_edges[ref_edges > start]
+    if len(following) <= cycles:
+        raise WaveformError(f"{len(following)} reference edges after the start, {cycles + 1} needed")
+    low, high = following[0] - period / 2, following[cycles] - period / 2
+    counted = np.count_nonzero((fb_edges >= low) & (fb_edges < high))
+    return abs(int(counted) - cycles)
+
+
+def correction_sign(late, early, tail=3):
+    """1 where two runs started late and early draw together over their cycles, else 0.
+
+    The two runs see the same modulator sequence and DTC errors, so their difference holds the loop's
+    correction alone: it must shrink by a tenth or more by the mean of the last cycles."""
+    late, early = np.asarray(late), np.asarray(early)
+    if len(late) != len(early) or len(late) <= tail:
+        raise WaveformError(f"{len(late)} and {len(early)} cycles cannot be compared")
+    spread = late - early
+    if not spread[0] > 0:
+        raise WaveformError(f"the late start is {spread[0] * 1e12:.3g} ps from the early one, not later")
+    return int(np.mean(spread[-tail:]) < 0.9 * spread[0])
+
+
 def residual(errors, cycles=32):
     """Spread of the phase error about its mean over the last cycles, rms."""
     if len(errors) < cycles:

@@ -8,6 +8,7 @@ import subprocess
 import sys
 import time
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -22,7 +23,7 @@ PERIOD = 1 / REFERENCE
 FCW = 1946419
 GAIN = 10805
 COARSE = 14
-FINE = 138
+FINE = 144
 
 # the fine bank's span in codes, and roughly one coarse step in fine codes
 FINE_LOW, FINE_HIGH = 16, 239
@@ -55,10 +56,10 @@ def transient(probes, wave):
             f"wrdata {wave} {' '.join(probes)}"]
 
 
-def build_logic(folder, name, coarse, fine, fraction=0):
+def build_logic(folder, name, coarse, fine, fraction=0, gain=GAIN):
     """The logic for d_cosim, with the presets of this run."""
     image = Path(folder) / f"{name}.vvp"
-    presets = {"FCW": FCW, "COARSE": coarse, "FINE": fine, "FRACTION": fraction, "GAIN": GAIN}
+    presets = {"FCW": FCW, "COARSE": coarse, "FINE": fine, "FRACTION": fraction, "GAIN": gain}
     command = ["iverilog", "-g2012", "-o", str(image), "-s", "cosim_top"]
     for key, value in presets.items():
         command += ["-P", f"cosim_top.{key}={value}"]
@@ -139,58 +140,72 @@ def prerun_edges(path, vdd):
     released = lockmeasure.rising_edges(times, vdd - wave["v(hold)"], vdd / 2)
     end = released[0] if len(released) else times[-1]
     tank = lockmeasure.rising_edges(times, wave["v(outp)"] - wave["v(outn)"], 0)
-    # the last half of the held stretch, after the tank's start-up
-    frequency = lockmeasure.mean_frequency(tank[(tank > end / 2) & (tank < end)])
+    # the last 25 ns of the held stretch: the tank and its tail settle with a time constant near 15 ns
+    frequency = lockmeasure.mean_frequency(tank[(tank > end - 25e-9) & (tank < end)])
     fb_edges = lockmeasure.rising_edges(times, wave["v(fb)"], vdd / 2)
     ref_edges = lockmeasure.rising_edges(times, wave["v(ref)"], vdd / 2)
-    return frequency, fb_edges[fb_edges < end], ref_edges
+    return frequency, fb_edges[fb_edges < end], ref_edges, end
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--body", default=str(ROOT / "benches/lock.sp"))
-    parser.add_argument("--stop", type=float, default=300e-9)
-    parser.add_argument("--error", type=float, default=30e-12, help="feedback late by this much at the start, s")
-    parser.add_argument("--prerun", type=float, default=45e-9)
-    parser.add_argument("--minutes", type=float, default=58, help="for the whole run")
-    args = parser.parse_args(argv)
-    begun = time.time()
+class Presets(NamedTuple):
+    coarse: int
+    fine: float
+    frequency: float
+    lsb: float
+    fb_last: float
+    buffer_delay: float
+    release: float
 
-    def left():
-        return args.minutes - (time.time() - begun) / 60
+    @property
+    def whole(self):
+        return math.floor(self.fine)
 
-    folder = os.path.abspath(os.environ.get("SIGNOFF_DIR", "build/lockrun"))
+    @property
+    def fraction(self):
+        return min(round((self.fine - self.whole) * 2**16), 2**16 - 1)
+
+    def reference_delay(self, error):
+        """Source delay that puts the buffered reference edge the given error ahead of the feedback edge.
+
+        The feedback edge is the last one before the detector's release, as it falls at the preset; later
+        feedback edges come a reference period apart. The buffer's delay is the pre-run's, with the source
+        edge 0.1 ns in."""
+        return (self.fb_last - error - self.buffer_delay - 0.1e-9) % PERIOD
+
+
+def corner(folder):
+    """Header, cell netlist and supply of the corner that signoff sets, or of tt outside signoff."""
     os.makedirs(folder, exist_ok=True)
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     if not header or not netlist:
         header, netlist = typical_setup(folder)
+    return header, netlist, float(os.environ.get("SIGNOFF_VDD", "1.2"))
+
+
+def presets(body, header, netlist, folder, vdd, start, prerun, left):
+    """Coarse and fine presets that put the free-running tank on the word, from pre-runs of the same deck.
+
+    Two pre-runs with the detector held, at fine codes PRERUN_STEP apart, give the tank frequency and the
+    feedback edges at each; the tank is linear enough in the code over a few LSB to interpolate both. A
+    preset outside the fine bank's span moves the coarse code and repeats the pre-runs."""
     target = FCW / 2**16 * REFERENCE
-
-    start = start_state(header, netlist, folder, left())
-
-    # Pre-runs: the same deck with the same step, detector held, at two fine codes. The tank
-    # frequency is linear enough in the code over a few LSB to place the preset by interpolation,
-    # and the feedback edges move with it.
     coarse, fine = COARSE, FINE
     for attempt in range(3):
         runs = []
         for name, code in (("prerun_a", fine), ("prerun_b", fine + PRERUN_STEP)):
             logic = build_logic(folder, name, coarse, code)
-            text = deck(args.body, header, netlist, {"tstop": f"{args.prerun:g}", "tref": "0"},
+            text = deck(body, header, netlist, {"tstop": f"{prerun:g}", "tref": "0"},
                         transient(["v(ref)", "v(fb)", "v(hold)", "v(outp)", "v(outn)"], f"{name}.txt"),
                         start, logic)
             runs.append(launch(text, folder, name))
         for run in runs:
             finish(run, left())
-        (f_a, fb_a, ref_a), (f_b, fb_b, _) = (prerun_edges(os.path.join(folder, f"{name}.txt"), vdd)
-                                              for name in ("prerun_a", "prerun_b"))
+        (f_a, fb_a, ref_a, end), (f_b, fb_b, _, _) = (prerun_edges(os.path.join(folder, f"{name}.txt"), vdd)
+                                                      for name in ("prerun_a", "prerun_b"))
         lsb = (f_a - f_b) / PRERUN_STEP
         if not lsb > 0:
-            print(f"error: the fine bank moves the tank by {-lsb / 1e6:.4g} MHz a code the wrong way",
-                  file=sys.stderr)
-            return 1
+            raise RuntimeError(f"the fine bank moves the tank by {-lsb / 1e6:.4g} MHz a code the wrong way")
         preset = fine + (f_a - target) / lsb
         print(f"prerun {attempt}: coarse {coarse}, fine {fine} gives {f_a / 1e9:.6f} GHz, "
               f"{lsb / 1e6:.4f} MHz a fine code, preset {preset:.3f}", file=sys.stderr)
@@ -199,35 +214,50 @@ def main(argv=None):
         # larger codes on either bank lower the frequency
         coarse += round((preset - (FINE_LOW + FINE_HIGH) / 2) / COARSE_STEP_FINE)
         if not 0 <= coarse <= 31:
-            print(f"error: no coarse band holds {target / 1e9:.4f} GHz", file=sys.stderr)
-            return 1
+            raise RuntimeError(f"no coarse band holds {target / 1e9:.4f} GHz")
         fine = (FINE_LOW + FINE_HIGH) // 2
     else:
-        print(f"error: fine preset {preset:.2f} outside {FINE_LOW} to {FINE_HIGH} after three pre-runs",
-              file=sys.stderr)
-        return 1
+        raise RuntimeError(f"fine preset {preset:.2f} outside {FINE_LOW} to {FINE_HIGH} after three pre-runs")
 
-    whole = math.floor(preset)
-    fraction = min(round((preset - whole) * 2**16), 2**16 - 1)
-
-    # The reference source moves so that its buffered edge comes the chosen error ahead of the last
-    # feedback edge before the release, as it falls at the preset; later feedback edges come a
-    # reference period apart. The buffer's delay is the pre-run's, with the source edge 0.1 ns in.
     count = min(len(fb_a), len(fb_b))
     if count < 3 or len(ref_a) < 2:
-        print(f"error: pre-runs gave {count} feedback edges before the detector's release", file=sys.stderr)
-        return 1
+        raise RuntimeError(f"pre-runs gave {count} feedback edges before the detector's release")
     weight = (preset - fine) / PRERUN_STEP
     fb_last = fb_a[count - 1] + weight * (fb_b[count - 1] - fb_a[count - 1])
-    buffer_delay = ref_a[0] - 0.1e-9
-    tref = (fb_last - args.error - buffer_delay - 0.1e-9) % PERIOD
+    return Presets(coarse, preset, f_a, lsb, fb_last, ref_a[0] - 0.1e-9, end)
+
+
+def loop_run(body, header, netlist, folder, name, chosen, error, stop, probes, start, gain=GAIN):
+    """Start the closed loop from the presets with the feedback edge the given error late; returns the run."""
+    logic = build_logic(folder, name, chosen.coarse, chosen.whole, chosen.fraction, gain)
+    text = deck(body, header, netlist, {"tstop": f"{stop:g}", "tref": f"{chosen.reference_delay(error):.6e}"},
+                transient(probes, f"{name}.txt"), start, logic)
+    return launch(text, folder, name)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--body", default=str(ROOT / "benches/lock.sp"))
+    parser.add_argument("--stop", type=float, default=330e-9)
+    parser.add_argument("--error", type=float, default=30e-12, help="feedback late by this much at the start, s")
+    parser.add_argument("--prerun", type=float, default=80e-9)
+    parser.add_argument("--minutes", type=float, default=58, help="for the whole run")
+    args = parser.parse_args(argv)
+    begun = time.time()
+
+    def left():
+        return args.minutes - (time.time() - begun) / 60
+
+    folder = os.path.abspath(os.environ.get("SIGNOFF_DIR", "build/lockrun"))
+    header, netlist, vdd = corner(folder)
+    target = FCW / 2**16 * REFERENCE
+    start = start_state(header, netlist, folder, left())
+    chosen = presets(args.body, header, netlist, folder, vdd, start, args.prerun, left)
 
     # measured run
-    logic = build_logic(folder, "lock", coarse, whole, fraction)
     probes = ["v(ref)", "v(fb)", "i(vdd)", "v(hold)", "v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)"]
-    text = deck(args.body, header, netlist, {"tstop": f"{args.stop:g}", "tref": f"{tref:.6e}"},
-                transient(probes, "lock.txt"), start, logic)
-    output, seconds = finish(launch(text, folder, "lock"), left())
+    output, seconds = finish(loop_run(args.body, header, netlist, folder, "lock", chosen, args.error, args.stop,
+                                      probes, start), left())
     try:
         figures, errors = lockmeasure.measure(os.path.join(folder, "lock.txt"), args.stop, vdd,
                                               ref="v(ref)", fb="v(fb)", supply="i(vdd)")
@@ -245,10 +275,10 @@ def main(argv=None):
     first = int(np.searchsorted(ref_edges, released[0]))
     points = re.search(r"(?m)^\s*Transient timepoints\s*=\s*(\d+)", output)
 
-    print(f"coarse = {coarse}")
-    print(f"fine_preset = {preset:.4f}")
-    print(f"prerun_ghz = {f_a / 1e9:.6f}")
-    print(f"fine_lsb_mhz = {lsb / 1e6:.4f}")
+    print(f"coarse = {chosen.coarse}")
+    print(f"fine_preset = {chosen.fine:.4f}")
+    print(f"prerun_ghz = {chosen.frequency / 1e9:.6f}")
+    print(f"fine_lsb_mhz = {chosen.lsb / 1e6:.4f}")
     print(f"initial_error_ps = {errors[first] * 1e12:.4g}")
     for name in ("slips", "residual_ps", "mean_error_ps", "power_mw", "cycles"):
         print(f"{name} = {figures[name]:.6g}")

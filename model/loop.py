@@ -266,7 +266,7 @@ def _loop(
     history2 = 32
     code_sum = 128
     sum_valid = 0
-    fill = 0
+    primed = 0
     acquire = 1
     integral_step = 0
     update = 0
@@ -298,7 +298,6 @@ def _loop(
             next_change += 1
             # the sequencer re-arms the acquisition gear on a new word
             acquire = 1
-            fill = 0
         fraction = fcw & 0xFFFF
         f_word = fcw * 150e6 / 65536.0
 
@@ -323,17 +322,24 @@ def _loop(
             new_gap = gap - 1
             new_lfsr = lfsr
 
+        # the first conversion after reset fills the whole history
         new_history0, new_history1, new_history2, new_code_sum = history0, history1, history2, code_sum
-        if code_valid == 1:
+        new_primed = primed
+        if code_valid == 1 and primed == 0:
+            new_history0, new_history1, new_history2 = code, code, code
+            new_code_sum = 4 * code
+            new_primed = 1
+        elif code_valid == 1:
             new_history0, new_history1, new_history2 = code, history0, history1
             new_code_sum = code + history0 + history1 + history2
         new_sum_valid = code_valid
-        new_step, new_fill, new_acquire = integral_step, fill, acquire
+
+        # the raised gain only while the average sits at an end of the window
+        new_step, new_acquire = integral_step, acquire
         if sum_valid == 1:
-            new_step = (code_sum - 128) << (14 if acquire == 1 else 10)
-            if fill != 3:
-                new_fill = fill + 1
-            elif 4 <= code_sum <= 251:
+            in_window = 4 <= code_sum <= 251
+            new_step = (code_sum - 128) << (14 if acquire == 1 and not in_window else 10)
+            if in_window:
                 new_acquire = 0
         new_update = sum_valid
         new_integral = integral
@@ -363,7 +369,8 @@ def _loop(
 
         lfsr, gap, sample, code, code_valid = new_lfsr, new_gap, new_sample, new_code, new_code_valid
         history0, history1, history2, code_sum, sum_valid = new_history0, new_history1, new_history2, new_code_sum, new_sum_valid
-        integral_step, fill, acquire, update, integral = new_step, new_fill, new_acquire, new_update, new_integral
+        primed = new_primed
+        integral_step, acquire, update, integral = new_step, new_acquire, new_update, new_integral
         dither, fine = new_dither, new_fine
         residue_paired, centred, deviation, product = new_residue_paired, new_centred, new_deviation, new_product
         stage1, stage0 = stage0, new_update

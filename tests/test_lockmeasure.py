@@ -139,3 +139,25 @@ def test_outputs_toggling_counts_each_wave(tmp_path):
     assert lm.outputs_toggling(time, [half, good, stuck, good], VDD, 2.2e9, 5e-9) == 2
     with pytest.raises(lm.WaveformError):
         lm.outputs_toggling(time, [good], VDD, 2.2e9, 59e-9)
+
+
+def test_count_error_of_exact_and_slipped_counts():
+    ref = PERIOD * np.arange(30)
+    assert lm.count_error(ref, ref + 20e-12, 5.5 * PERIOD) == 0
+    assert lm.count_error(ref, ref - 20e-12, 5.5 * PERIOD) == 0
+    assert lm.count_error(ref, np.delete(ref + 20e-12, 9), 5.5 * PERIOD) == 1
+    assert lm.count_error(ref, np.sort(np.append(ref, 8.3 * PERIOD)), 5.5 * PERIOD) == 1
+    with pytest.raises(lm.WaveformError):
+        lm.count_error(ref, ref, 25 * PERIOD)
+
+
+def test_correction_sign_of_converging_and_diverging_runs():
+    cycles = np.arange(10)
+    late = 30e-12 * 0.9 ** cycles + 5e-12
+    early = -30e-12 * 0.9 ** cycles + 5e-12
+    assert lm.correction_sign(late, early) == 1
+    assert lm.correction_sign(30e-12 * 1.1 ** cycles, -30e-12 * 1.1 ** cycles) == 0
+    with pytest.raises(lm.WaveformError):
+        lm.correction_sign(early, late)
+    with pytest.raises(lm.WaveformError):
+        lm.correction_sign(late, early[:5])
