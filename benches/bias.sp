@@ -74,6 +74,7 @@ end
 setplot const
 let start_fails = 0
 let held_start_ns = 0
+let held_vco_start_ns = 0
 let run = 0
 while run < 6
   if run % 2 = 0
@@ -88,19 +89,30 @@ while run < 6
   if run >= 4
     option temp=125
   end
-  tran 2n 4u
+  tran 5n 20u
+
+  * every output but the filtered ib_vco up within 1.5 us of the release
+  * A core without its start-up still leaves zero on leakage, within about 0.5 us when hot
+  * and after several microseconds at 27 C, so only this deadline and the cold runs catch it.
+  let started = 1
+  foreach probe vs0 vs1 vs3 vs4 vs5 vs6 vs7 vs8 vs9
+    let i_early = -1
+    meas tran i_early avg i($probe) from=3.4u to=3.5u
+    if i_early < 40e-6
+      let started = 0
+    end
+  end
 
   * every output and vbg settled over the last 0.5 us
-  let started = 1
   foreach probe vs0 vs1 vs2 vs3 vs4 vs5 vs6 vs7 vs8 vs9
     let i_settled = -1
-    meas tran i_settled avg i($probe) from=3.5u to=4u
+    meas tran i_settled avg i($probe) from=19.5u to=20u
     if (i_settled < 40e-6) | (i_settled > 60e-6)
       let started = 0
     end
   end
   let vbg_settled = -1
-  meas tran vbg_settled avg v(vbg) from=3.5u to=4u
+  meas tran vbg_settled avg v(vbg) from=19.5u to=20u
   if vbg_settled < 0.2
     let started = 0
   end
@@ -108,29 +120,33 @@ while run < 6
     let const.start_fails = start_fails + 1
   end
 
-  * time from the release to 40 uA out of ib_vco
+  * time from the release to 40 uA, out of ib_cp and out of the filtered ib_vco
   if (run % 2 = 1) & (started = 1)
-    meas tran release_to_start when i(vs2)=40e-6 rise=1 from=2u
-    if 1e9*(release_to_start - 2e-6) > held_start_ns
-      let const.held_start_ns = 1e9*(release_to_start - 2e-6)
+    meas tran core_start when i(vs0)=40e-6 rise=1 from=2u
+    meas tran vco_start when i(vs2)=40e-6 rise=1 from=2u
+    if 1e9*(core_start - 2e-6) > held_start_ns
+      let const.held_start_ns = 1e9*(core_start - 2e-6)
+    end
+    if 1e9*(vco_start - 2e-6) > held_vco_start_ns
+      let const.held_vco_start_ns = 1e9*(vco_start - 2e-6)
     end
   end
 
   * figures of the free ramp at the corner temperature
   if run = 0
-    meas tran i_cp avg i(vs0) from=3.5u to=4u
-    meas tran i_dtc avg i(vs1) from=3.5u to=4u
-    meas tran i_vco avg i(vs2) from=3.5u to=4u
-    meas tran i_div2 avg i(vs3) from=3.5u to=4u
-    meas tran i_mmd avg i(vs4) from=3.5u to=4u
-    meas tran i_lane0 avg i(vs5) from=3.5u to=4u
-    meas tran i_lane1 avg i(vs6) from=3.5u to=4u
-    meas tran i_lane2 avg i(vs7) from=3.5u to=4u
-    meas tran i_lane3 avg i(vs8) from=3.5u to=4u
-    meas tran i_adc avg i(vs9) from=3.5u to=4u
-    meas tran vbg_end avg v(vbg) from=3.5u to=4u
-    meas tran vref_end avg v(vref) from=3.5u to=4u
-    meas tran ivdd avg i(vdd) from=3.5u to=4u
+    meas tran i_cp avg i(vs0) from=19.5u to=20u
+    meas tran i_dtc avg i(vs1) from=19.5u to=20u
+    meas tran i_vco avg i(vs2) from=19.5u to=20u
+    meas tran i_div2 avg i(vs3) from=19.5u to=20u
+    meas tran i_mmd avg i(vs4) from=19.5u to=20u
+    meas tran i_lane0 avg i(vs5) from=19.5u to=20u
+    meas tran i_lane1 avg i(vs6) from=19.5u to=20u
+    meas tran i_lane2 avg i(vs7) from=19.5u to=20u
+    meas tran i_lane3 avg i(vs8) from=19.5u to=20u
+    meas tran i_adc avg i(vs9) from=19.5u to=20u
+    meas tran vbg_end avg v(vbg) from=19.5u to=20u
+    meas tran vref_end avg v(vref) from=19.5u to=20u
+    meas tran ivdd avg i(vdd) from=19.5u to=20u
     let currents = vector(10)
     let currents[0] = i_cp
     let currents[1] = i_dtc
@@ -167,6 +183,7 @@ if start_fails = 0
 end
 echo "start_fails = $&start_fails"
 echo "held_start_ns = $&held_start_ns"
+echo "held_vco_start_ns = $&held_vco_start_ns"
 echo "startup_ok = $&startup_ok"
 .endc
 .end

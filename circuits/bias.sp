@@ -33,7 +33,7 @@ XC1 vdd pb cap_cmim w=20u l=20u ; dominant pole of the V over R loop
 * outputs
 XMO0 ib_cp pb vdd vdd sg13_lv_pmos w=32u l=1u ng=8 ; twice XMP6, 1 um for output resistance
 XMO1 ib_dtc pb vdd vdd sg13_lv_pmos w=32u l=1u ng=8
-XMO2 ib_vco pb vdd vdd sg13_lv_pmos w=32u l=1u ng=8
+XMO2 ib_vco pb_vco vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 XMO3 ib_div2 pb vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 XMO4 ib_mmd pb vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 XMO5 ib_lane0 pb vdd vdd sg13_lv_pmos w=32u l=1u ng=8
@@ -41,6 +41,13 @@ XMO6 ib_lane1 pb vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 XMO7 ib_lane2 pb vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 XMO8 ib_lane3 pb vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 XMO9 ib_adc pb vdd vdd sg13_lv_pmos w=32u l=1u ng=8
+
+* ib_vco gate filter
+* The oscillator tail copies ib_vco 80 times, and from 1 to 10 MHz the noise of the V over R
+* loop on pb was several times that of the tail's own mirror. The filter pole is near 135 kHz,
+* so ib_vco starts about 4 us after the other outputs.
+XR6 pb pb_vco vss rppd w=0.5u l=960u b=0 ; 500 kohm, gate leakage moves ib_vco by under 0.1%
+XC3 vdd pb_vco cap_cmim w=40u l=40u ; 2.4 pF
 
 * mid-supply reference
 XR4 vdd vref vss rppd w=0.5u l=230u b=0 ; 120 kohm each, 5 uA

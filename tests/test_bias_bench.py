@@ -26,6 +26,9 @@ Cng ng vss 1p
 Rpg pg vdd 1meg
 """
 
+# starts, but 2.5 us is too slow for the deadline after the release
+SLOW_START = STARTS.replace("Rdrive drive ng 1meg", "Rdrive drive ng 2.5meg")
+
 # bistable: stays wherever the clamps leave it
 NO_START = """
 Bcore vss ng i=1u*(1+tanh(20*(v(ng)-0.3)))
@@ -118,6 +121,13 @@ def test_core_that_starts_only_on_the_ramp_fails(tmp_path):
     assert figures["start_fails"] == 3
 
 
+def test_core_that_starts_late_fails(tmp_path):
+    result, figures = run_bench(tmp_path, standin(SLOW_START))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["startup_ok"] == 0
+    assert figures["start_fails"] == 3
+
+
 @pytest.mark.parametrize("port", ["ib_cp", "ib_adc"])
 @pytest.mark.parametrize("current", [30e-6, 100e-6])
 def test_one_output_off_its_current_fails(tmp_path, port, current):
@@ -151,7 +161,7 @@ def test_output_noise_known_answer(tmp_path):
 
 
 def test_short_run_fails(tmp_path):
-    result, figures = run_bench(tmp_path, standin(STARTS), [("tran 2n 4u", "tran 2n 3u")])
+    result, figures = run_bench(tmp_path, standin(STARTS), [("tran 5n 20u", "tran 5n 19u")])
     assert not started(figures)
 
 
