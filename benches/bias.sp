@@ -51,22 +51,24 @@ Hvco noise_vco 0 Vs2 1
 .control
 set num_threads=1
 
-* output noise current in A^2/Hz at 10 kHz, 100 kHz and 1 MHz, at the corner temperature
+* output noise current in A^2/Hz at 10 kHz, 100 kHz, 1 MHz and 10 MHz, at the corner temperature
 foreach output cp dtc vco
-  noise v(noise_{$output}) vdd dec 1 10k 1meg
+  noise v(noise_{$output}) vdd dec 1 10k 10meg
   setplot previous
-  let density = vector(3) - 1
-  if length(frequency) = 3
-    if abs(frequency[2] / 1e6 - 1) < 1e-3
+  let density = vector(4) * 0 - 1
+  if length(frequency) = 4
+    if abs(frequency[3] / 1e7 - 1) < 1e-3
       let density = onoise_spectrum^2
     end
   end
   let density_10k = density[0]
   let density_100k = density[1]
   let density_1m = density[2]
+  let density_10m = density[3]
   echo "ib_{$output}_noise_10k = $&density_10k"
   echo "ib_{$output}_noise_100k = $&density_100k"
   echo "ib_{$output}_noise_1m = $&density_1m"
+  echo "ib_{$output}_noise_10m = $&density_10m"
 end
 
 * start-up: free ramp and held core, at the corner temperature, -40 C and 125 C

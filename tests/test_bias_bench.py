@@ -154,7 +154,7 @@ def test_output_noise_known_answer(tmp_path):
     result, figures = run_bench(tmp_path, standin(STARTS))
     assert result.returncode == 0, result.stdout + result.stderr
     for output, transconductance in [("cp", 1e-3), ("dtc", 2e-3), ("vco", 4e-3)]:
-        for label, frequency in [("10k", 1e4), ("100k", 1e5), ("1m", 1e6)]:
+        for label, frequency in [("10k", 1e4), ("100k", 1e5), ("1m", 1e6), ("10m", 1e7)]:
             pole = 1 + (frequency / 100e3) ** 2
             expected = transconductance ** 2 * FOUR_KT * 1e6 / pole
             assert figures[f"ib_{output}_noise_{label}"] == pytest.approx(expected, rel=0.02)
@@ -169,3 +169,11 @@ def test_missing_block_fails(tmp_path):
     result, figures = run_bench(tmp_path, "")
     assert result.returncode != 0 or "error" in (result.stdout + result.stderr).lower()
     assert not started(figures)
+
+
+def test_noise_sweep_off_its_points_gives_no_density(tmp_path):
+    edit = ("dec 1 10k 10meg", "dec 1 10k 1meg")
+    result, figures = run_bench(tmp_path, standin(STARTS), [edit])
+    for output in ("cp", "dtc", "vco"):
+        for label in ("10k", "100k", "1m", "10m"):
+            assert figures[f"ib_{output}_noise_{label}"] == -1
