@@ -10,10 +10,9 @@ Vdd vdd 0 dc {vdd} ac 1 pwl(0 0 1u {vdd})
 Xbias vbg vref ib_cp ib_dtc ib_vco ib_div2 ib_mmd ib_lane0 ib_lane1 ib_lane2 ib_lane3 ib_adc vdd 0 bias
 
 * core hold
-* The beta multiplier leaves its zero state on leakage alone in the simulator, so a check
-* that only ramps the supply cannot see a missing start-up. With hold=1 these two clamps keep
-* ng at vss and pg at vdd through the ramp and let go at 2 us. Both are far smaller than MN2,
-* so their off leakage cannot hold the core down after the release.
+* The supply ramp alone starts the beta multiplier even without its start-up devices, so the
+* held runs keep ng at vss and pg at vdd through the ramp and let go at 2 us. The clamps are
+* far smaller than MN2, so their off leakage cannot hold the core down after the release.
 Vhold hold_drive 0 dc 0 pwl(0 0 1u {hold*vdd} 2u {hold*vdd} 2.01u 0)
 Rhold hold_drive hold 1k
 Vrelease release_drive 0 dc {vdd} pwl(0 0 1u {(1-hold)*vdd} 2u {(1-hold)*vdd} 2.01u {vdd})
