@@ -44,7 +44,7 @@ XMO9 ib_adc pb vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 
 * ib_vco gate filter
 * The oscillator tail copies ib_vco 80 times, and from 1 to 10 MHz the noise of the V over R
-* loop on pb was several times that of the tail's own mirror. The filter pole is near 135 kHz,
+* loop on pb was several times that of the tail's own mirror. The filter pole is near 130 kHz,
 * so ib_vco starts about 4 us after the other outputs.
 XR6 pb pb_vco vss rppd w=0.5u l=960u b=0 ; 500 kohm, gate leakage moves ib_vco by under 0.1%
 XC3 vdd pb_vco cap_cmim w=40u l=40u ; 2.4 pF
