@@ -94,7 +94,7 @@ while run < 6
 
   * every output but the filtered ib_vco up within 1.5 us of the release
   * A core without its start-up still leaves zero on leakage, within about 0.5 us when hot
-  * and after several microseconds at 27 C, so only this deadline and the cold runs catch it.
+  * and about 2.5 us after the release at 27 C, so only this deadline and the cold runs catch it.
   let started = 1
   foreach probe vs0 vs1 vs3 vs4 vs5 vs6 vs7 vs8 vs9
     let i_early = -1
