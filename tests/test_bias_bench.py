@@ -26,7 +26,7 @@ Cng ng vss 1p
 Rpg pg vdd 1meg
 """
 
-# starts, but 2.5 us is too slow for the deadline after the release
+# starts, but with a 2.5 us time constant, too slow for the deadline after the release
 SLOW_START = STARTS.replace("Rdrive drive ng 1meg", "Rdrive drive ng 2.5meg")
 
 # bistable: stays wherever the clamps leave it
