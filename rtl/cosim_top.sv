@@ -41,14 +41,17 @@ module cosim_top #(
     logic [5:0]  dac;
     logic        sample;
 
+    // Presets without band search or relock, and no register writes, so the
+    // loop closes from the preset codes four cycles after the reset release.
     vestigespur_logic #(
-        .COARSE(COARSE), .FINE(FINE), .FRACTION(FRACTION), .GAIN(GAIN), .STEP_SHIFT(STEP_SHIFT)
+        .FCW(FCW), .COARSE(COARSE), .FINE(FINE), .FRACTION(FRACTION), .GAIN(GAIN),
+        .STEP_SHIFT(STEP_SHIFT), .CONTROL(3'b100)
     ) logic_core (
         .ref_clk(din[0]), .fb(din[1]), .cmp(din[2]), .rst_n(din[3]),
-        .fcw(FCW),
+        .fcw(FCW), .reg_we(1'b0), .reg_addr(4'h0), .reg_wdata(16'h0000),
         .p(p), .dtc_code(dtc_code), .coarse(coarse), .fine(fine),
         .dac(dac), .sample(sample), .hold(hold),
-        .gain(), .code(), .code_valid(), .acquire(), .gain_at_limit()
+        .lock(), .lol(), .cal_status()
     );
 
     assign dout = {sample, dac, fine, coarse, dtc_code, p};

@@ -11,8 +11,7 @@ module dsm1 (
     input  logic [20:0] fcw,
     output logic [3:0]  p,
     output logic [15:0] residue,
-    output logic [15:0] residue_early,
-    output logic [15:0] residue_previous
+    output logic [15:0] residue_early
 );
 
     logic [4:0]  integer_part;
@@ -36,7 +35,6 @@ module dsm1 (
             residue_next     <= '0;
             carry_next       <= 1'b0;
             residue          <= '0;
-            residue_previous <= '0;
             p                <= 4'd13;
         end else begin
             residue_early    <= sum;
@@ -44,7 +42,6 @@ module dsm1 (
             residue_next     <= residue_early;
             carry_next       <= carry_early;
             residue          <= residue_next;
-            residue_previous <= residue;
             p                <= integer_part[3:0] + {3'b000, carry_next};
         end
     end

@@ -4,20 +4,27 @@
 // four-conversion average from mid-scale into a clamped accumulator, at 16
 // times the gain until the average first leaves the converter's end codes.
 // The fine code is the accumulator's integer part, and a first-order dither
-// of the fraction toggles its LSB at the reference rate.
+// of the fraction toggles its LSB at the reference rate. The sequencer holds
+// the accumulator, loads it with the presets and re-arms the fast gear.
 module integral #(
     parameter logic [7:0]  FINE     = 8'd128,
     parameter logic [15:0] FRACTION = 16'd0
 ) (
-    input  logic       ref_clk,
-    input  logic       rst_n,
-    input  logic [5:0] code,
-    input  logic       code_valid,
-    output logic [5:0] latest,
-    output logic [7:0] code_sum,
-    output logic       sum_valid,
-    output logic [7:0] fine,
-    output logic       acquire
+    input  logic        ref_clk,
+    input  logic        rst_n,
+    input  logic [5:0]  code,
+    input  logic        code_valid,
+    input  logic        hold,
+    input  logic        load,
+    input  logic        rearm,
+    input  logic [7:0]  fine_preset,
+    input  logic [15:0] fraction_preset,
+    output logic [5:0]  latest,
+    output logic [7:0]  code_sum,
+    output logic        sum_valid,
+    output logic [7:0]  fine,
+    output logic [7:0]  fine_whole,
+    output logic        acquire
 );
 
     // Two fraction bits more than the 16 below the fine LSB hold the
@@ -75,6 +82,11 @@ module integral #(
             acquire <= 1'b1;
             step    <= '0;
             update  <= 1'b0;
+        end else if (rearm) begin
+            fill    <= '0;
+            acquire <= 1'b1;
+            step    <= '0;
+            update  <= 1'b0;
         end else begin
             if (sum_valid) begin
                 step <= acquire ? (WIDTH + 2)'(deviation) <<< 14
@@ -92,7 +104,9 @@ module integral #(
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n)
             accumulator <= {FINE, FRACTION, 2'b00};
-        else if (update) begin
+        else if (load)
+            accumulator <= {fine_preset, fraction_preset, 2'b00};
+        else if (update && !hold) begin
             if (sum < 0)
                 accumulator <= '0;
             else if (sum > $signed({2'b00, TOP}))
@@ -101,6 +115,8 @@ module integral #(
                 accumulator <= sum[WIDTH-1:0];
         end
     end
+
+    assign fine_whole = accumulator[WIDTH-1 -: 8];
 
     // first-order dither of the fraction
     assign dither_sum = {1'b0, dither} + {1'b0, accumulator[FRACTION_BITS-1 -: 16]};

@@ -5,14 +5,18 @@
 // applied to the feedback edge coinciding with the sampling edge, and the gain
 // is stepped against that product. The residue is taken and the gain is
 // launched on the falling edge of ref, half a cycle away from the feedback
-// edges that coincide with ref in lock.
+// edges that coincide with ref in lock. The sequencer enables the updates
+// only in lock. The accumulator keeps its gain across relocks, and only a
+// reset or a register write loads a preset into it.
 module lms #(
     parameter logic [13:0] GAIN       = 14'd10752,
     // A step of 2^0 brings a 5% gain error inside 1% within 45 conversions
     // (2.5 us) in the LMS testbench.
     parameter int          STEP_SHIFT = 0,
     parameter logic [13:0] GAIN_MIN   = 14'd6144,
-    parameter logic [13:0] GAIN_MAX   = 14'd16383
+    parameter logic [13:0] GAIN_MAX   = 14'd16383,
+    // conversions at a clamp before the calibration counts as failed
+    parameter int          LIMIT_CONVERSIONS = 64
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,
@@ -22,8 +26,12 @@ module lms #(
     input  logic [5:0]  latest,
     input  logic [7:0]  code_sum,
     input  logic        sum_valid,
+    input  logic        enable,
+    input  logic        load,
+    input  logic [13:0] load_value,
     output logic [13:0] gain,
-    output logic        at_limit
+    output logic        at_limit,
+    output logic        failed
 );
 
     // gain with 12 more fraction bits than the 6 that reach the DTC
@@ -42,6 +50,7 @@ module lms #(
     logic [WIDTH-1:0]        accumulator;
     logic signed [WIDTH+1:0] step;
     logic signed [WIDTH+1:0] next;
+    logic [$clog2(LIMIT_CONVERSIONS+1)-1:0] limit_count;
 
     // residue of the feedback edge at the sampling edge
     always_ff @(negedge ref_clk or negedge rst_n) begin
@@ -85,7 +94,10 @@ module lms #(
         if (!rst_n) begin
             accumulator <= {GAIN, 12'h000};
             at_limit    <= 1'b0;
-        end else if (stage[1]) begin
+        end else if (load) begin
+            accumulator <= {load_value, 12'h000};
+            at_limit    <= 1'b0;
+        end else if (stage[1] && enable) begin
             if (next < LOWER) begin
                 accumulator <= LOWER[WIDTH-1:0];
                 at_limit    <= 1'b1;
@@ -96,6 +108,24 @@ module lms #(
                 accumulator <= next[WIDTH-1:0];
                 at_limit    <= 1'b0;
             end
+        end
+    end
+
+    // sticky failure after a run of clamped updates
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            limit_count <= '0;
+            failed      <= 1'b0;
+        end else if (load) begin
+            limit_count <= '0;
+            failed      <= 1'b0;
+        end else if (stage[1] && enable) begin
+            if (!at_limit)
+                limit_count <= '0;
+            else if (limit_count != LIMIT_CONVERSIONS)
+                limit_count <= limit_count + 1'b1;
+            else
+                failed <= 1'b1;
         end
     end
 

@@ -25,18 +25,24 @@ module lms_tb;
     logic [5:0]  dac;
     logic        sample;
     logic        hold;
+    logic        lock;
+    logic        lol;
+    logic [1:0]  cal_status;
     logic [13:0] gain;
     logic [5:0]  code;
     logic        code_valid;
-    logic        acquire;
-    logic        gain_at_limit;
 
-    vestigespur_logic #(.GAIN(14'(int'(GAIN_PRESET * 64.0)))) dut (
+    // calibration on, no band search and no relock, as in the d_cosim wrapper
+    vestigespur_logic #(.GAIN(14'(int'(GAIN_PRESET * 64.0))), .CONTROL(3'b100)) dut (
         .ref_clk(ref_clk), .fb(fb), .cmp(cmp), .rst_n(rst_n), .fcw(fcw),
+        .reg_we(1'b0), .reg_addr(4'h0), .reg_wdata(16'h0000),
         .p(p), .dtc_code(dtc_code), .coarse(coarse), .fine(fine), .dac(dac),
-        .sample(sample), .hold(hold), .gain(gain), .code(code),
-        .code_valid(code_valid), .acquire(acquire), .gain_at_limit(gain_at_limit)
+        .sample(sample), .hold(hold), .lock(lock), .lol(lol), .cal_status(cal_status)
     );
+
+    assign gain       = dut.calibration.gain;
+    assign code       = dut.code;
+    assign code_valid = dut.code_valid;
 
     // reference and feedback edges coincide, as in lock
     always #(PERIOD / 2) begin

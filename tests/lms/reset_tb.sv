@@ -19,26 +19,24 @@ module reset_tb;
     logic [5:0]  dac;
     logic        sample;
     logic        hold;
-    logic [13:0] gain;
-    logic [5:0]  code;
-    logic        code_valid;
-    logic        acquire;
-    logic        gain_at_limit;
+    logic        lock;
+    logic        lol;
+    logic [1:0]  cal_status;
     logic        wrapper_hold;
     logic [31:0] dout;
 
     int unknown_count = 0;
-    logic [55:0] outputs;
-    logic [55:0] unknown_bits = '0;
+    logic [69:0] outputs;
+    logic [69:0] unknown_bits = '0;
     int vector_count = 0;
     int hold_errors = 0;
     int failures = 0;
 
     vestigespur_logic dut (
         .ref_clk(ref_clk), .fb(fb), .cmp(cmp), .rst_n(rst_n), .fcw(fcw),
+        .reg_we(1'b0), .reg_addr(4'h0), .reg_wdata(16'h0000),
         .p(p), .dtc_code(dtc_code), .coarse(coarse), .fine(fine), .dac(dac),
-        .sample(sample), .hold(hold), .gain(gain), .code(code),
-        .code_valid(code_valid), .acquire(acquire), .gain_at_limit(gain_at_limit)
+        .sample(sample), .hold(hold), .lock(lock), .lol(lol), .cal_status(cal_status)
     );
 
     cosim_top #(.FCW(21'd1925120)) wrapper (
@@ -66,22 +64,28 @@ module reset_tb;
 
         repeat (CYCLES) begin
             @(negedge ref_clk);
-            if (rst_n === 1'b0 && hold !== 1'b1)
+            if (rst_n === 1'b0 && (hold !== 1'b1 || wrapper_hold !== 1'b1))
                 hold_errors++;
-            outputs = {p, dtc_code, coarse, fine, dac, sample, hold,
-                       gain, code, code_valid, acquire, gain_at_limit};
+            // the LMS gain reaches the DTC only through the feedback domain,
+            // so it is watched as well
+            outputs = {p, dtc_code, coarse, fine, dac, sample, hold, lock, lol, cal_status,
+                       dut.calibration.gain, dout};
             if ($isunknown(outputs))
                 unknown_count++;
-            for (int i = 0; i < 56; i++)
+            for (int i = 0; i < 70; i++)
                 if ($isunknown(outputs[i]))
                     unknown_bits[i] = 1'b1;
-            if ({wrapper_hold, dout} !== {hold, sample, dac, fine, coarse, dtc_code, p})
+            if ({wrapper_hold, dout} !== {wrapper.logic_core.hold, wrapper.logic_core.sample,
+                                          wrapper.logic_core.dac, wrapper.logic_core.fine,
+                                          wrapper.logic_core.coarse, wrapper.logic_core.dtc_code,
+                                          wrapper.logic_core.p})
                 vector_count++;
             if (rst_n === 1'b0 && $time > 40.0)
                 rst_n = 1'b1;
         end
 
-        if (hold !== 1'b0)
+        // band search keeps the IP's detector held, the wrapper's is released
+        if (hold !== 1'b1 || wrapper_hold !== 1'b0)
             hold_errors++;
 
         if (unknown_count == 0)
@@ -105,10 +109,12 @@ module reset_tb;
             failures++;
         end
 
+        // Failed checks end normally, so that the script tells them from a
+        // simulator error by the exit code.
         $display("reset_unknowns = %0d", $countones(unknown_bits));
+        $display("reset_vector_errors = %0d", vector_count);
+        $display("reset_hold_errors = %0d", hold_errors);
         $display("failures = %0d", failures);
-        if (failures != 0)
-            $fatal(1, "reset test failed");
         $finish;
     end
 
