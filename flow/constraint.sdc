@@ -25,13 +25,10 @@ set_load 0.01 [all_outputs]
 
 # inputs
 set input_max [expr {$clk_period * $io_fraction}]
-set ref_inputs [get_ports cmp]
-set fb_inputs [get_ports {fcw[*]}]
+set ref_inputs [get_ports {fcw[*] reg_we reg_addr[*] reg_wdata[*]}]
 
 set_input_delay -max $input_max -clock ref_clk $ref_inputs
 set_input_delay -min 0.0 -clock ref_clk $ref_inputs
-set_input_delay -max $input_max -clock fb $fb_inputs
-set_input_delay -min 0.0 -clock fb $fb_inputs
 
 # The reset is released synchronously in each domain, so its input is timed
 # against both clocks for recovery and removal.
@@ -40,10 +37,22 @@ set_input_delay -min 0.0 -clock ref_clk [get_ports rst_n]
 set_input_delay -max $input_max -clock fb -add_delay [get_ports rst_n]
 set_input_delay -min 0.0 -clock fb -add_delay [get_ports rst_n]
 
-# outputs
+# ADC interface
+# The comparator decides on the ADC's own delayed clock, 2.0 ns after the ref
+# edge at typical and 2.38 ns at slow, so cmp gets that as its input delay.
+# The ADC takes sample and the DAC word on the same delayed clock, and the
+# DAC must settle before the comparator fires, so both must arrive within
+# 1.4 ns of the edge that launched them.
+set adc_required 1.4
+set_input_delay -max 2.38 -clock ref_clk [get_ports cmp]
+set_input_delay -min 2.0 -clock ref_clk [get_ports cmp]
+set_output_delay -max [expr {$clk_period - $adc_required}] -clock ref_clk [get_ports {dac[*] sample}]
+set_output_delay -min 0.0 -clock ref_clk [get_ports {dac[*] sample}]
+
+# other outputs
 set output_max [expr {$clk_period * $io_fraction}]
 set fb_outputs [get_ports {p[*] dtc_code[*]}]
-set ref_outputs [get_ports {coarse[*] fine[*] dac[*] sample hold gain[*] code[*] code_valid acquire gain_at_limit}]
+set ref_outputs [get_ports {coarse[*] fine[*] hold lock lol cal_status[*]}]
 
 set_output_delay -max $output_max -clock fb $fb_outputs
 set_output_delay -min 0.0 -clock fb $fb_outputs

@@ -5,7 +5,9 @@
 // and still registers each code on the edge that launches its modulus. The
 // divider edge that ends a cycle is early by that cycle's residue times the
 // oscillator period, which is what the DTC has to add back.
-module dsm1 (
+module dsm1 #(
+    parameter logic [20:0] FCW = 21'd1933312
+) (
     input  logic        fb,
     input  logic        rst_n,
     input  logic [20:0] fcw,
@@ -14,6 +16,7 @@ module dsm1 (
     output logic [15:0] residue_early
 );
 
+    logic [20:0] word;
     logic [4:0]  integer_part;
     logic [15:0] fraction;
     logic [15:0] residue_next;
@@ -22,8 +25,17 @@ module dsm1 (
     logic [15:0] sum;
     logic        sum_carry;
 
-    assign integer_part = fcw[20:16];
-    assign fraction     = fcw[15:0];
+    // The word arrives from the falling edge of ref and is retimed here with
+    // no logic in the half-cycle path.
+    always_ff @(posedge fb or negedge rst_n) begin
+        if (!rst_n)
+            word <= FCW;
+        else
+            word <= fcw;
+    end
+
+    assign integer_part = word[20:16];
+    assign fraction     = word[15:0];
     assign {sum_carry, sum} = {1'b0, residue_early} + {1'b0, fraction};
 
     // early values belong two cycles ahead, next values one cycle ahead,

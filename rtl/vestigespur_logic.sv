@@ -133,7 +133,7 @@ module vestigespur_logic #(
     end
 
     // feedback domain
-    dsm1 modulator (
+    dsm1 #(.FCW(FCW)) modulator (
         .fb(fb), .rst_n(fb_rst_n), .fcw(word_fb),
         .p(p), .residue(residue), .residue_early(residue_early)
     );
