@@ -15,7 +15,7 @@ module lms #(
     parameter int          STEP_SHIFT = 0,
     parameter logic [13:0] GAIN_MIN   = 14'd6144,
     parameter logic [13:0] GAIN_MAX   = 14'd16383,
-    // conversions at a clamp before the calibration counts as failed
+    // clamped updates, net of free ones, before the calibration counts as failed
     parameter int          LIMIT_CONVERSIONS = 64
 ) (
     input  logic        ref_clk,
@@ -111,7 +111,9 @@ module lms #(
         end
     end
 
-    // sticky failure after a run of clamped updates
+    // Sticky failure once clamped updates outnumber free ones by the limit.
+    // Noise lets a gain beyond the clamp step back inside now and then, so a
+    // run of consecutive clamped updates would rarely be seen.
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             limit_count <= '0;
@@ -120,12 +122,13 @@ module lms #(
             limit_count <= '0;
             failed      <= 1'b0;
         end else if (stage[1] && enable) begin
-            if (!at_limit)
-                limit_count <= '0;
-            else if (limit_count != LIMIT_CONVERSIONS)
-                limit_count <= limit_count + 1'b1;
-            else
-                failed <= 1'b1;
+            if (next < LOWER || next > UPPER) begin
+                if (limit_count != LIMIT_CONVERSIONS)
+                    limit_count <= limit_count + 1'b1;
+                else
+                    failed <= 1'b1;
+            end else if (limit_count != 0)
+                limit_count <= limit_count - 1'b1;
         end
     end
 
