@@ -66,9 +66,11 @@ module sequencer #(
     logic [9:0]  conversions;
     logic        gain_held;
     logic        restart;
+    logic        fast;
 
     assign edges   = count - count_start;
-    assign error   = edges > TARGET ? edges - TARGET : TARGET - edges;
+    assign fast    = edges > TARGET;
+    assign error   = fast ? edges - TARGET : TARGET - edges;
     assign restart = word_strobe || (lost && relock_enable);
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -134,14 +136,14 @@ module sequencer #(
                         state <= SETTLE;
                         timer <= '0;
                         if (trial <= 3'd4) begin
-                            if (edges > TARGET)
+                            if (fast)
                                 decided <= coarse;
                             if (trial != 3'd0) begin
-                                coarse <= (edges > TARGET ? coarse : decided)
+                                coarse <= (fast ? coarse : decided)
                                         | (5'b00001 << (trial - 3'd1));
                                 trial  <= trial - 3'd1;
                             end else begin
-                                coarse <= edges > TARGET ? coarse : decided;
+                                coarse <= fast ? coarse : decided;
                                 trial  <= TRIAL_BAND;
                             end
                         end else if (trial == TRIAL_BAND) begin

@@ -1,12 +1,14 @@
 """Self-checking Icarus benches of the register block, lock detection and the sequencer."""
 
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+FAULTS = ROOT / "tests" / "faults"
 
 # bench, top module, sources under rtl/ (all of them when None), checks it makes
 BENCHES = [
@@ -16,11 +18,11 @@ BENCHES = [
 ]
 
 
-def run_bench(bench, top, sources, work):
-    files = sorted((ROOT / "rtl").glob("*.sv")) if sources is None else [ROOT / "rtl" / name for name in sources]
+def run_bench(bench, top, sources, work, tree=ROOT):
+    files = sorted((tree / "rtl").glob("*.sv")) if sources is None else [tree / "rtl" / name for name in sources]
     image = work / f"{top}.vvp"
     build = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(image), *map(str, files),
-                            str(ROOT / "tests" / "logic" / bench)], capture_output=True, text=True)
+                            str(tree / "tests" / "logic" / bench)], capture_output=True, text=True)
     assert build.returncode == 0, build.stdout + build.stderr
     return subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=900)
 
@@ -34,3 +36,29 @@ def test_bench_passes(tmp_path, bench, top, sources, checks):
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr
     assert re.search(r"^failures = 0$", done.stdout, re.MULTILINE)
     assert len(re.findall(r"^PASS ", done.stdout, re.MULTILINE)) == checks
+
+
+@pytest.mark.parametrize("patch_name, bench_index", [
+    ("regs_range_low_end.patch", 0),
+    ("lock_detect_narrow_window.patch", 1),
+    ("sequencer_search_direction.patch", 2),
+])
+def test_planted_bug_fails(tmp_path, patch_name, bench_index):
+    patch_file = FAULTS / patch_name
+    assert patch_file.read_text().lower().startswith("deliberate test bug")
+
+    tree = tmp_path / "copy"
+    shutil.copytree(ROOT / "rtl", tree / "rtl")
+    shutil.copytree(ROOT / "tests", tree / "tests", ignore=shutil.ignore_patterns("__pycache__", ".pytest_cache"))
+    applied = subprocess.run(["patch", "-p1", "--forward", "--input", str(patch_file)], cwd=tree,
+                             capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    assert "fuzz" not in applied.stdout and "offset" not in applied.stdout, applied.stdout
+
+    bench, top, sources, _ = BENCHES[bench_index]
+    done = run_bench(bench, top, sources, tmp_path, tree)
+    print(done.stdout)
+    assert done.returncode != 0
+    assert re.search(r"^FAIL ", done.stdout, re.MULTILINE)
+    failures = re.search(r"^failures = (\d+)$", done.stdout, re.MULTILINE)
+    assert failures and int(failures.group(1)) > 0
