@@ -5,9 +5,8 @@
 // applied to the feedback edge coinciding with the sampling edge, and the gain
 // is stepped against that product. The residue is taken and the gain is
 // launched on the falling edge of ref, half a cycle away from the feedback
-// edges that coincide with ref in lock. The sequencer enables the updates
-// only in lock. The accumulator keeps its gain across relocks, and only a
-// reset or a register write loads a preset into it.
+// edges that coincide with ref in lock. The accumulator keeps its gain across
+// relocks, and only a reset or a gain write loads a preset into it.
 module lms #(
     parameter logic [13:0] GAIN       = 14'd10752,
     // A step of 2^0 brings a 5% gain error inside 1% within 45 conversions

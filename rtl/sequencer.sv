@@ -1,12 +1,11 @@
 `timescale 1ns / 1ps
 
-// Start-up and relock sequence on the reference clock. After reset the
-// detector is held, and with search enabled a binary search over the coarse
-// code counts feedback edges in 4096-cycle windows with vp at vref; the kept
-// band and its upper neighbour are counted once more and the nearer is kept.
-// The loop is then closed from the presets with the fast integral gear, and
-// the LMS runs only in lock. Near an integer word the gain is calibrated at a
-// helper word, and the loop returns to the word with the gain held.
+// Start-up and relock sequence on the reference clock. With search enabled the
+// detector stays held, so vp sits at vref, while a binary search over the
+// coarse code counts feedback edges in 4096-cycle windows, and the nearer of
+// the kept band and its upper neighbour is kept. The loop is then closed from
+// the presets with the fast integral gear, and the LMS runs only in lock.
+// Near an integer word the gain is calibrated at a helper word and then held.
 module sequencer #(
     parameter logic [4:0] COARSE          = 5'd16,
     parameter int         WINDOW_CYCLES   = 4096,
@@ -61,7 +60,6 @@ module sequencer #(
     logic [13:0] count_start;
     logic [13:0] edges;
     logic [13:0] band_error;
-    logic [13:0] neighbour_error;
     logic [13:0] error;
     logic [9:0]  conversions;
     logic        gain_held;
@@ -82,7 +80,6 @@ module sequencer #(
             coarse          <= COARSE;
             count_start     <= '0;
             band_error      <= '0;
-            neighbour_error <= '0;
             conversions     <= '0;
             gain_held       <= 1'b0;
             helper_active   <= 1'b0;
@@ -156,7 +153,6 @@ module sequencer #(
                                 trial  <= TRIAL_NEIGHBOUR;
                             end
                         end else begin
-                            neighbour_error <= error;
                             if (error >= band_error)
                                 coarse <= coarse - 5'd1;
                             state <= CLOSE;
