@@ -17,7 +17,7 @@ export CORNERS = slow fast
 
 # floorplan
 export CORE_UTILIZATION = 35
-export PLACE_DENSITY    = 0.60
+export PLACE_DENSITY    = 0.58
 export MAKE_TRACKS      = $(FLOW_DIR)/make_tracks.tcl
 
 # timing repair
