@@ -8,6 +8,6 @@ With the sequencer, lock detection and registers added, `bash flow/run.sh` print
 | place | 104.835 to 105.035 um by 292.465 to 292.595 um |
 | present | already in 5_2_route.odb, before the filler cells |
 
-The error lies between two vias of the same net on neighbouring tracks 0.42 um apart, so it is a notch between their Metal2 enclosures, which the router's own count leaves out. It depends on where the cells land: an earlier run of the same flow, with a smaller version of the logic, had none.
+The error box lies between two vias of the same net on neighbouring tracks 0.42 um apart, which points to the gap between their Metal2 enclosures. We did not look further into why the router's own count leaves it out. It depends on where the cells land: an earlier run of the same flow, on an earlier version of this logic, had none.
 
 We lowered PLACE_DENSITY from 0.60 to 0.58 in flow/config.mk. The next run of `bash flow/run.sh` gave `route_violations = 0`, `setup_slack_ns = 0.066` and `hold_slack_ns = 0.047`. The same kind of error can come back after any change to the logic, so route_violations must be read on each run and not assumed from the router's log.
