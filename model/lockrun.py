@@ -183,26 +183,28 @@ def corner(folder):
     return header, netlist, float(os.environ.get("SIGNOFF_VDD", "1.2"))
 
 
-def presets(body, header, netlist, folder, vdd, start, prerun, left):
+def presets(body, header, netlist, folder, vdd, start, prerun_stop, left):
     """Coarse and fine presets that put the free-running tank on the word, from pre-runs of the same deck.
 
-    Two pre-runs with the detector held, at fine codes PRERUN_STEP apart, give the tank frequency and the
-    feedback edges at each; the tank is linear enough in the code over a few LSB to interpolate both. A
-    preset outside the fine bank's span moves the coarse code and repeats the pre-runs."""
+    Two pre-runs with the detector held, at fine codes PRERUN_STEP apart, give the tank frequency at each;
+    the tank is linear enough in the code over a few LSB to interpolate. A preset outside the fine bank's
+    span moves the coarse code and repeats them. A third pre-run at the preset itself gives the feedback
+    edges that the run will have: the divider's first cycles after the tank starts differ by whole
+    oscillator periods from one code to another, so no other run can stand in for it."""
     target = FCW / 2**16 * REFERENCE
+
+    def prerun(name, coarse, fine, fraction=0):
+        logic = build_logic(folder, name, coarse, fine, fraction)
+        text = deck(body, header, netlist, {"tstop": f"{prerun_stop:g}", "tref": "0"},
+                    transient(["v(ref)", "v(fb)", "v(hold)", "v(outp)", "v(outn)"], f"{name}.txt"), start, logic)
+        return launch(text, folder, name)
+
     coarse, fine = COARSE, FINE
     for attempt in range(3):
-        runs = []
-        for name, code in (("prerun_a", fine), ("prerun_b", fine + PRERUN_STEP)):
-            logic = build_logic(folder, name, coarse, code)
-            text = deck(body, header, netlist, {"tstop": f"{prerun:g}", "tref": "0"},
-                        transient(["v(ref)", "v(fb)", "v(hold)", "v(outp)", "v(outn)"], f"{name}.txt"),
-                        start, logic)
-            runs.append(launch(text, folder, name))
+        runs = [prerun("prerun_a", coarse, fine), prerun("prerun_b", coarse, fine + PRERUN_STEP)]
         for run in runs:
             finish(run, left())
-        (f_a, fb_a, ref_a, end), (f_b, fb_b, _, _) = (prerun_edges(os.path.join(folder, f"{name}.txt"), vdd)
-                                                      for name in ("prerun_a", "prerun_b"))
+        f_a, f_b = (prerun_edges(os.path.join(folder, f"{name}.txt"), vdd)[0] for name in ("prerun_a", "prerun_b"))
         lsb = (f_a - f_b) / PRERUN_STEP
         if not lsb > 0:
             raise RuntimeError(f"the fine bank moves the tank by {-lsb / 1e6:.4g} MHz a code the wrong way")
@@ -219,12 +221,17 @@ def presets(body, header, netlist, folder, vdd, start, prerun, left):
     else:
         raise RuntimeError(f"fine preset {preset:.2f} outside {FINE_LOW} to {FINE_HIGH} after three pre-runs")
 
-    count = min(len(fb_a), len(fb_b))
-    if count < 3 or len(ref_a) < 2:
-        raise RuntimeError(f"pre-runs gave {count} feedback edges before the detector's release")
-    weight = (preset - fine) / PRERUN_STEP
-    fb_last = fb_a[count - 1] + weight * (fb_b[count - 1] - fb_a[count - 1])
-    return Presets(coarse, preset, f_a, lsb, fb_last, ref_a[0] - 0.1e-9, end)
+    chosen = Presets(coarse, preset, f_a, lsb, 0.0, 0.0, 0.0)
+    finish(prerun("prerun_c", coarse, chosen.whole, chosen.fraction), left())
+    f_c, fb_c, ref_c, end = prerun_edges(os.path.join(folder, "prerun_c.txt"), vdd)
+    print(f"prerun at the preset gives {f_c / 1e9:.6f} GHz", file=sys.stderr)
+    if len(fb_c) < 3 or len(ref_c) < 2:
+        raise RuntimeError(f"the pre-run at the preset gave {len(fb_c)} feedback edges before the detector's release")
+
+    # The dither runs over the last part of that pre-run, so its frequency corrects the fraction. The
+    # whole code is kept, since it sets the divider's start.
+    fine = min(max(preset + (f_c - target) / lsb, chosen.whole), chosen.whole + 0.9999)
+    return Presets(coarse, fine, f_c, lsb, fb_c[-1], ref_c[0] - 0.1e-9, end)
 
 
 def loop_run(body, header, netlist, folder, name, chosen, error, stop, probes, start, gain=GAIN):

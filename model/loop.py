@@ -298,6 +298,7 @@ def _loop(
             next_change += 1
             # the sequencer re-arms the acquisition gear on a new word
             acquire = 1
+            primed = 0
         fraction = fcw & 0xFFFF
         f_word = fcw * 150e6 / 65536.0
 

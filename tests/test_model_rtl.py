@@ -18,9 +18,9 @@ module model_rtl_tb;
     logic ref_clk = 1'b0;
     logic rst_n = 1'b1;
     logic cmp;
-    logic sample, code_valid, sum_valid, acquire, at_limit;
+    logic sample, code_valid, sum_valid, acquire, at_limit, failed;
     logic [5:0] dac, code, latest;
-    logic [7:0] code_sum, fine;
+    logic [7:0] code_sum, fine, fine_whole;
     logic [13:0] gain;
     logic [15:0] residue = '0;
     integer converting = 0;
@@ -29,11 +29,13 @@ module model_rtl_tb;
     sar_ctrl converter (.ref_clk(ref_clk), .rst_n(rst_n), .cmp(cmp), .sample(sample), .dac(dac),
                         .code(code), .code_valid(code_valid));
     integral #(.FINE(FINE_PRESET), .FRACTION(16'd0)) integrator (
-        .ref_clk(ref_clk), .rst_n(rst_n), .code(code), .code_valid(code_valid), .latest(latest),
-        .code_sum(code_sum), .sum_valid(sum_valid), .fine(fine), .acquire(acquire));
+        .ref_clk(ref_clk), .rst_n(rst_n), .code(code), .code_valid(code_valid), .hold(1'b0), .load(1'b0),
+        .rearm(1'b0), .fine_preset(8'd0), .fraction_preset(16'd0), .latest(latest), .code_sum(code_sum),
+        .sum_valid(sum_valid), .fine(fine), .fine_whole(fine_whole), .acquire(acquire));
     lms #(.GAIN(GAIN_PRESET)) calibration (
         .ref_clk(ref_clk), .rst_n(rst_n), .sample(sample), .residue(residue), .code_valid(code_valid),
-        .latest(latest), .code_sum(code_sum), .sum_valid(sum_valid), .gain(gain), .at_limit(at_limit));
+        .latest(latest), .code_sum(code_sum), .sum_valid(sum_valid), .enable(1'b1), .load(1'b0),
+        .load_value(14'd0), .gain(gain), .at_limit(at_limit), .failed(failed));
 
     // the comparator answers for the code that the model converted
     assign cmp = converting > dac;
