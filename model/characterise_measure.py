@@ -1,0 +1,231 @@
+"""Arithmetic of the block characterisation, kept apart from the simulator runs so that it can be tested."""
+
+import math
+import os
+import re
+
+import numpy as np
+
+from model.lockmeasure import WaveformError, rising_edges
+
+
+class MeasureError(Exception):
+    pass
+
+
+def load_table(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames; the scale comes first."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no output file")
+    with open(path) as handle:
+        header = handle.readline().split()
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise MeasureError(f"{path}: unreadable row ({error})") from error
+    if len(header) < 2 or data.shape[0] < 2 or data.shape[1] != len(header):
+        raise MeasureError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns under {len(header)} names")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: values that are not numbers")
+    columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
+    missing = [name for name in names if name.lower() not in columns]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    return data[:, 0], [columns[name.lower()] for name in names]
+
+
+def figures(output, names):
+    """Values echoed by ngspice as 'name = number'; every name must be there exactly once, as a finite number."""
+    found = {}
+    for line in output.splitlines():
+        match = re.match(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", line)
+        if match and match[1] in names:
+            if match[1] in found:
+                raise MeasureError(f"{match[1]} printed twice")
+            try:
+                value = float(match[2])
+            except ValueError:
+                raise MeasureError(f"{match[1]} = {match[2]} is not a number") from None
+            if not math.isfinite(value):
+                raise MeasureError(f"{match[1]} = {match[2]}")
+            found[match[1]] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"not printed: {', '.join(missing)}")
+    return found
+
+
+def window_frequency(time, value, start, stop, minimum_cycles=4):
+    """Mean frequency from the rising zero crossings of value between start and stop."""
+    edges = rising_edges(time, value, 0.0)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < minimum_cycles + 1:
+        raise MeasureError(f"{len(edges)} crossings between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def window_mean(time, value, start, stop):
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError(f"no samples between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    return float(np.trapezoid(value[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
+
+
+def gain(frequency_low, frequency_high, voltage_low, voltage_high):
+    """Frequency change over voltage change, Hz/V."""
+    if abs(voltage_high - voltage_low) < 1e-6:
+        raise MeasureError("the two control voltages are the same")
+    return (frequency_high - frequency_low) / (voltage_high - voltage_low)
+
+
+def kick_response(time, reference, kicked, kick_times, charge):
+    """Impulse sensitivity from one run with charge kicks and one without.
+
+    Both runs must share their start, so that crossing n of one is crossing n of the other. The phase
+    step of each kick is the change in crossing delay from just before it to just before the next one
+    (or the end), and the kick's phase is its place in the reference cycle. Returns phases in [0, 2 pi)
+    and the phase step per coulomb, positive where a kick moves the crossings earlier."""
+    cross_ref = rising_edges(time, reference, 0.0)
+    cross_kick = rising_edges(time, kicked, 0.0)
+    count = min(len(cross_ref), len(cross_kick))
+    if count < 10 or abs(len(cross_ref) - len(cross_kick)) > 1:
+        raise MeasureError(f"{len(cross_ref)} and {len(cross_kick)} crossings in the two runs")
+    cross_ref, cross_kick = cross_ref[:count], cross_kick[:count]
+    period = float(np.median(np.diff(cross_ref)))
+    delay = cross_kick - cross_ref
+    kick_times = np.asarray(kick_times, dtype=float)
+    if np.any(np.diff(kick_times) < 3 * period):
+        raise MeasureError("kicks closer than three cycles")
+    ends = np.append(kick_times[1:], cross_ref[-1] + 0.1 * period)
+
+    def level(stop):
+        keep = (cross_ref > stop - 2.6 * period) & (cross_ref < stop - 0.2 * period)
+        if np.count_nonzero(keep) < 2:
+            raise MeasureError(f"too few crossings before {stop * 1e9:.3f} ns")
+        return float(np.mean(delay[keep]))
+
+    phases, steps = [], []
+    for kick, stop in zip(kick_times, ends):
+        before = np.searchsorted(cross_ref, kick) - 1
+        if before < 0 or before + 1 >= count:
+            raise MeasureError(f"kick at {kick * 1e9:.3f} ns outside the crossings")
+        cycle = cross_ref[before + 1] - cross_ref[before]
+        phases.append(2 * math.pi * (kick - cross_ref[before]) / cycle)
+        steps.append(-2 * math.pi * (level(stop) - level(kick)) / period / charge)
+    order = np.argsort(phases)
+    return np.asarray(phases)[order], np.asarray(steps)[order]
+
+
+def periodic_interpolate(phases, values, at):
+    """Linear interpolation over one cycle of 2 pi, wrapping at both ends."""
+    phases = np.asarray(phases, dtype=float)
+    values = np.asarray(values, dtype=float)
+    extended = np.concatenate([phases[-1:] - 2 * math.pi, phases, phases[:1] + 2 * math.pi])
+    wrapped = np.concatenate([values[-1:], values, values[:1]])
+    return np.interp(np.mod(at, 2 * math.pi), extended, wrapped)
+
+
+def noise_parts(frequency, spectrum, carrier, low=10e3, high=100e3):
+    """White level at the carrier and flicker coefficient K (S = white + K/f at low frequency) of a PSD."""
+    frequency = np.asarray(frequency, dtype=float)
+    spectrum = np.asarray(spectrum, dtype=float)
+    if frequency[0] > low or frequency[-1] < carrier or np.any(spectrum < 0) or not np.all(np.isfinite(spectrum)):
+        raise MeasureError("noise spectrum does not cover the band or is not a PSD")
+    logf = np.log(frequency)
+    at = lambda f: float(np.exp(np.interp(math.log(f), logf, np.log(np.maximum(spectrum, 1e-300)))))
+    white = at(carrier)
+    flicker = max(0.0, (at(low) - at(high)) / (1 / low - 1 / high))
+    return white, flicker
+
+
+def phase_noise(sensitivity, white, flicker, offset):
+    """Single-sided phase noise in dBc/Hz at offset from the carrier, and the 1/f^3 corner in Hz.
+
+    sensitivity is the phase step per coulomb at a set of evenly spaced phases of the cycle, white (A^2/Hz)
+    and flicker (A^2, the K of K/f) are the noise current into the same port at those phases."""
+    sensitivity = np.asarray(sensitivity, dtype=float)
+    white = np.asarray(white, dtype=float)
+    flicker = np.asarray(flicker, dtype=float)
+    if np.any(white < 0) or np.any(flicker < 0):
+        raise MeasureError("negative noise density")
+    white_term = float(np.mean(sensitivity**2 * white))
+    flicker_term = float(np.mean(sensitivity * np.sqrt(flicker))) ** 2
+    if white_term <= 0:
+        raise MeasureError("no white noise reaches the phase")
+    omega = 2 * math.pi * offset
+    level = (white_term + flicker_term / offset) / (2 * omega**2)
+    return 10 * math.log10(level), flicker_term / white_term
+
+
+def noise_rms(frequency, spectrum, low, high, window=None):
+    """rms of a single-sided PSD between low and high, optionally weighted by the sinc^2 of a time window."""
+    frequency = np.asarray(frequency, dtype=float)
+    spectrum = np.asarray(spectrum, dtype=float)
+    if frequency[0] > low * 1.0001 or frequency[-1] < high * 0.9999:
+        raise MeasureError("noise spectrum does not cover the band")
+    grid = np.geomspace(low, high, 2000)
+    density = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(spectrum, 1e-300))))
+    if window:
+        density = density * np.sinc(grid * window) ** 2
+    return math.sqrt(float(np.trapezoid(density, grid)))
+
+
+def inl(codes, delays):
+    """Step of the end-point line and the deviation from it at each code."""
+    codes = np.asarray(codes, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    order = np.argsort(codes)
+    codes, delays = codes[order], delays[order]
+    if len(codes) < 3 or codes[0] == codes[-1]:
+        raise MeasureError("too few codes for an INL")
+    step = (delays[-1] - delays[0]) / (codes[-1] - codes[0])
+    return step, codes, delays - (delays[0] + step * (codes - codes[0]))
+
+
+def threshold(levels, decisions):
+    """Input level where a staircase of comparisons turns from 0 to 1, midway between the two steps.
+
+    The decisions must turn exactly once, from low to high levels."""
+    levels = np.asarray(levels, dtype=float)
+    decisions = np.asarray(decisions, dtype=int)
+    order = np.argsort(levels)
+    levels, decisions = levels[order], decisions[order]
+    turns = np.nonzero(np.diff(decisions))[0]
+    if len(turns) != 1 or decisions[0] != 0 or decisions[-1] != 1:
+        raise MeasureError(f"comparisons {''.join(map(str, decisions))} do not turn once from 0 to 1")
+    return float((levels[turns[0]] + levels[turns[0] + 1]) / 2)
+
+
+def crossing(time, value, level, rising=True, after=0.0):
+    """First time after 'after' at which value crosses level in the given direction."""
+    signed = value if rising else -value
+    edges = rising_edges(time, signed, level if rising else -level)
+    edges = edges[edges > after]
+    if not len(edges):
+        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:.3g} after {after * 1e9:.3f} ns")
+    return float(edges[0])
+
+
+def slope_at(time, value, at):
+    """dv/dt at a time, from the two samples around it."""
+    index = int(np.searchsorted(time, at))
+    if index < 1 or index >= len(time):
+        raise MeasureError("slope asked for outside the run")
+    return float((value[index] - value[index - 1]) / (time[index] - time[index - 1]))
+
+
+def ripple_amplitude(time, value, frequency, start, stop):
+    """Amplitude of the component of value at the given frequency over a whole number of its cycles."""
+    cycles = math.floor((stop - start) * frequency)
+    if cycles < 2:
+        raise MeasureError("fewer than two cycles for the ripple")
+    stop = start + cycles / frequency
+    grid = np.linspace(start, stop, 64 * cycles, endpoint=False)
+    if grid[0] < time[0] or stop > time[-1]:
+        raise MeasureError("ripple window outside the run")
+    sample = np.interp(grid, time, value)
+    phase = 2 * math.pi * frequency * grid
+    return float(2 * math.hypot(np.mean(sample * np.cos(phase)), np.mean(sample * np.sin(phase))))
+
+
+__all__ = ["MeasureError", "WaveformError"]
