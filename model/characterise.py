@@ -28,6 +28,10 @@ KICK_CURRENT = 1e-3
 KICK_WIDTH = 10e-12
 NOISE_PHASES = 16
 
+# inner nets probed by name: the converter's sampling capacitor and the DTC's ramp
+ADC_SAMPLE = "xadc.vs"
+DTC_RAMP = "xdtc.ramp"
+
 DTC_CODES = [0, 1, 2, 3, 4, 8, 16, 32, 64, 85, 128, 170, 200, 255]
 
 KEYS = ["kvp", "kvp_low", "kvp_high", "fine_lsb", "coarse_step", "icp_up", "icp_dn", "r_prop", "c_prop",
@@ -167,13 +171,216 @@ def oscillator_noise(setup, frequency):
     return {"osc_pn_1mhz": level, "osc_flicker_corner": corner}
 
 
-def measure(environment, minutes=9.5):
+def detector(setup):
+    """Rest level, resistance and capacitance on vp, reset pulse width, and the buffer's and detector's jitter."""
+    half = setup.vdd / 2
+    current = 10e-6
+    step_at = 12e-9
+    stages = ["v(xrefbuf.a)", "v(xrefbuf.b)", "v(xrefbuf.c)", "v(ref)"]
+    control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+               # buffer's first stage at its self-biased trip point, and a kit inverter at its own
+               "noise v(xrefbuf.a) vref dec 20 10k 100G", "setplot previous", "wrdata det_ref_noise.txt onoise_spectrum",
+               "destroy all",
+               "noise v(nz_out) vnz dec 20 10k 100G", "setplot previous", "wrdata det_gate_noise.txt onoise_spectrum",
+               "destroy all",
+               # step response with the detector held, then edges lined up at the detector
+               f"alterparam istep={current:g}", f"alterparam tstep={step_at:g}", "reset", "tran 25p 60n",
+               "wrdata det_step.txt v(vp) v(ref) v(fb)",
+               "let tr = -1", "let tf = -1",
+               f"meas tran tr when v(ref)={half:.4f} rise=1 td=40n", f"meas tran tf when v(fb)={half:.4f} rise=1 td=40n",
+               'echo "align_ref = $&tr"', 'echo "align_fb = $&tf"',
+               "let tnew = 1n + tr - tf", 'set tnew = "$&tnew"', "destroy all",
+               "alterparam tfb = $tnew", "alterparam hlev = 0", "alterparam istep = 0", "reset", "tran 10p 26n",
+               f"wrdata det_pulse.txt v(up) v(dn) v(fb) v(xpfd.qu) v(upb) {' '.join(stages)}"]
+    output = setup.run("model_detector.sp", "detector", control)
+    aligned = cm.figures(output, ["align_ref", "align_fb"])
+    if not 40e-9 < aligned["align_ref"] < 48e-9 or not 40e-9 < aligned["align_fb"] < 48e-9:
+        raise cm.MeasureError(f"edges for the alignment at {aligned}")
+
+    time_axis, (vp,) = setup.table("det_step.txt", ["v(vp)"])
+    rest = cm.window_mean(time_axis, vp, step_at - 4e-9, step_at)
+    resistance, capacitance = cm.step_response(time_axis, vp, step_at, current, time_axis[-1])
+
+    time_axis, columns = setup.table("det_pulse.txt", ["v(up)", "v(dn)", "v(fb)", "v(xpfd.qu)", "v(upb)", *stages])
+    wave = dict(zip(["v(up)", "v(dn)", "v(fb)", "v(xpfd.qu)", "v(upb)", *stages], columns))
+    after = 1e-9 + 3 * lockrun.PERIOD
+    widths = []
+    for name, rising in (("v(upb)", False), ("v(dn)", True)):
+        start = cm.crossing(time_axis, wave[name], half, rising, after)
+        widths.append(cm.crossing(time_axis, wave[name], half, not rising, start) - start)
+    edge = cm.crossing(time_axis, wave["v(ref)"], half, True, after)
+    fb_edge = cm.crossing(time_axis, wave["v(fb)"], half, True, after)
+    if abs(fb_edge - edge) > 5e-12:
+        raise cm.MeasureError(f"feedback {1e12 * (fb_edge - edge):.3g} ps off the reference after alignment")
+
+    # Noise over slope, summed in power over the stages, each stage given the noise of the first.
+    # The detector's flip-flop is taken as two inner stages at the slope of its Q, then Q and upb.
+    grid, (spectrum,) = setup.table("det_ref_noise.txt", ["onoise_spectrum"])
+    first = cm.noise_rms(grid, spectrum**2, 10e3, 100e9)
+    slopes = [cm.slope_through(time_axis, wave[name], edge - 0.3e-9, half) for name in stages]
+    grid, (spectrum,) = setup.table("det_gate_noise.txt", ["onoise_spectrum"])
+    gate = cm.noise_rms(grid, spectrum**2, 10e3, 100e9)
+    q_slope = cm.slope_through(time_axis, wave["v(xpfd.qu)"], edge, half)
+    detector_slopes = [slopes[-1], q_slope, q_slope, q_slope, cm.slope_through(time_axis, wave["v(upb)"], edge, half)]
+    return {
+        "v_ref": rest,
+        "r_prop": resistance,
+        "c_prop": capacitance,
+        "pulse_extra": float(np.mean(widths)),
+        "ref_jitter": cm.edge_jitter(first, slopes),
+        "pfd_jitter": cm.edge_jitter(gate, detector_slopes),
+    }
+
+
+def pump(setup, level):
+    """Up and down currents at vp = level, and the output noise with both switches on."""
+    control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
+    for name, up, down in (("up", 1, 0), ("down", 0, 1)):
+        control += [f"alterparam upl={up}", f"alterparam dnl={down}", "reset", "op",
+                    f'echo "pump_{name} = $&i(vvp)"', "destroy all"]
+    control += ["alterparam upl=1", "alterparam dnl=1", "reset", "noise v(vp, vpf) vvp dec 10 1k 10G",
+                "setplot previous", "wrdata pump_noise.txt onoise_spectrum"]
+    output = setup.run("model_pump.sp", "pump", control, [f".param vforce={level:.6f}"])
+    currents = cm.figures(output, ["pump_up", "pump_down"])
+    # source current flows into vp through the sense resistor and the forcing source
+    up, down = currents["pump_up"], -currents["pump_down"]
+    if up <= 0 or down <= 0:
+        raise cm.MeasureError(f"pump currents of the wrong sign: up {up:.3g} A, down {down:.3g} A")
+    grid, (spectrum,) = setup.table("pump_noise.txt", ["onoise_spectrum"])
+    white, _ = cm.noise_parts(grid, spectrum**2 / 0.01**2, 100e6)
+    return {"icp_up": up, "icp_dn": down, "icp_noise": white}
+
+
+def ripple(setup, frequency):
+    """Ripple at twice the oscillator frequency on the converter's sampling capacitor while it tracks."""
+    start, stop = 3.5e-9, 6.0e-9
+    control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+               f"tran {OSCILLATOR_STEP:.4e} {stop:.4e} 0 {OSCILLATOR_STEP:.4e}", "let vd = v(outp) - v(outn)",
+               f"wrdata ripple.txt vd v(vp) v({ADC_SAMPLE})"]
+    setup.run("model_ripple.sp", "ripple", control)
+    time_axis, (tank, vp, sample) = setup.table("ripple.txt", ["vd", "v(vp)", f"v({ADC_SAMPLE})"])
+    running = cm.window_frequency(time_axis, tank, start, stop)
+    if abs(running / frequency - 1) > 0.02:
+        raise cm.MeasureError(f"tank at {running / 1e9:.4f} GHz, not near the lock band's {frequency / 1e9:.4f}")
+    return {"ripple_sample": cm.ripple_amplitude(time_axis, sample, 2 * running, start, stop)}
+
+
+def bisection(name, low, high, count, decide, setup_lines):
+    """Control lines for a bisection of one parameter in ngspice, keeping the bracket in the const plot.
+
+    decide holds the lines of one run that leave 1 or 0 in 'decision' (1 moves the high end), or -1
+    when its measure failed. An end that never moved means the answer may lie outside the bracket,
+    and then nothing is printed."""
+    lines = ["setplot const", f"let {name}_low = {low:.6e}", f"let {name}_high = {high:.6e}", f"let {name}_fail = 0",
+             f"let {name}_at = 0", f"let {name}_moved = 0", "let loop = 0",
+             f"while loop < {count}", f"let {name}_at = ({name}_low + {name}_high)/2",
+             *setup_lines, *decide, "if decision < 0", f"let const.{name}_fail = 1", "end",
+             "if decision > 0.5", f"let const.{name}_high = const.{name}_at",
+             f"let const.{name}_moved = const.{name}_moved + 1", "else", f"let const.{name}_low = const.{name}_at",
+             f"let const.{name}_moved = const.{name}_moved + 100", "end", "destroy all", "setplot const",
+             "let loop = loop + 1", "end",
+             f"if ({name}_fail = 0) & ({name}_moved % 100 > 0) & ({name}_moved > 99)",
+             f"let {name} = ({name}_low + {name}_high)/2", f'echo "{name} = $&{name}"', "end"]
+    return lines
+
+
+def converter(setup, rest):
+    """Two thresholds 31 words apart, the sampling instant, and the comparator's input noise."""
+    half = setup.vdd / 2
+    first_edge, read_at = 1.0e-9 + lockrun.PERIOD, 1.0e-9 + 2.7 * lockrun.PERIOD + 2.0e-9
+    decide = ["reset", f"tran 40p {read_at + 0.2e-9:.4e}", "let level = -1",
+              f"meas tran level find v(cmp) at={read_at:.4e}",
+              "if level < 0", "let decision = -1", "else", f"let decision = level > {half:.4f}", "end"]
+    control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+               "noise v(nz_p, nz_n) vnz dec 20 100k 100G", "setplot previous",
+               "wrdata adc_noise.txt inoise_spectrum", "destroy all",
+               "tran 10p 15n", "wrdata adc_clock.txt v(clk) v(tp) v(tn) v(ref)", "destroy all"]
+    words = (16, 47)
+    for word in words:
+        centre = rest + (word - 31.5) * 1e-3
+        control += [f"alterparam word={word}", "alterparam tvp=1u",
+                    *bisection(f"threshold_{word}", centre - 0.012, centre + 0.012, 8, decide,
+                               [f"alterparam vlow = $&threshold_{word}_at",
+                                f"alterparam vhigh = $&threshold_{word}_at"])]
+    # The step is centred on word 31's threshold, so the decision turns where the sample has seen half of it.
+    control += ["alterparam word=31", "setplot const",
+                "let middle = threshold_16 + 15*(threshold_47 - threshold_16)/31", "let low = middle - 0.025",
+                "let high = middle + 0.025", "alterparam vlow = $&low", "alterparam vhigh = $&high",
+                *bisection("step_time", first_edge + 3.5e-9, first_edge + 0.5e-9, 7, decide,
+                           ["alterparam tvp = $&step_time_at"]),
+                "reset", "tran 20p 9n", "let edge = -1", f"meas tran edge when v(ref)={half:.4f} rise=2",
+                'echo "adc_ref_edge = $&edge"']
+    output = setup.run("model_adc.sp", "converter", control, [f".param vlow={rest:.5f} vhigh={rest:.5f}"])
+    found = cm.figures(output, ["threshold_16", "threshold_47", "step_time", "adc_ref_edge"])
+
+    lsb = (found["threshold_47"] - found["threshold_16"]) / (words[1] - words[0])
+    offset = float(np.mean([found[f"threshold_{word}"] - rest - (word - 31.5) * lsb for word in words]))
+
+    # The step takes 10 ps. The instant found is where the sample holds half of a step in vp, so it
+    # includes the delay of the sampling network, and the switch itself opens later.
+    sample = found["step_time"] + 5e-12 - found["adc_ref_edge"]
+
+    time_axis, (clock, plus, minus, _) = setup.table("adc_clock.txt", ["v(clk)", "v(tp)", "v(tn)", "v(ref)"])
+    rise = cm.crossing(time_axis, clock, half, True, lockrun.PERIOD)
+    integrated = min(cm.crossing(time_axis, plus, setup.vdd - 0.4, False, rise),
+                     cm.crossing(time_axis, minus, setup.vdd - 0.4, False, rise)) - rise
+    grid, (spectrum,) = setup.table("adc_noise.txt", ["inoise_spectrum"])
+    noise = cm.noise_rms(grid, spectrum**2, 100e3, 100e9, window=integrated)
+    return {"adc_lsb": lsb, "adc_offset": offset, "adc_noise": noise, "t_sample": sample}
+
+
+def dtc(setup):
+    """Delay at a set of codes, its end-point step and INL, and the jitter of the comparator on the ramp."""
+    half = setup.vdd / 2
+    control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
+    for code in DTC_CODES:
+        control += [f"alterparam code={code}", "reset", "tran 8p 3.4n", "let delay = -1",
+                    f"meas tran delay trig v(div) val={half:.4f} rise=1 targ v(fb) val={half:.4f} rise=1",
+                    f'echo "delay_{code} = $&delay"']
+        if code in (DTC_CODES[0], DTC_CODES[-1]):
+            control += [f"wrdata dtc_ramp_{code}.txt v({DTC_RAMP}) v(fb)"]
+        control += ["destroy all"]
+
+    output = setup.run("model_dtc.sp", "dtc", control)
+    delays = cm.figures(output, [f"delay_{code}" for code in DTC_CODES])
+    step, codes, deviation = cm.inl(DTC_CODES, [delays[f"delay_{code}"] for code in DTC_CODES])
+
+    # The ramp is held by a source at the level where the output turns, found in two sweeps, and the
+    # comparator's output noise over its gain there is the noise at the trip point.
+    control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=10", "alterparam code=255", "reset",
+               f"dc vhold 0.05 {setup.vdd - 0.05:.3f} 0.002", "let turn = -1",
+               f"meas dc turn when v(fb)={half:.4f} cross=1", 'echo "coarse_turn = $&turn"',
+               "let low = turn - 0.003", "let high = turn + 0.003", 'set low = "$&low"', 'set high = "$&high"',
+               "destroy all", "dc vhold $low $high 10u", "let balance = -1",
+               f"meas dc balance when v(fb)={half:.4f} cross=1", 'echo "ramp_balance = $&balance"',
+               'set balance = "$&balance"', "destroy all", "alter vhold dc = $balance",
+               "noise v(fb) vhold dec 20 10k 100G", "setplot previous",
+               "wrdata dtc_noise.txt onoise_spectrum inoise_spectrum"]
+    output = setup.run("model_dtc.sp", "dtc_noise", control, [f"Vhold {DTC_RAMP} 0 dc 0.5 ac 1"])
+    balance = cm.figures(output, ["coarse_turn", "ramp_balance"])["ramp_balance"]
+    grid, (out_noise, in_noise) = setup.table("dtc_noise.txt", ["onoise_spectrum", "inoise_spectrum"])
+    noise = cm.noise_rms(grid, out_noise**2, 10e3, 100e9) / (out_noise[0] / in_noise[0])
+    slopes = []
+    for code in (DTC_CODES[0], DTC_CODES[-1]):
+        time_axis, (ramp, out) = setup.table(f"dtc_ramp_{code}.txt", [f"v({DTC_RAMP})", "v(fb)"])
+        turn = cm.crossing(time_axis, out, half, True, 0.0)
+        slopes.append(cm.slope_through(time_axis, ramp, turn - 0.5e-9, balance, 0.02))
+    return {"dtc_lsb": step, "dtc_inl_codes": [int(code) for code in codes],
+            "dtc_inl": [float(value) for value in deviation], "dtc_jitter": noise / min(slopes)}
+
+
+def measure(environment, minutes=25):
     """Every block figure of the loop model at the corner of the environment, in SI units."""
     setup = Setup(environment, minutes)
     result = {}
     gains, frequency = oscillator_gain(setup)
     result.update(gains)
     result.update(oscillator_noise(setup, frequency))
+    result.update(detector(setup))
+    result.update(pump(setup, result["v_ref"]))
+    result.update(ripple(setup, frequency))
+    result.update(converter(setup, result["v_ref"]))
+    result.update(dtc(setup))
     return result
 
 

@@ -214,8 +214,57 @@ def slope_at(time, value, at):
     return float((value[index] - value[index - 1]) / (time[index] - time[index - 1]))
 
 
+def slope_through(time, value, after, level, delta=0.05):
+    """Magnitude of the slope between level - delta and level + delta at the first crossing of level after a time."""
+    for rising in (True, False):
+        try:
+            edge = crossing(time, value, level, rising, after)
+        except MeasureError:
+            edge = math.inf
+        if rising:
+            rise = edge
+        else:
+            fall = edge
+    if math.isinf(min(rise, fall)):
+        raise MeasureError(f"no crossing of {level:.3g} after {after * 1e9:.3f} ns")
+    rising = rise < fall
+    start = crossing(time, value, level - delta if rising else level + delta, rising, min(rise, fall) - 1e-9)
+    stop = crossing(time, value, level + delta if rising else level - delta, rising, start)
+    if stop <= start:
+        raise MeasureError("edge without a slope")
+    return 2 * delta / (stop - start)
+
+
+def edge_jitter(noise, slopes):
+    """Timing noise of a chain of stages, each with the given voltage noise, summed in power over their slopes."""
+    slopes = np.asarray(slopes, dtype=float)
+    if noise < 0 or np.any(slopes <= 0):
+        raise MeasureError("noise or slopes out of range")
+    return float(noise * math.sqrt(np.sum(1 / slopes**2)))
+
+
+def step_response(time, value, start, current, stop, settle=5e-9):
+    """Resistance and capacitance of a node from its response to a current step at start.
+
+    The resistance is the final change over the current. The time constant is the area between
+    the final value and the response over the final change, which is exact for one pole."""
+    before = window_mean(time, value, start - 3e-9, start)
+    final = window_mean(time, value, stop - settle, stop)
+    change = final - before
+    if current == 0 or change / current <= 0:
+        raise MeasureError(f"the node moved {change * 1e3:.3g} mV for {current * 1e6:.3g} uA")
+    keep = time >= start
+    tau = float(np.trapezoid(final - value[keep], time[keep])) / change
+    if not 0 < tau < (stop - start) / 5:
+        raise MeasureError(f"time constant {tau * 1e9:.3g} ns does not settle within the run")
+    resistance = change / current
+    return resistance, tau / resistance
+
+
 def ripple_amplitude(time, value, frequency, start, stop):
-    """Amplitude of the component of value at the given frequency over a whole number of its cycles."""
+    """Amplitude of the component of value at the given frequency over a whole number of its cycles.
+
+    A straight line is taken out first, so that a node still settling does not leak into the tone."""
     cycles = math.floor((stop - start) * frequency)
     if cycles < 2:
         raise MeasureError("fewer than two cycles for the ripple")
@@ -224,6 +273,7 @@ def ripple_amplitude(time, value, frequency, start, stop):
     if grid[0] < time[0] or stop > time[-1]:
         raise MeasureError("ripple window outside the run")
     sample = np.interp(grid, time, value)
+    sample = sample - np.polyval(np.polyfit(grid - start, sample, 1), grid - start)
     phase = 2 * math.pi * frequency * grid
     return float(2 * math.hypot(np.mean(sample * np.cos(phase)), np.mean(sample * np.sin(phase))))
 
