@@ -23,9 +23,10 @@ Vref src 0 pwl(0 {vdd/2} 0.5n {vdd/2} 0.6n 0 1n 0 {1n+tedge} {vdd} {1n+tper/2} {
 Rsrc src ref_in 50
 Xrefbuf ref_in ref vbuf 0 refbuf
 
-* feedback edge through a kit buffer
+* feedback edge through two kit inverters
 Vfb fbsrc 0 pulse(0 {vdd} {tfb} {tedge} {tedge} {tper/2-tedge} {tper})
-Xfbbuf fb fbsrc vaux 0 sg13g2_buf_2
+Xfb1 fbn fbsrc vaux 0 sg13g2_inv_2
+Xfb2 fb fbn vaux 0 sg13g2_inv_2
 
 Vhold hold 0 {hlev*vdd}
 Xpfd ref fb hold up upb dn dnb vdd 0 pfd

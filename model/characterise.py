@@ -410,6 +410,10 @@ def main():
     if missing:
         print(f"error: not measured: {', '.join(missing)}", file=sys.stderr)
         return 1
+    unfinite = [key for key, value in result.items() if not np.all(np.isfinite(np.asarray(value, dtype=float)))]
+    if unfinite:
+        print(f"error: not a number: {', '.join(unfinite)}", file=sys.stderr)
+        return 1
     return 0
 
 

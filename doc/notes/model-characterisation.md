@@ -1,0 +1,78 @@
+# Model characterisation
+
+The loop model takes every block figure from one dictionary, and `model/characterise.py` fills it from transistor simulations at the corner that signoff sets. `measure(environment)` reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_DIR, writes six decks from the bench bodies `benches/model_*.sp`, and runs them one after the other in SIGNOFF_DIR, each in its own ngspice process with one thread. Nothing is kept between calls, so every figure comes from the simulations of that call. Run as a script it prints each figure as `name = number` (an array as its count and its largest entry) and exits with 1 on any failure: an ngspice error, a measure that did not print, a missing or unreadable output file, a bisection whose answer may lie outside its bracket, or a figure that is not a finite number.
+
+The decks use the blocks through their ports. Two inner nets are probed by name because no port reaches them: the converter's sampling capacitor (`xadc.vs`) for the ripple, and the DTC's ramp (`xdtc.ramp`) for its jitter. Both names are constants at the top of the script, and a run fails when either net is missing. The detector's flip-flop output and the reference buffer's inner stages are also probed, as their own benches do.
+
+## What each deck measures
+
+| deck | blocks | figures |
+|---|---|---|
+| model_vco | bias, vco with coil and banks, div2 and mmd_cml as loads | kvp, kvp_low, kvp_high, fine_lsb, coarse_step, osc_pn_1mhz, osc_flicker_corner |
+| model_detector | bias, refbuf, pfd, cp, prop_rc, quiet tank, sar_adc tracking | v_ref, r_prop, c_prop, pulse_extra, ref_jitter, pfd_jitter |
+| model_pump | bias, cp with its switches held and vp forced | icp_up, icp_dn, icp_noise |
+| model_ripple | bias, running vco with its loads, prop_rc, idle cp, sar_adc tracking | ripple_sample |
+| model_adc | bias, sar_adc, strongarm replicas | adc_lsb, adc_offset, adc_noise, t_sample |
+| model_dtc | bias, mmd_tspc, dtc, pfd as the load | dtc_lsb, dtc_inl_codes, dtc_inl, dtc_jitter |
+
+### Oscillator gain and banks
+
+Each frequency comes from the rising zero crossings of the tank's differential voltage over a 2 ns window, with 50 time steps a cycle. Every run starts the oscillator afresh at the codes it measures, waits 2.5 ns, measures, takes one step of vp or fine code, waits 0.6 ns and measures again. Kvp is the change in frequency over the change in the mean of vp between 0.55 and 0.65 V. It is measured in the lock band (coarse 14, fine 148), at the top (coarse 0, fine 0) and at the bottom (coarse 31, fine 255), and kvp_low and kvp_high are the smallest and largest of the three. The fine LSB is taken over 16 codes around 148. The coarse step is half the difference between coarse 13 and 15 at fine 148, each from its own start-up.
+
+### Oscillator phase noise
+
+ngspice devices are silent in transient, so the phase noise is an estimate built from two simulated parts. The first is the impulse sensitivity. One transient without kicks and one with 24 kicks of 5 fC across the tank, eight cycles apart and stepping 1/24 of a cycle in phase, give the change of crossing delay caused by each kick. The phase step per coulomb, against the phase of the kick in the cycle, is the sensitivity h. At typical it is close to a sine with a peak near 2e12 rad/C, so qmax is about 0.5 pC.
+
+The second is the noise current into the tank at 16 points of one cycle. For each point the tank nodes are forced to their voltages at that instant through 10 mohm, and .noise gives the differential short-circuit current (the noise across the two sense resistors over 20 mohm). The white level S_w is read at the carrier, and the flicker coefficient K from the rise between 10 kHz and 100 kHz. The phase noise is
+
+L(f) = [mean(h^2 S_w) + mean(h sqrt(K))^2 / f] / (2 (2 pi f)^2)
+
+and the 1/f^3 corner is mean(h sqrt(K))^2 / mean(h^2 S_w). Note that the forced nodes also fix the gates of the cross-coupled pair and the input of any amplitude loop, so a loop that would move the tail within a cycle is held at the operating point of each instant.
+
+### Pump, detector and proportional node
+
+The pump deck holds the switch drives at DC and forces vp at the measured rest level. The current in the forcing source with only up on is icp_up, and with only down on is icp_dn. With both on, .noise across the 10 mohm sense resistor gives the pump's output current noise, read at 100 MHz where it is white.
+
+The detector deck first holds the detector cleared and steps 10 uA into vp at 12 ns. The rest level is vp's mean over the 4 ns before the step. The resistance is the final change over the current, and the time constant is the area between the final value and the response over the final change, so the capacitance is that time constant over the resistance. The feedback edge is then lined up with the buffered reference at the detector and the detector released. The reset pulse width is the mean of the time that upb is low and dn is high in the fourth cycle.
+
+The jitters are noise over slope, summed in power over the stages, as the refbuf bench does. For the buffer, the noise of its first stage at its self-biased trip point (10 kHz to 100 GHz) is given to each of its four stages. For the detector, a kit inverter held at its trip point by a 1 Mohm feedback resistor stands in for each stage: the detector's input, two inner stages of its flip-flop taken at the slope of Q, Q itself and upb.
+
+### Converter
+
+The converter deck makes one comparison a run: the switch tracks over the first delayed reference edge, opens at the second and the comparator fires at the third. A bisection in ngspice of a steady vp finds the threshold of word 16 and word 47, 8 steps over 24 mV, and the LSB is their difference over 31. The offset is the mean deviation of both thresholds from rest + (word - 31.5) LSB, where rest is vp's rest level from the detector deck, so it includes the difference between the converter's own vref and vp's rest level.
+
+The sampling instant is found by a second bisection on the time of a 50 mV step in vp, centred on word 31's threshold. It is the time at which the sample holds half the step, after the reference edge at the converter's input. The instant includes the delay of the sampling network (about 1 ns at typical), so it lies before the switch opens. This is the instant at which the sample follows vp.
+
+The input noise comes from a StrongARM replica held in its integration phase, as in the adc bench, weighted by the sinc^2 of the integration time. The integration time runs from the replica's clock edge to the first output falling 0.4 V below vdd, which is a little longer than the time to the internal nodes the adc bench uses.
+
+### Ripple at the sample
+
+The ripple deck runs the tank at the lock codes with vp on its own RC, the pump idle and the converter tracking from its first delayed reference edge. Over 3.5 to 6 ns, after a straight line is taken out, the amplitude of the sampling capacitor's voltage at twice the measured tank frequency is ripple_sample.
+
+### DTC
+
+The delay from the divider cell's rising edge to the DTC output's rising edge is measured at codes 0, 1, 2, 3, 4, 8, 16, 32, 64, 85, 128, 170, 200 and 255. The LSB is the end-point step, and the INL at each code is its deviation from the end-point line. For the jitter, a second deck holds the ramp with a source, finds the level where the output turns (a 2 mV sweep, then a 10 uV sweep) and runs .noise there at code 255. The output noise from 10 kHz to 100 GHz over the low-frequency gain is the noise at the trip point, and the jitter is that over the smaller ramp slope at the trip point of codes 0 and 255.
+
+## Running it
+
+```
+signoff sim signoff/vestigespur.toml charz --corner tt -j 1 --out build/work/charz
+```
+
+needs a command bench that lists every block in `cell`, because the netlist that signoff writes holds only the listed cells and the kit cells that they use. The decks use no other kit cell for that reason (the feedback edge in the detector deck goes through two sg13g2_inv_2 rather than a buffer).
+
+## Results
+
+RESULTS
+
+## Failures met
+
+**Kvp of the wrong sign at the bottom band.** The first version stepped the codes from the lock band to coarse 31 and fine 255 within one transient. The banks then settle for several ns after a coarse step (the tank fell from 4.69 to 4.37 GHz over 6 ns), and Kvp at the bottom came out as -433 MHz/V. Each measurement now starts the oscillator afresh at its own codes, and only vp or the fine code is stepped within a run. Seen with `oscillator_gain` at tt on the schematic.
+
+**No operating point in the converter deck.** The converter's held nodes float at DC, and the first comparison run stopped with "timestep too small" at the operating point (trouble at `xbias.ng`, nan on the DAC nodes). A 1 Tohm shunt on every node (`.option rshunt=1e12`) and a nodeset on `cmp` fixed it. Seen with `converter` at tt.
+
+**Sampling instant at 0.79 ns.** With a 10 ps step in vp, the decision turns about 1.2 ns before the switch opens, because the sampling network follows vp with a time constant of about 1.3 ns. We keep that instant, as the model samples vp directly, and describe it above. Seen with `converter` at tt.
+
+**Ripple leak from a settling node.** The sampling capacitor still moves by about 1 mV over the ripple window after the switch closes, and that ramp leaks about 15 uV into the tone. A straight line is now taken out before the tone is measured.
+
+**Kit cells missing under signoff.** The first run under signoff stopped at `sg13g2_buf_2`, which no listed block uses, so signoff's netlist does not hold it. The feedback edge now goes through two sg13g2_inv_2.
