@@ -1,9 +1,9 @@
 vestigespur model characterisation: converter thresholds and sampling instant, comparator noise replica
 
 * One comparison a run: the switch tracks over the first delayed reference edge, opens at
-* the second and the comparator fires at the third. vp sits at vlow and steps to vhigh
-* at tvp, and the DAC holds one word.
-.param tper=6.6667n vlow=0.6 vhigh=0.6 tvp=1u word=31
+* the second and the comparator fires at the third. vp sits at vlow and moves to vhigh
+* over tramp from tvp, and the DAC holds one word.
+.param tper=6.6667n vlow=0.6 vhigh=0.6 tvp=1u tramp=10p word=31
 .func bitv(code, weight) {vdd*(floor(code/weight) - 2*floor(code/(2*weight)))}
 
 Vdd vdd 0 {vdd}
@@ -25,8 +25,8 @@ XL8 ib8 ib8 0 0 sg13_lv_nmos w=6u l=0.5u ng=2
 Vref_in ref_src 0 pulse(0 {vdd} 0.9n 200p 200p {tper/2-200p} {tper})
 Rref ref_src ref 50
 
-* vp through 50 ohm, so that a step reaches the switch within a few ps
-Vvp vp_src 0 pwl(0 {vlow} {tvp} {vlow} {tvp+10p} {vhigh})
+* vp through 50 ohm, so that it reaches the switch within a few ps
+Vvp vp_src 0 pwl(0 {vlow} {tvp} {vlow} {tvp+tramp} {vhigh})
 Rvp vp_src vp 50
 
 * logic, each through a kit inverter

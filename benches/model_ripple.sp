@@ -34,4 +34,9 @@ Rref refsrc ref 50
 Xadc vp vref ref vadc 0 0 0 0 0 0 cmp ibadc vadc 0 sar_adc
 Ccmp cmp 0 2f
 
+* The converter's held nodes float at DC and stop the operating point at the fast corner.
+* A 1 Tohm shunt on every node fixes it.
+.option rshunt=1e12
+.nodeset v(cmp)=0
+
 .end

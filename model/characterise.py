@@ -13,7 +13,6 @@ from model import lockmeasure, lockrun
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
-REFERENCE = 150e6
 
 # lock band at typical, 4.455 GHz
 LOCK_COARSE, LOCK_FINE, LOCK_VP = 14, 148, 0.6
@@ -302,23 +301,22 @@ def converter(setup, rest):
                     *bisection(f"threshold_{word}", centre - 0.012, centre + 0.012, 8, decide,
                                [f"alterparam vlow = $&threshold_{word}_at",
                                 f"alterparam vhigh = $&threshold_{word}_at"])]
-    # The step is centred on word 31's threshold, so the decision turns where the sample has seen half of it.
-    control += ["alterparam word=31", "setplot const",
-                "let middle = threshold_16 + 15*(threshold_47 - threshold_16)/31", "let low = middle - 0.025",
-                "let high = middle + 0.025", "alterparam vlow = $&low", "alterparam vhigh = $&high",
-                *bisection("step_time", first_edge + 3.5e-9, first_edge + 0.5e-9, 7, decide,
-                           ["alterparam tvp = $&step_time_at"]),
-                "reset", "tran 20p 9n", "let edge = -1", f"meas tran edge when v(ref)={half:.4f} rise=2",
-                'echo "adc_ref_edge = $&edge"']
+    # vp ramps at 10 mV/ns through the sampling edge, and the sampling capacitor stops following it
+    # when the switch opens
+    ramp_start, ramp_stop = first_edge - 4.0e-9, first_edge + 4.5e-9
+    control += ["alterparam word=31", f"alterparam vlow={rest - 0.040:.5f}", f"alterparam vhigh={rest + 0.045:.5f}",
+                f"alterparam tvp={ramp_start:.4e}", f"alterparam tramp={ramp_stop - ramp_start:.4e}", "reset",
+                f"tran 10p {ramp_stop:.4e}", f"wrdata adc_ramp.txt v(ref) v(vp) v({ADC_SAMPLE})"]
     output = setup.run("model_adc.sp", "converter", control, [f".param vlow={rest:.5f} vhigh={rest:.5f}"])
-    found = cm.figures(output, ["threshold_16", "threshold_47", "step_time", "adc_ref_edge"])
+    found = cm.figures(output, ["threshold_16", "threshold_47"])
 
     lsb = (found["threshold_47"] - found["threshold_16"]) / (words[1] - words[0])
     offset = float(np.mean([found[f"threshold_{word}"] - rest - (word - 31.5) * lsb for word in words]))
 
-    # The step takes 10 ps. The instant found is where the sample holds half of a step in vp, so it
-    # includes the delay of the sampling network, and the switch itself opens later.
-    sample = found["step_time"] + 5e-12 - found["adc_ref_edge"]
+    time_axis, (reference, vp, held) = setup.table("adc_ramp.txt", ["v(ref)", "v(vp)", f"v({ADC_SAMPLE})"])
+    edge = cm.crossing(time_axis, reference, half, True, first_edge - 1e-9)
+    sample = cm.hold_instant(time_axis, held, edge, cm.slope_through(time_axis, vp, edge, cm.window_mean(
+        time_axis, vp, edge - 0.1e-9, edge + 0.1e-9), 0.005)) - edge
 
     time_axis, (clock, plus, minus, _) = setup.table("adc_clock.txt", ["v(clk)", "v(tp)", "v(tn)", "v(ref)"])
     rise = cm.crossing(time_axis, clock, half, True, lockrun.PERIOD)
@@ -343,6 +341,8 @@ def dtc(setup):
 
     output = setup.run("model_dtc.sp", "dtc", control)
     delays = cm.figures(output, [f"delay_{code}" for code in DTC_CODES])
+    if min(delays.values()) <= 0:
+        raise cm.MeasureError(f"a DTC delay did not measure: {delays}")
     step, codes, deviation = cm.inl(DTC_CODES, [delays[f"delay_{code}"] for code in DTC_CODES])
 
     # The ramp is held by a source at the level where the output turns, found in two sweeps, and the
@@ -358,6 +358,8 @@ def dtc(setup):
                "wrdata dtc_noise.txt onoise_spectrum inoise_spectrum"]
     output = setup.run("model_dtc.sp", "dtc_noise", control, [f"Vhold {DTC_RAMP} 0 dc 0.5 ac 1"])
     balance = cm.figures(output, ["coarse_turn", "ramp_balance"])["ramp_balance"]
+    if not 0 < balance < setup.vdd:
+        raise cm.MeasureError(f"the DTC output never turned as its ramp was swept ({balance})")
     grid, (out_noise, in_noise) = setup.table("dtc_noise.txt", ["onoise_spectrum", "inoise_spectrum"])
     noise = cm.noise_rms(grid, out_noise**2, 10e3, 100e9) / (out_noise[0] / in_noise[0])
     slopes = []

@@ -235,6 +235,20 @@ def slope_through(time, value, after, level, delta=0.05):
     return 2 * delta / (stop - start)
 
 
+def hold_instant(time, held, after, slope, smoothing=50e-12):
+    """First time after 'after' at which a node that follows a ramp of the given slope moves at less than half of it."""
+    grid = np.arange(after, time[-1] - smoothing, smoothing / 5)
+    if len(grid) < 10:
+        raise MeasureError("no run left after the edge")
+    rate = (np.interp(grid + smoothing, time, held) - np.interp(grid, time, held)) / smoothing
+    if abs(rate[0]) < abs(slope) / 2:
+        raise MeasureError("the node does not follow the ramp at the edge")
+    slow = np.nonzero(np.abs(rate) < abs(slope) / 2)[0]
+    if not len(slow):
+        raise MeasureError("the node follows the ramp to the end")
+    return float(grid[slow[0]] + smoothing / 2)
+
+
 def edge_jitter(noise, slopes):
     """Timing noise of a chain of stages, each with the given voltage noise, summed in power over their slopes."""
     slopes = np.asarray(slopes, dtype=float)

@@ -247,3 +247,15 @@ def test_bisection_lines_print_only_when_both_ends_moved():
     text = "\n".join(lines)
     assert "edge_moved % 100 > 0" in text and "edge_moved > 99" in text
     assert text.count("while loop < 4") == 1
+
+
+def test_hold_instant_of_a_tracking_node():
+    time = np.linspace(0, 10e-9, 10001)
+    ramp = 0.01e9 * time
+    opened = 6e-9
+    held = np.where(time < opened, ramp, 0.01e9 * opened)
+    assert cm.hold_instant(time, held, 4e-9, 0.01e9) == pytest.approx(opened, abs=5e-12)
+    with pytest.raises(cm.MeasureError):
+        cm.hold_instant(time, ramp, 4e-9, 0.01e9)
+    with pytest.raises(cm.MeasureError):
+        cm.hold_instant(time, held, 7e-9, 0.01e9)

@@ -41,7 +41,7 @@ The jitters are noise over slope, summed in power over the stages, as the refbuf
 
 The converter deck makes one comparison a run: the switch tracks over the first delayed reference edge, opens at the second and the comparator fires at the third. A bisection in ngspice of a steady vp finds the threshold of word 16 and word 47, 8 steps over 24 mV, and the LSB is their difference over 31. The offset is the mean deviation of both thresholds from rest + (word - 31.5) LSB, where rest is vp's rest level from the detector deck, so it includes the difference between the converter's own vref and vp's rest level.
 
-The sampling instant is found by a second bisection on the time of a 50 mV step in vp, centred on word 31's threshold. It is the time at which the sample holds half the step, after the reference edge at the converter's input. The instant includes the delay of the sampling network (about 1 ns at typical), so it lies before the switch opens. This is the instant at which the sample follows vp.
+The sampling instant is the time at which the switch opens, after the reference edge at the converter's input. A third run ramps vp at 10 mV/ns through the sampling edge, and the switch has opened where the sampling capacitor moves at less than half that rate (over 50 ps windows). Note that at typical the sampling capacitor lags vp by about 1.4 ns, far more than the second pole of 1.2 to 1.5 GHz that the converter is meant to have, so what it holds is closer to vp at 0.6 ns after the edge than at the switch's instant.
 
 The input noise comes from a StrongARM replica held in its integration phase, as in the adc bench, weighted by the sinc^2 of the integration time. The integration time runs from the replica's clock edge to the first output falling 0.4 V below vdd, which is a little longer than the time to the internal nodes the adc bench uses.
 
@@ -71,7 +71,7 @@ RESULTS
 
 **No operating point in the converter deck.** The converter's held nodes float at DC, and the first comparison run stopped with "timestep too small" at the operating point (trouble at `xbias.ng`, nan on the DAC nodes). A 1 Tohm shunt on every node (`.option rshunt=1e12`) and a nodeset on `cmp` fixed it. Seen with `converter` at tt.
 
-**Sampling instant at 0.79 ns.** With a 10 ps step in vp, the decision turns about 1.2 ns before the switch opens, because the sampling network follows vp with a time constant of about 1.3 ns. We keep that instant, as the model samples vp directly, and describe it above. Seen with `converter` at tt.
+**Sampling instant at 0.79 ns, then none at the slow corner.** The first version found the instant by a bisection on the time of a step in vp. The decision turned about 1.4 ns before the switch opens, because the sampling capacitor follows vp with a time constant of about 1.5 ns, and at the slow corner the answer fell outside the bracket and nothing was printed. The instant is now read from a ramp, where the sampling capacitor stops following vp, which is the switch's own instant. Seen with `signoff sim signoff/vestigespur.toml charz --corner slow -j 1 --out build/work/charz`.
 
 **Ripple leak from a settling node.** The sampling capacitor still moves by about 1 mV over the ripple window after the switch closes, and that ramp leaks about 15 uV into the tone. A straight line is now taken out before the tone is measured.
 
