@@ -301,10 +301,12 @@ def converter(setup, rest):
                     *bisection(f"threshold_{word}", centre - 0.012, centre + 0.012, 8, decide,
                                [f"alterparam vlow = $&threshold_{word}_at",
                                 f"alterparam vhigh = $&threshold_{word}_at"])]
-    # vp ramps at 10 mV/ns through the sampling edge, and the sampling capacitor stops following it
-    # when the switch opens
-    ramp_start, ramp_stop = first_edge - 4.0e-9, first_edge + 4.5e-9
-    control += ["alterparam word=31", f"alterparam vlow={rest - 0.040:.5f}", f"alterparam vhigh={rest + 0.045:.5f}",
+    # vp ramps up from its rest level at 10 mV/ns through the sampling edge, and the sampling
+    # capacitor stops following it when the switch opens. The ramp starts after the switch has
+    # closed, where the capacitor already sits at the rest level, because the capacitor takes a
+    # few ns to catch up with any step at the slow corner.
+    ramp_start, ramp_stop = first_edge - 3.5e-9, first_edge + 5.0e-9
+    control += ["alterparam word=31", f"alterparam vlow={rest:.5f}", f"alterparam vhigh={rest + 0.085:.5f}",
                 f"alterparam tvp={ramp_start:.4e}", f"alterparam tramp={ramp_stop - ramp_start:.4e}", "reset",
                 f"tran 10p {ramp_stop:.4e}", f"wrdata adc_ramp.txt v(ref) v(vp) v({ADC_SAMPLE})"]
     output = setup.run("model_adc.sp", "converter", control, [f".param vlow={rest:.5f} vhigh={rest:.5f}"])
@@ -315,8 +317,11 @@ def converter(setup, rest):
 
     time_axis, (reference, vp, held) = setup.table("adc_ramp.txt", ["v(ref)", "v(vp)", f"v({ADC_SAMPLE})"])
     edge = cm.crossing(time_axis, reference, half, True, first_edge - 1e-9)
-    sample = cm.hold_instant(time_axis, held, edge, cm.slope_through(time_axis, vp, edge, cm.window_mean(
-        time_axis, vp, edge - 0.1e-9, edge + 0.1e-9), 0.005)) - edge
+    ramp = cm.slope_through(time_axis, vp, edge, cm.window_mean(time_axis, vp, edge - 0.1e-9, edge + 0.1e-9), 0.005)
+    following = (np.interp(edge, time_axis, held) - np.interp(edge - 0.2e-9, time_axis, held)) / 0.2e-9
+    if following < 0.2 * ramp:
+        raise cm.MeasureError(f"the sampling capacitor moves at {following * 1e-6:.3g} mV/ns against {ramp * 1e-6:.3g} in vp")
+    sample = cm.hold_instant(time_axis, held, edge, following) - edge
 
     time_axis, (clock, plus, minus, _) = setup.table("adc_clock.txt", ["v(clk)", "v(tp)", "v(tn)", "v(ref)"])
     rise = cm.crossing(time_axis, clock, half, True, lockrun.PERIOD)

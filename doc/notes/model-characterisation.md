@@ -41,7 +41,7 @@ The jitters are noise over slope, summed in power over the stages, as the refbuf
 
 The converter deck makes one comparison a run: the switch tracks over the first delayed reference edge, opens at the second and the comparator fires at the third. A bisection in ngspice of a steady vp finds the threshold of word 16 and word 47, 8 steps over 24 mV, and the LSB is their difference over 31. The offset is the mean deviation of both thresholds from rest + (word - 31.5) LSB, where rest is vp's rest level from the detector deck, so it includes the difference between the converter's own vref and vp's rest level.
 
-The sampling instant is the time at which the switch opens, after the reference edge at the converter's input. A third run ramps vp at 10 mV/ns through the sampling edge, and the switch has opened where the sampling capacitor moves at less than half that rate (over 50 ps windows). Note that at typical the sampling capacitor lags vp by about 1.4 ns, far more than the second pole of 1.2 to 1.5 GHz that the converter is meant to have, so what it holds is closer to vp at 0.6 ns after the edge than at the switch's instant.
+The sampling instant is the time at which the switch opens, after the reference edge at the converter's input. A third run ramps vp up from its rest level at 10 mV/ns, from 3.5 ns before the sampling edge, and the switch has opened where the sampling capacitor moves at less than half the rate it had at the edge (over 50 ps windows). The ramp starts only after the switch has closed and from the level the capacitor already holds, because at the slow corner the capacitor needs several ns to catch up with a step. Note that at typical the sampling capacitor lags vp by about 1.4 ns, far more than the second pole of 1.2 to 1.5 GHz that the converter is meant to have, so what it holds is closer to vp at 0.6 ns after the edge than at the switch's instant.
 
 The input noise comes from a StrongARM replica held in its integration phase, as in the adc bench, weighted by the sinc^2 of the integration time. The integration time runs from the replica's clock edge to the first output falling 0.4 V below vdd, which is a little longer than the time to the internal nodes the adc bench uses.
 
@@ -63,7 +63,37 @@ needs a command bench that lists every block in `cell`, because the netlist that
 
 ## Results
 
-RESULTS
+All figures are from the schematic, one run of `signoff sim signoff/vestigespur.toml charz --corner CORNER -j 1 --out build/work/charz` at each corner with a temporary command bench named charz (command `python3 -m model.characterise`, every block in `cell`). Figures marked as estimates come from .noise and simulated sensitivities, because ngspice devices are silent in transient. The thresholds that give the converter's LSB and offset are resolved to about 0.1 mV, which leaves about 3 uV on the LSB.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| Kvp, lock band (MHz/V) | 112.1 | 122.3 | 105.3 |
+| Kvp, smallest (MHz/V) | 94.17 | 103.1 | 87.06 |
+| Kvp, largest (MHz/V) | 131.1 | 135.1 | 127.6 |
+| fine LSB (MHz) | 0.4052 | 0.3568 | 0.4469 |
+| coarse step (MHz) | 27.19 | 30.37 | 23.87 |
+| phase noise at 1 MHz, estimate (dBc/Hz) | -111.4 | -110 | -113 |
+| 1/f^3 corner, estimate (kHz) | 398.1 | 710.5 | 160.4 |
+| up current (uA) | 489.6 | 443.3 | 533 |
+| down current (uA) | 490.7 | 444.6 | 534 |
+| pump noise, estimate (pA/rtHz) | 15.88 | 15.48 | 16.24 |
+| resistance on vp (kohm) | 7.492 | 8.395 | 6.684 |
+| capacitance on vp (pF) | 0.687 | 0.7181 | 0.6537 |
+| vp rest level (V) | 0.6001 | 0.5701 | 0.6301 |
+| reset pulse (ps) | 496.4 | 701.8 | 359.9 |
+| switch opens after ref (ns) | 1.935 | 2.315 | 1.635 |
+| buffer jitter, estimate (fs) | 81.03 | 114.3 | 60.95 |
+| detector jitter, estimate (fs) | 364.3 | 574.8 | 228.2 |
+| DTC LSB (ps) | 1.33 | 1.721 | 1.029 |
+| DTC INL, worst of 14 codes (ps) | -0.6903 | -0.5767 | -0.158 |
+| DTC jitter, estimate (ps) | 0.405 | 0.5317 | 0.311 |
+| converter LSB (mV) | 0.9577 | 0.9758 | 0.9758 |
+| converter offset (mV) | -1.641 | -1.735 | -1.922 |
+| converter noise, estimate (mV) | 0.2088 | 0.2652 | 0.1798 |
+| ripple at the sample (mV) | 0.1875 | 0.07652 | 0.4801 |
+| run time (minutes) | 5.14 | 5.2 | 5.97 |
+
+The detector's reset pulse is the time that both pump switches are on (upb low, dn high), which is longer than the width of the reset NAND's output that the pfdcp bench prints.
 
 ## Failures met
 
@@ -71,7 +101,7 @@ RESULTS
 
 **No operating point in the converter deck.** The converter's held nodes float at DC, and the first comparison run stopped with "timestep too small" at the operating point (trouble at `xbias.ng`, nan on the DAC nodes). A 1 Tohm shunt on every node (`.option rshunt=1e12`) and a nodeset on `cmp` fixed it. Seen with `converter` at tt.
 
-**Sampling instant at 0.79 ns, then none at the slow corner.** The first version found the instant by a bisection on the time of a step in vp. The decision turned about 1.4 ns before the switch opens, because the sampling capacitor follows vp with a time constant of about 1.5 ns, and at the slow corner the answer fell outside the bracket and nothing was printed. The instant is now read from a ramp, where the sampling capacitor stops following vp, which is the switch's own instant. Seen with `signoff sim signoff/vestigespur.toml charz --corner slow -j 1 --out build/work/charz`.
+**Sampling instant at 0.79 ns, then none at the slow corner.** The first version found the instant by a bisection on the time of a step in vp. The decision turned about 1.4 ns before the switch opens, because the sampling capacitor follows vp with a time constant of about 1.5 ns, and at the slow corner the answer fell outside the bracket and nothing was printed. The instant is now read from a ramp, where the sampling capacitor stops following vp, which is the switch's own instant. A first ramp that started 40 mV below the rest level failed at the slow corner in turn, because the capacitor was still slewing from its start level at the edge. Seen with `signoff sim signoff/vestigespur.toml charz --corner slow -j 1 --out build/work/charz`.
 
 **Ripple leak from a settling node.** The sampling capacitor still moves by about 1 mV over the ripple window after the switch closes, and that ramp leaks about 15 uV into the tone. A straight line is now taken out before the tone is measured.
 
