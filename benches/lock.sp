@@ -1,7 +1,7 @@
 lock: the whole loop on transistors at fcw 29.7 with the logic in d_cosim
 .include circuits/mmd.sp
 .include circuits/quadgen.sp
-.param tstop=330n tref=1n trst=30n
+.param tstop=450n tref=1n trst=30n
 
 vdd vdd 0 {vdd}
 

@@ -245,7 +245,7 @@ def loop_run(body, header, netlist, folder, name, chosen, error, stop, probes, s
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--body", default=str(ROOT / "benches/lock.sp"))
-    parser.add_argument("--stop", type=float, default=330e-9)
+    parser.add_argument("--stop", type=float, default=450e-9)
     parser.add_argument("--error", type=float, default=30e-12, help="feedback late by this much at the start, s")
     parser.add_argument("--prerun", type=float, default=80e-9)
     parser.add_argument("--minutes", type=float, default=58, help="for the whole run")
