@@ -1,6 +1,6 @@
 vestigespur pfdcp testbench: refbuf, pfd, cp and prop_rc on the oscillator's varactor, in lock
 
-.param tper=6.6667n tedge=200p tfb=1n terr=0 hlev=0 ikv=0 iosc=0 kick=0
+.param tper=6.6667n tedge=200p tfb=1n terr=0 hlev=0 ikv=0 iosc=0 kick=0 ksamp=3
 
 * supplies
 * pfd, cp and prop_rc share vdd, so ivdd is the pump and detector with their 50 uA
@@ -17,8 +17,7 @@ Vref src 0 pwl(0 {vdd/2} 0.5n {vdd/2} 0.6n 0 1n 0 {1n+tedge} {vdd} {1n+tper/2} {
 Rsrc src ref_in 50
 Xrefbuf ref_in ref vbuf 0 refbuf
 
-* ADC reference input and wire (estimate)
-Xadcref adcref ref vaux 0 sg13g2_inv_1
+* ref wire to the converter (estimate)
 Cadcw ref 0 10f
 
 * feedback edge through a kit buffer, terr late against ref at the detector
@@ -35,8 +34,17 @@ Xpfd ref fb hold up upb dn dnb vdd 0 pfd
 Xcp up upb dn dnb vp ibias vdd 0 cp
 Xprop vp vdd 0 prop_rc
 
-* ADC sampling capacitor while tracking (estimate)
-Cadc vp 0 100f
+* converter on vp, on a supply of its own
+* sample is high for the cycle before reference edge ksamp (edges counted from 0),
+* so the switch opens 2 ns after that edge. vref is the bias block's vdd/2 tap.
+Vvref vref_src 0 {vdd/2}
+Rvref vref_src vref 60k
+Cvref vref 0 1.9p
+Iadc vaux ibadc 50u
+Vsample sample_n 0 pulse({vdd} 0 {1.55n+(ksamp-1)*tper} 50p 50p {tper-50p} 1)
+XIsample sample sample_n vaux 0 sg13g2_inv_1
+Xadc vp vref ref sample 0 0 0 0 0 0 cmp ibadc vaux 0 sar_adc
+Ccmp cmp 0 2f
 
 * offset current for the Kvp runs, 6.7 uA gives 50 mV on 7.5 kohm
 Ikv 0 vp {ikv}
@@ -70,9 +78,14 @@ Xcpd 0 vaux vaux 0 vpd ibd vaux 0 cp
 set num_threads=1
 set ok = 1
 
+* The converter's held nodes float at DC, so the dc sweep needs a shunt to find
+* its operating point. 1 Tohm on 100 fF is far slower than any run here.
+option rshunt=1e12
+
 * accumulators, in the constants plot
 let errs = vector(5)*25 - 50
 let vsamp = vector(5)*0
+let vheld = vector(5)*0
 let fkv = vector(2)*0 - 1
 let vkv = vector(2)*0 - 1
 let k = 0
@@ -105,6 +118,7 @@ reset
 
 * timing error sweep, vp 2.0 ns after the fourth reference edge
 * The quiet tank is used here. The pump state is periodic after three cycles.
+* The converter holds its sample from the same edge, read 3 ns after it.
 foreach e -50p -25p 0 25p 50p
   alterparam terr = $e
   reset
@@ -121,6 +135,19 @@ foreach e -50p -25p 0 25p 50p
       set ok = 0
     end
     let const.vsamp[const.k] = vs
+    let topen = -1
+    meas tran topen when v(xadc.trk)=0.5*vdd fall=1 td=te
+    let th = te + 3n
+    let vhs = -1
+    meas tran vhs find v(xadc.vs) at=th
+    if topen < te + 1n or topen > th - 0.2n or vhs < 0
+      set ok = 0
+    end
+    let const.vheld[const.k] = vhs
+    if const.k = 2
+      let sample_delay = topen - te
+      set vdelay = "$&sample_delay"
+    end
   end
   let const.k = const.k + 1
 end
@@ -130,6 +157,9 @@ let em = mean(errs)
 let vm = mean(vsamp)
 let slope = mean((errs - em)*(vsamp - vm))/mean((errs - em)^2)
 set vslope = "$&slope"
+let hm = mean(vheld)
+let hslope = mean((errs - em)*(vheld - hm))/mean((errs - em)^2)
+set vhslope = "$&hslope"
 
 * hold with both clocks running
 alterparam hlev = 1
@@ -172,8 +202,10 @@ let kvp = (fkv[1] - fkv[0])/(vkv[1] - vkv[0])
 set vkvp = "$&kvp"
 
 * lock, running tank, one reference cycle after two of settling
+* The converter tracks from 2 ns after the second edge and opens 2 ns after the third.
 alterparam hlev = 0
 alterparam ikv = 0
+alterparam ksamp = 2
 reset
 tran 5p 20n 13.333n
 let pw0 = -1
@@ -192,12 +224,55 @@ let idd = -iavg
 set vripple = "$&ripple"
 set vpulse = "$&pulse"
 set vidd = "$&idd"
-linearize v(vp)
+let tso = -1
+let tosa = -1
+let tosb = -1
+meas tran tso when v(xadc.trk)=0.5*vdd fall=1 td=15n
+let vdo = v(outp) - v(outn)
+meas tran tosa when vdo=0 rise=1 td=14.5n
+meas tran tosb when vdo=0 rise=9 td=14.5n
+if tso < 15.5n or tosa < 0 or tosb < tosa
+  set ok = 0
+  let tso = 17n
+  let tosa = 14.5n
+  let tosb = 16.3n
+end
+let tosc = (tosb - tosa)/8
+set vtso = "$&tso"
+set vtosc = "$&tosc"
+linearize v(vp) v(xadc.vs)
 let wt = 2*pi*150e6*time
 let ac = 2*mean(v(vp)*cos(wt))
 let as = 2*mean(v(vp)*sin(wt))
 let amp = sqrt(ac^2 + as^2)
 set vamp = "$&amp"
+
+* oscillator ripple on the sampling cap just before the switch opens
+* Over two oscillator periods we take out the mean and slope of v(xadc.vs) and
+* add the amplitudes at once and twice the oscillator frequency.
+let tso = $vtso
+let tosc = $vtosc
+let dt = time[1] - time[0]
+let i1 = floor((tso - 0.1n - time[0])/dt)
+let i0 = i1 - floor(2*tosc/dt)
+let tw = time[i0,i1]
+let xw = v(xadc.vs)[i0,i1]
+let tm = mean(tw)
+let xm = mean(xw)
+let bw = mean((tw - tm)*(xw - xm))/mean((tw - tm)^2)
+let rw = xw - xm - bw*(tw - tm)
+let c1 = 2*mean(rw*cos(2*pi*tw/tosc))
+let s1 = 2*mean(rw*sin(2*pi*tw/tosc))
+let c2 = 2*mean(rw*cos(4*pi*tw/tosc))
+let s2 = 2*mean(rw*sin(4*pi*tw/tosc))
+let samp_ripple = sqrt(c1^2 + s1^2) + sqrt(c2^2 + s2^2)
+set vsripple = "$&samp_ripple"
+let vpw = v(vp)[i0,i1]
+let vpm = mean(vpw)
+let bv = mean((tw - tm)*(vpw - vpm))/mean((tw - tm)^2)
+let rv = vpw - vpm - bv*(tw - tm)
+let vp2 = 2*sqrt(mean(rv*cos(4*pi*tw/tosc))^2 + mean(rv*sin(4*pi*tw/tosc))^2)
+set vpripple = "$&vp2"
 
 * results
 if $ok = 1
@@ -212,6 +287,11 @@ if $ok = 1
   let ivdd_ma = $vidd*1e3
   let amp_mv = $vamp*1e3
   let icp_ua = $vicp*1e6
+  let sample_slope_mv_per_ps = $vhslope*1e3
+  let sample_ripple_mv = $vsripple*1e3
+  let sample_ripple_ps = sample_ripple_mv/sample_slope_mv_per_ps
+  let vp_ripple_2f_mv = $vpripple*1e3
+  let sample_delay_ns = $vdelay*1e9
   echo "ref_spur_dbc = $&ref_spur_dbc"
   echo "kvp_mhz_per_v = $&kvp_mhz_per_v"
   echo "ripple_mv = $&ripple_mv"
@@ -222,6 +302,11 @@ if $ok = 1
   echo "ivdd_ma = $&ivdd_ma"
   echo "ripple_150mhz_mv = $&amp_mv"
   echo "icp_ua = $&icp_ua"
+  echo "sample_delay_ns = $&sample_delay_ns"
+  echo "sample_slope_mv_per_ps = $&sample_slope_mv_per_ps"
+  echo "vp_ripple_2f_mv = $&vp_ripple_2f_mv"
+  echo "sample_ripple_mv = $&sample_ripple_mv"
+  echo "sample_ripple_ps = $&sample_ripple_ps"
 else
   echo "pfdcp: a measurement failed"
 end

@@ -6,8 +6,9 @@ XRU vdd vp vss rppd w=1u l=58.1u b=0 ; 15 kohm
 XRD vp vss vss rppd w=1u l=58.1u b=0 ; 15 kohm
 
 * The cap brings vp to 0.67 pF with the varactor pair (quiet tank), the pump,
-* the ADC sampling cap (100 fF) and the wire, for a 5 ns time constant.
-XC1 vp vss cap_cmim w=15.4u l=15.4u
+* the ADC input (97 fF of filter cap, and 100 fF more while it tracks) and the
+* wire, for a 5 ns time constant.
+XC1 vp vss cap_cmim w=13.2u l=13.2u ; 263 fF
 
 * wire estimate
 CWV vp vss 10f

@@ -9,9 +9,9 @@ XMB3 t8 pbl vdd vdd sg13_lv_pmos w=4u l=1u ng=2 m=2 ; 50 uA, so the taps follow 
 XMB4 ramp pbl vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ; 25 uA ramp
 
 * reference ladder
-XRL1 t8 t1 vss rppd w=1u l=19.4u b=0 ; t8 = 8 t1, trimmed for the contact heads
-XRL2 t1 th vss rppd w=4u l=5.35u b=0 ; sets t1, and with it the LSB
-XRL3 th vss vss rppd w=4u l=5.35u b=0
+XRL1 t8 t1 vss rppd w=1u l=21.55u b=0 ; t8 = 8 t1, trimmed for the contact heads
+XRL2 t1 th vss rppd w=4u l=5.96u b=0 ; sets t1, and with it the LSB
+XRL3 th vss vss rppd w=4u l=5.96u b=0
 XCD1 t8 vss cap_cmim w=50u l=50u ; taps must not bounce when the comparator kicks
 XCD2 t1 vss cap_cmim w=50u l=50u
 XCD3 th vss cap_cmim w=25u l=25u
@@ -47,11 +47,20 @@ XGE en sample trk vdd vss sg13g2_nor2_1
 XGL enl en refdb vdd vss sg13g2_dlhq_1
 XGC clkc refd enl vdd vss sg13g2_and2_1
 
+* input poles, both sides alike
+* The varactor leaves the tank's ripple at twice the oscillator frequency on vp.
+* This pole near 1.2 GHz and the switch pole behind it take it under a quarter
+* LSB at the sample and still pass most of the pump step by the 2 ns instant.
+XRFP vp vpf vss rppd w=1u l=5u b=0 ; 1.35 kohm
+XCFP vpf vss cap_cmim w=8u l=8u ; 97 fF
+XRFN vref vrf vss rppd w=1u l=5u b=0 ; gives the vn switch the same source as the vs switch
+XCFN vrf vss cap_cmim w=8u l=8u
+
 * sampling switches, both sides alike
-XSP1 vs trk vp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; small, the charge it injects is matched on vn
-XSP2 vs trkb vp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XSN1 vn trk vref vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XSN2 vn trkb vref vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XSP1 vs trk vpf vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; small, the charge it injects is matched on vn
+XSP2 vs trkb vpf vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XSN1 vn trk vrf vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XSN2 vn trkb vrf vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 XCS vs vss cap_cmim w=1.5u l=1.5u m=28 ; 28 units, same as the DAC side
 
 * DAC, word 0 while tracking

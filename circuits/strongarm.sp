@@ -3,14 +3,14 @@
 
 * tail and input pair
 XM0 tail clk vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ; small, for a slower kick and a longer integration
-XM1 xp inp tail vss sg13_lv_nmos w=16u l=0.4u ng=8 ; size set by offset and noise
-XM2 xn inn tail vss sg13_lv_nmos w=16u l=0.4u ng=8
+XM1 xp inp tail vss sg13_lv_nmos w=24u l=0.5u ng=12 ; size set by offset and noise
+XM2 xn inn tail vss sg13_lv_nmos w=24u l=0.5u ng=12
 
 * regenerative latch
-XM3 outp outn xp vss sg13_lv_nmos w=2u l=0.13u ng=2
-XM4 outn outp xn vss sg13_lv_nmos w=2u l=0.13u ng=2
-XM5 outp outn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XM6 outn outp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+XM3 outp outn xp vss sg13_lv_nmos w=2u l=0.26u ng=2
+XM4 outn outp xn vss sg13_lv_nmos w=2u l=0.26u ng=2
+XM5 outp outn vdd vdd sg13_lv_pmos w=2u l=0.26u ng=2
+XM6 outn outp vdd vdd sg13_lv_pmos w=2u l=0.26u ng=2
 
 * precharge
 XM7 xp clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
