@@ -12,8 +12,8 @@ XMB4 ramp pbl vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ; 25 uA ramp
 XRL1 t8 t1 vss rppd w=1u l=21.55u b=0 ; t8 = 8 t1, trimmed for the contact heads
 XRL2 t1 th vss rppd w=4u l=5.96u b=0 ; sets t1, and with it the LSB
 XRL3 th vss vss rppd w=4u l=5.96u b=0
-XCD1 t8 vss cap_cmim w=50u l=50u ; taps must not bounce when the comparator kicks
-XCD2 t1 vss cap_cmim w=50u l=50u
+XCD1 t8 vss cap_cmim w=100u l=100u ; 15 pF, the tap switch gates kick the taps at every bit change
+XCD2 t1 vss cap_cmim w=100u l=100u
 XCD3 th vss cap_cmim w=25u l=25u
 
 * delayed reference
@@ -64,54 +64,70 @@ XSN2 vn trkb vrf vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 XCS vs vss cap_cmim w=1.5u l=1.5u m=28 ; 28 units, same as the DAC side
 
 * DAC, word 0 while tracking
+* Each bit drives its tap switch (k) and ground switch (g) from a cross-coupled
+* NOR pair. Driven from d and its inverse directly, both were on for an inverter
+* delay at every rising bit and shorted the tap to ground, which pulled t8 down
+* by up to 20 mV and cost one LSB at the mid-scale step.
 * The 6u bottom-plate switches (about 150 ohm) hold the plates still while the
 * comparator kicks vn. Narrower ones let the DAC side move more than the
 * sampled side and gave several millivolts of offset.
 XMI0P db0 d0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMI0N db0 d0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMT0A t1 d0 m0 vss sg13_lv_nmos w=6u l=0.13u ng=1
+XNG0 g0 d0 k0 vdd vss sg13g2_nor2_1
+XNK0 k0 db0 g0 vdd vss sg13g2_nor2_1
+XMT0A t1 k0 m0 vss sg13_lv_nmos w=6u l=0.13u ng=1
 XMT0B m0 dgb bp0 vss sg13_lv_nmos w=6u l=0.13u ng=1
-XMB0A bp0 db0 vss vss sg13_lv_nmos w=6u l=0.13u ng=1
+XMB0A bp0 g0 vss vss sg13_lv_nmos w=6u l=0.13u ng=1
 XMB0B bp0 dg vss vss sg13_lv_nmos w=6u l=0.13u ng=1
 XC0 vn bp0 cap_cmim w=1.5u l=1.5u m=1
 
 XMI1P db1 d1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMI1N db1 d1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMT1A t1 d1 m1 vss sg13_lv_nmos w=6u l=0.13u ng=1
+XNG1 g1 d1 k1 vdd vss sg13g2_nor2_1
+XNK1 k1 db1 g1 vdd vss sg13g2_nor2_1
+XMT1A t1 k1 m1 vss sg13_lv_nmos w=6u l=0.13u ng=1
 XMT1B m1 dgb bp1 vss sg13_lv_nmos w=6u l=0.13u ng=1
-XMB1A bp1 db1 vss vss sg13_lv_nmos w=6u l=0.13u ng=1
+XMB1A bp1 g1 vss vss sg13_lv_nmos w=6u l=0.13u ng=1
 XMB1B bp1 dg vss vss sg13_lv_nmos w=6u l=0.13u ng=1
 XC1 vn bp1 cap_cmim w=1.5u l=1.5u m=2
 
 XMI2P db2 d2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMI2N db2 d2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMT2A t1 d2 m2 vss sg13_lv_nmos w=6u l=0.13u ng=1
+XNG2 g2 d2 k2 vdd vss sg13g2_nor2_1
+XNK2 k2 db2 g2 vdd vss sg13g2_nor2_1
+XMT2A t1 k2 m2 vss sg13_lv_nmos w=6u l=0.13u ng=1
 XMT2B m2 dgb bp2 vss sg13_lv_nmos w=6u l=0.13u ng=1
-XMB2A bp2 db2 vss vss sg13_lv_nmos w=6u l=0.13u ng=1
+XMB2A bp2 g2 vss vss sg13_lv_nmos w=6u l=0.13u ng=1
 XMB2B bp2 dg vss vss sg13_lv_nmos w=6u l=0.13u ng=1
 XC2 vn bp2 cap_cmim w=1.5u l=1.5u m=4
 
 XMI3P db3 d3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMI3N db3 d3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMT3A t8 d3 m3 vss sg13_lv_nmos w=6u l=0.13u ng=1
+XNG3 g3 d3 k3 vdd vss sg13g2_nor2_1
+XNK3 k3 db3 g3 vdd vss sg13g2_nor2_1
+XMT3A t8 k3 m3 vss sg13_lv_nmos w=6u l=0.13u ng=1
 XMT3B m3 dgb bp3 vss sg13_lv_nmos w=6u l=0.13u ng=1
-XMB3A bp3 db3 vss vss sg13_lv_nmos w=6u l=0.13u ng=1
+XMB3A bp3 g3 vss vss sg13_lv_nmos w=6u l=0.13u ng=1
 XMB3B bp3 dg vss vss sg13_lv_nmos w=6u l=0.13u ng=1
 XC3 vn bp3 cap_cmim w=1.5u l=1.5u m=1
 
 XMI4P db4 d4 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMI4N db4 d4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMT4A t8 d4 m4 vss sg13_lv_nmos w=6u l=0.13u ng=1
+XNG4 g4 d4 k4 vdd vss sg13g2_nor2_1
+XNK4 k4 db4 g4 vdd vss sg13g2_nor2_1
+XMT4A t8 k4 m4 vss sg13_lv_nmos w=6u l=0.13u ng=1
 XMT4B m4 dgb bp4 vss sg13_lv_nmos w=6u l=0.13u ng=1
-XMB4A bp4 db4 vss vss sg13_lv_nmos w=6u l=0.13u ng=1
+XMB4A bp4 g4 vss vss sg13_lv_nmos w=6u l=0.13u ng=1
 XMB4B bp4 dg vss vss sg13_lv_nmos w=6u l=0.13u ng=1
 XC4 vn bp4 cap_cmim w=1.5u l=1.5u m=2
 
 XMI5P db5 d5 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMI5N db5 d5 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMT5A t8 d5 m5 vss sg13_lv_nmos w=6u l=0.13u ng=1
+XNG5 g5 d5 k5 vdd vss sg13g2_nor2_1
+XNK5 k5 db5 g5 vdd vss sg13g2_nor2_1
+XMT5A t8 k5 m5 vss sg13_lv_nmos w=6u l=0.13u ng=1
 XMT5B m5 dgb bp5 vss sg13_lv_nmos w=6u l=0.13u ng=1
-XMB5A bp5 db5 vss vss sg13_lv_nmos w=6u l=0.13u ng=1
+XMB5A bp5 g5 vss vss sg13_lv_nmos w=6u l=0.13u ng=1
 XMB5B bp5 dg vss vss sg13_lv_nmos w=6u l=0.13u ng=1
 XC5 vn bp5 cap_cmim w=1.5u l=1.5u m=4
 
