@@ -61,7 +61,36 @@ XSP1 vs trk vpf vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; small, the charge it inje
 XSP2 vs trkb vpf vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 XSN1 vn trk vrf vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XSN2 vn trkb vrf vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XCS vs vss cap_cmim w=1.5u l=1.5u m=28 ; 28 units, same as the DAC side
+
+* sampling capacitor, 28 units laid out like the DAC
+* Each group's bottom plate sits on a 6u switch that is always on, with an off
+* device for the junctions of the DAC's other switches, so that both held nodes
+* answer the comparator kick alike.
+XCS5 vs bs5 cap_cmim w=1.5u l=1.5u m=4
+XCS4 vs bs4 cap_cmim w=1.5u l=1.5u m=2
+XCS3 vs bs3 cap_cmim w=1.5u l=1.5u m=1
+XCS2 vs bs2 cap_cmim w=1.5u l=1.5u m=4
+XCS1 vs bs1 cap_cmim w=1.5u l=1.5u m=2
+XCS0 vs bs0 cap_cmim w=1.5u l=1.5u m=1
+XCSO vs bso cap_cmim w=1.5u l=1.5u m=4
+XCSH vs bsh cap_cmim w=1.5u l=1.5u m=1
+XCSF vs vss cap_cmim w=1.5u l=1.5u m=9
+XSB5 bs5 vdd vss vss sg13_lv_nmos w=6u l=0.13u ng=1
+XSB4 bs4 vdd vss vss sg13_lv_nmos w=6u l=0.13u ng=1
+XSB3 bs3 vdd vss vss sg13_lv_nmos w=6u l=0.13u ng=1
+XSB2 bs2 vdd vss vss sg13_lv_nmos w=6u l=0.13u ng=1
+XSB1 bs1 vdd vss vss sg13_lv_nmos w=6u l=0.13u ng=1
+XSB0 bs0 vdd vss vss sg13_lv_nmos w=6u l=0.13u ng=1
+XSBO bso vdd vss vss sg13_lv_nmos w=6u l=0.13u ng=1
+XSBH bsh vdd vss vss sg13_lv_nmos w=6u l=0.13u ng=1
+XSD5 bs5 vss vss vss sg13_lv_nmos w=12u l=0.13u ng=2
+XSD4 bs4 vss vss vss sg13_lv_nmos w=12u l=0.13u ng=2
+XSD3 bs3 vss vss vss sg13_lv_nmos w=12u l=0.13u ng=2
+XSD2 bs2 vss vss vss sg13_lv_nmos w=12u l=0.13u ng=2
+XSD1 bs1 vss vss vss sg13_lv_nmos w=12u l=0.13u ng=2
+XSD0 bs0 vss vss vss sg13_lv_nmos w=12u l=0.13u ng=2
+XSDO bso vss vss vss sg13_lv_nmos w=6u l=0.13u ng=1
+XSDH bsh vss vss vss sg13_lv_nmos w=6u l=0.13u ng=1
 
 * DAC, word 0 while tracking
 * Each bit drives its tap switch (k) and ground switch (g) from a cross-coupled

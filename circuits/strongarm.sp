@@ -2,7 +2,7 @@
 .subckt strongarm inp inn clk outp outn vdd vss
 
 * tail and input pair
-XM0 tail clk vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ; small, for a slower kick and a longer integration
+XM0 tail clk vss vss sg13_lv_nmos w=2.75u l=0.13u ng=2 ; small, for a slower kick and a longer integration
 XM1 xp inp tail vss sg13_lv_nmos w=24u l=0.5u ng=12 ; size set by offset and noise
 XM2 xn inn tail vss sg13_lv_nmos w=24u l=0.5u ng=12
 
