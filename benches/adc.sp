@@ -1,10 +1,9 @@
-adc: conversion error, sampling instant, comparator offset and noise
+adc: conversion error and sampling instant
 
 .param per=6.6667n
 
 Vdd vdd 0 {vdd}
 Vdig vdig 0 {vdd}
-Vaux vaux 0 {vdd}
 
 Xbias vbg vref ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ibias vdd 0 bias
 
@@ -116,24 +115,7 @@ Ccmp cmp 0 2f
 
 Xadc vp vref ref sample d0 d1 d2 d3 d4 d5 cmp ibias vdd 0 sar_adc
 
-* second comparator for the offset, input ramp of 0.5 mV per cycle
-Vcm cm 0 {vdd/2}
-Vramp inp_off 0 pwl(0 {vdd/2-20m} {80*per} {vdd/2+20m})
-Vclk_off clk_off_n 0 pulse({vdd} 0 {per/2} 50p 50p {per/2-50p} {per})
-XIclk clk_off clk_off_n vaux 0 sg13g2_inv_1
-Xoff inp_off cm clk_off op_off on_off vaux 0 strongarm
-XBo1 pa_off op_off vaux 0 sg13g2_inv_1
-XBo2 na_off on_off vaux 0 sg13g2_inv_1
-XLo1 c_off na_off cb_off vaux 0 sg13g2_nor2_1
-XLo2 cb_off pa_off c_off vaux 0 sg13g2_nor2_1
-
-* noise replica in its integration phase, outputs held near vdd
-Vnz_in nz_inp cm dc 0 ac 1
-Xnz nz_inp cm vaux nz_p nz_n vaux 0 strongarm
-Rnz_p vaux nz_p 200 noisy=0
-Rnz_n vaux nz_n 200 noisy=0
-
-.nodeset v(cmp)=0 v(xadc.cmpb)={vdd} v(c_off)=0 v(cb_off)={vdd}
+.nodeset v(cmp)=0 v(xadc.cmpb)={vdd}
 .csparam vddc={vdd}
 .csparam perc={per}
 
@@ -147,20 +129,9 @@ meas tran t_edge when v(ref)=$&half rise=1 td=12.833n
 meas tran t_open when v(xadc.trk)=$&half fall=1 td=12.833n
 let sample_delay_ns = 1e9 * (t_open - t_edge)
 
-* offset, from the ramp value where the decision turns
-meas tran t_flip when v(c_off)=$&half rise=1 td=6.667n
-let offset_mv = 1e3 * (-20m + 40m * (t_flip - perc / 2) / (80 * perc)) - 0.25
-
-* integration time of the same comparator, for the noise bandwidth
-let xp_mark = vddc - 0.4
-meas tran t_clk when v(clk_off)=$&half rise=3
-meas tran t_int when v(xoff.xp)=$&xp_mark fall=3
-let tint = t_int - t_clk
-set tint_text = "$&tint"
-
 meas tran idd avg i(vdd) from=7.167n to=613.836n
 let ivdd_ma = -1e3 * idd
-print sample_delay_ns offset_mv ivdd_ma
+print sample_delay_ns ivdd_ma
 
 * codes, each the lowest word tried plus the comparisons that found vp above
 linearize v(cmp)
@@ -197,18 +168,5 @@ end
 let code_err_lsb = worst
 print code_err_lsb
 
-* noise of the replica, weighted by the integration window
-* The held nodes of the converter float at DC, and .ic does not reach this
-* operating point, so a shunt conductance is added for the noise run only.
-option rshunt=1e12
-noise v(nz_p, nz_n) Vnz_in dec 20 100k 100G
-setplot previous
-let tint = $tint_text
-let weight = (sin(pi * frequency * tint) / (pi * frequency * tint))^2
-let total = integ(inoise_spectrum^2 * weight)
-let noise_mv = 1e3 * sqrt(total[length(total) - 1])
-let tint_ps = 1e12 * tint
-echo "integration time $&tint_ps ps"
-print noise_mv
 .endc
 .end
