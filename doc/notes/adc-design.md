@@ -1,6 +1,6 @@
 # SAR ADC
 
-The converter samples the proportional node vp onto a capacitor, samples vref onto a matched capacitive DAC, and lets the logic run a binary search by moving the DAC side. The comparator is a StrongARM (circuits/strongarm.sp) followed by a latch, and the logic reads its decision one reference edge after setting each word. The window is 64 mV about vref with a 1 mV LSB, and cmp is 1 when the sampled vp lies above the threshold of the current word.
+The converter samples the proportional node vp onto a capacitor, samples vref onto a matched capacitive DAC, and lets the logic run a binary search by moving the DAC side. Both inputs pass through an RC pole near 1.2 GHz ahead of their sampling switches, which keeps the tank's ripple at twice the oscillator frequency off the sample. The comparator is a StrongARM (circuits/strongarm.sp) followed by a latch, and the logic reads its decision one reference edge after setting each word. The window is 64 mV about vref with a 1 mV LSB, and cmp is 1 when the sampled vp lies above the threshold of the current word.
 
 ## Thresholds
 
@@ -20,7 +20,9 @@ The DAC is built on vn, the node that holds vref. It has two groups of unit capa
 | half step | 1 unit | th while tracking, ground while converting |
 | fill | 9 units | ground |
 
-The taps t8, t1 and th come from an rppd ladder fed with 50 uA mirrored from ibias, with t8 = 8 t1 = 16 th. A bit that is clear, and every bit while tracking, has its bottom plate on ground. The sampling side has the same 28 units to ground, so both held nodes see the same capacitance and the charge that the two sampling switches inject cancels.
+The taps t8, t1 and th come from an rppd ladder fed with 50 uA mirrored from ibias, with t8 = 8 t1 = 16 th, and t8 and t1 carry 15 pF each. A bit that is clear, and every bit while tracking, has its bottom plate on ground. Each bit drives its tap switch and its ground switch from a cross-coupled NOR pair, so the two are never on together and the tap is never shorted to ground while a bit changes.
+
+The sampling side has the same 28 units, grouped as on the DAC side (4, 2, 1, 4, 2, 1, 4 and 1 units on always-on 6u bottom-plate switches with dummy junctions, and 9 units straight to ground). Both held nodes then see the same capacitance, the charge that the two sampling switches inject cancels, and the comparator kick moves both alike.
 
 Because the ladder current is vbg over an rppd resistor and the taps are rppd too, the LSB goes as vbg times a resistor ratio times a capacitor ratio. It tracks vbg, which is 5% high at the slow corner and 6% low at the fast one. Note that the pump ripple Icp times R goes the same way, so the ripple in codes stays nearly constant.
 
@@ -44,6 +46,14 @@ Three details matter for accuracy:
 - The comparator skips the refd edges at which the switch closes and opens (enable latched by dlhq while refd is high). It never kicks vp through a closed switch, and the kick of a decision never lands on a node that is being sampled.
 - The StrongARM tail is precharged to vdd along with the other internal nodes. The input pair is then off between decisions, and the held nodes come back to the same voltage after every comparison.
 
+## Input poles
+
+vp reaches the sampling switch through 1.35 kohm of rppd with 97 fF of cap_cmim at the switch (node vpf). vref reaches its switch through the same pair (node vrf), so the two switches see the same source when they open. With the tank running, the ripple on vp at twice the oscillator frequency is about 51 mV peak to peak in the pfdcp bench. The switch alone left 0.55 mV peak to peak on the sampling cap, and with the pole it is 0.07 mV. The held sample still follows a timing error at 0.41 mV/ps at tt, against 0.46 mV/ps on vp itself at 2.0 ns.
+
+## Comparator
+
+The StrongARM has a 24u/0.5u input pair, 2u/0.26u latch devices and a 2.75u tail. The pair sets most of the offset and the noise. The long latch devices keep their own mismatch small, and the small tail slows the kick and lengthens the integration, which brings the noise under 0.3 mV at the slow corner. The pair's gate capacitance divides the DAC steps, so the ladder was scaled with it to keep one code per millivolt at tt.
+
 ## Ports
 
 | port | direction | meaning |
@@ -57,13 +67,13 @@ Three details matter for accuracy:
 | ibias | in | 50 uA from the bias block, into XMB0 |
 | vdd, vss | supply | |
 
-The load on vp is the 100 fF sampling capacitor through a 0.5 um transmission gate, and only while sample is high. The subcircuit sets `.ic` on its two held nodes because they float at DC when the switch is open. A deck that runs .ac or .noise with sar_adc in it needs `option rshunt=1e12` to find its operating point.
+The load on vp is the 97 fF filter cap through 1.35 kohm at all times, and the 100 fF sampling capacitor behind it through a 0.5 um transmission gate while sample is high. The subcircuit sets `.ic` on its two held nodes because they float at DC when the switch is open. A deck that runs .ac or .noise with sar_adc in it needs `option rshunt=1e12` to find its operating point.
 
 ## Testbench
 
 The adc testbench runs nine conversions, nine reference cycles apart, with vp from 40 mV below to 40 mV above vref through 7.5 kohm and 0.6 pF. The ADC is fed by the bias block, ref comes from a 50 ohm source with 200 ps edges, and sample and the DAC word come from sources through kit inverters. Each conversion tracks with word 31, keeps word 31 for the MSB comparison, then steps through six words around the expected code. The code is the lowest of those words plus the number of comparisons that found vp above. An MSB decision that disagrees with the code by more than two codes counts as an error of 32.
 
-The comparator offset is measured on a second StrongARM with ideal inputs and a ramp of 0.5 mV per cycle. The noise is an estimate. A third StrongARM is held in its integration phase (clock high, outputs tied to vdd through noiseless 200 ohm resistors), .noise gives its input-referred density, and the density is integrated with the window of the measured integration time (sinc squared, about 108 ps at tt). It is not a transient noise simulation.
+The adc_comparator testbench measures the comparator alone, with the output inverters and latch of the converter. Its offset comes from a ramp of 0.5 mV per decision on one input, and is the midpoint between the last input that read low and the first that read high. The adc_offset row runs it on 12 mismatch samples at each corner. The noise is an estimate. A second StrongARM is held in its integration phase (clock high, outputs tied to vdd through noiseless 200 ohm resistors), .noise gives its input-referred density, and the density is integrated with the window of the measured integration time (sinc squared). It is not a transient noise simulation.
 
 ## Results
 
@@ -93,4 +103,4 @@ Without mismatch the offset figure is zero by symmetry. With mismatch, 30 sample
 
 The sampling capacitor keeps the previous sample, and closing the switch shares that charge with vp. With 7.5 kohm and 0.67 pF on vp, about 5% of the change of vp since the previous conversion is still missing at the sampling instant. The testbench steps vp by about 10 mV between conversions, which costs about half an LSB. In lock the steps are a few millivolts.
 
-The converter contains about 160 transistors, 98 of them in kit cells (the track flip-flop alone has 32). A custom flip-flop would cut that if the transistor-level loop runs too long.
+The converter contains about 225 transistors, 146 of them in kit cells (the track flip-flop alone has 32, and the twelve NOR gates of the bit drivers 48). A custom flip-flop would cut that if the transistor-level loop runs too long.

@@ -26,7 +26,7 @@ Each pulse swings the source drains `ns` and `ps` by about 0.4 V, which kicks th
 
 ## Proportional RC (prop_rc)
 
-Two 15 kohm rppd resistors divide vdd to vdd/2 with a Thevenin resistance of 7.5 kohm, and a cap_cmim of 356 fF brings vp to 0.67 pF with everything else on the node. An AC run of the bench circuit with the tank quiet gives 0.668 pF and 7.50 kohm at typical, so the time constant is 5.0 ns. The other loads are the varactor pair, the pump's switch drains and amplifier input, the ADC sampling capacitor (100 fF while tracking, an estimate) and 10 fF of wire. The divider draws 40 uA.
+Two 15 kohm rppd resistors divide vdd to vdd/2 with a Thevenin resistance of 7.5 kohm, and a cap_cmim of 263 fF brings vp to about 0.67 pF with everything else on the node, for a time constant near 5 ns. The other loads are the varactor pair, the pump's switch drains and amplifier input, the ADC's input filter (97 fF behind 1.35 kohm, with the 100 fF sampling capacitor behind that while it tracks) and 10 fF of wire. The divider draws 40 uA. The capacitor was 356 fF until the ADC got its input filter, and the AC run that gave 0.668 pF and 7.50 kohm at typical was made then. It has not been repeated.
 
 ## Ports
 
@@ -90,15 +90,15 @@ The specification's limit on the reference spur is -40 dBc, and the plan's budge
 
 ## The pfdcp bench
 
-The bench drives the buffer from a 50 ohm source and `fb` from a pulse through an sg13g2_buf_2. It loads `ref` with the ADC's reference inverter and wire, and vp with the oscillator at coarse code 16 and fine code 128, whose outputs carry div2 and mmd_cml as in the oscillator bench. A first short run moves the `fb` edge so that both detector inputs cross vdd/2 together. The runs that follow are these.
+The bench drives the buffer from a 50 ohm source and `fb` from a pulse through an sg13g2_buf_2. It loads `ref` and vp with the whole ADC (on a supply of its own, with vref through 60 kohm and 1.9 pF as from the bias block, and its own 50 uA), and vp also with the oscillator at coarse code 16 and fine code 128, whose outputs carry div2 and mmd_cml as in the oscillator bench. A first short run moves the `fb` edge so that both detector inputs cross vdd/2 together. The runs that follow are these.
 
 1. A DC sweep of vp from 0.3 to 0.9 V on two extra pump copies, one with only up on and one with only down on, gives `cp_mismatch_pct` and `icp_ua` (at 0.6 V).
-2. Five runs with `fb` late by -50, -25, 0, 25 and 50 ps give vp 2.0 ns after the fourth reference edge, and `slope_mv_per_ps` is the least-squares slope. The tank is quiet in these runs (no tail current), so the varactor loads vp with its small-signal capacitance.
+2. Five runs with `fb` late by -50, -25, 0, 25 and 50 ps give vp 2.0 ns after the fourth reference edge, and `slope_mv_per_ps` is the least-squares slope. The ADC tracks for the cycle before that edge and opens about 2 ns after it, and the held sample read 3 ns after the edge gives `sample_slope_mv_per_ps` the same way, with the ADC's own sampling delay as `sample_delay_ns`. The tank is quiet in these runs (no tail current), so the varactor loads vp with its small-signal capacitance.
 3. One run with `hold` high and both clocks running gives `hold_offset_mv` over the fourth cycle.
 4. Two runs with `hold` high, the tank running and 6.7 uA pushed into or out of vp give the oscillator frequency at vp about 50 mV either side of vdd/2. `kvp_mhz_per_v` is the frequency step over the measured vp step.
-5. The lock run, with the tank running, settles for two cycles and measures over the third. It gives the ripple, the pulse width (both switch drives high, at the NAND), the supply current and the amplitude A of the 150 MHz component of vp. The spur at the divide-by-2 outputs is 20 log10(beta/2) with beta = (Kvp/2) A / 150 MHz.
+5. The lock run, with the tank running, settles for two cycles and measures over the third. It gives the ripple, the pulse width (both switch drives high, at the NAND), the supply current and the amplitude A of the 150 MHz component of vp. The spur at the divide-by-2 outputs is 20 log10(beta/2) with beta = (Kvp/2) A / 150 MHz. In this run the ADC tracks from the second edge and opens 2 ns after the third, and the oscillator ripple left on its sampling cap just before it opens gives `sample_ripple_mv` and, over `sample_slope_mv_per_ps`, `sample_ripple_ps`. `vp_ripple_2f_mv` is the amplitude of the same ripple on vp.
 
-When a measure fails, the bench prints no figures. One corner takes about 3.5 minutes.
+When a measure fails, the bench prints no figures. The dc sweep needs `option rshunt=1e12` because of the ADC's floating held nodes.
 
 ## Jitter estimate
 
