@@ -248,14 +248,15 @@ let amp = sqrt(ac^2 + as^2)
 set vamp = "$&amp"
 
 * oscillator ripple on the sampling cap just before the switch opens
-* Over six oscillator periods we take out the mean and slope of v(xadc.vs) and
-* add the amplitudes at once and twice the oscillator frequency. Fewer periods
-* let the slope fit eat up to 15% of the fundamental.
+* Over four oscillator periods we take out the mean and slope of v(xadc.vs) and
+* add the amplitudes at once and twice the oscillator frequency. Two periods
+* let the slope fit eat up to 15% of the fundamental, and six reach back into
+* the pump pulse at tt.
 let tso = $vtso
 let tosc = $vtosc
 let dt = time[1] - time[0]
 let i1 = floor((tso - 0.1n - time[0])/dt)
-let i0 = i1 - floor(6*tosc/dt)
+let i0 = i1 - floor(4*tosc/dt)
 let tw = time[i0,i1]
 let xw = v(xadc.vs)[i0,i1]
 let tm = mean(tw)

@@ -79,25 +79,25 @@ The adc_comparator testbench measures the comparator alone, with the output inve
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| code_err_lsb | 1 | 2 | 2 |
+| code_err_lsb | 1 | 3 | 1 |
 | sample_delay_ns | 1.99 | 2.38 | 1.68 |
-| offset_mv | -0.21 | -0.19 | -0.22 |
-| noise_mv | 0.26 | 0.34 | 0.22 |
-| ivdd_ma (bias block and ADC) | 0.669 | 0.622 | 0.709 |
+| ivdd_ma (bias block and ADC) | 0.677 | 0.630 | 0.718 |
+| offset_mv, 12 mismatch samples | -2 to 3.5 | -2 to 4 | -2 to 3.5 |
+| noise_mv, 12 mismatch samples | 0.21 to 0.22 | 0.29 to 0.30 | 0.17 to 0.18 |
 
-These come from `signoff sim signoff/vestigespur.toml adc --corner CORNER`. At tt the bias block and the ADC together take 0.80 mW, of which 0.65 mW is the bias block with its ten outputs.
+The first three rows come from `signoff sim signoff/vestigespur.toml adc --corner CORNER` and the last two from the adc_comparator bench in the same way. At tt the bias block and the ADC together take 0.81 mW.
 
 The converted codes at the three corners, for the test points of the testbench, are:
 
 | expected | 0 | 3 | 14 | 25 | 32 | 41 | 52 | 60 | 63 |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 3 | 13 | 25 | 33 | 41 | 52 | 60 | 63 |
-| slow | 0 | 2 | 13 | 23 | 31 | 41 | 51 | 59 | 63 |
-| fast | 0 | 2 | 13 | 25 | 34 | 42 | 53 | 61 | 63 |
+| tt | 0 | 4 | 14 | 25 | 32 | 41 | 51 | 59 | 63 |
+| slow | 0 | 4 | 13 | 23 | 31 | 39 | 49 | 57 | 63 |
+| fast | 0 | 3 | 14 | 25 | 33 | 42 | 53 | 61 | 63 |
 
-Two effects add up at the corners. The LSB follows vbg (1.05 mV at the slow corner, 0.94 mV at the fast one), which moves codes near the window edges by up to two. The thresholds near mid-scale also move by about -1 mV at the slow corner and +1.5 mV at the fast one, because the comparator kick and the switch charge are not exactly alike on the two held nodes. The half-LSB step was set to cancel this offset at tt only.
+Two effects add up at the slow corner. The LSB follows vbg, and over the test points the codes give about 1.075 mV at the slow corner, 1.036 mV at tt and 0.98 mV at the fast one, which moves the codes near the window edges by one. The slow codes also sit 1 to 2 codes below what that slope predicts, an offset of about -1.5 mV that is not traced yet.
 
-Without mismatch the offset figure is zero by symmetry. With mismatch, 30 samples of the comparator alone (the same ramp measurement, plain ngspice, mos_tt_mismatch, seeds 1 to 30) gave a mean of 0.4 mV and a standard deviation of 3.6 mV, with one sample at -10.2 mV and the rest within 6.2 mV.
+Without mismatch the offset figure is zero by symmetry.
 
 ## Known limits
 

@@ -53,16 +53,23 @@ All figures are from the schematic, `signoff sim signoff/vestigespur.toml BENCH 
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| ref_spur_dbc | -70.5 | -62.5 | -78.1 |
-| kvp_mhz_per_v | 103.7 | 102.3 | 105.2 |
-| ripple_mv (peak to peak) | 59.1 | 64.3 | 54.7 |
-| ripple_150mhz_mv | 1.74 | 4.41 | 0.71 |
+| ref_spur_dbc | -70.4 | -61.8 | -75.4 |
+| kvp_mhz_per_v | 103.5 | 102.0 | 104.1 |
+| ripple_mv (peak to peak) | 80.4 | 86.0 | 74.6 |
+| ripple_150mhz_mv | 1.75 | 4.78 | 0.98 |
 | pulse_ps | 381 | 539 | 275 |
 | cp_mismatch_pct | 0.47 | 2.20 | 0.34 |
 | icp_ua | 497 | 483 | 512 |
-| slope_mv_per_ps | 0.516 | 0.548 | 0.473 |
-| hold_offset_mv | 0.00 | 0.01 | 0.00 |
-| ivdd_ma | 0.244 | 0.244 | 0.251 |
+| slope_mv_per_ps | 0.465 | 0.499 | 0.423 |
+| sample_slope_mv_per_ps | 0.412 | 0.350 | 0.476 |
+| sample_delay_ns | 1.95 | 2.22 | 1.71 |
+| vp_ripple_2f_mv (amplitude) | 25.4 | 20.4 | 29.1 |
+| sample_ripple_mv | 0.032 | 0.017 | 0.095 |
+| sample_ripple_ps | 0.078 | 0.047 | 0.199 |
+| hold_offset_mv | 0.02 | 0.07 | -0.03 |
+| ivdd_ma | 0.245 | 0.244 | 0.251 |
+
+The ADC's input filter took about 95 fF of direct capacitance off vp, so the peak-to-peak ripple (mostly switch-edge spikes) and the 150 MHz component grew against the earlier figures, which were -70.5, -62.5 and -78.1 dBc of spur. The crossing runs below were made before that change and have not been repeated.
 
 | figure | tt | slow | fast |
 |---|---|---|---|

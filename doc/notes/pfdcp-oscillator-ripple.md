@@ -16,8 +16,19 @@ The filter cap is always on vp, so the prop_rc capacitor went from 15.4 um to 13
 
 ## Measurement
 
-The pfdcp bench now drives the real converter (with vref through 60 kohm and 1.9 pF, as from the bias block, and its own 50 uA). In the lock run the converter tracks for the cycle before the third reference edge and opens 2 ns after it. Over the last six oscillator periods that end 0.1 ns before the switch opens, the bench takes the mean and slope out of v(xadc.vs) and adds the amplitudes at once and twice the oscillator frequency (`sample_ripple_mv`). The timing slope (`sample_slope_mv_per_ps`) comes from the timing-error sweep with the quiet tank, reading the held sample 3 ns after the edge. Their ratio is `sample_ripple_ps`, which the sample_ripple row holds to 0.45 ps.
+The pfdcp bench now drives the real converter (with vref through 60 kohm and 1.9 pF, as from the bias block, and its own 50 uA). In the lock run the converter tracks for the cycle before the third reference edge and opens 2 ns after it. Over the last four oscillator periods that end 0.1 ns before the switch opens, the bench takes the mean and slope out of v(xadc.vs) and adds the amplitudes at once and twice the oscillator frequency (`sample_ripple_mv`). The timing slope (`sample_slope_mv_per_ps`) comes from the timing-error sweep with the quiet tank, reading the held sample 3 ns after the edge. Their ratio is `sample_ripple_ps`, which the sample_ripple row holds to 0.45 ps.
 
 The peak-to-peak figures above come from a plain ngspice run of the lock part of the deck, with and without the filter (its resistor replaced by 1 ohm).
 
 Shown by `signoff sim signoff/vestigespur.toml pfdcp --corner tt`.
+
+## Results
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| vp_ripple_2f_mv (amplitude on vp) | 25.4 | 20.4 | 29.1 |
+| sample_ripple_mv | 0.032 | 0.017 | 0.095 |
+| sample_slope_mv_per_ps | 0.412 | 0.350 | 0.476 |
+| sample_ripple_ps | 0.078 | 0.047 | 0.199 |
+
+At the fast corner the switch opens 1.71 ns after the edge, so the window starts only about 0.15 ns after the pump pulse has ended and the figure may carry some of the filtered pump step as well as the ripple. At the slow corner the held sample keeps 70% of the slope that vp has at 2.0 ns, because the sample is taken later and the poles are lower.
