@@ -10,8 +10,8 @@
 * because the plate never falls below about 0.7 V.
 
 * bit 0, weight 1
-XCA0 tp a0 cap_cmim w=3.25u l=3.25u m=1 ; 16 fF, 26 MHz a unit at mid band
-XCB0 tn b0 cap_cmim w=3.25u l=3.25u m=1
+XCA0 tp a0 cap_cmim w=3.1u l=3.1u m=1 ; 14.6 fF, 26 MHz a unit at mid band
+XCB0 tn b0 cap_cmim w=3.1u l=3.1u m=1
 XS0 a0 g0 b0 vss sg13_lv_nmos w=6.2u l=0.13u ng=4 m=1 ; unit Q of 40 on, off/on of 0.3
 XRA0 a0 n0 vss rppd w=0.5u l=77u b=0 m=1 ; 40 kohm, 0.8 ns with the plate
 XRB0 b0 n0 vss rppd w=0.5u l=77u b=0 m=1
@@ -21,8 +21,8 @@ XGP0 g0 n0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; static code, minimum drivers
 XGN0 g0 n0 vlow vss sg13_lv_nmos w=0.15u l=0.13u
 
 * bit 1, weight 2
-XCA1 tp a1 cap_cmim w=3.25u l=3.25u m=2
-XCB1 tn b1 cap_cmim w=3.25u l=3.25u m=2
+XCA1 tp a1 cap_cmim w=3.1u l=3.1u m=2
+XCB1 tn b1 cap_cmim w=3.1u l=3.1u m=2
 XS1 a1 g1 b1 vss sg13_lv_nmos w=6.2u l=0.13u ng=4 m=2
 XRA1 a1 n1 vss rppd w=0.5u l=77u b=0 m=2
 XRB1 b1 n1 vss rppd w=0.5u l=77u b=0 m=2
@@ -32,8 +32,8 @@ XGP1 g1 n1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XGN1 g1 n1 vlow vss sg13_lv_nmos w=0.15u l=0.13u
 
 * bit 2, weight 4
-XCA2 tp a2 cap_cmim w=3.25u l=3.25u m=4
-XCB2 tn b2 cap_cmim w=3.25u l=3.25u m=4
+XCA2 tp a2 cap_cmim w=3.1u l=3.1u m=4
+XCB2 tn b2 cap_cmim w=3.1u l=3.1u m=4
 XS2 a2 g2 b2 vss sg13_lv_nmos w=6.2u l=0.13u ng=4 m=4
 XRA2 a2 n2 vss rppd w=0.5u l=77u b=0 m=4
 XRB2 b2 n2 vss rppd w=0.5u l=77u b=0 m=4
@@ -43,8 +43,8 @@ XGP2 g2 n2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XGN2 g2 n2 vlow vss sg13_lv_nmos w=0.15u l=0.13u
 
 * bit 3, weight 8
-XCA3 tp a3 cap_cmim w=3.25u l=3.25u m=8
-XCB3 tn b3 cap_cmim w=3.25u l=3.25u m=8
+XCA3 tp a3 cap_cmim w=3.1u l=3.1u m=8
+XCB3 tn b3 cap_cmim w=3.1u l=3.1u m=8
 XS3 a3 g3 b3 vss sg13_lv_nmos w=6.2u l=0.13u ng=4 m=8
 XRA3 a3 n3 vss rppd w=0.5u l=77u b=0 m=8
 XRB3 b3 n3 vss rppd w=0.5u l=77u b=0 m=8
@@ -54,8 +54,8 @@ XGP3 g3 n3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XGN3 g3 n3 vlow vss sg13_lv_nmos w=0.15u l=0.13u
 
 * bit 4, weight 16
-XCA4 tp a4 cap_cmim w=3.25u l=3.25u m=16
-XCB4 tn b4 cap_cmim w=3.25u l=3.25u m=16
+XCA4 tp a4 cap_cmim w=3.1u l=3.1u m=16
+XCB4 tn b4 cap_cmim w=3.1u l=3.1u m=16
 XS4 a4 g4 b4 vss sg13_lv_nmos w=6.2u l=0.13u ng=4 m=16
 XRA4 a4 n4 vss rppd w=0.5u l=77u b=0 m=16
 XRB4 b4 n4 vss rppd w=0.5u l=77u b=0 m=16
