@@ -68,6 +68,7 @@ let fvp = vector(2)*0 - 1
 let stress = vector(32)*0 - 1
 let stress_start = vector(32)*0 - 1
 let tankmax = vector(32)*0 - 1
+let startup = vector(2)*0 - 1
 
 * coarse sweep
 * The amplitude loop starts from the full tail and needs about 8 ns to bring the
@@ -155,7 +156,6 @@ let vd = v(outp) - v(outn)
 meas tran settled max vd from=22.5n to=25n
 let threshold = 0.9*settled
 meas tran tstart when vd=$&threshold rise=1
-let const.startup = vector(1)*0 - 1
 let const.startup[0] = tstart
 
 * Kvp at the middle coarse code and fine 128, vp stepped from 0.5 to 0.7 V

@@ -10,7 +10,7 @@
 * because the plate never falls below about 0.7 V.
 
 * bit 0, weight 1
-XCA0 tp a0 cap_cmim w=3.1u l=3.1u m=1 ; 14.6 fF, 26 MHz a unit at mid band
+XCA0 tp a0 cap_cmim w=3.1u l=3.1u m=1 ; 14.6 fF, 24 MHz a unit at mid band
 XCB0 tn b0 cap_cmim w=3.1u l=3.1u m=1
 XS0 a0 g0 b0 vss sg13_lv_nmos w=6.2u l=0.13u ng=4 m=1 ; unit Q of 40 on, off/on of 0.3
 XRA0 a0 n0 vss rppd w=0.5u l=77u b=0 m=1 ; 40 kohm, 0.8 ns with the plate
