@@ -168,7 +168,9 @@ alterparam vp1 = 0.5
 alterparam vp2 = 0.7
 alterparam vp3 = 0.7
 reset
-tran 4p 14.4n 0 4p
+* The run ends past the last window because a source breakpoint on the stop time
+* stopped ngspice with a zero time step at the fast corner.
+tran 4p 14.5n 0 4p
 let vd = v(outp) - v(outn)
 meas tran ta1 when vd=0 rise=1 from=9.0n to=11.5n
 meas tran tb1 when vd=0 rise=9 from=9.0n to=11.5n
