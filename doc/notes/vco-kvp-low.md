@@ -8,4 +8,4 @@ The varactor was sized from the transient instead, and is now 6.5 um by 0.5 um (
 
 Shown by three transients at coarse 15, fine 128, with vp at 0.5, 0.6 and 0.7 V.
 
-The amplitude loop holds the swing near 0.5 V a side, which flattens the averaging less, and the 6.5 um pair then gave about 146 MHz/V. The pair is now 3.3 um wide.
+The amplitude loop holds the swing near 0.5 V a side, so each cycle averages over less of the C-V curve, and the 6.5 um pair then gave about 146 MHz/V. The pair is now 3.3 um wide.
