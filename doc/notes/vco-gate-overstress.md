@@ -10,4 +10,4 @@ The fix has three parts:
 
 The vco bench now prints gate_stress_v, the worst gate-to-source or gate-to-drain voltage of every thin-oxide device on the tank over every code once the loop has settled, with the varactor bound taken as the highest tank voltage less 0.25 V. The figures are in the results of the VCO design note.
 
-Shown by `signoff sim signoff/vestigespur.toml vco --corner fast -j 1 --out build/work/vco` before and after the change.
+Shown by `signoff sim signoff/vestigespur.toml vco --corner fast -j 1 --out build/work/vco/fast`, which now prints gate_stress_v of 1.467 V at the fast corner. The figures before the change are those of the design review (R14), not a run of this bench.

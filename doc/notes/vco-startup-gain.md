@@ -8,4 +8,4 @@ We raised the coil to 2.84 nH (the loss conductance goes as 1/L at fixed Q) and 
 
 Shown by an AC run at the DC operating point (coarse 31, fine 255, vp = vdd/2), reading the tank admittance where its imaginary part crosses zero and comparing its real part with gm/2 of the pair.
 
-With the coil's loss now following the top metal, the coil alone is about 35% lossier at 125 C. The full tail was raised to about 7 mA (6.6 mA at slow), which the amplitude loop takes back once the oscillator runs. The same AC run gives 3.63 at slow, 5.38 at tt and 7.18 at fast with every coarse and fine cap on.
+With the coil's loss now following the top metal, the coil alone is about 35% lossier at 125 C. The full tail was raised to about 7 mA (6.6 mA at slow), which the amplitude loop takes back once the oscillator runs. The same AC run gives 3.78 at slow, 5.57 at tt and 7.39 at fast with every coarse and fine cap on.
