@@ -143,7 +143,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
 end
 
 * start-up from the full tail with every coarse and fine cap on
-* A 4 fC kick stands in for noise. The swing must grow from 2 mV to 90% of its
+* A 4 fC kick stands in for noise. The swing must grow from a few mV to 90% of its
 * settled value, read over the last 2.5 ns of the run.
 alterparam cc = 31
 alterparam fine1 = 255

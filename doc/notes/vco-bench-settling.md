@@ -6,6 +6,6 @@ With div2 and mmd_cml attached as loads, one 5.2 ns run took 8.5 s, so the 98 ru
 
 Shown by the vco bench in plain ngspice at tt with a shortened code list.
 
-With the amplitude loop the first window moved to 9 ns, because the loop needs about 8 ns to bring the frequency within 1 MHz of settled after a start from the full tail (VCO note on the amplitude loop settling). The kick is now 0.4 pC. Runs are 17.3 ns long, and a corner takes about 10 minutes.
+With the amplitude loop the first window moved to 9 ns, because the loop needs about 8 ns to bring the frequency within 1 MHz of settled after a start from the full tail (VCO note on the amplitude loop settling). The kick is now 0.4 pC. Runs are 17.3 ns long, and a corner takes about 8.5 minutes.
 
 At the fast corner the Kvp run once stopped with "Timestep too small" at 14.43 ns. The run ended at 14.4 ns, exactly where the vp and fine sources have a breakpoint, and ngspice reduced the step to zero there. The run now ends at 14.5 ns, and the windows are unchanged. Shown by `signoff sim signoff/vestigespur.toml vco --corner fast -j 1 --out build/work/vco/fast`.
