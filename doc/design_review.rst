@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan and who worked concrete cases through it by hand. A second reading of the plan added four cases (S1 to S4). The table keeps each finding with its failing case, its severity, the fix that the design carries, and the test or run that covers it. Where that test is not built yet, the part is named and the item stands in signoff/pending.
+The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan and who worked concrete cases through it by hand. A second reading of the plan added four cases (S1 to S4). A review of the first transistor loop, and then of the fixes it led to, added R13 to R30. The table keeps each finding with its failing case, its severity, the fix that the design carries, and the test or run that covers it. Where that test is not built yet, the part is named and the item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +21,12 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - At 29 + 2^-9 the residue sawtooth lies inside the loop bandwidth, the gradient stalls and the spur reaches -23 dBc.
      - serious
      - Calibrate at a helper word moved by 2^-4, return and hold; keep the LMS running across residue wraps (S2).
-     - Not built yet: helper-word calibration and the model runs at the near-integer words (pending: near_integer_lms, numba_model).
+     - Helper word in the register block and the sequencer; the sequencer bench at 29 + 2^-9 brings the gain within 0.1% from 9% off and holds it after the return. The loop model runs the plain LMS at 29 + 2^-9 (it stalls from 20% high) and the helper-word calibration at 29 + 2^-9 and 30 - 2^-9 (within 1.5%, tests/test_model_loop.py), and its bench sweeps 29 + 2^-16, 2^-10, 2^-9, 2^-8 and 30 - 2^-9 from the preset and from 20% either side. The running LMS across residue wraps (S2) is not built (pending: near_integer_lms).
    * - R3 band search leaves the fine bank at its end
      - 1024-cycle counts and a two-step fine span leave the kept band 29 MHz off, beyond the fine reach.
      - serious
      - 4096-cycle counts at the full word, nearer of two bands, fine span of three coarse steps (8-bit fine bank, S4), clamped accumulator, loss-of-lock near a fine end.
-     - Fine span: oscillator bench row vco_fine_span and vco.fine_span_steps. Band search and loss-of-lock: not built yet (pending: sequencer, lock_detect).
+     - Fine span: row vco_fine_span. Band search: the sequencer bench places targets half a step less one count from band centres at 29.000, 29.5 and 30.467 on both sides, keeps the nearest band every time and ends with the mean fine code between 70 and 160. Fine-end loss-of-lock: the lock detection bench.
    * - R4 rows without a figure
      - cycles, pfdcp and quad rows printed no figure.
      - serious
@@ -46,7 +46,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - ADC latency and averaging lift the peaking to 1.4 to 1.6 dB at the fast corner.
      - serious
      - Zero at 160 kHz, 4-conversion average, pump current from a V over R reference.
-     - Pump current: cp from the bias block's V over R output. Peaking: not built yet (pending: numba_model).
+     - Pump current: cp from the bias block's V over R output. Peaking: the model bench prints model.jtf_peaking_db at each corner, the worst of the lowest, lock-band and highest Kvp with the logic's update schedule (1.05 dB at tt, schematic). The measure is tested on second-order loops of known damping (tests/test_measure_model.py).
    * - R8 settling run from the typical DTC preset
      - At the fast corner the typical preset leaves 12 ps rms at word 29.5.
      - serious
@@ -56,22 +56,22 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - About 530 transistors at 50 steps a cycle take 31 minutes for 1.0 us.
      - minor
      - Run 0.8 us with a 60-minute time-out.
-     - The transistor loop runs at about 8 s of CPU a simulated ns here, also on an idle machine, so 0.8 us takes well over the 60-minute time-out; the run and its figures are recorded in the README, and the lock rows stay pending.
+     - Superseded by R22: the lock bench runs in signoff with a 60-minute time-out, and its run length and CPU time are recorded in the README.
    * - R10 ADC sample during the pump pulse
      - A 1.0 ns sample lands inside the 1.5 ns pump pulse at the slow corner.
      - minor
      - Sample 2.0 ns after the reference edge.
-     - sar_adc's delayed reference opens the switch 1.99 ns after the edge at tt (2.38 slow, 1.68 fast, adc bench); the pump pulse ends by 1.0 ns at slow (pfdcp bench), and the pfdcp bench prints the slope at 2.0 ns (0.52 mV/ps at tt).
+     - sar_adc's delayed reference opens the switch 1.99 ns after the edge at tt (2.38 slow, 1.68 fast, adc bench); the pump pulse ends by 1.0 ns at slow (pfdcp bench), and the pfdcp bench prints the slope at 2.0 ns (0.465 mV/ps at tt, with the converter's input pole of R29 in place).
    * - R11 gain crossing from ref to fb
      - The gain launched on the rising edge of ref could be captured torn on the coinciding fb edge.
      - minor
      - Residue captured and gain launched on the falling edge of ref.
-     - rtl/lms.sv; the flow bench times ref and fb as clocks of one period at zero phase with the 5% derate, worst setup 0.226 ns and hold 0.059 ns over slow and fast. The gate-level case with fb moved by 100 ps is not run yet.
+     - The residue is captured and the gain launched on the falling edge of ref (rtl/lms.sv). The flow bench times ref and fb as clocks of one period at zero phase with the 5% derate: worst setup 0.066 ns and hold 0.047 ns over slow and fast. The gate-level case with fb moved by 100 ps is not run yet (pending: gate_level_crossing).
    * - R12 residue pairing
      - A residue one cycle late inverts the gradient at fraction one half.
      - minor
      - The sample after reference edge k pairs with the residue of feedback edge k.
-     - LMS bench at fractions 1/2 and 3/8; the planted one-cycle offset must fail it.
+     - LMS bench at fractions 1/2 and 3/8; the planted one-cycle offset must fail it. The loop model pairs the same way and matches the logic cycle by cycle (tests/test_model_rtl.py).
    * - S1 no hold for band search
      - The detector kept pumping during band search, so vp moved 0.3 V and bands within 30 MHz all counted 4096.
      - serious
@@ -92,3 +92,73 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - moderate
      - fine[7:0], eight bits, in the bank and the logic.
      - vco bench vco.fine_span_steps (3.3 to 4.7 steps); row vco_drift on the drift at fixed codes from -40 to 125 C (4.0 MHz, 9.8 fine LSB at tt) against the 86 LSB left after search error and guard.
+   * - R14 thin-oxide overstress on the tank
+     - At the fast corner each tank node swung from 0.48 to 1.99 V, so the cross-coupled gates, the varactor, the fine units and the off coarse switches saw more than the 1.65 V the kit allows a sg13_lv gate.
+     - serious
+     - An amplitude loop that starts from the full tail and regulates the tank's troughs, and bank drivers on a 0.21 vdd rail (R28).
+     - Row vco_gate_stress on vco.gate_stress_v over every code (1.40, 1.32 and 1.47 V at tt, slow and fast). The overshoot for under 1 ns at start-up, before the loop acts, is printed as vco.gate_stress_start_v and stands in signoff/pending (vco_startup_overshoot).
+   * - R15 oscillator ripple at the ADC's sample
+     - In the whole-loop run vp carried 42 mV peak to peak at twice the oscillator frequency and about 1.4 mV of it reached the sample, correlated with the residue, so the LMS could settle up to 1% off.
+     - serious
+     - An RC pole near 1.2 GHz (1.35 kohm, 97 fF) ahead of each sampling switch of the converter, with the ripple at the sample over the timing slope there held to 0.45 ps.
+     - Row sample_ripple on pfdcp.sample_ripple_ps with the tank running (0.078, 0.047 and 0.199 ps at tt, slow and fast). The loop model carries the characterised ripple at the sample as a residue-correlated term.
+   * - R17 comparator offset and corner code error
+     - The comparator's offset spread was 3.6 mV sigma with no row, and the code error was 2 LSB at slow and fast.
+     - serious
+     - A 24u/0.5u input pair, 2u/0.26u latch devices and a 2.75u tail, the ladder rescaled, bit drivers through non-overlapping NOR pairs, and the sampled capacitor grouped like the DAC on matched switches.
+     - Row adc_offset on adc_comparator.offset_mv with 12 samples at every corner (worst 4 mV). Row adc_code_error is met at tt and fast and stands in signoff/pending at slow (3 LSB).
+   * - R18 LMS and integral path run from reset
+     - Both updated at every conversion from reset, and one update could move the gain by 14% while the crossings between ref and fb did not hold.
+     - serious
+     - Enable and gain load on the LMS, hold, load and gear re-arm on the integral path, all driven by the sequencer; the LMS runs only in lock; a gain at a limit for 64 conversions is a sticky failure.
+     - Sequencer bench (tests/logic/sequencer_tb.sv): the LMS is enabled only in lock, and a true gain of 270 against the 256 clamp gives the failed status, which a gain write clears.
+   * - R19 frequency word neither checked nor retimed
+     - An integer part of 31 wrapped the modulus, and the word entered the fb domain unretimed.
+     - serious
+     - The word loads whole on a strobe, is range-checked (1900544 to 1996685) with the old word kept and the flag raised, and is launched into the fb domain on the falling edge of ref.
+     - Register bench at both range ends and one past each; sequencer bench with a word out of range on each side and a word change across bands while locked.
+   * - R20 checks that cannot fail
+     - The integral bench passed with no dither, a dropped carry and a wrong gear; the logic bench ignored the simulator's exit; the bias start-up figure passed without the start-up devices.
+     - serious
+     - Fractional means checked to 1/64 LSB with the fine code toggling only between n and n+1 and a saturated case for the gear; the reset script prints every check and fails on a simulator error; the bias bench holds the core at zero current and releases it at the corner temperature, -40 C and 125 C.
+     - Four planted integral bugs fail the integral bench (tests/test_integral.py); tests/test_logic_reset.py; the fault tests/faults/bias_no_startup.patch fails row bias_startup at every corner (a [[fault]] of the sign-off).
+   * - R21 planted bug's hook in the product
+     - dsm1 kept an unused delayed residue only for the pairing patch.
+     - minor
+     - The register is removed and the patch adds its own.
+     - The pairing patch still fails the LMS bench (tests/test_lms_bench.py).
+   * - R22 length and start of the typical transistor loop
+     - From presets of another bench the free-running tank sat about 1e-3 off the word, so a 200 ns run settled toward -100 ps, and a 100 ps start saturated the converter and armed the fast gear.
+     - minor
+     - Reset is held 30 ns so the tank and its tail settle; two pre-runs of the same deck at fine codes 8 apart give the fine code and fraction that put the tank on the word, and a third at that preset gives the feedback edge, since the divider's start differs by whole periods from code to code. The run starts about 30 ps late and lasts 0.45 us. The integral path's gear takes the raised gain only while the average sits at an end of the converter's window.
+     - The lock bench in signoff with its 60-minute time-out (rows lock_tt_slips, lock_tt_residual, power); its run length, time points and CPU minutes are in the README. The reasoning and the first runs are in doc/notes/loop-free-running-offset.md.
+   * - R23 coil without a temperature coefficient
+     - The drift at fixed codes and the Q at 125 C were optimistic, and the drift bench held the tail current fixed.
+     - minor
+     - The coil's series loss carries the top metal's coefficient with Q of 10 at 27 C, and the drift bench runs from the bias block.
+     - Row vco_drift (18.1 fine LSB at tt against 86).
+   * - R25 project records
+     - The README filed the flow's figures as schematic, the pending list lacked several open items, the logic constraints gave cmp the wrong delay, and sizing comments in div2 and lanebuf were wrong or dead.
+     - minor
+     - Flow figures filed under the flow bench; pending rows for the gate-level case, the word check and the LMS gating; cmp arrives 2.0 to 2.38 ns after the edge and dac and sample are required within 1.4 ns; the sizing comments corrected.
+     - flow/constraint.sdc with the flow rows met; signoff/pending.
+   * - R26 oscillator tail noise
+     - The tail was an 80 to 1 mirror from a short device with no filter, so the bias block's noise and the mirror's flicker reached the tank.
+     - minor
+     - A tail twice as long, its bias path filtered at 330 kHz outside the amplitude loop, and an RC on the bias block's ib_vco output.
+     - The bias bench prints the output noise of ib_cp, ib_dtc and ib_vco from 10 kHz to 10 MHz (estimated); the tail's share at the tank is estimated in the oscillator's note. The model's jitter budget takes the oscillator's phase noise from the characterisation.
+   * - R28 one tail setting cannot meet 1.65 V and start
+     - The fine units bound first at 0.39 V a side at the fast corner, while start-up at slow needed about 0.35 V.
+     - serious
+     - The amplitude loop of R14, the fine drive's low level raised to 0.21 vdd, and vp kept above about 0.25 V during acquisition.
+     - vco bench: start-up at ss, 125 C and 1.14 V with every coarse cap on from the full tail (0.72 ns, small-signal loop gain 3.78); smallest regulated swing 0.41 V a side.
+   * - R29 a slow ripple filter would cut the wanted signal
+     - One pole low enough for the ripple kept only 28 to 49% of the pump step at the 2.0 ns sample.
+     - minor
+     - The sampling network's pole is kept and a second pole near 1.2 GHz is added ahead of the switch.
+     - The pfdcp bench prints the ripple, the held sample's slope and their ratio at every corner (row sample_ripple).
+   * - R30 every relock throws the calibrated gain away
+     - Reloading the preset before each closing put the gain 14% off at a near-integer word after a relock.
+     - serious
+     - The converged gain is written back, the preset loads only after reset or a gain write, a relock at a near-integer word repeats the helper calibration, the LMS freezes on a word strobe, and the lock window is 16 codes (about 29 ps).
+     - Sequencer bench: a relock after a lost reference keeps the gain and repeats the helper calibration, and a word strobe freezes the LMS.

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 
 # lock band at typical, 4.455 GHz
-LOCK_COARSE, LOCK_FINE, LOCK_VP = 14, 148, 0.6
+LOCK_COARSE, LOCK_FINE, LOCK_VP = 21, 144, 0.6
 FINE_STEP = 8
 VP_STEP = 0.05
 OSCILLATOR_STEP = 1 / (50 * 4.455e9)

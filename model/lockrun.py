@@ -22,7 +22,7 @@ PERIOD = 1 / REFERENCE
 # of the dtc bench at tt, 6 fraction bits); coarse and fine are where the pre-runs start looking
 FCW = 1946419
 GAIN = 10805
-COARSE = 14
+COARSE = 21
 FINE = 144
 
 # the fine bank's span in codes, and roughly one coarse step in fine codes
