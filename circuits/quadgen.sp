@@ -6,10 +6,10 @@ Xdiv inp inn i ib q qb ib_div vdd vss div2
 
 * lanes
 * Every div2 output drives the inp of exactly one lane, so the four phases see the same load.
-Xlane0 i ib ck0 ib_lane0 vdd vss lanebuf
-Xlane1 q qb ck90 ib_lane1 vdd vss lanebuf
-Xlane2 ib i ck180 ib_lane2 vdd vss lanebuf
-Xlane3 qb q ck270 ib_lane3 vdd vss lanebuf
+Xlane0 i ib ck0 vdd vss lanebuf
+Xlane1 q qb ck90 vdd vss lanebuf
+Xlane2 ib i ck180 vdd vss lanebuf
+Xlane3 qb q ck270 vdd vss lanebuf
 
 * wire estimates
 Cwi i vss 8f
