@@ -3,10 +3,11 @@
 .subckt div2 inp inn i ib q qb ibias vdd vss
 
 * clock bias
-* The replica is one clock device scaled 1:15 over a source resistor scaled 15:1, so the
-* ibias node is the clock common mode that gives 0.75 mA per device at rest.
+* The replica is one clock device scaled 1:15 over 30 times the shared tail resistor, which
+* carries two devices' current, so the ibias node is the clock common mode that gives
+* 0.75 mA per device at rest.
 XMref ibias ibias rs vss sg13_lv_nmos w=2.4u l=0.2u
-XRref rs vss vss rppd w=0.5u l=4.6u b=0 $ 2.4 kohm, 15 times the tail resistor
+XRref rs vss vss rppd w=0.5u l=4.6u b=0 $ 2.4 kohm, 30 times the tail resistor
 XCbias ibias vss cap_cmim w=12u l=12u $ 216 fF, holds the clock common mode
 
 * clock coupling
@@ -17,7 +18,7 @@ XRckp ibias ckp vss rppd w=0.5u l=5u b=0 $ 2.6 kohm, short settling, light tank 
 XRckn ibias ckn vss rppd w=0.5u l=5u b=0
 
 * master latch, transparent while ckp is high
-XRmp vdd i vss rppd w=2u l=3.1u b=0 $ 400 ohm, 0.5 V swing at slow for the lane inverters
+XRmp vdd i vss rppd w=2u l=3.1u b=0 $ 400 ohm, 0.5 V swing at slow for the lane inputs
 XRmn vdd ib vss rppd w=2u l=3.1u b=0
 XMms1 ib qb sm vss sg13_lv_nmos w=16u l=0.13u ng=8 $ full steering on 0.5 V
 XMms2 i q sm vss sg13_lv_nmos w=16u l=0.13u ng=8

@@ -5,7 +5,8 @@
 Xdiv inp inn i ib q qb ib_div vdd vss div2
 
 * lanes
-* Every div2 output drives the inp of exactly one lane, so the four phases see the same load.
+* Every div2 output drives the inp of one lane and the inn of another, so the four phases
+* see the same load. The lanes take no bias, so ib_lane0 to ib_lane3 are left open.
 Xlane0 i ib ck0 vdd vss lanebuf
 Xlane1 q qb ck90 vdd vss lanebuf
 Xlane2 ib i ck180 vdd vss lanebuf

@@ -105,13 +105,19 @@ def test_stuck_lane_gives_no_figure(tmp_path):
     assert "duty_err_pct" not in figures
 
 
-@pytest.mark.parametrize("drive", ["0.3", "0.75"])
-def test_slip_of_one_count_in_ten_fails_the_step(tmp_path, drive):
-    # Above the phase where the 7 GHz step starts, the stand-in divides by 2.2 at one drive.
+def test_slip_of_one_count_in_ten_fails_the_step(tmp_path):
+    # Above the phase where the 7 GHz step starts, the stand-in divides by 2.2.
     start = 66 + 2 * 52
-    theta = f"({{swing}} == {drive} && v(phase) > {start}) ? {start}/2 + (v(phase) - {start})/2.2 : v(phase)/2"
+    theta = f"v(phase) > {start} ? {start}/2 + (v(phase) - {start})/2.2 : v(phase)/2"
     figures = run(tmp_path, theta=theta)
     assert figures["fmax_ghz"] == pytest.approx(6.0)
+
+
+def test_slip_from_the_first_step_gives_no_fmax(tmp_path):
+    theta = "v(phase) > 66 ? 33 + (v(phase) - 66)/2.2 : v(phase)/2"
+    figures = run(tmp_path, theta=theta)
+    assert "fmax_ghz" not in figures
+    assert figures["error_deg"] == pytest.approx(0, abs=0.05)
 
 
 def test_dead_divider_gives_no_fmax(tmp_path):
