@@ -25,12 +25,15 @@ Rtn tankn inn {rtank}
 Vdd vdd 0 {vdd}
 Vbias vddb 0 {vdd}
 Idiv vddb ibd 50u
+Ilane0 vddb ibl0 50u
+Ilane1 vddb ibl1 50u
+Ilane2 vddb ibl2 50u
+Ilane3 vddb ibl3 50u
 
 * A perfectly matched divider sits at its metastable point, so a short pulse across the
 * master outputs tips it.
 Ikick xq.ib xq.i pwl(0 0 10p 50u 30p 50u 40p 0)
 
-* The lane buffers take no bias, so the ib_lane ports are left open.
 Xq inp inn ck0 ck90 ck180 ck270 ibd ibl0 ibl1 ibl2 ibl3 vdd 0 quadgen
 
 * lane routes and samplers
@@ -67,7 +70,7 @@ let tsteps[3] = t4
 let tsteps[4] = t5
 
 let ncyc = 8
-* The lane duty loops take about 10 ns to settle from the operating point.
+* The lane self-bias and the clock coupling settle within 4 ns, and we wait 10 ns.
 let tstart = 10n
 let failed = 0
 let error_deg = 0

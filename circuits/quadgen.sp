@@ -5,12 +5,11 @@
 Xdiv inp inn i ib q qb ib_div vdd vss div2
 
 * lanes
-* Every div2 output drives the inp of one lane and the inn of another, so the four phases
-* see the same load. The lanes take no bias, so ib_lane0 to ib_lane3 are left open.
-Xlane0 i ib ck0 vdd vss lanebuf
-Xlane1 q qb ck90 vdd vss lanebuf
-Xlane2 ib i ck180 vdd vss lanebuf
-Xlane3 qb q ck270 vdd vss lanebuf
+* Every div2 output drives the inp of exactly one lane, so the four phases see the same load.
+Xlane0 i ib ck0 ib_lane0 vdd vss lanebuf
+Xlane1 q qb ck90 ib_lane1 vdd vss lanebuf
+Xlane2 ib i ck180 ib_lane2 vdd vss lanebuf
+Xlane3 qb q ck270 ib_lane3 vdd vss lanebuf
 
 * wire estimates
 Cwi i vss 8f
