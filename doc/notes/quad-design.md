@@ -4,7 +4,7 @@ The quadrature generator (`quadgen`) takes the tank voltage and gives the four l
 
 ## div2
 
-The tank sits at vdd with several hundred mV per side, which is far above any gate bias we could use in a stacked latch. We therefore AC couple the tank into the clock gates (294 fF each) and bias them through 2.6 kohm from the ibias node. The ibias diode is a 1:15 replica of one clock device over a 15:1 copy of the tail resistor, so the clock common mode gives about 0.75 mA per clock device at rest.
+The tank sits at vdd with several hundred mV per side, which is far above any gate bias we could use in a stacked latch. We therefore AC couple the tank into the clock gates (294 fF each) and bias them through 2.6 kohm from the ibias node. The ibias diode is a 1:15 replica of one clock device over 30 times the shared 80 ohm tail resistor, which carries the current of two clock devices, so the clock common mode gives about 0.75 mA per clock device at rest.
 
 Each latch is a plain CML latch with 400 ohm rppd loads, a 16u sense pair, a 16u cross-coupled pair and a 36u/0.2u clock pair. The clock pair has no current source under it, because at 1.14 V there is no room for one (see quad-tail-headroom.md). Instead the two clock devices share an 80 ohm resistor to ground. It costs about 0.12 V and makes the pair steer on the difference of the two clock phases, which halved the I/Q skew from device mismatch.
 
@@ -38,16 +38,18 @@ In `quadgen`, lane 0 gets (i, ib), lane 1 (q, qb), lane 2 (ib, i) and lane 3 (qb
 
 ## Bench
 
-The quad bench drives quadgen from two 300 mV sines about vdd through 50 ohm per side, at 4.46 GHz. Each output drives 50 ohm into 150 fF. A perfectly matched divider starts at its metastable point, so a 30 ps pulse of 50 uA across the master outputs tips it. Measurement starts at 4 ns, when the clock coupling and the lane self-bias have settled. It then averages eight output cycles.
+The quad bench drives quadgen from two sines about vdd through 50 ohm per side. Their phase is a PWL node, so the input frequency is piecewise constant and the input phase at any edge is exact. Each output drives 50 ohm into 150 fF, and each lane bias port takes 50 uA. A 30 ps pulse of 50 uA across the master outputs tips the divider off its metastable point.
+
+The bench runs twice, at 0.3 V and at 0.75 V a side, which are the ends of the tank swing. Each run first holds 4.46 GHz for 66 input cycles. From 10 ns it takes eight output cycles and, in each, the next rising edge of ck90, ck180, ck270 and ck0 after the ck0 edge. The four spacings of a cycle add up to one output period, and the error is the largest deviation of a mean spacing from 90 degrees, ck270 to ck0 included. A lane that fires out of order lands past the next ck0 edge, and the run then prints no figures. The run at 0.3 V then steps the input to 4.8, 6.0, 7.0 and 8.0 GHz for 52 input cycles each. The 0.75 V run stops after the quadrature measurement, to keep a mismatch sample near 70 s. After 4 output cycles of settling, the divider passes a step when its output advances by exactly 40 input cycles (within half a cycle) over the next 20 output cycles with at least 200 mV of differential swing. A divider that slips one count in ten is two cycles off and fails.
 
 | figure | meaning |
 |---|---|
-| error_deg | largest deviation of a rising edge at a sampler from its ideal quadrature position, after removing the common delay |
-| duty_err_pct | largest deviation of a sampler duty cycle from 50%, at vdd/2 |
-| fmax_ghz | highest input frequency of a sweep from 4.8 to 7.0 GHz in 0.2 GHz steps at which both div2 outputs cross once per input period with over 100 mV of swing |
-| ivdd_ma | average quadgen supply current, bias currents excluded |
+| error_deg | largest deviation from 90 degrees of the spacing between adjacent rising edges at the samplers, at vdd/2, worst of the two swings |
+| duty_err_pct | largest deviation of a sampler duty cycle from 50%, worst of the two swings |
+| fmax_ghz | highest step that the divider passed at 0.3 V a side; 8 means every step passed; missing when 4.8 GHz fails |
+| ivdd_ma | quadgen supply current at 4.46 GHz, bias currents excluded, larger of the two swings |
 
-A sweep that passes every step prints 7, so 7 means at least 7 GHz. The bench takes about 45 s per sample at one thread.
+The measure is checked by tests/test_quad_bench.py, which runs the bench on a stand-in quadgen of behavioural sources with known skews, duty cycles and a divider that slips one count in ten.
 
 ## Results
 
@@ -63,6 +65,6 @@ Without mismatch, error_deg is below 0.05 degrees at all three corners and the d
 
 ## Open items
 
-Every corner meets the 3 degree limit, but only the fast corner is near the 1.5 degree budget (1.60). Typical reaches 2.09 and slow 2.40. What remains is mostly the lane buffer's first stage, whose self-bias cancels only part of its offset, and the div2 clock pair. A differential first stage in the lane buffer is the next step, and the extracted layout will add its own skew.
+The lane buffer still takes one divider output, so it has no common-mode rejection and no matching of its own. A differential first stage with duty-cycle correction worked at tt but lost its edges at slow at 0.3 V a side (see "Differential lane buffer without edges at the slow corner"), and the self-biased inverter is back in its place. The settling and loop-gain work on that design is in "Duty loop settling in the lane buffer" and "Active duty loop in the lane buffer".
 
-The divider passes the whole sweep, so its real top frequency at slow is above 7 GHz. At slow it still divides 4.46 GHz at 180 mV per side and stops at 130 mV.
+The mmd bench still drives 0.3 V a side only.
