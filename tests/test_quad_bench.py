@@ -19,6 +19,10 @@ STAND_IN = """
 .global phase
 .subckt quadgen inp inn ck0 ck90 ck180 ck270 ib_div ib_lane0 ib_lane1 ib_lane2 ib_lane3 vdd vss
 Rdiv ib_div vss 10k
+Rl0 ib_lane0 vss 10k
+Rl1 ib_lane1 vss 10k
+Rl2 ib_lane2 vss 10k
+Rl3 ib_lane3 vss 10k
 Btheta theta vss V={theta}
 Bi i vss V=0.9 + 0.25*tanh(20*sin(2*pi*v(theta)))
 Bib ib vss V=0.9 - 0.25*tanh(20*sin(2*pi*v(theta)))
