@@ -53,15 +53,15 @@ The measure is checked by tests/test_quad_bench.py, which runs the bench on a st
 
 ## Results
 
-These are from `signoff sim signoff/vestigespur.toml quad --corner CORNER` with 12 mismatch samples at each corner, on the schematic.
+These are from `signoff sim signoff/vestigespur.toml quad --corner CORNER -j 1` with 12 mismatch samples at each corner, on the schematic, with the self-biased lane buffer and the bench described above.
 
-| corner | error_deg, 12 samples | duty_err_pct | fmax_ghz | ivdd_ma |
-|---|---|---|---|---|
-| tt | 0.55 to 2.09 | 0.93 to 1.56 | 7 (all samples) | 6.89 to 7.01 |
-| slow | 0.55 to 2.40 | 0.47 to 1.53 | 7 (all samples) | 5.97 to 6.04 |
-| fast | 0.59 to 1.60 | 1.21 to 1.72 | 7 (all samples) | 7.80 to 7.95 |
+| corner | error_deg, 12 samples | without mismatch | duty_err_pct | fmax_ghz | ivdd_ma |
+|---|---|---|---|---|---|
+| tt | 0.93 to 3.90 | 0.002 | 0.99 to 1.63 | 8 (all samples) | 7.41 to 7.46 |
+| slow | 0.89 to 4.29 | 0.003 | 0.50 to 1.56 | 8 (all samples) | 6.25 to 6.27 |
+| fast | 0.80 to 2.81 | 0.002 | 1.19 to 1.69 | 8 (all samples) | 8.57 to 8.63 |
 
-Without mismatch, error_deg is below 0.05 degrees at all three corners and the duty cycle is 49.8%, 51.1% and 51.3% at slow, typical and fast.
+The limit of 3 degrees is not met at tt (sample 4 at 3.90) or slow (samples 4, 7 and 12 at 4.29, 3.56 and 3.26). With the fitted-grid measure this lane buffer scored 2.09 at tt and 2.40 at slow, so the failure was there before and the old measure hid it (see "Quadrature error scored against a fitted grid"). The divider passes every step to 8 GHz at 0.3 V a side at every corner.
 
 ## Open items
 
