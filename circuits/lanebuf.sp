@@ -14,7 +14,7 @@ XCp inp xp cap_cmim w=13u l=13u $ 250 fF, about three times the inverter input
 * trip point and cancels about half of its threshold offset. Only inp is used. Every div2
 * output feeds the inp of exactly one lane, so the four outputs still see the same load,
 * and inn is left open.
-XRfp ap xp vss rppd w=0.4u l=15u b=0 $ 9.6 kohm, settles in about 1 ns
+XRfp ap xp vss rppd w=0.4u l=15u b=0 $ 9.6 kohm, settles in about 2.4 ns with the 250 fF
 XM1pn ap xp vss vss sg13_lv_nmos w=8u l=0.26u ng=4 $ long and wide for a small offset
 XM1pp ap xp vdd vdd sg13_lv_pmos w=16u l=0.26u ng=8
 
