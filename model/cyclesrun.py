@@ -18,7 +18,7 @@ def main(argv=None):
     parser.add_argument("--body", default=str(ROOT / "benches/lock.sp"))
     parser.add_argument("--error", type=float, default=30e-12, help="phase offset of each start, s")
     parser.add_argument("--prerun", type=float, default=80e-9)
-    parser.add_argument("--minutes", type=float, default=40, help="for the whole bench")
+    parser.add_argument("--minutes", type=float, default=53, help="for the whole bench")
     args = parser.parse_args(argv)
     begun = time.time()
 
