@@ -37,8 +37,8 @@ Xprop vp vdd 0 prop_rc
 * current step into vp for its resistance and capacitance
 Istep 0 vp pwl(0 0 {tstep} 0 {tstep+10p} {istep})
 
-* quiet tank at the lock codes (coarse 14, fine 148), tail off
-Xvco outp outn vp 0 vosc vosc vosc 0 0 0 vosc 0 vosc 0 0 vosc 0 vosc 0 vco
+* quiet tank at the lock codes (coarse 21, fine 144), tail off
+Xvco outp outn vp vosc 0 vosc 0 vosc 0 0 0 0 vosc 0 0 vosc 0 vosc 0 vco
 Vosc vosc 0 {vdd}
 
 * a kit inverter at its trip point, for the noise of one detector stage

@@ -13,8 +13,8 @@ XL2 ib_lane1 ib_lane1 0 0 sg13_lv_nmos w=6u l=0.5u ng=2
 XL3 ib_lane2 ib_lane2 0 0 sg13_lv_nmos w=6u l=0.5u ng=2
 XL4 ib_lane3 ib_lane3 0 0 sg13_lv_nmos w=6u l=0.5u ng=2
 
-* oscillator at the lock codes (coarse 14, fine 148), vp on its RC
-Xvco outp outn vp 0 vdd vdd vdd 0 0 0 vdd 0 vdd 0 0 vdd ibvco vdd 0 vco
+* oscillator at the lock codes (coarse 21, fine 144), vp on its RC
+Xvco outp outn vp vdd 0 vdd 0 vdd 0 0 0 0 vdd 0 0 vdd ibvco vdd 0 vco
 Ikick outp outn pulse(0 8m 10p 10p 10p 100p 1)
 Xdiv2 outp outn i ib q qb ibdiv vload 0 div2
 Xmmd outp outn 0 0 mmdout ibmmd vload 0 mmd_cml
