@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - A beta-multiplier ramp current goes as 1/(mu R^2), and the range fell to 116 ps hot with fast passives.
      - serious
      - Ramp current vbg over rppd with the trip level from the same ladder, so the range goes as R times C.
-     - dtc bench, row dtc_range at the three corners (262.5 ps at its shortest, fast). The two crossings were run once on the DTC bench; the range held there (279 and 392 ps) but the INL reached 1.47 and 1.84 ps, as doc/notes/dtc-crossing-inl.md records.
+     - dtc bench, row dtc_range at the three corners (262.5 ps at its shortest, fast). The two crossings were run once on the DTC bench; the range held there (279 and 392 ps) but the INL reached 1.47 and 1.84 ps, as the note 'DTC: INL above 1 ps at the crossings' records.
    * - R7 peaking at the fast corner
      - ADC latency and averaging lift the peaking to 1.4 to 1.6 dB at the fast corner.
      - serious
@@ -92,6 +92,11 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - moderate
      - fine[7:0], eight bits, in the bank and the logic.
      - vco bench vco.fine_span_steps (3.3 to 4.7 steps); row vco_drift on the drift at fixed codes from -40 to 125 C (4.0 MHz, 9.8 fine LSB at tt) against the 86 LSB left after search error and guard.
+   * - R13 quadrature error scored against a fitted grid
+     - Subtracting the mean of the four phase errors hid a 93.34 degree spacing from ck270 to ck0 (3.34 off) behind a printed 2.09 degrees, and the lane buffer took only one divider output.
+     - serious
+     - The quad bench scores the worst deviation from 90 degrees of the spacing between adjacent outputs, ck270 to ck0 included. A differential first stage on both divider outputs was designed; it lost its edges at the slow corner and is not in.
+     - quad bench and tests/test_quad_bench.py (the R13 case reads 3.34 degrees, a +3 degree ck90 reads 3.0). With the corrected measure the self-biased lane buffer gives 3.90 degrees at tt and 4.29 at slow, so row quad_error stands in signoff/pending.
    * - R14 thin-oxide overstress on the tank
      - At the fast corner each tank node swung from 0.48 to 1.99 V, so the cross-coupled gates, the varactor, the fine units and the off coarse switches saw more than the 1.65 V the kit allows a sg13_lv gate.
      - serious
@@ -102,6 +107,11 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - serious
      - An RC pole near 1.2 GHz (1.35 kohm, 97 fF) ahead of each sampling switch of the converter, with the ripple at the sample over the timing slope there held to 0.45 ps.
      - Row sample_ripple on pfdcp.sample_ripple_ps with the tank running (0.078, 0.047 and 0.199 ps at tt, slow and fast). The loop model carries the characterised ripple at the sample as a residue-correlated term.
+   * - R16 the DTC has a variable slope
+     - The code switched the ramp's load, so the slope at the trip point fell from 2.5 to 1 mV/ps and the INL reached 1.47 and 1.84 ps at the crossings.
+     - serious
+     - A constant-slope DTC (charge sharing sets the start level, then a fixed current, load and trip level) was designed; it missed INL (2.48 ps at tt) and showed a 6 ps history error, so the first cut stays in the loop.
+     - Not closed (pending: dtc_constant_slope); the attempt and its figures are in the note 'Constant-slope DTC: first attempt, not in the loop'.
    * - R17 comparator offset and corner code error
      - The comparator's offset spread was 3.6 mV sigma with no row, and the code error was 2 LSB at slow and fast.
      - serious
@@ -131,12 +141,17 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - From presets of another bench the free-running tank sat about 1e-3 off the word, so a 200 ns run settled toward -100 ps, and a 100 ps start saturated the converter and armed the fast gear.
      - minor
      - Reset is held 30 ns so the tank and its tail settle; two pre-runs of the same deck at fine codes 8 apart give the fine code and fraction that put the tank on the word, and a third at that preset gives the feedback edge, since the divider's start differs by whole periods from code to code. The run starts about 30 ps late and lasts 0.45 us. The integral path's gear takes the raised gain only while the average sits at an end of the converter's window.
-     - The lock bench in signoff with its 60-minute time-out (rows lock_tt_slips, lock_tt_residual, power); its run length, time points and CPU minutes are in the README. The reasoning and the first runs are in doc/notes/loop-free-running-offset.md.
+     - The lock bench in signoff with its 60-minute time-out (rows lock_tt_slips, lock_tt_residual, power); its run length, time points and CPU minutes are in the README. The reasoning and the first runs are in the note 'Transistor loop settling to a static error'.
    * - R23 coil without a temperature coefficient
      - The drift at fixed codes and the Q at 125 C were optimistic, and the drift bench held the tail current fixed.
      - minor
      - The coil's series loss carries the top metal's coefficient with Q of 10 at 27 C, and the drift bench runs from the bias block.
      - Row vco_drift (18.1 fine LSB at tt against 86).
+   * - R24 divider benches below the oscillator's swing
+     - The quad and mmd benches drove 0.3 V a side against 0.58 to 0.75 V from the oscillator, the lock run did not check the four outputs, and fmax stopped at 7 GHz.
+     - minor
+     - The quad bench drives 0.3 and 0.75 V a side and judges fmax on the divider's phase over 20 output cycles up to 8 GHz; the lock run counts the edges of the four outputs after the detector's release and fails unless all four toggle at half the oscillator frequency.
+     - quad bench (fmax 8 GHz or more at every corner, tests/test_quad_bench.py with a one-in-ten slip); lock bench figure lock.outputs_toggling. The mmd bench's sweep is not built (pending: mmd_drive_sweep).
    * - R25 project records
      - The README filed the flow's figures as schematic, the pending list lacked several open items, the logic constraints gave cmp the wrong delay, and sizing comments in div2 and lanebuf were wrong or dead.
      - minor
@@ -147,6 +162,11 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - minor
      - A tail twice as long, its bias path filtered at 330 kHz outside the amplitude loop, and an RC on the bias block's ib_vco output.
      - The bias bench prints the output noise of ib_cp, ib_dtc and ib_vco from 10 kHz to 10 MHz (estimated); the tail's share at the tank is estimated in the oscillator's note. The model's jitter budget takes the oscillator's phase noise from the characterisation.
+   * - R27 the constant-slope DTC's range follows its DAC reference
+     - A DAC loaded from a node like the trip node droops 14% at full code and carries the recovery into the next delay.
+     - serious
+     - A buffered or heavily decoupled vbg-derived tap for the DAC; the attempt kept the plates at the cut-off level instead and showed a history error of about 6 ps.
+     - Not closed (pending: dtc_constant_slope).
    * - R28 one tail setting cannot meet 1.65 V and start
      - The fine units bound first at 0.39 V a side at the fast corner, while start-up at slow needed about 0.35 V.
      - serious

@@ -84,8 +84,9 @@ def oscillator_control(runs, step_at, stop, names):
 def oscillator_gain(setup):
     """Kvp in three bands, fine LSB and coarse step, each run from start-up with one step of code or vp.
 
-    Every run starts afresh because the banks settle for several ns after a coarse step."""
-    settle, window, resettle = 2.5e-9, 2.0e-9, 0.6e-9
+    Every run starts afresh because the banks settle for several ns after a coarse step. The first window
+    opens at 9 ns, after the amplitude loop has brought the tank down from the full tail's swing."""
+    settle, window, resettle = 9.0e-9, 2.0e-9, 0.6e-9
     step_at = settle + window
     stop = step_at + resettle + window
     low, high = LOCK_VP - VP_STEP, LOCK_VP + VP_STEP
@@ -123,7 +124,8 @@ def kick_source(times):
 def oscillator_noise(setup, frequency):
     """Phase noise at 1 MHz and the flicker corner, from charge kicks and .noise at points of one cycle."""
     period = 1 / frequency
-    first = 3.2e-9
+    # kicks only once the amplitude loop has settled
+    first = 9.2e-9
     kick_times = [first + k * (KICK_SPACING + 1 / KICKS) * period for k in range(KICKS)]
     stop = kick_times[-1] + KICK_SPACING * period
     lock = (LOCK_COARSE, LOCK_FINE, LOCK_VP) * 2
@@ -252,7 +254,7 @@ def pump(setup, level):
 
 def ripple(setup, frequency):
     """Ripple at twice the oscillator frequency on the converter's sampling capacitor while it tracks."""
-    start, stop = 3.5e-9, 6.0e-9
+    start, stop = 9.0e-9, 11.5e-9
     control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=10",
                f"tran {OSCILLATOR_STEP:.4e} {stop:.4e} 0 {OSCILLATOR_STEP:.4e}", "let vd = v(outp) - v(outn)",
                f"wrdata ripple.txt vd v(vp) v({ADC_SAMPLE})"]
