@@ -2,6 +2,13 @@
 
 A 200 ns run of the whole transistor loop at tt, started 111 ps late from coarse 14 and fine 138, went through zero after 19 cycles and on to -58 ps, heading for about -100 ps. The fine preset came from the vco bench, which runs with another time step and without the loop's loads. With the 4 ps trapezoidal step the tank in the loop deck runs about 1e-3 away from the vco bench's figure, and that offset, divided by the proportional path's per-cycle gain, is a static error near 100 ps. Only the integral path takes such an offset up, and its slow pole is near 0.9 us. The 111 ps start also saturated the converter's window and armed the fast gear.
 
-Fix: model/lockrun.py runs two short pre-runs of the same deck with the same step, detector held, at fine codes 8 apart. It measures the tank frequency in each over the second half of the held stretch, interpolates the fine code that puts the tank on the word, and presets the integral accumulator's integer part and fraction to it. The logic is built for each run with its presets (`FINE` and the new `FRACTION` of the integral path). The feedback edge before the detector's release is interpolated the same way, and the reference is placed so that the first comparison sees the feedback edge 30 ps late, inside the converter's 64 mV window. When the interpolated code falls outside 16 to 239, the script moves the coarse code and repeats the pre-runs, up to three times.
+## Fix
 
-At tt the pre-run at fine 138 gave 4.459272 GHz against the 4.455 GHz of the word, 0.4221 MHz a fine code, so the preset is 148.12 (`make lock`, schematic).
+model/lockrun.py runs pre-runs of the same deck with the same step and the detector held, and presets the integral accumulator's integer part and fraction from them (the integral path's `FRACTION` preset). The logic is built for each run with its own presets. Four things had to be found on the way, each from a run at tt (`make lock`, schematic).
+
+1. Two pre-runs at fine codes 8 apart give the tank frequency at each, and the fine code that puts the tank on the word is interpolated between them (0.42 MHz a code at tt with the first-cut oscillator).
+2. The tank and its tail settle with a time constant near 15 ns after start-up. In reset the tank went from 4.4598 GHz at 20 ns to 4.4587 GHz after 60 ns, so a frequency taken over 22 to 45 ns was 0.6 MHz high. Reset is now held 30 ns and the frequency is taken over the last 25 ns before the detector's release.
+3. The first run with these presets started 43 ps late instead of 30, held there for six cycles and then ran linearly through zero to -40 ps. The integral path's gear multiplied the first four steps by 16 whatever the converter read, so it ramped the tank across the word. The gear now judges a real average from the first conversion, since that conversion fills the whole history, and takes the raised gain only while the average sits at an end of the window.
+4. The next run started at -244 ps. The feedback edge had been interpolated between the two pre-runs, but the divider's first cycles after the tank starts differ by whole oscillator periods from one code to the other (the second feedback edge fell at 9.47 ns at fine 144 and at 10.14 ns at fine 152). A third pre-run at the preset itself now gives the feedback edge, and since its dither runs over the measured stretch, its frequency also corrects the fraction within the same whole code.
+
+With these, the run from a 43 ps start settled to within 3 ps in about 40 cycles with no slip (0.33 us, 9.6 ps rms over the last 32 cycles, which still held the tail of the settling). The loop's time constant there was about 15 reference cycles, so the run now lasts 0.45 us and the 32 measured cycles begin about 25 cycles after the release.
