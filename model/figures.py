@@ -155,7 +155,10 @@ def corner_figures(params, ratios=SWEEP_RATIOS, phases=RIPPLE_PHASES, report=Non
         cases = [(phase, loop.GAIN_RESET) for phase in phases]
         if ratio in PRESET_RATIOS:
             ideal = loop.ideal_gain(params, helper_word(fcw) or fcw)
-            cases += [(phases[0], int(round(ideal * (1 + error)))) for error in PRESET_ERRORS]
+            # Where the DTC's LSB is short (fast corner), 20% above the ideal gain lies beyond the
+            # register, so that start is the register's end.
+            cases += [(phases[0], min(max(int(round(ideal * (1 + error))), loop.GAIN_MIN), loop.GAIN_MAX))
+                      for error in PRESET_ERRORS]
         for phase, preset in cases:
             figures = word_figures(params, fcw, phase, gain=preset)
             if figures["at_limit"]:
