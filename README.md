@@ -16,8 +16,8 @@ vestigespur is a fractional-N hybrid PLL for IHP SG13G2 (1.2 V CMOS), the shared
                 +--+--+  p[3:0]  |   logic    |<--|  fine, varactor)  |        |
                 | mmd |<---------| dsm1, lms, |   +---------+---------+        |
                 +--^--+          | integral,  |-- coarse[4:0], fine[7:0] -->   |
-                   |             | sar_ctrl   |<-------------------------------+
-                   +---- vco ----|            |
+                   |             | sar, seq,  |<-------------------------------+
+                   +---- vco ----| locks, regs|--> lock, lol, cal_status
                                  +------------+
                      vco --> div2 --> lanebuf x4 --> ck0 ck90 ck180 ck270
 ```
