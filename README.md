@@ -24,46 +24,61 @@ vestigespur is a fractional-N hybrid PLL for IHP SG13G2 (1.2 V CMOS), the shared
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads; nothing is drawn or extracted yet, and no figure comes from the loop model, which is not written. The block figures were made by `signoff run signoff/vestigespur.toml` (its table is build/signoff/vestigespur/spec/table.md), at the three corners of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives).
+Every transistor figure below is from the schematic with estimated wire loads; nothing is drawn or extracted yet. Model figures come from the loop model fed by block simulations at the same corner, and jitter is an estimate from device noise (ngspice has no periodic noise analysis). Unless a row says otherwise, the figures were printed by the whole `signoff run signoff/vestigespur.toml` of `.ci/run` in a clean clone (its table is build/signoff/vestigespur/spec/table.md), at the three corners of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives).
 
 | figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| lowest oscillator frequency, GHz | at most 4.35 | 4.014 | 3.974 | 4.049 | schematic, vco bench |
-| highest oscillator frequency, GHz | at least 4.57 | 4.967 | 5.009 | 4.910 | schematic, vco bench |
-| smallest band overlap, MHz | at least 0 | 62.7 | 53.6 | 70.1 | schematic, vco bench |
-| fine span, coarse steps | at least 1.5 | 3.95 | 3.33 | 4.65 | schematic, vco bench |
-| Kvp at vp = 0.6 V, MHz/V | about 100 | 103.7 | 102.3 | 105.2 | schematic, pfdcp bench |
-| DTC range, ps | at least 230 | 339.1 | 439.0 | 262.5 | schematic, dtc bench |
-| reference spur, dBc | at most -40 | -70.5 | -62.5 | -78.1 | schematic, pfdcp bench |
-| quadrature error, worst of 12 mismatch samples, deg | at most 3 | 2.09 | 2.40 | 1.60 | schematic, quad bench |
-| divide-by-2 highest input frequency, GHz | at least 6.0 (project) | 7.0 or more | 7.0 or more | 7.0 or more | schematic, quad bench |
+| lowest oscillator frequency, GHz | at most 4.35 | 4.214 | 4.147 | 4.257 | schematic, vco bench |
+| highest oscillator frequency, GHz | at least 4.57 | 5.208 | 5.237 | 5.157 | schematic, vco bench |
+| smallest band overlap, MHz | at least 0 | 61.4 | 47.1 | 78.5 | schematic, vco bench |
+| fine span, coarse steps | at least 1.5 | 3.80 | 2.96 | 4.95 | schematic, vco bench |
+| worst thin-oxide gate voltage on the tank once regulated, V | at most 1.65 (project) | 1.40 | 1.32 | 1.47 | schematic, vco bench |
+| oscillator drift -40 to 125 C at fixed codes, fine LSB | at most 86 (project) | 18.1 | | | schematic, vco_drift bench |
+| DTC range, ps | at least 230 | 339.1 | 439.0 | 262.5 | schematic, dtc bench (first-cut DTC) |
+| reference spur, dBc | at most -40 | -68.1 | -61.5 | -64.0 | schematic, pfdcp bench |
+| oscillator ripple at the converter's sample over its timing slope, ps | at most 0.45 (project) | 0.027 | 0.010 | 0.078 | schematic, pfdcp bench |
 | pump mismatch over vp 0.3 to 0.9 V, % | at most 3 (project) | 0.47 | 2.20 | 0.34 | schematic, pfdcp bench |
-| vp against vdd/2 with the detector held, mV | within 10 (project) | 0.00 | 0.01 | 0.00 | schematic, pfdcp bench |
-| ADC code error, LSB | at most 1 (project) | 1 | 2 | 2 | schematic, adc bench (not met at slow and fast) |
-| oscillator drift -40 to 125 C at fixed codes, fine LSB | at most 86 (project) | 9.8 | | | schematic, vco_drift bench |
-| loop logic outputs unknown after reset | at most 0 | 0 | | | RTL in Icarus, logic bench (tests/logic_reset.sh) |
-| routing and antenna violations of the logic | at most 0 | 0 | | | stock OpenROAD flow, flow bench (flow/run.sh) |
-| worst setup slack, slow and fast with a 5% derate, ns | at least 0 | 0.226 | | | stock OpenROAD flow, flow bench |
-| worst hold slack, slow and fast with a 5% derate, ns | at least 0 | 0.059 | | | stock OpenROAD flow, flow bench |
+| vp against vdd/2 with the detector held, mV | within 10 (project) | 0.02 | 0.06 | -0.03 | schematic, pfdcp bench |
+| comparator offset, worst of 12 mismatch samples, mV | within 8 (project) | 3.5 | 4.0 | 3.5 | schematic, adc_comparator bench |
+| ADC code error, LSB | at most 1 (project) | 1 | 3 | 1 | schematic, adc bench (not met at slow) |
+| quadrature error, worst of 12 mismatch samples, deg | at most 3 | 3.90 | 4.29 | 2.81 | schematic, quad bench, scored on adjacent spacing (not met at tt and slow) |
+| divide-by-2 highest input frequency, GHz | at least 6.0 (project) | 8.0 or more | 8.0 or more | 8.0 or more | schematic, quad bench |
+| divider count at 29, 30 and 31 | 1 (project) | 1 | 1 | 1 | schematic, mmd bench |
+| bias start-up, free ramp and held core at the corner, -40 and 125 C | 1 (project) | 1 | 1 | 1 | schematic, bias bench |
+| integrated jitter 10 kHz to 75 MHz, worst word, ps rms | at most 2.0 | 1.01 | 0.84 | 0.46 | model, estimated |
+| fractional spur after LMS convergence, worst word, dBc | at most -40 | -50.0 | -50.1 | -51.1 | model |
+| jitter-transfer peaking, worst of three Kvp, dB | at most 1.5 | 1.17 | 0.78 | 1.98 | model (not met at fast) |
+| loop bandwidth, MHz | recorded | 2.11 | 2.35 | 1.78 | model |
+| LMS settling from the preset, us | recorded | 1.18 | 6.45 | 6.56 | model |
+| slips after the first ten cycles, transistor loop | at most 0 | 0 | | | schematic, lock bench |
+| residual phase error over the last 32 cycles, ps rms | at most 10 | 64.8 | | | schematic, lock bench (not met) |
+| supply power of the whole transistor loop, mW | at most 50 | 16.6 | | | schematic, lock bench |
+| ten-cycle divider count error, cycles | at most 0 | 0 | 0 | 0 | schematic, cycles bench |
+| ten-cycle correction of the right sign | 1 | 1 | 1 | 1 | schematic, cycles bench |
+| loop logic outputs unknown after reset | at most 0 | 0 | | | RTL in Icarus, logic bench |
+| routing and antenna violations of the logic | at most 0 | 0 | | | stock OpenROAD flow, flow bench |
+| worst setup slack, slow and fast with a 5% derate, ns | at least 0 | 0.027 | | | stock OpenROAD flow, flow bench |
+| worst hold slack, slow and fast with a 5% derate, ns | at least 0 | 0.052 | | | stock OpenROAD flow, flow bench |
 
-The rows that are not met yet, and every part of the specification that is not built yet, stand in signoff/pending with their reasons. The jitter, fractional spur, peaking, settling and model-agreement rows need the loop model, which does not exist yet.
+The signoff run was that of `.ci/run` in a clean clone of commit 017623a, except the model's figures at the fast corner, where that run stopped on a start gain beyond the gain register: they come from `signoff sim signoff/vestigespur.toml model --corner fast` after the fix. The DTC in the loop is still the variable-slope first cut, because the constant-slope design that replaces it missed its INL and history-error targets (see the note 'Constant-slope DTC: first attempt, not in the loop').
 
-### The logic
-
-The LMS bench (tests/lms/lms_tb.sv, RTL in Icarus with synthetic converter answers, run by tests/test_lms_bench.py) starts the gain 5% high and 5% low at fractions 1/4, 3/8 and 1/2. In every case the error falls within 1% after 26 to 42 conversions (about 2.4 us) and stays under 0.7% rms. The two planted bugs in tests/faults, a sign flip of the update and a residue paired one cycle off, each drive the gain to a clamp and fail the bench. `yosys` with read_slang synthesises vestigespur_logic to about 2,500 cells with no latch.
+The rows that are not met yet, and every part of the specification that is not built yet, stand in signoff/pending with their reasons.
 
 ### The transistor loop
 
-`make lock` runs the whole loop on transistors at tt with the logic co-simulated in d_cosim (benches/lock.sp, driven by model/lockrun.py): every block of circuits/ on sg13_lv devices, rppd and cap_cmim, the coil's pi model, fcw = 29.7 (1946419 / 2^16), presets coarse 14 and fine 138 from the oscillator bench and gain 10805 (168.8 DTC LSB a period) from the DTC bench. The script solves the operating point of the slow blocks, runs 45 ns to find where the free-running feedback edge falls, and then places the reference so that the first comparison after the detector's release sees the feedback edge about 100 ps late.
+The lock bench (`make lock`, or the bench `lock` of the sign-off) runs the whole loop on transistors at tt with the logic co-simulated in d_cosim: every block of circuits/ on sg13_lv devices, rppd and cap_cmim, the coil's pi model, fcw = 29.7 (1946419 / 2^16) and the DTC gain preset to 168.8 LSB a period (224.5 ps over the 1.3297 ps LSB of the DTC at tt). model/lockrun.py solves the operating point of the slow blocks and holds reset for 30 ns, so that the tank and its tail settle before anything is measured. Two pre-runs of the same deck at fine codes 8 apart give the fine code and fraction that put the free-running tank on the word, and a third pre-run at that preset gives the feedback edge that the run will have, since the divider's first cycles differ by whole oscillator periods from one code to another. The reference is then placed so that the first comparison after the detector's release sees the feedback edge about 30 ps late, inside the converter's window, and the run lasts 0.45 us. The run also counts the edges of the four outputs after the release and fails unless all four toggle at half the oscillator frequency.
 
-One run of 150 ns (schematic, tt, outside signoff, 37,969 time points and 21 CPU minutes on a loaded machine) gave these errors at the detector, feedback minus reference:
+The run in the signoff of commit 017623a took 50.2 minutes for the whole bench, 29.4 CPU minutes and 113,785 time points for the 0.45 us run itself. The pre-runs put the tank at coarse 21 and fine 119.87 (4.455204 GHz against the word's 4.455 GHz, 0.400 MHz a fine code), and the first comparison saw the feedback edge 40.4 ps late. No cycle was slipped, all four outputs toggled, and the supply drew 16.6 mW. The loop did not settle, though: the error fell from +40 ps through zero and on at about 7 ps a cycle to -340 ps at the end, a frequency offset near 1e-3 that neither path took up, so the residual row is not met. The same script before the oscillator, converter and bias repairs (0.33 us, `make lock`, outside signoff) settled from 43 ps to within 3 ps in about 40 cycles, 9.6 ps rms over the last 32. The ten-cycle runs of the same commit show the same common drift at tt, while the late and early starts still draw together.
 
-| reference cycle after release | 0 | 2 | 4 | 6 | 8 | 10 | 12 | 14 | 16 |
-|---|---|---|---|---|---|---|---|---|---|
-| phase error, ps | 111 | 102 | 81 | 59 | 40 | 23 | 8 | -4 | -14 |
+The ten-cycle bench (`cycles`, model/cyclesrun.py) does the same at every corner and then runs the loop twice for ten reference cycles after the release, once started 30 ps late and once 30 ps early. It prints the divider count against the reference and whether the two runs draw together.
 
-No cycle was slipped and the supply power was 18.2 mW. The run was too short for the residual over 32 cycles. At about 8 CPU seconds a simulated nanosecond, also on an idle machine, the 0.8 us run takes well over 100 minutes, more than the 60-minute time-out that the bench must keep, so the lock bench is not yet a signoff bench and its three rows stand in signoff/pending.
+### The logic
 
+The logic (rtl/) holds the modulator, the DTC gain, the converter's SAR control, the integral path with its gear, hold and load, the LMS with its LFSR spacing, enable, load and sticky failure, the start-up sequencer (band search by frequency count over 4096-cycle windows, loop closing, helper-word calibration near integer words, relock), lock and loss-of-lock detection with the fine-end check and the reference watchdog, and the register block with the range-checked frequency word. Its self-checking Icarus benches (tests/logic, tests/lms, tests/integral, run by pytest) each come with planted bugs in tests/faults that make them fail. The d_cosim wrapper (rtl/cosim_top.sv) starts the loop from preset codes with no band search, for the transistor runs. The cocotb bench that closes the logic around the loop model is not written yet.
+
+### The model
+
+model/loop.py is a reference-rate phase-domain model of the whole loop. The converter, the integral path and the LMS use the logic's integer arithmetic and match the RTL cycle by cycle (tests/test_model_rtl.py). Its inputs are measured at the corner by model/characterise.py from short simulations of the blocks (about 5 minutes a corner), and model/bench.py sweeps eleven words, the near-integer ones included, for the jitter, fractional spur, peaking, bandwidth and LMS settling. doc/phase_noise_by_source.png shows the output phase noise by source, drawn by `python3 -m model.noise_plot` from the model with the plan's values of tests/cases/model_params_plan.json (model, estimated, not a corner).
 
 ## Running
 
@@ -74,7 +89,7 @@ make lock     # the main job: the typical-corner transistor lock run
 make test     # pytest, then a whole `signoff run` of each configuration in signoff/
 ```
 
-`.ci/run` installs the Python packages of requirements.txt and calls `make test`, which took about 30 minutes on 8 cores in a clean clone (SIGNOFF OPEN: 17 of 30 row items passed, every other one on the pending list). `signoff` is a tool the project needs; it is installed on the machine image and is not part of this repository. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, signoff/pending, which CI prints.
+`.ci/run` installs the Python packages of requirements.txt and calls `make test`. In a clean clone of commit 017623a on 8 cores, pytest took 3 minutes (181 passed) and the sign-off about 63 minutes, the lock bench (50 minutes) setting the floor. `signoff` is a tool the project needs; it is installed on the machine image and is not part of this repository. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, signoff/pending, which CI prints.
 
 ## Layout of the repository
 
@@ -85,7 +100,7 @@ make test     # pytest, then a whole `signoff run` of each configuration in sign
 | rtl/ | the SystemVerilog logic and its d_cosim wrapper |
 | va/ | the Verilog-A oscillator of the behavioural loop |
 | flow/ | the stock OpenROAD flow of the logic: configuration, constraints and run script |
-| model/ | the lock-run script and its waveform measurement |
-| tests/ | pytest: the measurement, the LMS bench and its planted bugs |
+| model/ | the loop model and its measurements, the block characterisation, the lock and ten-cycle run scripts |
+| tests/ | pytest: the measurements, the logic benches with their planted bugs, the model, the bench measurements |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table and notes on design failures |
+| doc/ | design review table, notes on design failures, the phase-noise plot |
