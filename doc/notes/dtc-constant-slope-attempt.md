@@ -15,4 +15,4 @@ The fast corner and the two crossings were not run on the final circuit. The jit
 
 The delay depended on the previous few codes: code 0 after a high code came about 5.8 ps late, and the effect lasted about 10 ns. With edges 5 ns apart an earlier version had given 0.92 ps INL and 1.6 ps of sequence error, so the error grows with the spacing of the edges. Three causes were suspected and not separated: the cut-off level on the plates, the trip node disturbed by the comparator between edges, and the ramp source's bias nodes kicked at every start and stop. The next attempt should load the plates from a buffered vbg-derived tap as the plan says, and pin the ramp and the plates in the lock bench's start state, since they float in its operating point.
 
-The attempt's circuit, benches, tests and notes are kept on the branch h/dtc of the project's repository. The open item stands in signoff/pending as dtc_constant_slope.
+The attempt's circuit and benches are not in the tree. The open item stands in signoff/pending as dtc_constant_slope.
