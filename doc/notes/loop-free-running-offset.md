@@ -12,3 +12,7 @@ model/lockrun.py runs pre-runs of the same deck with the same step and the detec
 4. The next run started at -244 ps. The feedback edge had been interpolated between the two pre-runs, but the divider's first cycles after the tank starts differ by whole oscillator periods from one code to the other (the second feedback edge fell at 9.47 ns at fine 144 and at 10.14 ns at fine 152). A third pre-run at the preset itself now gives the feedback edge, and since its dither runs over the measured stretch, its frequency also corrects the fraction within the same whole code.
 
 With these, the run from a 43 ps start settled to within 3 ps in about 40 cycles with no slip (0.33 us, 9.6 ps rms over the last 32 cycles, which still held the tail of the settling). The loop's time constant there was about 15 reference cycles, so the run now lasts 0.45 us and the 32 measured cycles begin about 25 cycles after the release.
+
+## Open: the loop with the repaired blocks
+
+With the oscillator's amplitude loop, the converter's input pole, the bias block's output filter and the sequencer merged, the same bench at tt (sign-off of commit 017623a) slipped no cycle but the error ran from +40 ps after the release linearly to -340 ps at 0.45 us, about 7 ps a cycle. A rerun of that deck with more probes (plain ngspice, the same logic image) reproduces the errors exactly and shows two things. The mean of vp fell steadily from 0.60 V to 0.46 V over the run, so the pump did answer the early feedback edge, yet the error kept its slope, as if vp no longer moved the tank's frequency in the loop. And the fine code stayed at 120 (121 only at the end) while the converter sat at its low end, so the integral path was held, which points at the sequencer's control of the integral path in the wrapper's preset mode. Neither cause is confirmed yet; the next step is a short run of the loop deck with vp forced in steps to read Kvp in place, and the sequencer's hold and gear signals probed.
