@@ -3,7 +3,8 @@ lock start state: operating point of the slow-settling blocks, with the lock ben
 vdd vdd 0 {vdd}
 
 xbias vbg vref ib_cp ib_dtc ib_vco ib_div2 ib_mmd ib_lane0 ib_lane1 ib_lane2 ib_lane3 ib_adc vdd 0 bias
-* the other bias outputs end in diodes like their blocks' own
+* the other bias outputs end in stand-in diodes, so that the bias block has its operating point;
+* their own voltages are not taken (model/lockrun.py, start_state)
 xload0 ib_vco ib_vco 0 0 sg13_lv_nmos w=1u l=0.25u
 xload1 ib_div2 ib_div2 0 0 sg13_lv_nmos w=1u l=0.25u
 xload2 ib_mmd ib_mmd 0 0 sg13_lv_nmos w=1u l=0.25u

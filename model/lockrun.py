@@ -80,8 +80,11 @@ def start_state(header, netlist, folder, minutes):
         if not match or "#" in line:
             continue
         name, value = match[1], float(match[2])
+        # The outputs that end in a stand-in diode there are left out: each block's own input device
+        # sets them within picoseconds, and a value forced from another diode moves that block's
+        # slow nodes (the oscillator's tail filter, a 0.48 us pole, drifted the tank by 17 MHz).
         if name.startswith(("xbias.", "xrefbuf.", "xcp.", "xprop.", "xdtc.", "xadc.")) or name in (
-                "vbg", "vref", "vp") or name.startswith("ib_"):
+                "vbg", "vref", "vp", "ib_cp", "ib_dtc", "ib_adc"):
             lines.append(f".ic v({name})={value:.6g}")
     if len(lines) < 50:
         raise RuntimeError(f"start state: only {len(lines)} nodes read from the operating point")
