@@ -50,9 +50,9 @@ Every transistor figure below is from the schematic with estimated wire loads; n
 | jitter-transfer peaking, worst of three Kvp, dB | at most 1.5 | 1.17 | 0.78 | 1.98 | model (not met at fast) |
 | loop bandwidth, MHz | recorded | 2.11 | 2.35 | 1.78 | model |
 | LMS settling from the preset, us | recorded | 1.18 | 6.45 | 6.56 | model |
-| slips after the first ten cycles, transistor loop | at most 0 | 0 | | | schematic, lock bench |
-| residual phase error over the last 32 cycles, ps rms | at most 10 | 64.8 | | | schematic, lock bench (not met) |
-| supply power of the whole transistor loop, mW | at most 50 | 16.6 | | | schematic, lock bench |
+| slips after the first ten cycles, transistor loop | at most 0 | 0 | | | schematic, lock bench (`signoff sim`, commit 736a6cf) |
+| residual phase error over the last 32 cycles, ps rms | at most 10 | 2.70 | | | schematic, lock bench (`signoff sim`, commit 736a6cf) |
+| supply power of the whole transistor loop, mW | at most 50 | 16.2 | | | schematic, lock bench (`signoff sim`, commit 736a6cf) |
 | ten-cycle divider count error, cycles | at most 0 | 0 | 0 | 0 | schematic, cycles bench |
 | ten-cycle correction of the right sign | 1 | 1 | 1 | 1 | schematic, cycles bench |
 | loop logic outputs unknown after reset | at most 0 | 0 | | | RTL in Icarus, logic bench |
@@ -68,7 +68,7 @@ The rows that are not met yet, and every part of the specification that is not b
 
 The lock bench (`make lock`, or the bench `lock` of the sign-off) runs the whole loop on transistors at tt with the logic co-simulated in d_cosim: every block of circuits/ on sg13_lv devices, rppd and cap_cmim, the coil's pi model, fcw = 29.7 (1946419 / 2^16) and the DTC gain preset to 168.8 LSB a period (224.5 ps over the 1.3297 ps LSB of the DTC at tt). model/lockrun.py solves the operating point of the slow blocks and holds reset for 30 ns, so that the tank and its tail settle before anything is measured. Two pre-runs of the same deck at fine codes 8 apart give the fine code and fraction that put the free-running tank on the word, and a third pre-run at that preset gives the feedback edge that the run will have, since the divider's first cycles differ by whole oscillator periods from one code to another. The reference is then placed so that the first comparison after the detector's release sees the feedback edge about 30 ps late, inside the converter's window, and the run lasts 0.45 us. The run also counts the edges of the four outputs after the release and fails unless all four toggle at half the oscillator frequency.
 
-The run in the signoff of commit 017623a took 50.2 minutes for the whole bench, 29.4 CPU minutes and 113,785 time points for the 0.45 us run itself. The pre-runs put the tank at coarse 21 and fine 119.87 (4.455204 GHz against the word's 4.455 GHz, 0.400 MHz a fine code), and the first comparison saw the feedback edge 40.4 ps late. No cycle was slipped, all four outputs toggled, and the supply drew 16.6 mW. The loop did not settle, though: the error fell from +40 ps through zero and on at about 7 ps a cycle to -340 ps at the end, a frequency offset near 1e-3 that neither path took up, so the residual row is not met. The same script before the oscillator, converter and bias repairs (0.33 us, `make lock`, outside signoff) settled from 43 ps to within 3 ps in about 40 cycles, 9.6 ps rms over the last 32. The ten-cycle runs of the same commit show the same common drift at tt, while the late and early starts still draw together.
+The run of commit 736a6cf (`signoff sim signoff/vestigespur.toml lock --corner tt`) took 43.4 minutes for the whole bench, 32.7 CPU minutes and 113,747 time points for the 0.45 us run itself. The pre-runs put the tank at coarse 21 and fine 206.9 (4.455331 GHz at the preset against the word's 4.455004 GHz, 0.417 MHz a fine code), and the first comparison saw the feedback edge 40.8 ps late. The error went through zero after 27 cycles and settled near -8 ps, with no slip, 2.70 ps rms about a mean of -5.5 ps over the last 32 cycles, all four outputs toggling and 16.2 mW from the supply. In the sign-off of commit 017623a the same bench had run away linearly to -340 ps, because the start state forced the oscillator's bias input to the voltage of another diode and its tail filter then drifted over the run (note 'Transistor loop settling to a static error').
 
 The ten-cycle bench (`cycles`, model/cyclesrun.py) does the same at every corner and then runs the loop twice for ten reference cycles after the release, once started 30 ps late and once 30 ps early. It prints the divider count against the reference and whether the two runs draw together.
 
