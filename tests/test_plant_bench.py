@@ -1,0 +1,85 @@
+"""The logic bench's tally of failed checks, and its script on a run that cannot finish."""
+
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tests" / "cocotb"))
+
+from bench import TallyError, tally  # noqa: E402
+
+
+def results(path, names):
+    cases = "".join(f'<testcase name="{name}" classname="logic_cases"/>' for name in names)
+    path.write_text(f'<testsuites><testsuite name="all">{cases}</testsuite></testsuites>')
+    return path
+
+
+def records(path, rows):
+    path.write_text("".join(json.dumps({"case": name, "checks": checks, "failures": failures}) + "\n"
+                            for name, checks, failures in rows))
+    return path
+
+
+def test_failures_add_up_and_misses_are_listed(tmp_path):
+    xml = results(tmp_path / "results.xml", ["a", "b", "c"])
+    jsonl = records(tmp_path / "records.jsonl", [("first", 4, 0), ("second", 5, 2), ("third", 3, 1)])
+    failures, missed = tally(xml, jsonl, expected=3)
+    assert failures == 3
+    assert missed == [("second", 5, 2), ("third", 3, 1)]
+
+
+def test_clean_cases_give_zero(tmp_path):
+    xml = results(tmp_path / "results.xml", ["a", "b"])
+    jsonl = records(tmp_path / "records.jsonl", [("first", 4, 0), ("second", 5, 0)])
+    assert tally(xml, jsonl, expected=2) == (0, [])
+
+
+@pytest.mark.parametrize("rows, cases", [
+    ([("first", 4, 0)], 2),
+    ([("first", 4, 0), ("first", 4, 0)], 2),
+    ([("first", 4, 0), ("second", 0, 0)], 2),
+    ([("first", 4, 5), ("second", 4, 0)], 2),
+    ([("first", 4, 0), ("second", 4, 0)], 3),
+])
+def test_unfinished_or_inconsistent_runs_raise(tmp_path, rows, cases):
+    xml = results(tmp_path / "results.xml", [f"case{i}" for i in range(cases)])
+    jsonl = records(tmp_path / "records.jsonl", rows)
+    with pytest.raises(TallyError):
+        tally(xml, jsonl, expected=2)
+
+
+def test_missing_or_garbled_files_raise(tmp_path):
+    xml = results(tmp_path / "results.xml", ["a"])
+    with pytest.raises(TallyError):
+        tally(tmp_path / "absent.xml", records(tmp_path / "r.jsonl", [("first", 1, 0)]), expected=1)
+    with pytest.raises(TallyError):
+        tally(xml, tmp_path / "absent.jsonl", expected=1)
+    (tmp_path / "garbled.jsonl").write_text('{"case": "first", "checks": "many"}\n')
+    with pytest.raises(TallyError):
+        tally(xml, tmp_path / "garbled.jsonl", expected=1)
+    (tmp_path / "broken.xml").write_text("<testsuites><testcase")
+    with pytest.raises(TallyError):
+        tally(tmp_path / "broken.xml", records(tmp_path / "r.jsonl", [("first", 1, 0)]), expected=1)
+
+
+def test_script_fails_when_the_cases_cannot_run(tmp_path):
+    tree = tmp_path / "copy"
+    for folder in ("rtl", "model", "tests"):
+        shutil.copytree(ROOT / folder, tree / folder, ignore=shutil.ignore_patterns("__pycache__", ".pytest_cache"))
+    harness = tree / "tests" / "cocotb" / "harness.py"
+    harness.write_text(harness.read_text().replace("from model.plant import Plant", "from model.absent import Plant"))
+    work = tmp_path / "work"
+    work.mkdir()
+    done = subprocess.run(["bash", str(tree / "tests" / "logic_bench.sh")], capture_output=True, text=True,
+                          timeout=600, env={**os.environ, "SIGNOFF_DIR": str(work)})
+    print(done.stdout, done.stderr)
+    assert done.returncode != 0
+    assert not re.search(r"^failures = ", done.stdout, re.MULTILINE)
