@@ -113,8 +113,10 @@ class Plant:
 
     def _step(self, t):
         span = t - self.time
-        if span < 0.0:
+        if span < -TOLERANCE:
             raise ValueError(f"plant asked to go back from {self.time:.6e} to {t:.6e} s")
+        span = max(span, 0.0)
+        t = max(t, self.time)
         x, area = self._trajectory(span)
         self.phase += self.static_hz() * span + self.kvp * area
         self.x = x

@@ -37,7 +37,6 @@ STATUS_FAILED = 0b10
 STATUS_WORD_BAD = 0b11
 
 GAIN_RESET = 10752
-HELPER_STEP = 4096
 
 
 class Loop:
@@ -81,7 +80,9 @@ class Loop:
         rising = True
         sampling = False
         while True:
-            feedback = plant.next_feedback() * 1e12 if release is None else None
+            # the feedback edge goes back to the plant at its own time, not a rounded one
+            due = plant.next_feedback() if release is None else None
+            feedback = due * 1e12 if due is not None else None
             events = [rise, compare, fall] + ([feedback] if feedback is not None else []) \
                 + ([release] if release is not None else [])
             time = min(events)
@@ -116,7 +117,7 @@ class Loop:
                 release = None
             else:
                 h["fb"].value = 1
-                plant.feedback_edge(seconds)
+                plant.feedback_edge(due)
                 release = time + FEEDBACK_PULSE_PS
 
     def start(self):

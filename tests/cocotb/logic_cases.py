@@ -4,7 +4,7 @@ import cocotb
 
 from harness import (
     ADDRESS_COARSE, ADDRESS_CONTROL, ADDRESS_FINE, ADDRESS_FRACTION, ADDRESS_GAIN, CONTROL_CALIBRATE,
-    CONTROL_RELOCK, CONTROL_SEARCH, GAIN_RESET, HELPER_STEP, PARAMETERS, REFERENCE_HZ, STATUS_BUSY,
+    CONTROL_RELOCK, CONTROL_SEARCH, GAIN_RESET, PARAMETERS, REFERENCE_HZ, STATUS_BUSY,
     STATUS_CALIBRATED, STATUS_FAILED, STATUS_WORD_BAD, Loop,
 )
 from model.plant import COUNT_WINDOW, Plant, band_hz, ideal_gain
@@ -53,9 +53,8 @@ def centred(ratio):
     return coarse, target - band_hz(PARAMETERS, coarse) + FINE_LOCK * FINE_LSB_HZ
 
 
-def gain_error(gain, ratio, dtc_scale=1.0):
-    ideal = ideal_gain(PARAMETERS, ratio * REFERENCE_HZ, dtc_scale)
-    return gain / ideal - 1
+def gain_error(gain, ratio):
+    return gain / ideal_gain(PARAMETERS, ratio * REFERENCE_HZ) - 1
 
 
 async def close_without_search(loop, ratio, coarse, gain=None):
@@ -91,6 +90,14 @@ async def cold_start(dut, ratio, side):
     mean = await loop.mean_fine()
     loop.check(f"keeps band {nearest}", loop.read("coarse") == nearest)
     loop.check(f"fine code in its middle 70% (mean {mean:.1f})", FINE_LOW <= mean <= FINE_HIGH)
+
+    # An integer word locks first at the helper word, 2^-4 away, so the fine code is read again at the word.
+    if near_integer(word(ratio)):
+        calibrated = await loop.wait_status(STATUS_CALIBRATED, CALIBRATION_LIMIT)
+        locked = await loop.wait_lock(LOCK_LIMIT)
+        mean = await loop.mean_fine()
+        loop.check(f"back at the word, fine code in its middle 70% (mean {mean:.1f})",
+                   calibrated and locked and FINE_LOW <= mean <= FINE_HIGH)
     loop.check("no loss of lock", loop.read("lol") == 0)
     loop.record()
 
