@@ -1,19 +1,21 @@
 """The logic bench's tally of failed checks, and its script on a run that cannot finish."""
 
+import importlib.util
 import json
 import os
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "tests" / "cocotb"))
-
-from bench import TallyError, tally  # noqa: E402
+SPEC = importlib.util.spec_from_file_location("logic_bench", ROOT / "tests" / "cocotb" / "bench.py")
+BENCH = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(BENCH)
+TallyError = BENCH.TallyError
+tally = BENCH.tally
 
 
 def results(path, names):
