@@ -1,6 +1,6 @@
 # Logic: the cocotb bench around the plant
 
-The logic bench closes `vestigespur_logic` around a behavioural plant of the analog side and checks what the loop does from reset. It runs in Icarus under cocotb. The plant (`model/plant.py`) takes its figures from the model's plan values and works on events, so the simulator wakes only at reference edges, feedback edges and the comparator decisions. The 26 cases take about one minute on one core.
+The logic bench closes `vestigespur_logic` around a behavioural plant of the analog side and checks what the loop does from reset. It runs in Icarus under cocotb. The plant (`model/plant.py`) takes its figures from the model's plan values and works on events, so the simulator wakes only at reference edges, feedback edges and the comparator decisions. The 26 cases take under two minutes on one core.
 
 ## Plant
 
@@ -31,7 +31,7 @@ Every case starts from a reset with a fresh plant. Each wait is bounded by a cou
 
 | case | what is checked |
 |---|---|
-| cold start at 29.000, 29.5 and 30.467, target above and below | lock after the search, the nearest band kept, mean fine code over 256 cycles inside 38 to 217, no loss of lock |
+| cold start at 29.000, 29.5 and 30.467, target above and below | lock after the search, the nearest band kept, mean fine code over 256 cycles inside 38 to 217 (at 29.000 also after the return from the helper word), no loss of lock |
 | LMS at 29 + 2^-16, 2^-10, 2^-9, 2^-8, (1 - 2^-9), 3/8 and 1/2, from +20% and -20% | calibrated status, lock when the status first reads calibrated, the helper word used (over 4000 cycles) or not used, a held gain at the word, gain within 1% |
 | calibration beyond the gain clamp | failed status with the gain at 16383, and a gain write that loads the preset and clears it |
 | words out of range on each side | status 11 with the old word kept in both domains, still locked, and a good word clearing the flag and relocking |
@@ -50,5 +50,7 @@ The search targets sit half a coarse step less one count (one count is the targe
 SIGNOFF_DIR=build/work/cocotb bash tests/logic_bench.sh
 signoff sim signoff/vestigespur.toml logic --corner tt -j 1 --out build/work/cocotb/tt
 ```
+
+Of the planted bugs in tests/faults, the LMS sign flip, the reversed search direction, the narrow lock window, the range check that rejects 29.000 and the LMS pairing offset each raise the count above 11. The acquisition gear at 1x does not, because the loop still locks inside the wait bounds, and its own bench covers it.
 
 The bench prints `failures = 11` at present. Every miss is the one described in the note 'Logic: the return from a helper word reads calibrated before the loop relocks'. The calibrated gains lie within 0.5% of the expected gain in all fourteen LMS cases and after the relock.
