@@ -51,6 +51,6 @@ SIGNOFF_DIR=build/work/cocotb bash tests/logic_bench.sh
 signoff sim signoff/vestigespur.toml logic --corner tt -j 1 --out build/work/cocotb/tt
 ```
 
-Of the planted bugs in tests/faults, the LMS sign flip, the reversed search direction, the narrow lock window, the range check that rejects 29.000 and the LMS pairing offset each raise the count above 11. The acquisition gear at 1x does not, because the loop still locks inside the wait bounds, and its own bench covers it.
+Of the planted bugs in tests/faults, the LMS sign flip, the reversed search direction, the narrow lock window, the range check that rejects 29.000 and the LMS pairing offset each raise the count above 11. The acquisition gear at 1x and the missing dither do not, because the loop still locks inside the wait bounds and the checks do not judge noise. The integral bench covers both.
 
 The bench prints `failures = 11` at present. Every miss is the one described in the note 'Logic: the return from a helper word reads calibrated before the loop relocks'. The calibrated gains lie within 0.5% of the expected gain in all fourteen LMS cases and after the relock.
