@@ -36,8 +36,8 @@ def ideal_gain(params, hz, dtc_scale=1.0):
 class Plant:
     """Oscillator, multi-modulus divider, DTC, detector and pump, proportional RC and the converter.
 
-    Times are in seconds. The bench calls advance() before every edge or code change it hands over,
-    and reads the feedback edges from next_feedback()."""
+    Times are in seconds and only move forward. Every call that hands over an edge or a code first
+    runs the plant up to it, and the feedback edges come from next_feedback()."""
 
     def __init__(self, params, offset_hz=0.0, dtc_scale=1.0, seed=1):
         p = loop.check_parameters(params)
