@@ -188,9 +188,11 @@ module sequencer #(
                     end
                 end
 
+                // The detector is disarmed in the first cycle here, and its lock
+                // from the helper word is stale until it has seen that.
                 RETURN: begin
                     timer <= 13'd1;
-                    if (locked) begin
+                    if (locked && timer != 0) begin
                         state      <= RUN;
                         calibrated <= 1'b1;
                     end

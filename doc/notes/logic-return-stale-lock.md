@@ -12,4 +12,6 @@ The cause is the first cycle of RETURN in `sequencer`. That cycle has timer at 0
 
 Two things follow. The status reads calibrated and the sequencer sits in RUN for about 10 us while lock is low. A reference loss inside that window raises lol only while the watchdog sees it, because the detector is not locked and so never pulses lost. The sticky flag stays clear and no relock or repeated helper calibration follows. The gain itself is not harmed, since it is already held.
 
-The fix is in `sequencer`. RETURN must leave for RUN only on `locked && timer != 0`, which is the first cycle in which the detector has been re-armed. With that one change applied to a copy of the tree, the same command prints `failures = 0`. The RTL is not changed here.
+## Fix
+
+RETURN now leaves for RUN only on `locked && timer != 0`, from the first cycle in which the detector has been re-armed. With that change the same command prints `failures = 0`.

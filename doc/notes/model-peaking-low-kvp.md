@@ -10,3 +10,17 @@ With the plan's values, the jitter-transfer peaking is 0.89 dB at the nominal Kv
 The peaking figure is the worst over `kvp_low`, `kvp` and `kvp_high`, so it fails at a corner whose bands spread Kvp by more than about 25% below the lock band. There is no fix in the model. In the design, either the Kvp spread over the bands that the word range uses must stay within about -20%, or the integral gain must scale with the band's Kvp (a shift per band in the integral path).
 
 Shown by `python3 -m model.bench --params tests/cases/model_params_plan.json`, whose `kvp_low` is 0.7 of nominal, and by `figures.transfer(params, kvp)` over the ratios above.
+
+## The band ends at the fast corner
+
+The model holds the lock band's fine LSB for every band, while the fine bank and the varactor load the same tank, so both gains fall towards the low bands. Short runs of the model's oscillator deck at the fast corner (the cells of the clean-clone sign-off of commit 017623a, one step of code or vp each, the same windows as the characterisation) give:
+
+| band | frequency, GHz | Kvp, MHz/V | fine LSB, MHz |
+|---|---|---|---|
+| coarse 0, fine 8 | 5.126 | 157.9 | 0.676 |
+| coarse 21, fine 144 | 4.486 | 101.7 | 0.453 |
+| coarse 31, fine 247 | 4.240 | 82.6 | 0.390 |
+
+From the lock band to the bottom band, Kvp falls by 19% and the fine LSB by 14%. The damping of the loop goes as the proportional gain over the square root of the integral gain, so it falls by about 12% there, not by the 19% that the model assumes. That is worth about a third of the 0.7 dB that the bottom band adds at the fast corner, so a model with the band's own fine LSB would still put the peaking above 1.5 dB. The row needs a design change: a pump current or an integral gain that follows the band, since both gains go roughly as the cube of the frequency and the damping as its 1.5th power. This was not done in this pass, because the integral gain sits in the logic and the model that the lock bench and the model bench both run.
+
+Shown by build/work/peak/fine_ends.py (plain ngspice through model/characterise.py's oscillator deck, not committed).
