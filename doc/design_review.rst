@@ -182,3 +182,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - serious
      - The converged gain is written back, the preset loads only after reset or a gain write, a relock at a near-integer word repeats the helper calibration, the LMS freezes on a word strobe, and the lock window is 16 codes (about 29 ps).
      - Sequencer bench: a relock after a lost reference keeps the gain and repeats the helper calibration, and a word strobe freezes the LMS.
+   * - R31 the return from a helper word reads a stale lock
+     - RETURN left for RUN in its first cycle on the detector's lock from CALIBRATE while the detector was disarmed, so the status read calibrated for about 10 us before the loop relocked at the word, and a reference loss in that time raised no sticky flag and no relock.
+     - minor
+     - RETURN leaves for RUN only on lock with its timer past zero, once the detector has been re-armed.
+     - cocotb logic bench: every helper-word LMS case and the relock at 29 + 2^-9 check lock when the status first reads calibrated.

@@ -56,6 +56,7 @@ Every transistor figure below is from the schematic with estimated wire loads; n
 | ten-cycle divider count error, cycles | at most 0 | 0 | 0 | 0 | schematic, cycles bench |
 | ten-cycle correction of the right sign | 1 | 1 | 1 | 1 | schematic, cycles bench |
 | loop logic outputs unknown after reset | at most 0 | 0 | | | RTL in Icarus, logic bench |
+| failed checks of the cocotb logic bench around the plant | at most 0 | 0 | | | RTL in Icarus under cocotb, logic bench (`tests/logic_bench.sh`, commit 7deff81) |
 | routing and antenna violations of the logic | at most 0 | 0 | | | stock OpenROAD flow, flow bench |
 | worst setup slack, slow and fast with a 5% derate, ns | at least 0 | 0.027 | | | stock OpenROAD flow, flow bench |
 | worst hold slack, slow and fast with a 5% derate, ns | at least 0 | 0.052 | | | stock OpenROAD flow, flow bench |
@@ -74,7 +75,7 @@ The ten-cycle bench (`cycles`, model/cyclesrun.py) does the same at every corner
 
 ### The logic
 
-The logic (rtl/) holds the modulator, the DTC gain, the converter's SAR control, the integral path with its gear, hold and load, the LMS with its LFSR spacing, enable, load and sticky failure, the start-up sequencer (band search by frequency count over 4096-cycle windows, loop closing, helper-word calibration near integer words, relock), lock and loss-of-lock detection with the fine-end check and the reference watchdog, and the register block with the range-checked frequency word. Its self-checking Icarus benches (tests/logic, tests/lms, tests/integral, run by pytest) each come with planted bugs in tests/faults that make them fail. The d_cosim wrapper (rtl/cosim_top.sv) starts the loop from preset codes with no band search, for the transistor runs. The cocotb bench that closes the logic around the loop model is not written yet.
+The logic (rtl/) holds the modulator, the DTC gain, the converter's SAR control, the integral path with its gear, hold and load, the LMS with its LFSR spacing, enable, load and sticky failure, the start-up sequencer (band search by frequency count over 4096-cycle windows, loop closing, helper-word calibration near integer words, relock), lock and loss-of-lock detection with the fine-end check and the reference watchdog, and the register block with the range-checked frequency word. Its self-checking Icarus benches (tests/logic, tests/lms, tests/integral, run by pytest) each come with planted bugs in tests/faults that make them fail. The d_cosim wrapper (rtl/cosim_top.sv) starts the loop from preset codes with no band search, for the transistor runs. The cocotb bench (tests/cocotb, run by tests/logic_bench.sh as the sign-off's logic bench) closes the logic around an event-driven plant with the model's plan values (model/plant.py) and runs 26 cases from reset: cold starts with band search, the LMS from plus and minus 20% at seven fractions, a calibration that cannot succeed, words out of range, reference loss, reset mid-run, a word change across bands while locked and a relock that keeps its calibration. It found one fault in the sequencer (the return from a helper word read a stale lock), which is fixed, and now reports no failed check. The faults that only add noise (a lost dither, a wrong gear) are left to the integral bench, since this bench does not judge noise.
 
 ### The model
 

@@ -23,4 +23,4 @@ The model holds the lock band's fine LSB for every band, while the fine bank and
 
 From the lock band to the bottom band, Kvp falls by 19% and the fine LSB by 14%. The damping of the loop goes as the proportional gain over the square root of the integral gain, so it falls by about 12% there, not by the 19% that the model assumes. That is worth about a third of the 0.7 dB that the bottom band adds at the fast corner, so a model with the band's own fine LSB would still put the peaking above 1.5 dB. The row needs a design change: a pump current or an integral gain that follows the band, since both gains go roughly as the cube of the frequency and the damping as its 1.5th power. This was not done in this pass, because the integral gain sits in the logic and the model that the lock bench and the model bench both run.
 
-Shown by build/work/peak/fine_ends.py (plain ngspice through model/characterise.py's oscillator deck, not committed).
+Shown by plain ngspice runs of benches/model_vco.sp at the fast corner, built with the oscillator_control of model/characterise.py for the six runs of the table.
