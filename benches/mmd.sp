@@ -68,127 +68,151 @@ Xp0 p0 clk n0 rstb vdig 0 sg13g2_dfrbpq_1
 
 .control
 set num_threads=1
-tran 1p $&tstop 0 6p uic
 
-* input phase in cycles at time t
-let half = vsupply/2
-let tstart = 9n
-* Input phase is taken at each edge less a typical divider latency, because during the chirp the input gains about 0.3 cycles per division cycle for every nanosecond of delay.
-let latency = 0.8n
-let ok = 1
-let checked = 0
-let bad = 0
-let fmax = 0
-let n29 = 0
-let n30 = 0
-let n31 = 0
+* drive sweep: the smallest regulated swing and the full one (0.58 to 0.75 V a side)
+set count_all = 1
+set checked_all = 1000
+set fmax_all = 1e12
+set ivdd_small = 0
+set ivdd_seen = 0
+set fmax_seen = 0
+foreach drive 0.3 0.75
+  alterparam amp = $drive
+  reset
+  tran 1p $&tstop 0 6p uic
 
-* collect div rising edges
-* The edges are counted from the samples first, so that every measure below finds its edge.
-let vdiv = v(div)
-let npts = length(vdiv)
-let above = vdiv gt half
-let steps = above[1,npts-1] - above[0,npts-2]
-let nedge = mean(steps gt 0)*length(steps) - 1
-let edges = vector(nedge)
-let k = 1
-while k le nedge
-  meas tran tk when v(div)=$&half rise=$&k
-  let edges[k-1] = tk
-  let k = k + 1
-end
-echo "div_edges = $&nedge"
+  * input phase in cycles at time t
+  let half = vsupply/2
+  let tstart = 9n
+  * Input phase is taken at each edge less a typical divider latency, because during the chirp the input gains about 0.3 cycles per division cycle for every nanosecond of delay.
+  let latency = 0.8n
+  let ok = 1
+  let checked = 0
+  let bad = 0
+  let fmax = 0
+  let n29 = 0
+  let n30 = 0
+  let n31 = 0
 
-* every counted cycle against the p launched at its first edge
-let j = 0
-while j lt nedge - 1
-  let ta = edges[j]
-  let tb = edges[j+1]
-  if ta gt tstart
-    let ta = ta - latency
-    let tb = tb - latency
-    let phia = fin*ta
-    if ta gt tramp
-      let phia = fin*tramp + fin/alpha*(exp(alpha*(ta-tramp)) - 1)
-    end
-    let phib = fin*tb
-    if tb gt tramp
-      let phib = fin*tramp + fin/alpha*(exp(alpha*(tb-tramp)) - 1)
-    end
-    let cycles = phib - phia
-    let tp = ta + latency + 1n
-    meas tran vp0 find v(p0) at=$&tp
-    meas tran vp1 find v(p1) at=$&tp
-    let expect = 28 + 2*(vp1 gt half) + (vp0 gt half)
-    let fb = fin
-    if tb gt tramp
-      let fb = fin*exp(alpha*(tb-tramp))
-    end
-    let good = abs(cycles - expect) lt 0.4
-    if ta lt tramp
-      let checked = checked + 1
-      if good
-        if expect eq 29
-          let n29 = n29 + 1
-        end
-        if expect eq 30
-          let n30 = n30 + 1
-        end
-        if expect eq 31
-          let n31 = n31 + 1
+  * collect div rising edges
+  * The edges are counted from the samples first, so that every measure below finds its edge.
+  let vdiv = v(div)
+  let npts = length(vdiv)
+  let above = vdiv gt half
+  let steps = above[1,npts-1] - above[0,npts-2]
+  let nedge = mean(steps gt 0)*length(steps) - 1
+  let edges = vector(nedge)
+  let k = 1
+  while k le nedge
+    meas tran tk when v(div)=$&half rise=$&k
+    let edges[k-1] = tk
+    let k = k + 1
+  end
+  echo "div_edges = $&nedge"
+
+  * every counted cycle against the p launched at its first edge
+  let j = 0
+  while j lt nedge - 1
+    let ta = edges[j]
+    let tb = edges[j+1]
+    if ta gt tstart
+      let ta = ta - latency
+      let tb = tb - latency
+      let phia = fin*ta
+      if ta gt tramp
+        let phia = fin*tramp + fin/alpha*(exp(alpha*(ta-tramp)) - 1)
+      end
+      let phib = fin*tb
+      if tb gt tramp
+        let phib = fin*tramp + fin/alpha*(exp(alpha*(tb-tramp)) - 1)
+      end
+      let cycles = phib - phia
+      let tp = ta + latency + 1n
+      meas tran vp0 find v(p0) at=$&tp
+      meas tran vp1 find v(p1) at=$&tp
+      let expect = 28 + 2*(vp1 gt half) + (vp0 gt half)
+      let fb = fin
+      if tb gt tramp
+        let fb = fin*exp(alpha*(tb-tramp))
+      end
+      let good = abs(cycles - expect) lt 0.4
+      if ta lt tramp
+        let checked = checked + 1
+        if good
+          if expect eq 29
+            let n29 = n29 + 1
+          end
+          if expect eq 30
+            let n30 = n30 + 1
+          end
+          if expect eq 31
+            let n31 = n31 + 1
+          end
+        else
+          let ok = 0
+          echo "miscount at $&ta s: $&cycles cycles, expected $&expect"
         end
       else
-        let ok = 0
-        echo "miscount at $&ta s: $&cycles cycles, expected $&expect"
-      end
-    else
-      if bad eq 0
-        if good
-          let fmax = fb
-        else
-          let bad = 1
+        if bad eq 0
+          if good
+            let fmax = fb
+          else
+            let bad = 1
+          end
         end
       end
     end
+    let j = j + 1
   end
-  let j = j + 1
-end
 
-* each modulus and the whole sequence must have been seen
-if n29 lt 2
-  let ok = 0
-end
-if n30 lt 2
-  let ok = 0
-end
-if n31 lt 2
-  let ok = 0
-end
-if checked lt 9
-  let ok = 0
-end
+  * each modulus and the whole sequence must have been seen
+  if n29 lt 2
+    let ok = 0
+  end
+  if n30 lt 2
+    let ok = 0
+  end
+  if n31 lt 2
+    let ok = 0
+  end
+  if checked lt 9
+    let ok = 0
+  end
 
-meas tran iavg avg i(Vdd) from=10n to=78n
-let ivdd_ma = -iavg*1e3
-let count_ok = ok
-let cycles_checked = checked
-let cycles_29 = n29
-let cycles_30 = n30
-let cycles_31 = n31
-echo "count_ok = $&count_ok"
-echo "cycles_checked = $&cycles_checked"
-echo "cycles_29 = $&cycles_29"
-echo "cycles_30 = $&cycles_30"
-echo "cycles_31 = $&cycles_31"
-if fmax gt 0
-  let fmax_ghz = fmax/1e9
-  echo "fmax_ghz = $&fmax_ghz"
+  meas tran iavg avg i(Vdd) from=10n to=78n
+  if ok eq 0
+    set count_all = 0
+  end
+  if checked lt $checked_all
+    set checked_all = "$&checked"
+  end
+  if fmax gt 0
+    set fmax_seen = 1
+    if fmax lt $fmax_all
+      set fmax_all = "$&fmax"
+    end
+  end
+  if $drive eq 0.3
+    if iavg lt 0
+      let ivdd_now = -iavg*1e3
+      set ivdd_small = "$&ivdd_now"
+      set ivdd_seen = 1
+    end
+  end
+  echo "drive $drive V a side: counted $&checked cycles, 29 $&n29, 30 $&n30, 31 $&n31, all exact $&ok, fmax $&fmax Hz"
   if bad eq 0
-    echo "fmax reached the end of the chirp"
+    echo "drive $drive V a side: fmax reached the end of the chirp"
   end
 end
-if iavg lt 0
-  echo "ivdd_ma = $&ivdd_ma"
+
+echo "count_ok = $count_all"
+echo "cycles_checked = $checked_all"
+if $fmax_seen eq 1
+  let fmax_ghz = $fmax_all/1e9
+  echo "fmax_ghz = $&fmax_ghz"
+end
+if $ivdd_seen eq 1
+  echo "ivdd_ma = $ivdd_small"
 end
 .endc
 .end
