@@ -21,6 +21,10 @@ The model holds the lock band's fine LSB for every band, while the fine bank and
 | coarse 21, fine 144 | 4.486 | 101.7 | 0.453 |
 | coarse 31, fine 247 | 4.240 | 82.6 | 0.390 |
 
-From the lock band to the bottom band, Kvp falls by 19% and the fine LSB by 14%. The damping of the loop goes as the proportional gain over the square root of the integral gain, so it falls by about 12% there, not by the 19% that the model assumes. That is worth about a third of the 0.7 dB that the bottom band adds at the fast corner, so a model with the band's own fine LSB would still put the peaking above 1.5 dB. The row needs a design change: a pump current or an integral gain that follows the band, since both gains go roughly as the cube of the frequency and the damping as its 1.5th power. This was not done in this pass, because the integral gain sits in the logic and the model that the lock bench and the model bench both run.
+From the lock band to the bottom band, Kvp falls by 19% and the fine LSB by 14%. The damping of the loop goes as the proportional gain over the square root of the integral gain, so it falls by about 12% there, not by the 19% that the model assumes. That is worth about a third of the 0.7 dB that the bottom band adds at the fast corner, so a model with the band's own fine LSB would still put the peaking above 1.5 dB. The row needs a design change: a pump current or an integral gain that follows the band, since both gains go roughly as the cube of the frequency and the damping as its 1.5th power.
+
+## Fix
+
+We lowered the integral gain to 3/4 of 2^-6 fine LSB per code LSB and conversion, in the logic and in the model alike (the step is the average's deviation times 768 instead of 1024; the acquisition gear keeps its step of 8 LSB a conversion at a saturated code). That raises the damping by about 15% in every band and moves the integral zero from about 160 kHz to 120 kHz. A per-band gain would have kept the zero where it was, but it needs a band table that holds over process, and the single gain already leaves margin. With the model's inputs at the fast corner, the bottom band's peaking fell from 1.98 to 1.34 dB and the lock band's from 1.26 to 0.90 dB, and the jitter moved from 0.420 to 0.411 ps at 29.7 and from 0.441 to 0.426 ps at 29.000015. The model bench at the fast corner (`signoff sim signoff/vestigespur.toml model --corner fast`, commit 88e911f) gives 1.34 dB, 1.87 MHz, 0.448 ps and -51.5 dBc, with the LMS settling in 6.5 us.
 
 Shown by plain ngspice runs of benches/model_vco.sp at the fast corner, built with the oscillator_control of model/characterise.py for the six runs of the table.
