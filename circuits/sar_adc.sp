@@ -9,9 +9,9 @@ XMB3 t8 pbl vdd vdd sg13_lv_pmos w=4u l=1u ng=2 m=2 ; 50 uA, so the taps follow 
 XMB4 ramp pbl vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ; 25 uA ramp
 
 * reference ladder
-XRL1 t8 t1 vss rppd w=1u l=21.55u b=0 ; t8 = 8 t1, trimmed for the contact heads
-XRL2 t1 th vss rppd w=4u l=5.96u b=0 ; sets t1, and with it the LSB
-XRL3 th vss vss rppd w=4u l=5.96u b=0
+XRL1 t8 t1 vss rppd w=1u l=18.46u b=0 ; t8 = 8 t1, trimmed for the contact heads
+XRL2 t1 th vss rppd w=4u l=5.08u b=0 ; sets t1, and with it the LSB
+XRL3 th vss vss rppd w=4u l=5.08u b=0
 XCD1 t8 vss cap_cmim w=100u l=100u ; 15 pF, the tap switch gates kick the taps at every bit change
 XCD2 t1 vss cap_cmim w=100u l=100u
 XCD3 th vss cap_cmim w=25u l=25u
@@ -57,24 +57,24 @@ XRFN vref vrf vss rppd w=1u l=5u b=0 ; gives the vn switch the same source as th
 XCFN vrf vss cap_cmim w=8u l=8u
 
 * sampling switches, both sides alike
-XSP1 vs trk vpf vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; small, the charge it injects is matched on vn
-XSP2 vs trkb vpf vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XSN1 vn trk vrf vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XSN2 vn trkb vrf vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XSP1 vs trk vpf vss sg13_lv_nmos w=4u l=0.13u ng=2 ; settles vs within a period at slow, the charge it injects is matched on vn
+XSP2 vs trkb vpf vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XSN1 vn trk vrf vss sg13_lv_nmos w=4u l=0.13u ng=2
+XSN2 vn trkb vrf vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
 * sampling capacitor, 28 units laid out like the DAC
 * Each group's bottom plate sits on a 6u switch that is always on, with an off
 * device for the junctions of the DAC's other switches, so that both held nodes
 * answer the comparator kick alike.
-XCS5 vs bs5 cap_cmim w=1.5u l=1.5u m=4
-XCS4 vs bs4 cap_cmim w=1.5u l=1.5u m=2
-XCS3 vs bs3 cap_cmim w=1.5u l=1.5u m=1
-XCS2 vs bs2 cap_cmim w=1.5u l=1.5u m=4
-XCS1 vs bs1 cap_cmim w=1.5u l=1.5u m=2
-XCS0 vs bs0 cap_cmim w=1.5u l=1.5u m=1
-XCSO vs bso cap_cmim w=1.5u l=1.5u m=4
+XCS5 vs bs5 cap_cmim w=2.12u l=2.12u m=4
+XCS4 vs bs4 cap_cmim w=2.12u l=2.12u m=2
+XCS3 vs bs3 cap_cmim w=2.12u l=2.12u m=1
+XCS2 vs bs2 cap_cmim w=2.12u l=2.12u m=4
+XCS1 vs bs1 cap_cmim w=2.12u l=2.12u m=2
+XCS0 vs bs0 cap_cmim w=2.12u l=2.12u m=1
+XCSO vs bso cap_cmim w=2.12u l=2.12u m=4
 XCSH vs bsh cap_cmim w=1.5u l=1.5u m=1
-XCSF vs vss cap_cmim w=1.5u l=1.5u m=9
+XCSF vs vss cap_cmim w=2.12u l=2.12u m=9
 XSB5 bs5 vdd vss vss sg13_lv_nmos w=6u l=0.13u ng=1
 XSB4 bs4 vdd vss vss sg13_lv_nmos w=6u l=0.13u ng=1
 XSB3 bs3 vdd vss vss sg13_lv_nmos w=6u l=0.13u ng=1
@@ -108,7 +108,7 @@ XMT0A t1 k0 m0 vss sg13_lv_nmos w=6u l=0.13u ng=1
 XMT0B m0 dgb bp0 vss sg13_lv_nmos w=6u l=0.13u ng=1
 XMB0A bp0 g0 vss vss sg13_lv_nmos w=6u l=0.13u ng=1
 XMB0B bp0 dg vss vss sg13_lv_nmos w=6u l=0.13u ng=1
-XC0 vn bp0 cap_cmim w=1.5u l=1.5u m=1
+XC0 vn bp0 cap_cmim w=2.12u l=2.12u m=1
 
 XMI1P db1 d1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMI1N db1 d1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -118,7 +118,7 @@ XMT1A t1 k1 m1 vss sg13_lv_nmos w=6u l=0.13u ng=1
 XMT1B m1 dgb bp1 vss sg13_lv_nmos w=6u l=0.13u ng=1
 XMB1A bp1 g1 vss vss sg13_lv_nmos w=6u l=0.13u ng=1
 XMB1B bp1 dg vss vss sg13_lv_nmos w=6u l=0.13u ng=1
-XC1 vn bp1 cap_cmim w=1.5u l=1.5u m=2
+XC1 vn bp1 cap_cmim w=2.12u l=2.12u m=2
 
 XMI2P db2 d2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMI2N db2 d2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -128,7 +128,7 @@ XMT2A t1 k2 m2 vss sg13_lv_nmos w=6u l=0.13u ng=1
 XMT2B m2 dgb bp2 vss sg13_lv_nmos w=6u l=0.13u ng=1
 XMB2A bp2 g2 vss vss sg13_lv_nmos w=6u l=0.13u ng=1
 XMB2B bp2 dg vss vss sg13_lv_nmos w=6u l=0.13u ng=1
-XC2 vn bp2 cap_cmim w=1.5u l=1.5u m=4
+XC2 vn bp2 cap_cmim w=2.12u l=2.12u m=4
 
 XMI3P db3 d3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMI3N db3 d3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -138,7 +138,7 @@ XMT3A t8 k3 m3 vss sg13_lv_nmos w=6u l=0.13u ng=1
 XMT3B m3 dgb bp3 vss sg13_lv_nmos w=6u l=0.13u ng=1
 XMB3A bp3 g3 vss vss sg13_lv_nmos w=6u l=0.13u ng=1
 XMB3B bp3 dg vss vss sg13_lv_nmos w=6u l=0.13u ng=1
-XC3 vn bp3 cap_cmim w=1.5u l=1.5u m=1
+XC3 vn bp3 cap_cmim w=2.12u l=2.12u m=1
 
 XMI4P db4 d4 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMI4N db4 d4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -148,7 +148,7 @@ XMT4A t8 k4 m4 vss sg13_lv_nmos w=6u l=0.13u ng=1
 XMT4B m4 dgb bp4 vss sg13_lv_nmos w=6u l=0.13u ng=1
 XMB4A bp4 g4 vss vss sg13_lv_nmos w=6u l=0.13u ng=1
 XMB4B bp4 dg vss vss sg13_lv_nmos w=6u l=0.13u ng=1
-XC4 vn bp4 cap_cmim w=1.5u l=1.5u m=2
+XC4 vn bp4 cap_cmim w=2.12u l=2.12u m=2
 
 XMI5P db5 d5 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMI5N db5 d5 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -158,18 +158,17 @@ XMT5A t8 k5 m5 vss sg13_lv_nmos w=6u l=0.13u ng=1
 XMT5B m5 dgb bp5 vss sg13_lv_nmos w=6u l=0.13u ng=1
 XMB5A bp5 g5 vss vss sg13_lv_nmos w=6u l=0.13u ng=1
 XMB5B bp5 dg vss vss sg13_lv_nmos w=6u l=0.13u ng=1
-XC5 vn bp5 cap_cmim w=1.5u l=1.5u m=4
+XC5 vn bp5 cap_cmim w=2.12u l=2.12u m=4
 
-* offset of -32.5 LSB
-* The half-LSB capacitor steps down, not up. This cancels the +1 mV that
-* charge injection and the held-node memory leave on the thresholds at tt.
+* offset of -32.25 LSB
+* A half unit on th steps down by a quarter LSB at the end of tracking. QQQ
 XMO1 t8 dg bpo vss sg13_lv_nmos w=6u l=0.13u ng=1
 XMO2 bpo dgb vss vss sg13_lv_nmos w=6u l=0.13u ng=1
-XCO vn bpo cap_cmim w=1.5u l=1.5u m=4
+XCO vn bpo cap_cmim w=2.12u l=2.12u m=4
 XMH1 th dg bph vss sg13_lv_nmos w=6u l=0.13u ng=1
 XMH2 bph dgb vss vss sg13_lv_nmos w=6u l=0.13u ng=1
-XCH vn bph cap_cmim w=1.5u l=1.5u m=1
-XCF vn vss cap_cmim w=1.5u l=1.5u m=9 ; fills vn to 28 units
+XCH vn bph cap_cmim w=1.5u l=1.5u m=1 ; half a unit
+XCF vn vss cap_cmim w=2.12u l=2.12u m=9 ; fills vn to 27.5 units
 
 * comparator and output latch
 * The inverters give both comparator outputs the same load whatever state the
