@@ -57,12 +57,12 @@ XRFN vref vrf vss rppd w=1u l=5u b=0 ; gives the vn switch the same source as th
 XCFN vrf vss cap_cmim w=8u l=8u
 
 * sampling switches, both sides alike
-XSP1 vs trk vpf vss sg13_lv_nmos w=4u l=0.13u ng=2 ; settles vs within a period at slow, the charge it injects is matched on vn
+XSP1 vs trk vpf vss sg13_lv_nmos w=4u l=0.13u ng=2 ; settles vs within a period at slow, its charge is matched on vn
 XSP2 vs trkb vpf vdd sg13_lv_pmos w=4u l=0.13u ng=2
 XSN1 vn trk vrf vss sg13_lv_nmos w=4u l=0.13u ng=2
 XSN2 vn trkb vrf vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
-* sampling capacitor, 28 units laid out like the DAC
+* sampling capacitor, 27.5 units laid out like the DAC
 * Each group's bottom plate sits on a 6u switch that is always on, with an off
 * device for the junctions of the DAC's other switches, so that both held nodes
 * answer the comparator kick alike.
@@ -161,7 +161,10 @@ XMB5B bp5 dg vss vss sg13_lv_nmos w=6u l=0.13u ng=1
 XC5 vn bp5 cap_cmim w=2.12u l=2.12u m=4
 
 * offset of -32.25 LSB
-* A half unit on th steps down by a quarter LSB at the end of tracking. QQQ
+* Nominally this step would be half an LSB up. The held difference comes out
+* about 1.4 mV below vp - vref (vp still recovering from the charge the sampling
+* cap shares with it, and switch charge) and the comparator trips near -0.4 mV,
+* so a quarter LSB down puts the thresholds near vref + (w - 31.5) LSB.
 XMO1 t8 dg bpo vss sg13_lv_nmos w=6u l=0.13u ng=1
 XMO2 bpo dgb vss vss sg13_lv_nmos w=6u l=0.13u ng=1
 XCO vn bpo cap_cmim w=2.12u l=2.12u m=4

@@ -12,9 +12,9 @@ The comparator kick and the sampling switch charge differed between the held vp 
 2. The sampled capacitor is split into the same groups as the DAC (4, 2, 1, 4, 2, 1, 4 and 1 units on 6u bottom-plate switches that are always on, with dummy junctions, and 9 units straight to ground).
 3. The taps no longer bounce when bits change (see the note on tap bounce).
 
-## Where it stands
+## The first round
 
-The fast corner now meets the row and the slow corner does not.
+After the changes above the fast corner met the row and the slow corner did not.
 
 | expected | 0 | 3 | 14 | 25 | 32 | 41 | 52 | 60 | 63 |
 |---|---|---|---|---|---|---|---|---|---|
@@ -22,10 +22,44 @@ The fast corner now meets the row and the slow corner does not.
 | slow | 0 | 4 | 13 | 23 | 31 | 39 | 49 | 57 | 63 |
 | fast | 0 | 3 | 14 | 25 | 33 | 42 | 53 | 61 | 63 |
 
-Two things remain at the slow corner. The LSB follows vbg, which the bias block puts 4.8% high at the slow corner and 6.3% low at the fast one. Over the test points the slope of the codes gives an LSB of about 1.075 mV at the slow corner, 1.036 mV at tt and 0.98 mV at the fast corner, so the points 28 mV from vref move by one code at the slow corner on the slope alone. On top of that, the slow codes sit 1 to 2 codes below what that slope predicts, which is an offset of about -1.5 mV that we have not traced. With the 2.5u tail, splitting the sampled capacitor into groups moved three of the slow codes down by one. The fast corner went from 2 LSB (3u tail, no groups) to 1 LSB.
+At the time we put the slope down to vbg (4.8% high at the slow corner, 6.3% low at the fast one) and left an offset of about -1.5 mV at the slow corner untraced.
 
-We tried the tail at 3u, 2.75u and 2.5u. The 3u tail gave 2 LSB at the slow corner without the groups but 0.30 mV of comparator noise there, so the tail is 2.75u (0.29 mV).
+## The slow offset: the sampling switch
 
-A vbg that moves by 5% over process takes most of the window's one-code margin by itself at the edges, so the row needs either a steadier vbg from the bias block or a trim, besides the slow offset.
+We wrote out the held nodes, the filter nodes vpf and vrf, the taps and vref at every comparison of the adc bench and split the error into its parts. At the slow corner they were:
 
-Shown by `signoff sim signoff/vestigespur.toml adc --corner slow` and `--corner fast`.
+| part | slow | tt |
+|---|---|---|
+| vs short of vpf when the switch opens | 1.1 to 2.6 mV | 0.3 to 0.8 mV |
+| vn against vrf when the switch opens | under 0.2 mV | under 0.2 mV |
+| comparator trip point on vs - vn, in place | -0.25 mV | -0.3 mV |
+| t8 / t1 | 8.01 | 7.97 |
+| t1 | 38.5 mV | 38.8 mV |
+
+The sampling side was the whole difference. The 0.5u transmission gate passes vp at mid-supply with both devices barely on, and with 130 fF behind it the time constant was about 3.5 ns at the slow corner (2.2 ns at tt) against a 6.7 ns tracking window. The sampled node starts each track from the previous sample, about 10 mV away in the testbench, so it was still 1 to 2.6 mV short when the switch opened. The vn switch tracks vref, which does not move, so nothing cancelled it. The comparator and the taps were clean.
+
+With 2u switches the sampled node settled to within 0.1 mV of vpf at every corner and the slow corner met the row at 1 LSB. The fast corner then read 2 codes off at -29 mV and +28 mV, because the slope became the limit.
+
+## The slope over the corners
+
+The taps do not follow vbg. Over the three corners t8 and t1 stay within 1.3% of tt, while vbg moves by +4.7% and -6.5%. The slope comes from the capacitive division on vn instead. About 10 units' worth of MOS capacitance (the comparator pair's overlap, the switch junctions) sits on vn beside 28 units of MIM, and the MIM corners move by 10% (cap_wcs at slow, cap_bcs at fast) while the MOS part does not follow. With 1.5u units and the 2u switches, the DAC step per word was +2.7% at the slow corner and -4.4% at the fast corner against tt.
+
+For the testbench's points (integer mV, thresholds half way between), a code error of at most one LSB needs the LSB between 0.955 and 1.055 mV with no offset at all, and the allowed offset shrinks to zero at both ends. The spread above, with the offset scatter of ±0.3 mV between conversions, left the fast corner outside.
+
+The units are now 2.12u (about 7 fF), which halves the share of MOS capacitance on vn, and the ladder was shortened to keep one code per millivolt at tt. The switches went to 4u to keep the same settling with twice the capacitance. The DAC step now moves by +1.5% at the slow corner and -3.2% at the fast one. Not all of that reaches the codes. The charge the switches inject into vs grows with vp by about 1% of the signal at the fast corner, so the sampled side has a small gain error of its own.
+
+A quarter-LSB step replaces the half-LSB one (half a unit on th, stepping down at the end of tracking). With no step at all the thresholds sat 0.3 mV (tt) to 0.5 mV (slow) above vref + (w - 31.5) LSB.
+
+## Where it stands
+
+Every corner meets the row, with the margin shown by the points that are one code off.
+
+| expected | 0 | 3 | 14 | 25 | 32 | 41 | 52 | 60 | 63 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 3 | 13 | 24 | 32 | 41 | 52 | 60 | 63 |
+| slow | 0 | 3 | 14 | 24 | 32 | 41 | 51 | 60 | 63 |
+| fast | 0 | 2 | 13 | 24 | 32 | 41 | 53 | 61 | 63 |
+
+A steadier vbg would not help the converter, because its taps do not follow vbg. What would widen the margin is less MOS capacitance on vn against the MIM units, or bottom-plate sampling on the vs side, which would take the signal dependence out of the switch charge.
+
+Shown by `signoff sim signoff/vestigespur.toml adc --corner CORNER` for each corner, and by plain ngspice runs of the deck that signoff writes, with the control block replaced by one that writes the held nodes, vpf, vrf, the taps, the word and cmp.

@@ -10,21 +10,23 @@ The threshold of word w (d5..d0, d0 the LSB) is
 
 so that the search result is the code, 0 below the window and 63 above it. The logic uses words 0 to 62 only.
 
-The DAC is built on vn, the node that holds vref. It has two groups of unit capacitors (1.5 um cap_cmim, about 3.6 fF) in the ratios 4, 2, 1:
+The DAC is built on vn, the node that holds vref. It has two groups of unit capacitors (2.12 um cap_cmim, about 7 fF) in the ratios 4, 2, 1:
 
 | bits | capacitors | bottom plate when the bit is set |
 |---|---|---|
 | d5, d4, d3 | 4, 2, 1 units | t8 |
 | d2, d1, d0 | 4, 2, 1 units | t1 |
 | offset | 4 units | t8 while tracking, ground while converting |
-| half step | 1 unit | th while tracking, ground while converting |
+| quarter step | half a unit | th while tracking, ground while converting |
 | fill | 9 units | ground |
 
 The taps t8, t1 and th come from an rppd ladder fed with 50 uA mirrored from ibias, with t8 = 8 t1 = 16 th, and t8 and t1 carry 15 pF each. A bit that is clear, and every bit while tracking, has its bottom plate on ground. Each bit drives its tap switch and its ground switch from a cross-coupled NOR pair, so the two are never on together and the tap is never shorted to ground while a bit changes.
 
-The sampling side has the same 28 units, grouped as on the DAC side (4, 2, 1, 4, 2, 1, 4 and 1 units on always-on 6u bottom-plate switches with dummy junctions, and 9 units straight to ground). Both held nodes then see the same capacitance, the charge that the two sampling switches inject cancels, and the comparator kick moves both alike.
+The sampling side has the same 27.5 units, grouped as on the DAC side (4, 2, 1, 4, 2, 1, 4 and a half unit on always-on 6u bottom-plate switches with dummy junctions, and 9 units straight to ground). Both held nodes then see the same capacitance, the charge that the two sampling switches inject cancels, and the comparator kick moves both alike.
 
-Because the ladder current is vbg over an rppd resistor and the taps are rppd too, the LSB goes as vbg times a resistor ratio times a capacitor ratio. It tracks vbg, which is 5% high at the slow corner and 6% low at the fast one. Note that the pump ripple Icp times R goes the same way, so the ripple in codes stays nearly constant.
+Nominally the quarter step would be half an LSB up. The held difference comes out about 1.4 mV below vp - vref, most of it because vp is still recovering from the charge the sampling capacitor shares with it, and the comparator trips near -0.4 mV. A quarter LSB down then puts the thresholds near the formula above.
+
+The LSB is t1 times one unit over the whole capacitance on vn. The taps move by under 1.3% over the corners, although vbg moves by +4.7% and -6.5%. What moves the LSB is the MOS capacitance on vn (the comparator pair's overlap and the switch junctions, about 5 units' worth) against the MIM units, which follow the cap corner by 10%. The DAC step is 1.5% larger at the slow corner and 3.2% smaller at the fast one than at tt.
 
 ## Timing
 
@@ -34,7 +36,7 @@ Everything runs on the reference clock ref. Times are after the ref rising edge.
 |---|---|
 | logic changes sample and the word | about 0.3 ns |
 | refd rises (ramp of 25 uA into XCR, then two inverters) | about 1.7 ns |
-| track flip-flop captures sample on refd, switch opens or closes | 1.99 ns |
+| track flip-flop captures sample on refd, switch opens or closes | 2.01 ns |
 | comparator evaluates on refd, cmp valid | about 1.9 ns |
 | ref falls, refd falls, comparator precharges | 3.3 ns |
 
@@ -67,7 +69,7 @@ The StrongARM has a 24u/0.5u input pair, 2u/0.26u latch devices and a 2.75u tail
 | ibias | in | 50 uA from the bias block, into XMB0 |
 | vdd, vss | supply | |
 
-The load on vp is the 97 fF filter cap through 1.35 kohm at all times, and the 100 fF sampling capacitor behind it through a 0.5 um transmission gate while sample is high. The subcircuit sets `.ic` on its two held nodes because they float at DC when the switch is open. A deck that runs .ac or .noise with sar_adc in it needs `option rshunt=1e12` to find its operating point.
+The load on vp is the 97 fF filter cap through 1.35 kohm at all times, and the 190 fF sampling capacitor behind it through a 4 um transmission gate while sample is high. The subcircuit sets `.ic` on its two held nodes because they float at DC when the switch is open. A deck that runs .ac or .noise with sar_adc in it needs `option rshunt=1e12` to find its operating point.
 
 ## Testbench
 
