@@ -57,10 +57,10 @@ XRFN vref vrf vss rppd w=1u l=5u b=0 ; gives the vn switch the same source as th
 XCFN vrf vss cap_cmim w=8u l=8u
 
 * sampling switches, both sides alike
-XSP1 vs trk vpf vss sg13_lv_nmos w=4u l=0.13u ng=2 ; settles vs within a period at slow, its charge is matched on vn
-XSP2 vs trkb vpf vdd sg13_lv_pmos w=4u l=0.13u ng=2
-XSN1 vn trk vrf vss sg13_lv_nmos w=4u l=0.13u ng=2
-XSN2 vn trkb vrf vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XSP1 vs trk vpf vss sg13_lv_nmos w=2u l=0.13u ng=1 ; settles vs within a period at slow, its charge is matched on vn
+XSP2 vs trkb vpf vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XSN1 vn trk vrf vss sg13_lv_nmos w=2u l=0.13u ng=1
+XSN2 vn trkb vrf vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * sampling capacitor, 27.5 units laid out like the DAC
 * Each group's bottom plate sits on a 6u switch that is always on, with an off
