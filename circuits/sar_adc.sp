@@ -5,7 +5,7 @@
 XMB0 ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=2
 XMB1 pbl ibias vss vss sg13_lv_nmos w=2u l=1u ng=1 ; half of ibias
 XMB2 pbl pbl vdd vdd sg13_lv_pmos w=4u l=1u ng=2
-XMB3 t8 pbl vdd vdd sg13_lv_pmos w=4u l=1u ng=2 m=2 ; 50 uA, so the taps follow vbg over R
+XMB3 t8 pbl vdd vdd sg13_lv_pmos w=4u l=1u ng=2 m=2 ; 50 uA into the ladder
 XMB4 ramp pbl vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ; 25 uA ramp
 
 * reference ladder
@@ -162,7 +162,7 @@ XC5 vn bp5 cap_cmim w=2.12u l=2.12u m=4
 
 * offset of -32.25 LSB
 * Nominally this step would be half an LSB up. The held difference comes out
-* about 1.4 mV below vp - vref (vp still recovering from the charge the sampling
+* about 1.3 mV below vp - vref (vp still recovering from the charge the sampling
 * cap shares with it, and switch charge) and the comparator trips near -0.4 mV,
 * so a quarter LSB down puts the thresholds near vref + (w - 31.5) LSB.
 XMO1 t8 dg bpo vss sg13_lv_nmos w=6u l=0.13u ng=1

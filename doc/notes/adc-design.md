@@ -24,7 +24,7 @@ The taps t8, t1 and th come from an rppd ladder fed with 50 uA mirrored from ibi
 
 The sampling side has the same 27.5 units, grouped as on the DAC side (4, 2, 1, 4, 2, 1, 4 and a half unit on always-on 6u bottom-plate switches with dummy junctions, and 9 units straight to ground). Both held nodes then see the same capacitance, the charge that the two sampling switches inject cancels, and the comparator kick moves both alike.
 
-Nominally the quarter step would be half an LSB up. The held difference comes out about 1.4 mV below vp - vref, most of it because vp is still recovering from the charge the sampling capacitor shares with it, and the comparator trips near -0.4 mV. A quarter LSB down then puts the thresholds near the formula above.
+Nominally the quarter step would be half an LSB up. The held difference comes out about 1.3 mV below vp - vref, most of it because vp is still recovering from the charge the sampling capacitor shares with it, and the comparator trips near -0.4 mV. A quarter LSB down then puts the thresholds near the formula above.
 
 The LSB is t1 times one unit over the whole capacitance on vn. The taps move by under 1.3% over the corners, although vbg moves by +4.7% and -6.5%. What moves the LSB is the MOS capacitance on vn (the comparator pair's overlap and the switch junctions, about 5 units' worth) against the MIM units, which follow the cap corner by 10%. The DAC step is 1.5% larger at the slow corner and 3.2% smaller at the fast one than at tt.
 
@@ -81,9 +81,9 @@ The adc_comparator testbench measures the comparator alone, with the output inve
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| code_err_lsb | 1 | 3 | 1 |
-| sample_delay_ns | 1.99 | 2.38 | 1.68 |
-| ivdd_ma (bias block and ADC) | 0.677 | 0.630 | 0.718 |
+| code_err_lsb | 1 | 1 | 1 |
+| sample_delay_ns | 2.00 | 2.39 | 1.69 |
+| ivdd_ma (bias block and ADC) | 0.679 | 0.631 | 0.720 |
 | offset_mv, 12 mismatch samples | -2 to 3.5 | -2 to 4 | -2 to 3.5 |
 | noise_mv, 12 mismatch samples | 0.21 to 0.22 | 0.29 to 0.30 | 0.17 to 0.18 |
 
@@ -93,16 +93,16 @@ The converted codes at the three corners, for the test points of the testbench, 
 
 | expected | 0 | 3 | 14 | 25 | 32 | 41 | 52 | 60 | 63 |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 4 | 14 | 25 | 32 | 41 | 51 | 59 | 63 |
-| slow | 0 | 4 | 13 | 23 | 31 | 39 | 49 | 57 | 63 |
-| fast | 0 | 3 | 14 | 25 | 33 | 42 | 53 | 61 | 63 |
+| tt | 0 | 3 | 14 | 24 | 32 | 41 | 52 | 60 | 63 |
+| slow | 0 | 3 | 13 | 24 | 32 | 41 | 51 | 59 | 63 |
+| fast | 0 | 2 | 13 | 24 | 32 | 41 | 53 | 61 | 63 |
 
-Two effects add up at the slow corner. The LSB follows vbg, and over the test points the codes give about 1.075 mV at the slow corner, 1.036 mV at tt and 0.98 mV at the fast one, which moves the codes near the window edges by one. The slow codes also sit 1 to 2 codes below what that slope predicts, an offset of about -1.5 mV that is not traced yet.
+The margin is thin. Each corner has points one code off, and the fast corner reads low at the bottom of the window and high at the top because its LSB is about 3% short (see the note on the code error at the slow and fast corners).
 
 Without mismatch the offset figure is zero by symmetry.
 
 ## Known limits
 
-The sampling capacitor keeps the previous sample, and closing the switch shares that charge with vp. With 7.5 kohm and 0.67 pF on vp, about 5% of the change of vp since the previous conversion is still missing at the sampling instant. The testbench steps vp by about 10 mV between conversions, which costs about half an LSB. In lock the steps are a few millivolts.
+The sampling capacitor keeps the previous sample, and closing the switch shares that charge with vp. With 7.5 kohm and 0.6 pF on vp, about 10% of the change of vp since the previous conversion is still missing at the sampling instant. The testbench steps vp by 7 to 12 mV between conversions, which costs about one LSB, and the quarter step is set for that. In lock the steps are a few millivolts of either sign, so there the thresholds sit up to about 0.7 mV lower than in the testbench.
 
 The converter contains about 225 transistors, 146 of them in kit cells (the track flip-flop alone has 32, and the twelve NOR gates of the bit drivers 48). A custom flip-flop would cut that if the transistor-level loop runs too long.
