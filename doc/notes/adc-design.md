@@ -50,7 +50,7 @@ Three details matter for accuracy:
 
 ## Input poles
 
-vp reaches the sampling switch through 1.35 kohm of rppd with 97 fF of cap_cmim at the switch (node vpf). vref reaches its switch through the same pair (node vrf), so the two switches see the same source when they open. With the tank running, the ripple on vp at twice the oscillator frequency is about 51 mV peak to peak in the pfdcp bench. The switch alone left 0.55 mV peak to peak on the sampling cap, and with the pole it is 0.07 mV. The held sample still follows a timing error at 0.41 mV/ps at tt, against 0.46 mV/ps on vp itself at 2.0 ns.
+vp reaches the sampling switch through 1.35 kohm of rppd with 97 fF of cap_cmim at the switch (node vpf). vref reaches its switch through the same pair (node vrf), so the two switches see the same source when they open. With the tank running, the ripple on vp at twice the oscillator frequency is about 51 mV peak to peak in the pfdcp bench. With the pole and the 2u switches, the ripple left at the sample is 0.037 mV at tt, 0.017 mV at the slow corner and 0.10 mV at the fast one. Over the held sample's timing slope (0.47, 0.43 and 0.50 mV/ps) that is 0.079, 0.040 and 0.21 ps (sample_ripple, pfdcp bench). With 4u switches the fast corner reached 0.34 ps, which is why the switches are no wider.
 
 ## Comparator
 
