@@ -46,7 +46,7 @@ The taps do not follow vbg. Over the three corners t8 and t1 stay within 1.3% of
 
 For the testbench's points (integer mV, thresholds half way between), a code error of at most one LSB needs the LSB between 0.955 and 1.055 mV with no offset at all, and the allowed offset shrinks to zero at both ends. The spread above, with the offset scatter of ±0.3 mV between conversions, left the fast corner outside.
 
-The units are now 2.12u (about 7 fF), which halves the share of MOS capacitance on vn, and the ladder was shortened to keep one code per millivolt at tt. With these units the DAC step moved by +1.5% at the slow corner and -3.2% at the fast one (measured with 4u switches). Not all of that reaches the codes. The charge the switches inject into vs grows with vp, by about 1% of the signal at the fast corner with 4u switches, so the sampled side has a small gain error of its own that adds to the fast corner's short LSB.
+The units are now 2.12u (about 7 fF), which halves the share of MOS capacitance on vn, and the ladder was shortened to keep one code per millivolt at tt. The switches went to 4u at first, to keep the same settling with twice the capacitance. With these units the DAC step moved by +1.5% at the slow corner and -3.2% at the fast one (measured with 4u switches). Not all of that reaches the codes. The charge the switches inject into vs grows with vp, by about 1% of the signal at the fast corner with 4u switches, so the sampled side has a small gain error of its own that adds to the fast corner's short LSB.
 
 The 4u switches also raised the oscillator ripple at the sample to 0.34 ps at the fast corner (sample_ripple, limit 0.45 ps). The switches are therefore 2u. With 190 fF behind them they still settle within a period at the slow corner, they inject half the charge, and the fast corner's ripple is 0.21 ps.
 

@@ -26,7 +26,7 @@ The sampling side has the same 27.5 units, grouped as on the DAC side (4, 2, 1, 
 
 Nominally the quarter step would be half an LSB up. The held difference comes out about 1.3 mV below vp - vref, most of it because vp is still recovering from the charge the sampling capacitor shares with it, and the comparator trips near -0.4 mV. A quarter LSB down then puts the thresholds near the formula above.
 
-The LSB is t1 times one unit over the whole capacitance on vn. The taps move by under 1.3% over the corners, although vbg moves by +4.7% and -6.5%. What moves the LSB is the MOS capacitance on vn (the comparator pair's overlap and the switch junctions, about 5 units' worth) against the MIM units, which follow the cap corner by 10%. The DAC step is 1.5% larger at the slow corner and 3.2% smaller at the fast one than at tt.
+The LSB is t1 times one unit over the whole capacitance on vn. The taps move by under 1.3% over the corners, although vbg moves by +4.7% and -6.5%. What moves the LSB is the MOS capacitance on vn (the comparator pair's overlap and the switch junctions, about 5 units' worth) against the MIM units, which follow the cap corner by 10%. The DAC step is about 1.5% larger at the slow corner and 3% smaller at the fast one than at tt.
 
 ## Timing
 
@@ -69,7 +69,7 @@ The StrongARM has a 24u/0.5u input pair, 2u/0.26u latch devices and a 2.75u tail
 | ibias | in | 50 uA from the bias block, into XMB0 |
 | vdd, vss | supply | |
 
-The load on vp is the 97 fF filter cap through 1.35 kohm at all times, and the 190 fF sampling capacitor behind it through a 4 um transmission gate while sample is high. The subcircuit sets `.ic` on its two held nodes because they float at DC when the switch is open. A deck that runs .ac or .noise with sar_adc in it needs `option rshunt=1e12` to find its operating point.
+The load on vp is the 97 fF filter cap through 1.35 kohm at all times, and the 190 fF sampling capacitor behind it through a 2 um transmission gate while sample is high. The subcircuit sets `.ic` on its two held nodes because they float at DC when the switch is open. A deck that runs .ac or .noise with sar_adc in it needs `option rshunt=1e12` to find its operating point.
 
 ## Testbench
 
