@@ -10,21 +10,23 @@ The threshold of word w (d5..d0, d0 the LSB) is
 
 so that the search result is the code, 0 below the window and 63 above it. The logic uses words 0 to 62 only.
 
-The DAC is built on vn, the node that holds vref. It has two groups of unit capacitors (1.5 um cap_cmim, about 3.6 fF) in the ratios 4, 2, 1:
+The DAC is built on vn, the node that holds vref. It has two groups of unit capacitors (2.12 um cap_cmim, about 7 fF) in the ratios 4, 2, 1:
 
 | bits | capacitors | bottom plate when the bit is set |
 |---|---|---|
 | d5, d4, d3 | 4, 2, 1 units | t8 |
 | d2, d1, d0 | 4, 2, 1 units | t1 |
 | offset | 4 units | t8 while tracking, ground while converting |
-| half step | 1 unit | th while tracking, ground while converting |
+| quarter step | half a unit | th while tracking, ground while converting |
 | fill | 9 units | ground |
 
 The taps t8, t1 and th come from an rppd ladder fed with 50 uA mirrored from ibias, with t8 = 8 t1 = 16 th, and t8 and t1 carry 15 pF each. A bit that is clear, and every bit while tracking, has its bottom plate on ground. Each bit drives its tap switch and its ground switch from a cross-coupled NOR pair, so the two are never on together and the tap is never shorted to ground while a bit changes.
 
-The sampling side has the same 28 units, grouped as on the DAC side (4, 2, 1, 4, 2, 1, 4 and 1 units on always-on 6u bottom-plate switches with dummy junctions, and 9 units straight to ground). Both held nodes then see the same capacitance, the charge that the two sampling switches inject cancels, and the comparator kick moves both alike.
+The sampling side has the same 27.5 units, grouped as on the DAC side (4, 2, 1, 4, 2, 1, 4 and a half unit on always-on 6u bottom-plate switches with dummy junctions, and 9 units straight to ground). Both held nodes then see the same capacitance, the charge that the two sampling switches inject cancels, and the comparator kick moves both alike.
 
-Because the ladder current is vbg over an rppd resistor and the taps are rppd too, the LSB goes as vbg times a resistor ratio times a capacitor ratio. It tracks vbg, which is 5% high at the slow corner and 6% low at the fast one. Note that the pump ripple Icp times R goes the same way, so the ripple in codes stays nearly constant.
+Nominally the quarter step would be half an LSB up. The held difference comes out about 1.3 mV below vp - vref, most of it because vp is still recovering from the charge the sampling capacitor shares with it, and the comparator trips near -0.4 mV. A quarter LSB down then puts the thresholds near the formula above.
+
+The LSB is t1 times one unit over the whole capacitance on vn. The taps move by under 1.3% over the corners, although vbg moves by +4.7% and -6.5%. What moves the LSB is the MOS capacitance on vn (the comparator pair's overlap and the switch junctions, about 5 units' worth) against the MIM units, which follow the cap corner by 10%. The DAC step is about 1.5% larger at the slow corner and 3% smaller at the fast one than at tt.
 
 ## Timing
 
@@ -34,7 +36,7 @@ Everything runs on the reference clock ref. Times are after the ref rising edge.
 |---|---|
 | logic changes sample and the word | about 0.3 ns |
 | refd rises (ramp of 25 uA into XCR, then two inverters) | about 1.7 ns |
-| track flip-flop captures sample on refd, switch opens or closes | 1.99 ns |
+| track flip-flop captures sample on refd, switch opens or closes | 2.01 ns |
 | comparator evaluates on refd, cmp valid | about 1.9 ns |
 | ref falls, refd falls, comparator precharges | 3.3 ns |
 
@@ -48,7 +50,7 @@ Three details matter for accuracy:
 
 ## Input poles
 
-vp reaches the sampling switch through 1.35 kohm of rppd with 97 fF of cap_cmim at the switch (node vpf). vref reaches its switch through the same pair (node vrf), so the two switches see the same source when they open. With the tank running, the ripple on vp at twice the oscillator frequency is about 51 mV peak to peak in the pfdcp bench. The switch alone left 0.55 mV peak to peak on the sampling cap, and with the pole it is 0.07 mV. The held sample still follows a timing error at 0.41 mV/ps at tt, against 0.46 mV/ps on vp itself at 2.0 ns.
+vp reaches the sampling switch through 1.35 kohm of rppd with 97 fF of cap_cmim at the switch (node vpf). vref reaches its switch through the same pair (node vrf), so the two switches see the same source when they open. With the tank running, the ripple on vp at twice the oscillator frequency is about 51 mV peak to peak in the pfdcp bench. With the pole and the 2u switches, the ripple left at the sample is 0.037 mV at tt, 0.017 mV at the slow corner and 0.10 mV at the fast one. Over the held sample's timing slope (0.47, 0.43 and 0.50 mV/ps) that is 0.079, 0.040 and 0.21 ps (sample_ripple, pfdcp bench). With 4u switches the fast corner reached 0.34 ps, which is why the switches are no wider.
 
 ## Comparator
 
@@ -67,7 +69,7 @@ The StrongARM has a 24u/0.5u input pair, 2u/0.26u latch devices and a 2.75u tail
 | ibias | in | 50 uA from the bias block, into XMB0 |
 | vdd, vss | supply | |
 
-The load on vp is the 97 fF filter cap through 1.35 kohm at all times, and the 100 fF sampling capacitor behind it through a 0.5 um transmission gate while sample is high. The subcircuit sets `.ic` on its two held nodes because they float at DC when the switch is open. A deck that runs .ac or .noise with sar_adc in it needs `option rshunt=1e12` to find its operating point.
+The load on vp is the 97 fF filter cap through 1.35 kohm at all times, and the 190 fF sampling capacitor behind it through a 2 um transmission gate while sample is high. The subcircuit sets `.ic` on its two held nodes because they float at DC when the switch is open. A deck that runs .ac or .noise with sar_adc in it needs `option rshunt=1e12` to find its operating point.
 
 ## Testbench
 
@@ -79,9 +81,9 @@ The adc_comparator testbench measures the comparator alone, with the output inve
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| code_err_lsb | 1 | 3 | 1 |
-| sample_delay_ns | 1.99 | 2.38 | 1.68 |
-| ivdd_ma (bias block and ADC) | 0.677 | 0.630 | 0.718 |
+| code_err_lsb | 1 | 1 | 1 |
+| sample_delay_ns | 2.00 | 2.39 | 1.69 |
+| ivdd_ma (bias block and ADC) | 0.679 | 0.631 | 0.720 |
 | offset_mv, 12 mismatch samples | -2 to 3.5 | -2 to 4 | -2 to 3.5 |
 | noise_mv, 12 mismatch samples | 0.21 to 0.22 | 0.29 to 0.30 | 0.17 to 0.18 |
 
@@ -91,16 +93,16 @@ The converted codes at the three corners, for the test points of the testbench, 
 
 | expected | 0 | 3 | 14 | 25 | 32 | 41 | 52 | 60 | 63 |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 4 | 14 | 25 | 32 | 41 | 51 | 59 | 63 |
-| slow | 0 | 4 | 13 | 23 | 31 | 39 | 49 | 57 | 63 |
-| fast | 0 | 3 | 14 | 25 | 33 | 42 | 53 | 61 | 63 |
+| tt | 0 | 3 | 14 | 24 | 32 | 41 | 52 | 60 | 63 |
+| slow | 0 | 3 | 13 | 24 | 32 | 41 | 51 | 59 | 63 |
+| fast | 0 | 2 | 13 | 24 | 32 | 41 | 53 | 61 | 63 |
 
-Two effects add up at the slow corner. The LSB follows vbg, and over the test points the codes give about 1.075 mV at the slow corner, 1.036 mV at tt and 0.98 mV at the fast one, which moves the codes near the window edges by one. The slow codes also sit 1 to 2 codes below what that slope predicts, an offset of about -1.5 mV that is not traced yet.
+The margin is thin. Each corner has points one code off, and the fast corner reads low at the bottom of the window and high at the top because its LSB is about 3% short (see the note on the code error at the slow and fast corners).
 
 Without mismatch the offset figure is zero by symmetry.
 
 ## Known limits
 
-The sampling capacitor keeps the previous sample, and closing the switch shares that charge with vp. With 7.5 kohm and 0.67 pF on vp, about 5% of the change of vp since the previous conversion is still missing at the sampling instant. The testbench steps vp by about 10 mV between conversions, which costs about half an LSB. In lock the steps are a few millivolts.
+The sampling capacitor keeps the previous sample, and closing the switch shares that charge with vp. With 7.5 kohm and 0.6 pF on vp, about 10% of the change of vp since the previous conversion is still missing at the sampling instant. The testbench steps vp by 7 to 12 mV between conversions, which costs about one LSB, and the quarter step is set for that. In lock the steps are a few millivolts of either sign, so there the thresholds sit up to about 0.7 mV lower than in the testbench.
 
 The converter contains about 225 transistors, 146 of them in kit cells (the track flip-flop alone has 32, and the twelve NOR gates of the bit drivers 48). A custom flip-flop would cut that if the transistor-level loop runs too long.
