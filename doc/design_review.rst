@@ -106,7 +106,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - In the whole-loop run vp carried 42 mV peak to peak at twice the oscillator frequency and about 1.4 mV of it reached the sample, correlated with the residue, so the LMS could settle up to 1% off.
      - serious
      - An RC pole near 1.2 GHz (1.35 kohm, 97 fF) ahead of each sampling switch of the converter, with the ripple at the sample over the timing slope there held to 0.45 ps.
-     - Row sample_ripple on pfdcp.sample_ripple_ps with the tank running (0.078, 0.047 and 0.199 ps at tt, slow and fast). The loop model carries the characterised ripple at the sample as a residue-correlated term.
+     - Row sample_ripple on pfdcp.sample_ripple_ps with the tank running (0.079, 0.040 and 0.209 ps at tt, slow and fast with the 2u sampling switches). The loop model carries the characterised ripple at the sample as a residue-correlated term.
    * - R16 the DTC has a variable slope
      - The code switched the ramp's load, so the slope at the trip point fell from 2.5 to 1 mV/ps and the INL reached 1.47 and 1.84 ps at the crossings.
      - serious
@@ -116,7 +116,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The comparator's offset spread was 3.6 mV sigma with no row, and the code error was 2 LSB at slow and fast.
      - serious
      - A 24u/0.5u input pair, 2u/0.26u latch devices and a 2.75u tail, the ladder rescaled, bit drivers through non-overlapping NOR pairs, and the sampled capacitor grouped like the DAC on matched switches.
-     - Row adc_offset on adc_comparator.offset_mv with 12 samples at every corner (worst 4 mV). Row adc_code_error is met at tt and fast and stands in signoff/pending at slow (3 LSB).
+     - Row adc_offset on adc_comparator.offset_mv with 12 samples at every corner (worst 4 mV). Row adc_code_error met at every corner (1 LSB): the slow offset was the 0.5u sampling switch not settling, so the switches are now 2u, and the 2.12u units let the MOS capacitance on vn move the LSB less.
    * - R18 LMS and integral path run from reset
      - Both updated at every conversion from reset, and one update could move the gain by 14% while the crossings between ref and fb did not hold.
      - serious

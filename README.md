@@ -36,11 +36,11 @@ Every transistor figure below is from the schematic with estimated wire loads; n
 | oscillator drift -40 to 125 C at fixed codes, fine LSB | at most 86 (project) | 18.1 | | | schematic, vco_drift bench |
 | DTC range, ps | at least 230 | 339.1 | 439.0 | 262.5 | schematic, dtc bench (first-cut DTC) |
 | reference spur, dBc | at most -40 | -68.1 | -61.5 | -64.0 | schematic, pfdcp bench |
-| oscillator ripple at the converter's sample over its timing slope, ps | at most 0.45 (project) | 0.027 | 0.010 | 0.078 | schematic, pfdcp bench |
+| oscillator ripple at the converter's sample over its timing slope, ps | at most 0.45 (project) | 0.079 | 0.040 | 0.209 | schematic, pfdcp bench |
 | pump mismatch over vp 0.3 to 0.9 V, % | at most 3 (project) | 0.47 | 2.20 | 0.34 | schematic, pfdcp bench |
 | vp against vdd/2 with the detector held, mV | within 10 (project) | 0.02 | 0.06 | -0.03 | schematic, pfdcp bench |
 | comparator offset, worst of 12 mismatch samples, mV | within 8 (project) | 3.5 | 4.0 | 3.5 | schematic, adc_comparator bench |
-| ADC code error, LSB | at most 1 (project) | 1 | 3 | 1 | schematic, adc bench (not met at slow) |
+| ADC code error, LSB | at most 1 (project) | 1 | 1 | 1 | schematic, adc bench |
 | quadrature error, worst of 12 mismatch samples, deg | at most 3 | 3.90 | 4.29 | 2.81 | schematic, quad bench, scored on adjacent spacing (not met at tt and slow) |
 | divide-by-2 highest input frequency, GHz | at least 6.0 (project) | 8.0 or more | 8.0 or more | 8.0 or more | schematic, quad bench |
 | divider count at 29, 30 and 31 | 1 (project) | 1 | 1 | 1 | schematic, mmd bench |
