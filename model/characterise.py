@@ -31,7 +31,8 @@ NOISE_PHASES = 16
 ADC_SAMPLE = "xadc.vs"
 DTC_RAMP = "xdtc.ramp"
 
-DTC_CODES = [0, 1, 2, 3, 4, 8, 16, 32, 64, 85, 128, 170, 200, 255]
+# both sides of every major transition, so that each bit's weight is seen, and three codes for the bend
+DTC_CODES = sorted({0, 255, 85, 170, 200} | {(1 << bit) - 1 for bit in range(1, 8)} | {1 << bit for bit in range(8)})
 
 KEYS = ["kvp", "kvp_low", "kvp_high", "fine_lsb", "coarse_step", "icp_up", "icp_dn", "r_prop", "c_prop",
         "v_ref", "pulse_extra", "t_sample", "dtc_lsb", "dtc_inl_codes", "dtc_inl", "dtc_jitter", "adc_lsb",
@@ -335,7 +336,7 @@ def converter(setup, rest):
 
 
 def dtc(setup):
-    """Delay at a set of codes, its end-point step and INL, and the jitter of the comparator on the ramp."""
+    """Delay at a set of codes, the end-point step and INL at every code, and the jitter of the comparator on the ramp."""
     half = setup.vdd / 2
     control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
     for code in DTC_CODES:
@@ -350,7 +351,7 @@ def dtc(setup):
     delays = cm.figures(output, [f"delay_{code}" for code in DTC_CODES])
     if min(delays.values()) <= 0:
         raise cm.MeasureError(f"a DTC delay did not measure: {delays}")
-    step, codes, deviation = cm.inl(DTC_CODES, [delays[f"delay_{code}"] for code in DTC_CODES])
+    step, codes, deviation = cm.binary_inl(DTC_CODES, [delays[f"delay_{code}"] for code in DTC_CODES])
 
     # The ramp is held by a source at the level where the output turns, found in two sweeps, and the
     # comparator's output noise over its gain there is the noise at the trip point.

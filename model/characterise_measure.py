@@ -182,6 +182,42 @@ def inl(codes, delays):
     return step, codes, delays - (delays[0] + step * (codes - codes[0]))
 
 
+def binary_inl(codes, delays, bits=8):
+    """End-point step and INL at every code of a binary-weighted DTC, from the codes around each major transition.
+
+    The delay is fitted as a weight per bit plus a quadratic and cubic bend in the code, and the fit's
+    residual at the measured codes is interpolated back in, so every measured delay is kept exactly.
+    A bit of the wrong weight then shows at every code that sets it, not only at the measured ones."""
+    codes = np.asarray(codes, dtype=int)
+    delays = np.asarray(delays, dtype=float)
+    full = (1 << bits) - 1
+    if codes.shape != delays.shape or len(set(codes.tolist())) != len(codes):
+        raise MeasureError("codes and delays must be equal lists of distinct codes")
+    if not np.all(np.isfinite(delays)) or np.any((codes < 0) | (codes > full)):
+        raise MeasureError("a delay that is not a number or a code out of range")
+    needed = {0, full} | {(1 << k) - 1 for k in range(1, bits)} | {1 << k for k in range(bits)}
+    missing = sorted(needed - set(codes.tolist()))
+    if missing:
+        raise MeasureError(f"codes {missing} are needed to see every bit's weight")
+    order = np.argsort(codes)
+    codes, delays = codes[order], delays[order]
+
+    def basis(values):
+        scaled = values / full
+        columns = [np.ones(len(values))] + [(values >> k) & 1 for k in range(bits)] + [scaled**2, scaled**3]
+        return np.column_stack(columns).astype(float)
+
+    # in ps, so the fit is well scaled
+    coefficients, _, rank, _ = np.linalg.lstsq(basis(codes), delays * 1e12, rcond=None)
+    if rank < bits + 3:
+        raise MeasureError("the codes do not separate the bit weights from the bend")
+    residual = delays * 1e12 - basis(codes) @ coefficients
+    every = np.arange(full + 1)
+    fitted = (basis(every) @ coefficients + np.interp(every, codes, residual)) * 1e-12
+    step = (fitted[-1] - fitted[0]) / full
+    return step, every, fitted - (fitted[0] + step * every)
+
+
 def threshold(levels, decisions):
     """Input level where a staircase of comparisons turns from 0 to 1, midway between the two steps.
 

@@ -214,6 +214,52 @@ def test_inl_from_end_points_in_any_order():
     assert again[0] == pytest.approx(step) and list(again[1]) == list(ordered)
 
 
+def binary_delays(weights, codes):
+    """Delays of a binary DTC with the given bit weights in LSB, 1.33 ps an LSB, and a sagging bend."""
+    codes = np.asarray(codes)
+    units = sum(((codes >> bit) & 1) * weight for bit, weight in enumerate(weights))
+    bend = codes / 255
+    return 670e-12 + 1.33e-12 * units - 2.8e-12 * bend * (1 - bend) + 0.4e-12 * bend**2 * (1 - bend)
+
+
+@pytest.mark.parametrize("weights", [[1, 2, 4, 8, 16, 32, 64, 128], [1, 2, 4, 8, 8, 32, 64, 128],
+                                     [1, 2, 4, 8, 16, 32, 64, 127]])
+def test_binary_inl_gives_every_code_from_the_transitions(weights):
+    every = np.arange(256)
+    true_step, _, true_inl = cm.inl(every, binary_delays(weights, every))
+    codes = characterise.DTC_CODES
+    step, found_codes, found_inl = cm.binary_inl(codes, binary_delays(weights, codes))
+    assert list(found_codes) == list(every)
+    assert step == pytest.approx(true_step, rel=1e-6)
+    assert np.max(np.abs(found_inl - true_inl)) < 1e-15
+    again = cm.binary_inl(codes[::-1], binary_delays(weights, codes[::-1]))
+    assert np.max(np.abs(again[2] - found_inl)) < 1e-15
+
+
+def test_binary_inl_shows_a_short_bit_between_measured_codes():
+    codes = characterise.DTC_CODES
+    _, _, inl = cm.binary_inl(codes, binary_delays([1, 2, 4, 8, 8, 32, 64, 128], codes))
+    # 47 to 48 adds 7 cells less than a code's share of the 247 cells, 48 to 79 adds 39 against 31 codes
+    assert 47 not in codes and 48 not in codes and 79 not in codes
+    assert inl[48] - inl[47] == pytest.approx((-7 - 247 / 255) * 1.33e-12, abs=0.05e-12)
+    assert inl[79] - inl[48] == pytest.approx((39 - 31 * 247 / 255) * 1.33e-12, abs=0.4e-12)
+
+
+def test_binary_inl_needs_both_sides_of_every_transition():
+    codes = [code for code in characterise.DTC_CODES if code != 15]
+    with pytest.raises(cm.MeasureError):
+        cm.binary_inl(codes, binary_delays([1 << bit for bit in range(8)], codes))
+    codes = characterise.DTC_CODES
+    delays = binary_delays([1 << bit for bit in range(8)], codes)
+    delays[5] = np.nan
+    with pytest.raises(cm.MeasureError):
+        cm.binary_inl(codes, delays)
+    with pytest.raises(cm.MeasureError):
+        cm.binary_inl(codes + [0], list(delays) + [670e-12])
+    with pytest.raises(cm.MeasureError):
+        cm.binary_inl(codes, delays[:-1])
+
+
 def test_threshold_of_a_staircase():
     assert cm.threshold([0.59, 0.60, 0.61, 0.62], [0, 0, 1, 1]) == pytest.approx(0.605)
     assert cm.threshold([0.62, 0.59, 0.61, 0.60], [1, 0, 1, 0]) == pytest.approx(0.605)
