@@ -213,9 +213,7 @@ def binary_inl(codes, delays, bits=8):
         raise MeasureError("the codes do not separate the bit weights from the bend")
     residual = delays * 1e12 - basis(codes) @ coefficients
     every = np.arange(full + 1)
-    fitted = (basis(every) @ coefficients + np.interp(every, codes, residual)) * 1e-12
-    step = (fitted[-1] - fitted[0]) / full
-    return step, every, fitted - (fitted[0] + step * every)
+    return inl(every, (basis(every) @ coefficients + np.interp(every, codes, residual)) * 1e-12)
 
 
 def threshold(levels, decisions):
