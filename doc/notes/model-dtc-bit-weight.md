@@ -1,12 +1,12 @@
 # DTC bit weights in the model
 
-The loop model takes the DTC's delay at every code from its characterisation at the corner. The DTC is a binary bank, so a bit of the wrong weight moves every code that sets that bit, and the codes in between the measured ones matter as much as the measured ones. We therefore measure the delay on both sides of every major transition (codes 2^k - 1 and 2^k for k = 1 to 7), at 0 and 255, and at 85, 170 and 200 for the bend. That is 19 transients, about 30 s at tt.
+The loop model takes the DTC's delay at every code from its characterisation at the corner. The DTC is a binary bank, so a bit of the wrong weight moves every code that sets that bit, and the codes in between the measured ones matter as much as the measured ones. We therefore measure the delay on both sides of every major transition (codes 2^k - 1 and 2^k for k = 1 to 7), at 0 and 255, and at 85, 170 and 200 for the bend. That is 19 transients, which took about a minute at tt on the shared machine, against half a minute for the 14 codes used before.
 
 The 19 delays are fitted with a constant, one weight per bit, and a quadratic and a cubic term in the code, which carry the smooth bow of the comparator delay and the pbias kick. The fit's residual at the measured codes is interpolated back in, so every measured code keeps its simulated delay. The result is a delay at each of the 256 codes, and the model gets the end-point step and the INL at all of them (`dtc_inl_count` is 256). The fit needs every code of the transition set and fails if one is missing or if the codes cannot separate the bit weights from the bend.
 
 ## Why linear interpolation was not enough
 
-The earlier characterisation measured 14 codes (0, 1, 2, 3, 4, 8, 16, 32, 64, 85, 128, 170, 200 and 255) and the model interpolated the INL linearly between them. For a healthy bank that is fine. For a bank whose bit 4 has 8 cells instead of 16, the true INL is a square wave of period 32 codes with a step of about 8 LSB, while the interpolation sees it only at the measured codes that happen to set bit 4 and draws straight lines in between. On a synthetic delay table with that fault (1.33 ps LSB and a 0.65 ps bow), the interpolated INL is wrong by up to 10.7 ps at unmeasured codes with either code set, and the fit is exact. tests/test_characterise.py checks this.
+The earlier characterisation measured 14 codes (0, 1, 2, 3, 4, 8, 16, 32, 64, 85, 128, 170, 200 and 255) and the model interpolated the INL linearly between them. For a healthy bank that is fine. For a bank whose bit 4 has 8 cells instead of 16, the true INL is a square wave of period 32 codes with a step of about 8 LSB, while the interpolation sees it only at the measured codes that happen to set bit 4 and draws straight lines in between. On a synthetic delay table with that fault (1.33 ps LSB and a 0.65 ps bow), the INL interpolated through either code set is wrong by up to 10.7 ps at unmeasured codes, and the fit is exact. tests/test_characterise.py checks this.
 
 ## The planted fault
 
@@ -30,7 +30,7 @@ The product figures come from `signoff sim signoff/vestigespur.toml model --corn
 | run time (minutes) | 9.5 | 7.0 | 8.8 |
 | run time with the fault, stopped at settling (minutes) | 7.3 | 7.2 | 7.9 |
 
-Before this change, with the 14 interpolated codes, the sign-off gave a spur of -50.0, -50.1 and -51.1 dBc and a jitter of 1.01, 0.84 and 0.46 ps at tt, slow and fast, so the INL at every code moves the spur by about 1 dB and the jitter not at all. The peaking at fast is the open item of the jitter-transfer row, 1.98 dB before this change.
+Before this change, with the 14 interpolated codes, the sign-off gave a spur of -50.0, -50.1 and -51.1 dBc and a jitter of 1.01, 0.84 and 0.46 ps at tt, slow and fast, so the INL at every code moves the spur by about 1 dB and the jitter by under 0.01 ps. The peaking at fast is the open item of the jitter-transfer row, 1.98 dB before this change.
 
 ## Failure met
 
