@@ -30,7 +30,7 @@ The product figures come from `signoff sim signoff/vestigespur.toml model --corn
 | run time (minutes) | 9.5 | 7.0 | 8.8 |
 | run time with the fault, stopped at settling (minutes) | 7.3 | 7.2 | 7.9 |
 
-Before this change, with the 14 interpolated codes, the sign-off gave a spur of -50.0, -50.1 and -51.1 dBc and a jitter of 1.01, 0.84 and 0.46 ps at tt, slow and fast, so the INL at every code moves the spur by about 1 dB and the jitter by under 0.01 ps. The peaking at fast is the open item of the jitter-transfer row, 1.98 dB before this change.
+Before this change, with the 14 interpolated codes, the sign-off gave a spur of -50.0, -50.1 and -51.1 dBc and a jitter of 1.01, 0.84 and 0.46 ps at tt, slow and fast, so the INL at every code moves the spur by about 1 dB and the jitter by about 0.01 ps or less. The peaking at fast is the open item of the jitter-transfer row, 1.98 dB before this change.
 
 ## Failure met
 
