@@ -12,9 +12,17 @@ The earlier characterisation measured 14 codes (0, 1, 2, 3, 4, 8, 16, 32, 64, 85
 
 tests/faults/dtc_bit4_half_weight.patch gives XC4 of circuits/dtc.sp 8 cells instead of 16, as if its line had been copied from bit 3. It is entered as a [[fault]] against the fractional spur row, right after the model bench.
 
-With the fault, the characterisation at tt gives an LSB of 1.278 ps (1.33 ps without) and a worst INL of -12.3 ps. The model then does not get as far as the spur. The bit's INL pattern makes the calibrated gain wander, and at every word but 29.5 the mean gain over the eight seeds leaves the 1% band in the last fifth of the calibration. The settling measure raises on that, so the bench exits with "the record does not settle within its last part" and prints no figure. Signoff then reports every model row as not measured, which is a crash and not a catch.
+With the fault, the model does not get as far as the spur. The bit's INL pattern makes the calibrated gain wander, and at most words the mean gain over the eight seeds leaves the 1% band in the last fifth of the calibration. The settling measure raises on that, so at tt, slow and fast alike the bench exits with "the record does not settle within its last part" and prints no figure. Signoff then reports every model row as not measured, which is a crash and not a catch.
 
-A one-off run gives an idea of what the spur row would show. The faulted DTC was characterised at tt and the other blocks were taken from the tt table in the note 'Model characterisation', and the settling measure was made to return no value instead of raising. The model then printed a fractional spur of -25.8 dBc and a jitter of 6.4 ps, both well past their limits. That run is not a product run, and the spur row is not moved by the bench as it stands.
+One-off runs show what the spur row would give. At each corner the faulted copy's netlist was characterised by `model.characterise.measure` and the model figures were computed with the settling measure made to return no value instead of raising. Those runs are not product runs, and the spur row is not moved by the bench as it stands.
+
+| figure, with the fault | tt | slow | fast |
+|---|---|---|---|
+| DTC LSB (ps) | 1.278 | 1.656 | 0.989 |
+| DTC INL, worst of 256 codes (ps) | -12.3 | -15.9 | -9.5 |
+| fractional spur (dBc) | -25.7 | -22.6 | -27.1 |
+| jitter (ps rms) | 6.47 | 8.25 | 5.09 |
+| words whose mean gain settles within 1% | 0 of 11 | 2 of 11 | 1 of 11 |
 
 ## Results
 
