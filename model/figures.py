@@ -112,14 +112,21 @@ def word_figures(params, fcw, ripple_phase=0.0, seed=1, gain=loop.GAIN_RESET):
 
 
 def settle_figure(params, fcw, seeds=SETTLE_SEEDS):
-    """Time from the LMS start until the mean gain over the seeds stays within 1% of its final value."""
+    """Time from the LMS start until the mean gain over the seeds stays within 1% of its final value.
+
+    Returns the time and whether the gain settled. A gain that still wanders by more than 1% at the end
+    gives the record's length, which is then only a lower bound; the other figures are still worth having
+    (a DTC with a wrong bit weight does this, and shows in the spur)."""
     traces = []
     for seed in range(1, seeds + 1):
         result, _ = calibrated_run(params, fcw, seed=100 + seed, noise=loop.Noise())
         traces.append(result.gain[LMS_START:CALIBRATION])
     mean = np.mean(traces, axis=0)
     times = np.arange(len(mean)) * loop.REFERENCE_PERIOD
-    return measure.settle_time(times, mean)
+    try:
+        return measure.settle_time(times, mean), True
+    except measure.NotSettled:
+        return float(len(mean) * loop.REFERENCE_PERIOD), False
 
 
 def transfer(params, kvp=None, seed=3):
@@ -148,10 +155,14 @@ def corner_figures(params, ratios=SWEEP_RATIOS, phases=RIPPLE_PHASES, report=Non
     settle = 0.0
     for ratio in ratios:
         fcw = loop.word(ratio)
-        word_settle = settle_figure(params, fcw)
+        word_settle, settled = settle_figure(params, fcw)
         settle = max(settle, word_settle)
         if report:
-            report(f"word {ratio:.6f}: LMS settling {word_settle * 1e6:.2f} us")
+            if settled:
+                report(f"word {ratio:.6f}: LMS settling {word_settle * 1e6:.2f} us")
+            else:
+                report(f"word {ratio:.6f}: the LMS gain did not stay within 1% by the end of its "
+                       f"{word_settle * 1e6:.2f} us record; the settling figure is a lower bound")
         cases = [(phase, loop.GAIN_RESET) for phase in phases]
         if ratio in PRESET_RATIOS:
             ideal = loop.ideal_gain(params, helper_word(fcw) or fcw)

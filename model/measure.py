@@ -8,6 +8,10 @@ class MeasureError(Exception):
     pass
 
 
+class NotSettled(MeasureError):
+    """A record that is still outside its band at the end."""
+
+
 def check_sequence(values, least, name="sequence"):
     """A one-dimensional finite float array of at least `least` samples, else MeasureError."""
     try:
@@ -132,7 +136,7 @@ def settle_time(times, values, tolerance=0.01, tail=0.2):
         raise MeasureError("final value of zero")
     outside = np.abs(values / final - 1) > tolerance
     if np.any(outside[-last:]):
-        raise MeasureError("the record does not settle within its last part")
+        raise NotSettled("the record does not settle within its last part")
     if not np.any(outside):
         return float(times[0])
     return float(times[np.nonzero(outside)[0][-1] + 1])

@@ -165,3 +165,12 @@ def test_residue_correlation_of_a_ripple(phase, expected):
 def test_residue_correlation_needs_fractions():
     with pytest.raises(measure.MeasureError):
         measure.residue_correlation(np.ones(100), np.linspace(0, 2, 100))
+
+
+def test_a_record_that_never_settles_is_its_own_error():
+    times = np.arange(2000) * 1e-9
+    with pytest.raises(measure.NotSettled):
+        measure.settle_time(times, 1 + 0.1 * np.sin(2 * np.pi * times / 50e-9))
+    with pytest.raises(measure.MeasureError) as raised:
+        measure.settle_time(times, np.zeros_like(times))
+    assert not isinstance(raised.value, measure.NotSettled)
