@@ -339,7 +339,7 @@ def _loop(
         new_step, new_acquire = integral_step, acquire
         if sum_valid == 1:
             in_window = 4 <= code_sum <= 251
-            new_step = (code_sum - 128) << 14 if acquire == 1 and not in_window else (code_sum - 128) * 768
+            new_step = (code_sum - 128) << (14 if acquire == 1 and not in_window else 9)
             if in_window:
                 new_acquire = 0
         new_update = sum_valid

@@ -28,11 +28,11 @@ module integral #(
 );
 
     // Two fraction bits more than the 16 below the fine LSB hold the
-    // average's quarter codes. The step is the deviation times 768, so the
-    // gain is 3/4 of 2^-6 fine LSB per code LSB and conversion, which puts the
-    // zero near 120 kHz with a 0.4 MHz fine LSB and 0.55 code LSB per ps. At
-    // 2^-6 the damping fell too far in the lowest bands, where Kvp drops
-    // faster than the fine LSB.
+    // average's quarter codes. The step is shifted up by 9, so the gain is
+    // 2^-7 fine LSB per code LSB and conversion, which puts the zero near
+    // 80 kHz with a 0.4 MHz fine LSB and 0.55 code LSB per ps. At 2^-6 the
+    // damping fell too far in the lowest bands, where Kvp drops faster than
+    // the fine LSB.
     localparam int FRACTION_BITS = 18;
     localparam int WIDTH = 8 + FRACTION_BITS;
     localparam logic [WIDTH-1:0] TOP = '1;
@@ -104,7 +104,7 @@ module integral #(
         end else begin
             if (sum_valid) begin
                 step <= (acquire && !in_window) ? (WIDTH + 2)'(deviation) <<< 14
-                                                : ((WIDTH + 2)'(deviation) <<< 9) + ((WIDTH + 2)'(deviation) <<< 8);
+                                                : (WIDTH + 2)'(deviation) <<< 9;
                 if (in_window)
                     acquire <= 1'b0;
             end

@@ -82,7 +82,7 @@ module integral_tb;
         code = 6'd32;
         convert(4);
         mean_fine(end_sum, lowest, highest);
-        check(what, direction * (end_sum - start_sum) >= 5 * 256 && direction * (end_sum - start_sum) <= 7 * 256);
+        check(what, direction * (end_sum - start_sum) >= 3 * 256 && direction * (end_sum - start_sum) <= 5 * 256);
     endtask
 
     // A few conversions at one code move the accumulator by a fraction of an LSB. The mean fine
@@ -126,19 +126,18 @@ module integral_tb;
             check("preset fraction toggles one LSB", quarter_in_range);
         end
 
-        // Each code LSB above mid-scale for one conversion enters four averages at 3 / 1024 each:
-        // 10 conversions at code 40 take 10 * 8 * 4 * 3 / 1024 = 0.9375 LSB off, leaving 99.0625,
-        // and 7 conversions at code 27 put 7 * 5 * 4 * 3 / 1024 = 0.41015625 LSB back, giving
-        // 99.47265625.
-        fractional_step(6'd40, 10, 99 * 256 + 16, "10 conversions at code 40 from 100");
-        fractional_step(6'd27, 7, 99 * 256 + 121, "7 conversions at code 27 from 99.0625");
+        // Each code LSB above mid-scale for one conversion enters four averages at 2^-7 / 4 each:
+        // 10 conversions at code 40 take 10 * 8 * 4 / 512 = 0.625 LSB off, leaving 99.375, and
+        // 7 conversions at code 27 put 7 * 5 * 4 / 512 = 0.2734375 LSB back, giving 99.6484375.
+        fractional_step(6'd40, 10, 99 * 256 + 96, "10 conversions at code 40 from 100");
+        fractional_step(6'd27, 7, 99 * 256 + 166, "7 conversions at code 27 from 99.375");
 
-        // a code 8 above mid-scale is a slow oscillator: 8 * 3 / 256 = 0.09375 LSB less capacitance a conversion
-        step_response(6'd40, -1, "high code lowers the fine code by 6 LSB in 64 conversions");
-        step_response(6'd24, 1, "low code raises the fine code by 6 LSB in 64 conversions");
+        // a code 8 above mid-scale is a slow oscillator: 8 * 2^-7 = 0.0625 LSB less capacitance a conversion
+        step_response(6'd40, -1, "high code lowers the fine code by 4 LSB in 64 conversions");
+        step_response(6'd24, 1, "low code raises the fine code by 4 LSB in 64 conversions");
 
         // The gear path left acquisition with the others. Re-armed, a saturated converter (code 0,
-        // a full deviation of 128 quarter codes) moves it 8 LSB a conversion, 21 times the normal gain,
+        // a full deviation of 128 quarter codes) moves it 8 LSB a conversion, 32 times the normal gain,
         // until the average is back inside the window.
         check("gear path out of acquisition before re-arm", !acquire_g && fine_whole_g == 8'd100);
         @(posedge ref_clk) rearm <= 1'b1;
@@ -156,14 +155,14 @@ module integral_tb;
         convert(8);
         check("fast gear ends once the average is inside the window", !acquire_g);
 
-        // the normal gear at the same saturated code: 0.375 LSB a conversion
+        // the normal gear at the same saturated code: 0.25 LSB a conversion
         gear_code = 6'd0;
         convert(4);
         first_whole = fine_whole_g;
         convert(8);
         last_whole = fine_whole_g;
         $display("     saturated code after acquisition: %0d to %0d in 8 conversions", first_whole, last_whole);
-        check("normal gear moves 3 LSB in 8 conversions at a saturated code", last_whole - first_whole == 3);
+        check("normal gear moves 2 LSB in 8 conversions at a saturated code", last_whole - first_whole == 2);
 
         // hold freezes the accumulator, load takes the presets
         hold = 1'b1;
