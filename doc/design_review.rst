@@ -45,8 +45,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - R7 peaking at the fast corner
      - ADC latency and averaging lift the peaking to 1.4 to 1.6 dB at the fast corner.
      - serious
-     - Zero at 160 kHz, 4-conversion average, pump current from a V over R reference. Kvp falls faster than the fine LSB towards the lowest bands (by 19% against 14% at fast), so the integral gain is now 3/4 of 2^-6 and the zero near 120 kHz.
-     - Pump current: cp from the bias block's V over R output. Peaking: the model bench prints model.jtf_peaking_db at each corner, the worst of the lowest, lock-band and highest Kvp with the logic's update schedule (1.34 dB at fast with the lowered gain, 1.98 dB before it, schematic). The measure is tested on second-order loops of known damping (tests/test_measure_model.py).
+     - Zero at 160 kHz, 4-conversion average, pump current from a V over R reference. Kvp falls faster than the fine LSB towards the lowest bands (by 19% against 14% at fast), so the integral gain is now 2^-7 and the zero near 80 kHz.
+     - Pump current: cp from the bias block's V over R output. Peaking: the model bench prints model.jtf_peaking_db at each corner, the worst of the lowest, lock-band and highest Kvp with the logic's update schedule (1.98 dB at fast before the gain was halved; the README gives the figures with it). The measure is tested on second-order loops of known damping (tests/test_measure_model.py).
    * - R8 settling run from the typical DTC preset
      - At the fast corner the typical preset leaves 12 ps rms at word 29.5.
      - serious

@@ -25,6 +25,8 @@ From the lock band to the bottom band, Kvp falls by 19% and the fine LSB by 14%.
 
 ## Fix
 
-We lowered the integral gain to 3/4 of 2^-6 fine LSB per code LSB and conversion, in the logic and in the model alike (the step is the average's deviation times 768 instead of 1024; the acquisition gear keeps its step of 8 LSB a conversion at a saturated code). That raises the damping by about 15% in every band and moves the integral zero from about 160 kHz to 120 kHz. A per-band gain would have kept the zero where it was, but it needs a band table that holds over process, and the single gain already leaves margin. With the model's inputs at the fast corner, the bottom band's peaking fell from 1.98 to 1.34 dB and the lock band's from 1.26 to 0.90 dB, and the jitter moved from 0.420 to 0.411 ps at 29.7 and from 0.441 to 0.426 ps at 29.000015. The model bench at the fast corner (`signoff sim signoff/vestigespur.toml model --corner fast`, commit 88e911f) gives 1.34 dB, 1.87 MHz, 0.448 ps and -51.5 dBc, with the LMS settling in 6.5 us.
+We halved the integral gain to 2^-7 fine LSB per code LSB and conversion, in the logic and in the model alike (the step is the average's deviation shifted up by 9 instead of 10; the acquisition gear keeps its step of 8 LSB a conversion at a saturated code). That raises the damping by about 40% in every band and moves the integral zero from about 160 kHz to 80 kHz. A per-band gain would have kept the zero where it was, but it needs a band table that holds over process, and the single gain leaves margin.
 
-Shown by plain ngspice runs of benches/model_vco.sp at the fast corner, built with the oscillator_control of model/characterise.py for the six runs of the table.
+We tried 3/4 of 2^-6 first. With the model's inputs at the fast corner it brought the bottom band's peaking from 1.98 to 1.34 dB, and the model bench at the fast corner (`signoff sim signoff/vestigespur.toml model --corner fast`, commit 88e911f) gave 1.34 dB, 1.87 MHz, 0.448 ps and -51.5 dBc. But the multiply by 768 put an adder into the integral path, the logic's clock tree grew, and the flow's worst setup slack, on the sample output to the converter, went from +0.027 to -0.03 ns. A plain shift adds no logic.
+
+With the same model inputs at the fast corner (a one-off run of model/figures.py with the gain as a parameter), 2^-7 gives 0.89 dB in the bottom band and 0.61 dB in the lock band, bandwidths of 1.50 and 1.95 MHz, and jitter of 0.393 ps at 29.7 and 0.413 ps at 29.000015 (0.420 and 0.441 ps at 2^-6). The corner figures of the model bench with this gain are those of the sign-off in the README.
