@@ -270,9 +270,13 @@ async def write_and_word_change(dut):
                loop.read("lock") == 0 and int(dut.lms_enable.value) == 0
                and loop.read("cal_status") == STATUS_BUSY)
     gain = loop.gain()
+
+    # The LMS runs again from the first locked cycle at a word like this one, so the gain is
+    # compared in the cycle in which it is re-enabled; eight cycles later it may have stepped.
+    restarted = await loop.wait_for(lambda: int(dut.lms_enable.value) == 1, SEARCH_LIMIT, every=1)
+    loop.check("keeps the calibrated gain", restarted and loop.gain() == gain)
     locked = await loop.wait_lock(SEARCH_LIMIT)
     loop.check("relocks after the search", locked)
-    loop.check("keeps the calibrated gain", loop.gain() == gain)
     mean = await loop.mean_fine()
     loop.check(f"moves to band {nearest}", loop.read("coarse") == nearest and nearest != coarse)
     loop.check(f"fine code in its middle 70% (mean {mean:.1f})", FINE_LOW <= mean <= FINE_HIGH)

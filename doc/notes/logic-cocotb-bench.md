@@ -54,3 +54,7 @@ signoff sim signoff/vestigespur.toml logic --corner tt -j 1 --out build/work/coc
 Of the planted bugs in tests/faults, the LMS sign flip, the reversed search direction, the narrow lock window, the range check that rejects 29.000 and the LMS pairing offset each raise the count above 11. The acquisition gear at 1x and the missing dither do not, because the loop still locks inside the wait bounds and the checks do not judge noise. The integral bench covers both.
 
 The bench prints `failures = 11` at present. Every miss is the one described in the note 'Logic: the return from a helper word reads calibrated before the loop relocks'. The calibrated gains lie within 0.5% of the expected gain in all fourteen LMS cases and after the relock.
+
+## A race in the word-change case
+
+With the integral gain halved to 2^-7, the case 'register write and word change across bands while locked' failed its check that the relock keeps the calibrated gain (gain 168.86 against the one frozen at the strobe). The check read the gain when the lock output was first seen, and waits poll every eight cycles. At 29.3 the LMS runs again from the first cycle in which the detector is locked, and the lock output follows that by about eight cycles (2677.367 us against 2677.421 us in the passing run), so the LMS could already have taken a step. The case now compares the gain in the cycle in which the LMS is re-enabled, which is what the relock must keep, and it passes (`SIGNOFF_DIR=build/work/logicfix4 bash tests/logic_bench.sh`, failures = 0).
