@@ -51,7 +51,7 @@ The ripple deck runs the tank at the lock codes with vp on its own RC, the pump 
 
 ### DTC
 
-The delay from the divider cell's rising edge to the DTC output's rising edge is measured at codes 0, 1, 2, 3, 4, 8, 16, 32, 64, 85, 128, 170, 200 and 255. The LSB is the end-point step, and the INL at each code is its deviation from the end-point line. For the jitter, a second deck holds the ramp with a source, finds the level where the output turns (a 2 mV sweep, then a 10 uV sweep) and runs .noise there at code 255. The output noise from 10 kHz to 100 GHz over the low-frequency gain is the noise at the trip point, and the jitter is that over the smaller ramp slope at the trip point of codes 0 and 255.
+The delay from the divider cell's rising edge to the DTC output's rising edge is measured at codes 0, 255, 85, 170 and 200 and on both sides of every major transition (1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127 and 128). The delays are fitted with a weight per bit and a quadratic and cubic bend, the residual at the measured codes is put back, and the LSB and the INL at all 256 codes go to the model (see the note 'DTC bit weights in the model'). For the jitter, a second deck holds the ramp with a source, finds the level where the output turns (a 2 mV sweep, then a 10 uV sweep) and runs .noise there at code 255. The output noise from 10 kHz to 100 GHz over the low-frequency gain is the noise at the trip point, and the jitter is that over the smaller ramp slope at the trip point of codes 0 and 255.
 
 ## Running it
 
@@ -85,7 +85,7 @@ All figures are from the schematic, one run of `signoff sim signoff/vestigespur.
 | buffer jitter, estimate (fs) | 81.03 | 114.3 | 60.95 |
 | detector jitter, estimate (fs) | 364.3 | 574.8 | 228.2 |
 | DTC LSB (ps) | 1.33 | 1.721 | 1.029 |
-| DTC INL, worst of 14 codes (ps) | -0.6903 | -0.5767 | -0.158 |
+| DTC INL, worst of 14 codes before the bit fit (ps) | -0.6903 | -0.5767 | -0.158 |
 | DTC jitter, estimate (ps) | 0.405 | 0.5317 | 0.311 |
 | converter LSB (mV) | 0.9577 | 0.9758 | 0.9758 |
 | converter offset (mV) | -1.641 | -1.735 | -1.922 |
