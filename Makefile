@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all logic test pytest signoff lock clean
+.PHONY: all logic va test pytest signoff lock clean
 
 all: logic
 
@@ -14,6 +14,13 @@ logic: $(if $(RTL),build/logic/cosim_top.vvp)
 build/logic/cosim_top.vvp: $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s cosim_top $(RTL)
+
+# the settling run's tuning law; the loop bench compiles its own copy into its run folder
+va: build/va/vco_tune.osdi
+
+build/va/vco_tune.osdi: va/vco_tune.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 test: all pytest signoff
 
