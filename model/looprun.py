@@ -1,6 +1,7 @@
 """Settling run at the corner: fitted oscillator and behavioural divider, the other blocks on transistors."""
 
 import argparse
+import json
 import math
 import os
 import re
@@ -239,6 +240,8 @@ def main(argv=None):
     params, centre = characterised(setup)
     fit = Fit(centre, params["coarse_step"], params["fine_lsb"], params["kvp"])
     fit_errors = check_fit(setup, fit)
+    with open(os.path.join(folder, "loop_params.json"), "w") as handle:
+        json.dump({**params, "fit": fit._asdict(), "fit_errors": fit_errors}, handle, indent=1)
 
     # presets: the fitted oscillator on the word at vp's rest level, and the DTC gain of this corner
     target = FCW / 2**16 * REFERENCE

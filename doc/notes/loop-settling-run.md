@@ -1,0 +1,43 @@
+# Settling run with a fitted oscillator
+
+The whole transistor loop runs at 5 to 8 CPU seconds a simulated ns, so a 2 us settling run on transistors would take hours. The loop bench (model/looprun.py, benches/loop.sp) keeps the reference buffer, detector, pump, proportional RC, DTC, converter and bias on transistors, with the logic in d_cosim, and replaces only the oscillator and the multi-modulus divider. The oscillator's varactors stay on vp as its load, and every bias output that fed a replaced block ends in a diode.
+
+The bench first measures the blocks at the corner with the model bench's own functions (model/characterise.py), so the fit and the model's inputs come from the same runs and nothing is cached. The oscillator's tuning law is linear about the lock band:
+
+f = f_lock - coarse_step (coarse - 21) - fine_lsb (fine - 144) + kvp (vp - 0.6)
+
+Here f_lock is the tank frequency at coarse 21, fine 144 and vp = 0.6 V, and the three slopes are the model's kvp, fine_lsb and coarse_step. va/vco_tune.va computes f from the bank bits and vp and drives it, in GHz, into the control input of an XSPICE d_osc. The d_osc integrates the phase and places each edge exactly, and the behavioural divider (benches/behav/loop_divider.sv) counts those edges in the same Icarus process as the logic. It reads p 14 input periods into each division cycle and launches div 0.8 ns after the terminal count, as the transistor divider does. The fine code's dither and vp both reach the law, so the integral and proportional paths both act.
+
+## Run
+
+The presets put the fitted oscillator on the word (fcw 29.7) at vp's rest level, and the DTC gain is preset from this corner's DTC LSB, as `loop.ideal_gain` computes it. A short pre-run with the detector held gives the feedback edge, and the reference is then placed so that the first comparison sees the feedback edge about 30 ps late. At 0.5 us the reference is delayed by 30 ps and the oscillator's free-running frequency rises by 1 MHz, both at the same reference edge. The run lasts 2.5 us, so the integral path's slow pole (about 0.9 us) has settled over the last 32 cycles.
+
+The model (`loop.phase_error_response`, noise off) starts from the same codes, gain and first error, with the same steps at the same cycle. Its ripple on the converter is set to zero, because the fitted oscillator has no tank.
+
+| figure | meaning |
+|---|---|
+| loop.slips | index jumps between paired reference and feedback edges after the release |
+| loop.residual_ps | rms of the error about its mean over the last 32 reference cycles |
+| loop.model_error_pct | rms of (transistor minus model) per-cycle error over the run, over the rms of the transistor error |
+| loop.fit_error_mhz | worst difference between the law and the tank at three check points |
+| loop.logic_late_inputs | d_cosim time-reversal messages (see below) |
+
+## Choice of oscillator
+
+Two stand-ins were timed on 50 ns of the loop deck at tt from the same start (build/work/loop, plain ngspice):
+
+| stand-in | step ceiling | CPU s a simulated ns | divider period error |
+|---|---|---|---|
+| Verilog-A phase integrator, sine into an adc_bridge | 50 ps | 0.33 | up to 0.19 oscillator periods |
+| Verilog-A phase integrator, sine into an adc_bridge | 5 ps | 1.45 | 0.011 periods |
+| Verilog-A tuning law into d_osc | 50 ps | 0.24 | 0.002 periods |
+
+With the integrator, the edge is only found where a time point falls, so its accuracy needs tank-rate steps. The d_osc computes its next edge from the phase, so the step is free to follow the transistor blocks.
+
+## Time step
+
+The step ceiling is set by the DTC, not the oscillator. On 80 ns pre-runs at tt, the spread of the feedback period during hold (which should be constant) was 5.6 ps rms with a 50 ps ceiling and `xtrtol=7`, 2.2 ps at 20 ps, and about 1 ps at 10 ps, which took three times as long. With `xtrtol=2` and a 50 ps ceiling it was 0.9 ps at 1.5 times the CPU time of the first, so the deck uses that.
+
+## d_cosim time reversal
+
+When the solver throws away a step in which a bridge input to the logic changed, Icarus has already advanced, and d_cosim prints "time reversal ... in Icarus Shim VPI". The input then reaches the logic up to one rejected step late. The lock deck, with its fixed 4 ps ceiling, does not show it, and this deck does a few times in each 80 ns. The logic's inputs (ref, fb, cmp, rst) carry no analog timing, and the divider is clocked by d_osc, whose edges are never revoked. A divider edge lost to this would show as a slip, so the bench counts these messages and prints the count instead of failing the run. Every other error line still fails it.
