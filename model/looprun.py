@@ -241,7 +241,7 @@ def main(argv=None):
     fit = Fit(centre, params["coarse_step"], params["fine_lsb"], params["kvp"])
     fit_errors = check_fit(setup, fit)
     with open(os.path.join(folder, "loop_params.json"), "w") as handle:
-        json.dump({**params, "fit": fit._asdict(), "fit_errors": fit_errors}, handle, indent=1)
+        json.dump({**params, "fit": fit._asdict(), "fit_errors": fit_errors}, handle, indent=1, default=float)
 
     # presets: the fitted oscillator on the word at vp's rest level, and the DTC gain of this corner
     target = FCW / 2**16 * REFERENCE
