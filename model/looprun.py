@@ -124,8 +124,8 @@ def run_failures(output):
     """Failure lines of an ngspice log, and the count of d_cosim's time-reversal messages.
 
     Each such message is an input that reached the logic up to one rejected step late, after the solver
-    threw the step away. The logic's inputs carry no analog timing, and a divider edge lost that way
-    would show as a slip, so they are counted, not failed."""
+    threw the step away. Every run of this deck has some, so they are counted and printed rather than
+    failed; whether one can move a divider edge is still open."""
     reversals, failures = 0, []
     for line in output.splitlines():
         if REVERSAL.match(line):

@@ -40,7 +40,7 @@ The step ceiling is set by the DTC, not the oscillator. On 80 ns pre-runs at tt,
 
 ## d_cosim time reversal
 
-When the solver throws away a step in which a bridge input to the logic changed, Icarus has already advanced, and d_cosim prints "time reversal ... in Icarus Shim VPI". The input then reaches the logic up to one rejected step late. The lock deck, with its fixed 4 ps ceiling, does not show it, and this deck does a few times in each 80 ns. The logic's inputs (ref, fb, cmp, rst) carry no analog timing, and the divider is clocked by d_osc, whose edges are never revoked. A divider edge lost to this would show as a slip, so the bench counts these messages and prints the count instead of failing the run. Every other error line still fails it.
+When the solver throws away a step in which an input to the logic changed, Icarus has already advanced, and d_cosim prints "time reversal ... in Icarus Shim VPI". The input then reaches the logic up to one rejected step late. The lock deck, with its fixed 4 ps ceiling, does not show it. This deck does, a few times in each 80 ns pre-run, 5 times in the 2.5 us run at tt and 487 times at slow, mostly once in a reference cycle at a fixed phase. The bench counts these messages and prints the count (loop.logic_late_inputs) instead of failing the run, and every other error line still fails it. Whether such a message can move a divider edge is not settled (see the open items below).
 
 ## Results
 
@@ -51,15 +51,20 @@ From `signoff sim signoff/vestigespur.toml loop --corner CORNER -j 1`, schematic
 | coarse, fine preset | 21, 215.59 | 21, 126.63 | |
 | DTC gain register | 10804 | 8345 | |
 | worst fit error at the check points, MHz | 1.74 | 2.10 | |
-| first error after the release, ps | 44.0 | | |
-| slips | 0 | | |
-| residual over the last 32 cycles, ps rms | 2.50 | | |
-| mean error over the last 32 cycles, ps | -4.32 | | |
-| model against transistors, % | 44.1 | | |
-| CPU minutes of the 2.5 us run | 20.0 | | |
+| first error after the release, ps | 44.0 | 41.9 | |
+| slips | 0 | 0 | |
+| residual over the last 32 cycles, ps rms | 2.50 | 2.95 | |
+| mean error over the last 32 cycles, ps | -4.32 | -0.06 | |
+| model against transistors, % | 44.1 | 93.2 | |
+| d_cosim time reversals | 5 | 487 | |
+| CPU minutes of the 2.5 us run | 20.0 | 20.0 | |
 
 The fit check compares the law with the tank (benches/model_vco.sp) at coarse 21, fine 100, vp 0.6 V; coarse 20, fine 180, vp 0.5 V; and coarse 22, fine 110, vp 0.7 V. At tt the law was 1.74 MHz low, 1.73 MHz high and 1.73 MHz low there, about 4.6 fine LSB or 0.04%, from the bank's own curvature away from fine 144. The fitted oscillator does not need to match the tank closely, since its presets come from the law itself, but the model's slopes are the same as the law's.
 
 ## Open: model agreement
 
 At tt the transistor run and the model agree on the shape of the settling (the first 20 cycles within about 5 ps, and the step response from -38 ps within a few ps), but the transistor loop settles to a mean of -5.0 ps over its last 100 cycles and the model to +1.2 ps. That offset is 6.3 ps of the 7.9 ps rms difference, and the transistor run's cycle-to-cycle spread (2.5 ps rms against the model's 0.5) makes most of the rest. The static error of the model follows the converter's offset at about -1.4 ps a mV (model runs with the tt inputs, outside the bench), so the offset would take the converter about 4 mV off the figure that the converter bench measures (-1.1 mV). Where that difference arises in the loop is not traced yet. The next step is to probe the converter's codes and vp at the sampling instant in the settled run and compare them with the model's.
+
+## Open: one-period jumps at slow
+
+At slow the transistor run's error jumped by +228 ps between the 6th and 7th reference cycles after the release, and by +213 ps between the 16th and 17th, each close to one oscillator period (224 ps). The loop pulled both back within about 50 cycles with no slip, and the last 32 cycles are clean (2.95 ps rms), but the jumps make most of the 93% model difference there. A jump of one period means the divider counted one input period too many or missed a d_osc edge. The time reversals are the first suspect, since slow has about a hundred times as many as tt, although none fell within those two cycles. The next step is a run at slow with the divider's count and modulus written out, and one with a 20 ps step ceiling, which gave no reversal in the 80 ns pre-run at tt.
