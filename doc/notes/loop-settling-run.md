@@ -24,7 +24,7 @@ The model (`loop.phase_error_response`, noise off) starts from the same codes, g
 
 ## Choice of oscillator
 
-Two stand-ins were timed on 50 ns of the loop deck at tt from the same start (build/work/loop, plain ngspice):
+Two stand-ins were timed on 50 ns of the loop deck at tt from the same start, in scratch variants of benches/loop.sp run with plain ngspice (the integrator's module is not kept):
 
 | stand-in | step ceiling | CPU s a simulated ns | divider period error |
 |---|---|---|---|
@@ -36,7 +36,7 @@ With the integrator, the edge is only found where a time point falls, so its acc
 
 ## Time step
 
-The step ceiling is set by the DTC, not the oscillator. On 80 ns pre-runs at tt, the spread of the feedback period during hold (which should be constant) was 5.6 ps rms with a 50 ps ceiling and `xtrtol=7`, 2.2 ps at 20 ps, and about 1 ps at 10 ps, which took three times as long. With `xtrtol=2` and a 50 ps ceiling it was 0.9 ps at 1.5 times the CPU time of the first, so the deck uses that.
+The step ceiling is set by the DTC, not the oscillator. On copies of the 80 ns pre-run deck at tt, with only the options changed, the spread of the feedback period during hold (which should be constant) was 5.6 ps rms with a 50 ps ceiling and `xtrtol=7`, 2.2 ps at 20 ps, and about 1 ps at 10 ps, which took three times as long. With `xtrtol=2` and a 50 ps ceiling it was 0.9 ps at 1.5 times the CPU time of the first, so the deck uses that.
 
 ## d_cosim time reversal
 
