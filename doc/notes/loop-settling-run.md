@@ -48,22 +48,23 @@ From `signoff sim signoff/vestigespur.toml loop --corner CORNER -j 1`, schematic
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| coarse, fine preset | 21, 215.59 | 21, 126.63 | |
-| DTC gain register | 10804 | 8345 | |
-| worst fit error at the check points, MHz | 1.74 | 2.10 | |
-| first error after the release, ps | 44.0 | 41.9 | |
-| slips | 0 | 0 | |
-| residual over the last 32 cycles, ps rms | 2.50 | 2.95 | |
-| mean error over the last 32 cycles, ps | -4.32 | -0.06 | |
-| model against transistors, % | 44.1 | 93.2 | |
-| d_cosim time reversals | 5 | 487 | |
-| CPU minutes of the 2.5 us run | 20.0 | 20.0 | |
+| coarse, fine preset | 21, 215.59 | 21, 126.63 | 21, 231.63 |
+| DTC gain register | 10804 | 8345 | 13955 |
+| worst fit error at the check points, MHz | 1.74 | 2.10 | 1.24 |
+| first error after the release, ps | 44.0 | 41.9 | 45.7 |
+| slips | 0 | 0 | 0 |
+| residual over the last 32 cycles, ps rms | 2.50 | 2.95 | 1.68 |
+| mean error over the last 32 cycles, ps | -4.32 | -0.06 | -13.8 |
+| model against transistors, % | 44.1 | 93.2 | 66.0 |
+| d_cosim time reversals | 5 | 487 | 470 |
+| CPU minutes of the 2.5 us run | 20.0 | 20.0 | 25.5 |
+| bench minutes, with the characterisation | 28.5 | 27.6 | 35.4 |
 
 The fit check compares the law with the tank (benches/model_vco.sp) at coarse 21, fine 100, vp 0.6 V; coarse 20, fine 180, vp 0.5 V; and coarse 22, fine 110, vp 0.7 V. At tt the law was 1.74 MHz low, 1.73 MHz high and 1.73 MHz low there, about 4.6 fine LSB or 0.04%, from the bank's own curvature away from fine 144. The fitted oscillator does not need to match the tank closely, since its presets come from the law itself, but the model's slopes are the same as the law's.
 
 ## Open: model agreement
 
-At tt the transistor run and the model agree on the shape of the settling (the first 20 cycles within about 5 ps, and the step response from -38 ps within a few ps), but the transistor loop settles to a mean of -5.0 ps over its last 100 cycles and the model to +1.2 ps. That offset is 6.3 ps of the 7.9 ps rms difference, and the transistor run's cycle-to-cycle spread (2.5 ps rms against the model's 0.5) makes most of the rest. The static error of the model follows the converter's offset at about -1.4 ps a mV (model runs with the tt inputs, outside the bench), so the offset would take the converter about 4 mV off the figure that the converter bench measures (-1.1 mV). Where that difference arises in the loop is not traced yet. The next step is to probe the converter's codes and vp at the sampling instant in the settled run and compare them with the model's.
+At tt the transistor run and the model agree on the shape of the settling (the first 20 cycles within about 5 ps, and the step response from -38 ps within a few ps), but the transistor loop settles to a mean of -5.0 ps over its last 100 cycles and the model to +1.2 ps. That offset is 6.3 ps of the 7.9 ps rms difference, and the transistor run's cycle-to-cycle spread (2.5 ps rms against the model's 0.5) makes most of the rest. The static error of the model follows the converter's offset at about -1.4 ps a mV (model runs with the tt inputs, outside the bench), so the offset would take the converter about 4 mV off the figure that the converter bench measures (-1.1 mV). Where that difference arises in the loop is not traced yet. At fast the same happens with a larger offset (-13.3 ps against the model's +2.7 ps over the last 100 cycles, a mean difference of 16.6 ps). In the settled tt run, vp at the converter's sampling instant averages 0.6000 V, while the model's converter centres at 0.6018 V (v_ref less the measured offset), which accounts for about 2.5 ps of the tt offset. The next step is to probe the converter's codes and vp at the sampling instant in the settled run and compare them with the model's.
 
 ## Open: one-period jumps at slow
 
