@@ -43,7 +43,7 @@ Every transistor figure below is from the schematic with estimated wire loads; n
 | ADC code error, LSB | at most 1 (project) | 1 | 1 | 1 | schematic, adc bench |
 | quadrature error, worst of 12 mismatch samples, deg | at most 3 | 3.90 | 4.29 | 2.81 | schematic, quad bench, scored on adjacent spacing (not met at tt and slow) |
 | divide-by-2 highest input frequency, GHz | at least 6.0 (project) | 8.0 or more | 8.0 or more | 8.0 or more | schematic, quad bench |
-| divider count at 29, 30 and 31 | 1 (project) | 1 | 1 | 1 | schematic, mmd bench |
+| divider count at 29, 30 and 31, 0.3 and 0.75 V a side | 1 (project) | 1 | 1 | 1 | schematic, mmd bench |
 | bias start-up, free ramp and held core at the corner, -40 and 125 C | 1 (project) | 1 | 1 | 1 | schematic, bias bench |
 | integrated jitter 10 kHz to 75 MHz, worst word, ps rms | at most 2.0 | 1.01 | 0.84 | 0.46 | model, estimated |
 | fractional spur after LMS convergence, worst word, dBc | at most -40 | -50.0 | -50.1 | -51.1 | model |
@@ -53,6 +53,9 @@ Every transistor figure below is from the schematic with estimated wire loads; n
 | slips after the first ten cycles, transistor loop | at most 0 | 0 | | | schematic, lock bench (`signoff sim`, commit 736a6cf) |
 | residual phase error over the last 32 cycles, ps rms | at most 10 | 2.70 | | | schematic, lock bench (`signoff sim`, commit 736a6cf) |
 | supply power of the whole transistor loop, mW | at most 50 | 16.2 | | | schematic, lock bench (`signoff sim`, commit 736a6cf) |
+| slips in the settling run | at most 0 | 0 | 0 | 0 | schematic with a fitted oscillator, loop bench |
+| residual phase error of the settling run over the last 32 cycles, ps rms | at most 10 | 2.50 | 2.95 | 1.68 | schematic with a fitted oscillator, loop bench |
+| model against the settling run, rms per-cycle difference, % | at most 20 | 44.1 | 93.2 | 66.0 | model and loop bench (not met) |
 | ten-cycle divider count error, cycles | at most 0 | 0 | 0 | 0 | schematic, cycles bench |
 | ten-cycle correction of the right sign | 1 | 1 | 1 | 1 | schematic, cycles bench |
 | loop logic outputs unknown after reset | at most 0 | 0 | | | RTL in Icarus, logic bench |
@@ -73,13 +76,15 @@ The run of commit 736a6cf (`signoff sim signoff/vestigespur.toml lock --corner t
 
 The ten-cycle bench (`cycles`, model/cyclesrun.py) does the same at every corner and then runs the loop twice for ten reference cycles after the release, once started 30 ps late and once 30 ps early. It prints the divider count against the reference and whether the two runs draw together.
 
+The settling run (bench `loop`, model/looprun.py) covers the loop at every corner, since the whole transistor loop takes 5 to 8 CPU seconds a simulated ns. The reference buffer, detector, pump, proportional RC, DTC, converter, bias and the logic in d_cosim stay as they are, and the real varactors stay on vp as its load. The tank and the dividers are replaced: a Verilog-A tuning law (va/vco_tune.va), fitted at the corner from the script's own tank runs, drives the XSPICE controlled oscillator d_osc, and a behavioural divider timed like the transistor one (benches/behav/loop_divider.sv) runs in the same Icarus process as the logic. The fit is checked against the transistor tank at three points (within 2.1 MHz). The run starts about 30 ps late from preset codes and the DTC gain of the corner's own DTC run (R8), takes a 30 ps phase step and a 1 MHz frequency step at 0.5 us, and stops at 2.5 us, and the model is started the same way. No cycle slipped at any corner and the residual is within 3 ps rms, but the model does not yet agree with the transistors: the transistor run settles 6 to 17 ps from the model's static error, and at the slow corner it jumped by one oscillator period twice after the release (note 'Settling run with a fitted oscillator').
+
 ### The logic
 
 The logic (rtl/) holds the modulator, the DTC gain, the converter's SAR control, the integral path with its gear, hold and load, the LMS with its LFSR spacing, enable, load and sticky failure, the start-up sequencer (band search by frequency count over 4096-cycle windows, loop closing, helper-word calibration near integer words, relock), lock and loss-of-lock detection with the fine-end check and the reference watchdog, and the register block with the range-checked frequency word. Its self-checking Icarus benches (tests/logic, tests/lms, tests/integral, run by pytest) each come with planted bugs in tests/faults that make them fail. The d_cosim wrapper (rtl/cosim_top.sv) starts the loop from preset codes with no band search, for the transistor runs. The cocotb bench (tests/cocotb, run by tests/logic_bench.sh as the sign-off's logic bench) closes the logic around an event-driven plant with the model's plan values (model/plant.py) and runs 26 cases from reset: cold starts with band search, the LMS from plus and minus 20% at seven fractions, a calibration that cannot succeed, words out of range, reference loss, reset mid-run, a word change across bands while locked and a relock that keeps its calibration. It found one fault in the sequencer (the return from a helper word read a stale lock), which is fixed, and now reports no failed check. The faults that only add noise (a lost dither, a wrong gear) are left to the integral bench, since this bench does not judge noise.
 
 ### The model
 
-model/loop.py is a reference-rate phase-domain model of the whole loop. The converter, the integral path and the LMS use the logic's integer arithmetic and match the RTL cycle by cycle (tests/test_model_rtl.py). Its inputs are measured at the corner by model/characterise.py from short simulations of the blocks (about 5 minutes a corner), and model/bench.py sweeps eleven words, the near-integer ones included, for the jitter, fractional spur, peaking, bandwidth and LMS settling. doc/phase_noise_by_source.png shows the output phase noise by source, drawn by `python3 -m model.noise_plot` from the model with the plan's values of tests/cases/model_params_plan.json (model, estimated, not a corner).
+model/loop.py is a reference-rate phase-domain model of the whole loop. The converter, the integral path and the LMS use the logic's integer arithmetic and match the RTL cycle by cycle (tests/test_model_rtl.py). Its inputs are measured at the corner by model/characterise.py from short simulations of the blocks (about 5 minutes a corner), and model/bench.py sweeps eleven words, the near-integer ones included, for the jitter, fractional spur, peaking, bandwidth and LMS settling. The DTC is measured on both sides of every major transition and fitted with a weight per bit, so the model sees a bit of the wrong weight at every code; a DTC bit at half its weight (tests/faults/dtc_bit4_half_weight.patch) is a [[fault]] of the sign-off that the model bench catches on its fractional spur (-25.6 dBc at tt against -40, `signoff sim` on a patched copy of commit 88e911f). The integral gain is 2^-7 fine LSB per code LSB and conversion, which keeps the jitter-transfer peaking within 1.5 dB in the lowest band at the fast corner (note 'Jitter-transfer peaking at low Kvp'). doc/phase_noise_by_source.png shows the output phase noise by source, drawn by `python3 -m model.noise_plot` from the model with the plan's values of tests/cases/model_params_plan.json (model, estimated, not a corner).
 
 ## Running
 
