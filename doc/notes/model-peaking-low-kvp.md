@@ -30,3 +30,7 @@ We halved the integral gain to 2^-7 fine LSB per code LSB and conversion, in the
 We tried 3/4 of 2^-6 first. With the model's inputs at the fast corner it brought the bottom band's peaking from 1.98 to 1.34 dB, and the model bench at the fast corner (`signoff sim signoff/vestigespur.toml model --corner fast`, commit 88e911f) gave 1.34 dB, 1.87 MHz, 0.448 ps and -51.5 dBc. But the multiply by 768 put an adder into the integral path, the logic's clock tree grew, and the flow's worst setup slack, on the sample output to the converter, went from +0.027 to -0.03 ns. A plain shift adds no logic.
 
 With the same model inputs at the fast corner (a one-off run of model/figures.py with the gain as a parameter), 2^-7 gives 0.89 dB in the bottom band and 0.61 dB in the lock band, bandwidths of 1.50 and 1.95 MHz, and jitter of 0.393 ps at 29.7 and 0.413 ps at 29.000015 (0.420 and 0.441 ps at 2^-6). The corner figures of the model bench with this gain are those of the sign-off in the README.
+
+## What the lower gain costs
+
+The Icarus sequencer bench then missed one check. At 30.467, after a 5% step of the DTC's true gain, the status read calibrated after its 512 conversions in lock with the gain at 154.28 against 160, and the gain was within 1% only about 40,000 cycles later (the same bench with four more waits of 5,000 cycles after the status, in a scratch copy). The cocotb bench's LMS cases, with the plant of the model, land within 0.5% when the status first reads calibrated, and the model bench's LMS settles within 10 us. The check stays in the bench as a listed miss (tests/test_logic_units.py), and the calibrated status still counts conversions rather than watching the gain settle.
