@@ -15,7 +15,8 @@ rm -rf "$work"
 mkdir -p "$work"
 cd "$work"
 
-if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
+# below the lock bench, which has the tightest time-out of the sign-off
+if ! nice -n 10 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
         WORK_HOME="$work" NUM_CORES=2 >"$log" 2>&1; then
   echo "flow failed, see $log" >&2
   exit 1

@@ -35,6 +35,9 @@ def file_parameters(path):
 
 
 def main(argv=None):
+    # The lock bench has the tightest time-out of the sign-off, so this bench and its simulations
+    # run at a lower priority and leave it the cores it needs.
+    os.nice(10)
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--params", help="read the model's inputs from this JSON file instead of characterising the corner")
     args = parser.parse_args(argv)

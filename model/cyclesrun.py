@@ -14,6 +14,9 @@ CYCLES = 10
 
 
 def main(argv=None):
+    # The lock bench has the tightest time-out of the sign-off, so this bench and its simulations
+    # run at a lower priority and leave it the cores it needs.
+    os.nice(10)
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--body", default=str(ROOT / "benches/lock.sp"))
     parser.add_argument("--error", type=float, default=30e-12, help="phase offset of each start, s")

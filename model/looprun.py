@@ -221,6 +221,9 @@ def prerun_edges(path, vdd):
 
 
 def main(argv=None):
+    # The lock bench has the tightest time-out of the sign-off, so this bench and its simulations
+    # run at a lower priority and leave it the cores it needs.
+    os.nice(10)
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--stop", type=float, default=STOP)
     parser.add_argument("--minutes", type=float, default=40, help="for the whole bench")
