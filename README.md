@@ -35,36 +35,36 @@ Every transistor figure below is from the schematic with estimated wire loads; n
 | worst thin-oxide gate voltage on the tank once regulated, V | at most 1.65 (project) | 1.40 | 1.32 | 1.47 | schematic, vco bench |
 | oscillator drift -40 to 125 C at fixed codes, fine LSB | at most 86 (project) | 18.1 | | | schematic, vco_drift bench |
 | DTC range, ps | at least 230 | 339.1 | 439.0 | 262.5 | schematic, dtc bench (first-cut DTC) |
-| reference spur, dBc | at most -40 | -68.1 | -61.5 | -64.0 | schematic, pfdcp bench |
+| reference spur, dBc | at most -40 | -71.5 | -62.7 | -65.4 | schematic, pfdcp bench |
 | oscillator ripple at the converter's sample over its timing slope, ps | at most 0.45 (project) | 0.079 | 0.040 | 0.209 | schematic, pfdcp bench |
 | pump mismatch over vp 0.3 to 0.9 V, % | at most 3 (project) | 0.47 | 2.20 | 0.34 | schematic, pfdcp bench |
-| vp against vdd/2 with the detector held, mV | within 10 (project) | 0.02 | 0.06 | -0.03 | schematic, pfdcp bench |
+| vp against vdd/2 with the detector held, mV | within 10 (project) | 0.03 | 0.09 | -0.13 | schematic, pfdcp bench |
 | comparator offset, worst of 12 mismatch samples, mV | within 8 (project) | 3.5 | 4.0 | 3.5 | schematic, adc_comparator bench |
 | ADC code error, LSB | at most 1 (project) | 1 | 1 | 1 | schematic, adc bench |
 | quadrature error, worst of 12 mismatch samples, deg | at most 3 | 3.90 | 4.29 | 2.81 | schematic, quad bench, scored on adjacent spacing (not met at tt and slow) |
 | divide-by-2 highest input frequency, GHz | at least 6.0 (project) | 8.0 or more | 8.0 or more | 8.0 or more | schematic, quad bench |
 | divider count at 29, 30 and 31, 0.3 and 0.75 V a side | 1 (project) | 1 | 1 | 1 | schematic, mmd bench |
 | bias start-up, free ramp and held core at the corner, -40 and 125 C | 1 (project) | 1 | 1 | 1 | schematic, bias bench |
-| integrated jitter 10 kHz to 75 MHz, worst word, ps rms | at most 2.0 | 1.01 | 0.84 | 0.46 | model, estimated |
-| fractional spur after LMS convergence, worst word, dBc | at most -40 | -50.0 | -50.1 | -51.1 | model |
-| jitter-transfer peaking, worst of three Kvp, dB | at most 1.5 | 1.17 | 0.78 | 1.98 | model (not met at fast) |
-| loop bandwidth, MHz | recorded | 2.11 | 2.35 | 1.78 | model |
-| LMS settling from the preset, us | recorded | 1.18 | 6.45 | 6.56 | model |
-| slips after the first ten cycles, transistor loop | at most 0 | 0 | | | schematic, lock bench (`signoff sim`, commit 736a6cf) |
-| residual phase error over the last 32 cycles, ps rms | at most 10 | 2.70 | | | schematic, lock bench (`signoff sim`, commit 736a6cf) |
-| supply power of the whole transistor loop, mW | at most 50 | 16.2 | | | schematic, lock bench (`signoff sim`, commit 736a6cf) |
+| integrated jitter 10 kHz to 75 MHz, worst word, ps rms | at most 2.0 | 1.04 | 0.84 | 0.43 | model, estimated |
+| fractional spur after LMS convergence, worst word, dBc | at most -40 | -48.7 | -49.1 | -53.3 | model |
+| jitter-transfer peaking, worst of three Kvp, dB | at most 1.5 | 0.57 | 0.41 | 0.89 | model |
+| loop bandwidth, MHz | recorded | 2.24 | 2.45 | 1.96 | model |
+| LMS settling from the preset, us | recorded | 1.18 | 6.73 | 7.07 | model |
+| slips after the first ten cycles, transistor loop | at most 0 | 0 | | | schematic, lock bench |
+| residual phase error over the last 32 cycles, ps rms | at most 10 | 2.64 | | | schematic, lock bench |
+| supply power of the whole transistor loop, mW | at most 50 | 16.2 | | | schematic, lock bench |
 | slips in the settling run | at most 0 | 0 | 0 | 0 | schematic with a fitted oscillator, loop bench |
-| residual phase error of the settling run over the last 32 cycles, ps rms | at most 10 | 2.50 | 2.95 | 1.68 | schematic with a fitted oscillator, loop bench |
-| model against the settling run, rms per-cycle difference, % | at most 20 | 44.1 | 93.2 | 66.0 | model and loop bench (not met) |
+| residual phase error of the settling run over the last 32 cycles, ps rms | at most 10 | 3.75 | 2.82 | 2.45 | schematic with a fitted oscillator, loop bench |
+| model against the settling run, rms per-cycle difference, % | at most 20 | 46.2 | 31.7 | 63.5 | model and loop bench (not met) |
 | ten-cycle divider count error, cycles | at most 0 | 0 | 0 | 0 | schematic, cycles bench |
 | ten-cycle correction of the right sign | 1 | 1 | 1 | 1 | schematic, cycles bench |
 | loop logic outputs unknown after reset | at most 0 | 0 | | | RTL in Icarus, logic bench |
-| failed checks of the cocotb logic bench around the plant | at most 0 | 0 | | | RTL in Icarus under cocotb, logic bench (`tests/logic_bench.sh`, commit 7deff81) |
+| failed checks of the cocotb logic bench around the plant | at most 0 | 0 | | | RTL in Icarus under cocotb, logic bench |
 | routing and antenna violations of the logic | at most 0 | 0 | | | stock OpenROAD flow, flow bench |
-| worst setup slack, slow and fast with a 5% derate, ns | at least 0 | 0.027 | | | stock OpenROAD flow, flow bench |
-| worst hold slack, slow and fast with a 5% derate, ns | at least 0 | 0.052 | | | stock OpenROAD flow, flow bench |
+| worst setup slack, slow and fast with a 5% derate, ns | at least 0 | 0.038 | | | stock OpenROAD flow, flow bench |
+| worst hold slack, slow and fast with a 5% derate, ns | at least 0 | 0.056 | | | stock OpenROAD flow, flow bench |
 
-The signoff run was that of `.ci/run` in a clean clone of commit 017623a, except the model's figures at the fast corner, where that run stopped on a start gain beyond the gain register: they come from `signoff sim signoff/vestigespur.toml model --corner fast` after the fix. The DTC in the loop is still the variable-slope first cut, because the constant-slope design that replaces it missed its INL and history-error targets (see the note 'Constant-slope DTC: first attempt, not in the loop').
+The sign-off run was that of `.ci/run` in a clean clone of commit 791ea5b. The DTC in the loop is still the variable-slope first cut, because the constant-slope design that replaces it missed its INL and history-error targets (see the note 'Constant-slope DTC: first attempt, not in the loop').
 
 The rows that are not met yet, and every part of the specification that is not built yet, stand in signoff/pending with their reasons.
 
@@ -72,11 +72,11 @@ The rows that are not met yet, and every part of the specification that is not b
 
 The lock bench (`make lock`, or the bench `lock` of the sign-off) runs the whole loop on transistors at tt with the logic co-simulated in d_cosim: every block of circuits/ on sg13_lv devices, rppd and cap_cmim, the coil's pi model, fcw = 29.7 (1946419 / 2^16) and the DTC gain preset to 168.8 LSB a period (224.5 ps over the 1.3297 ps LSB of the DTC at tt). model/lockrun.py solves the operating point of the slow blocks and holds reset for 30 ns, so that the tank and its tail settle before anything is measured. Two pre-runs of the same deck at fine codes 8 apart give the fine code and fraction that put the free-running tank on the word, and a third pre-run at that preset gives the feedback edge that the run will have, since the divider's first cycles differ by whole oscillator periods from one code to another. The reference is then placed so that the first comparison after the detector's release sees the feedback edge about 30 ps late, inside the converter's window, and the run lasts 0.45 us. The run also counts the edges of the four outputs after the release and fails unless all four toggle at half the oscillator frequency.
 
-The run of commit 736a6cf (`signoff sim signoff/vestigespur.toml lock --corner tt`) took 43.4 minutes for the whole bench, 32.7 CPU minutes and 113,747 time points for the 0.45 us run itself. The pre-runs put the tank at coarse 21 and fine 206.9 (4.455331 GHz at the preset against the word's 4.455004 GHz, 0.417 MHz a fine code), and the first comparison saw the feedback edge 40.8 ps late. The error went through zero after 27 cycles and settled near -8 ps, with no slip, 2.70 ps rms about a mean of -5.5 ps over the last 32 cycles, all four outputs toggling and 16.2 mW from the supply. In the sign-off of commit 017623a the same bench had run away linearly to -340 ps, because the start state forced the oscillator's bias input to the voltage of another diode and its tail filter then drifted over the run (note 'Transistor loop settling to a static error').
+In the sign-off of commit 791ea5b the bench took 34.7 minutes, 23.8 CPU minutes and 113,749 time points for the 0.45 us run itself. The pre-runs put the tank at coarse 21 and fine 206.9 (4.455334 GHz at the preset against the word's 4.455004 GHz, 0.417 MHz a fine code), and the first comparison saw the feedback edge 41.3 ps late. No cycle slipped, the residual over the last 32 cycles was 2.64 ps rms about a mean of -3.7 ps, all four outputs toggled, and the supply drew 16.2 mW. In the sign-off of commit 017623a the same bench had run away linearly to -340 ps, because the start state forced the oscillator's bias input to the voltage of another diode and its tail filter then drifted over the run (note 'Transistor loop settling to a static error').
 
 The ten-cycle bench (`cycles`, model/cyclesrun.py) does the same at every corner and then runs the loop twice for ten reference cycles after the release, once started 30 ps late and once 30 ps early. It prints the divider count against the reference and whether the two runs draw together.
 
-The settling run (bench `loop`, model/looprun.py) covers the loop at every corner, since the whole transistor loop takes 5 to 8 CPU seconds a simulated ns. The reference buffer, detector, pump, proportional RC, DTC, converter, bias and the logic in d_cosim stay as they are, and the real varactors stay on vp as its load. The tank and the dividers are replaced: a Verilog-A tuning law (va/vco_tune.va), fitted at the corner from the script's own tank runs, drives the XSPICE controlled oscillator d_osc, and a behavioural divider timed like the transistor one (benches/behav/loop_divider.sv) runs in the same Icarus process as the logic. The fit is checked against the transistor tank at three points (within 2.1 MHz). The run starts about 30 ps late from preset codes and the DTC gain of the corner's own DTC run (R8), takes a 30 ps phase step and a 1 MHz frequency step at 0.5 us, and stops at 2.5 us, and the model is started the same way. No cycle slipped at any corner and the residual is within 3 ps rms, but the model does not yet agree with the transistors: the transistor run settles 6 to 17 ps from the model's static error, and at the slow corner it jumped by one oscillator period twice after the release (note 'Settling run with a fitted oscillator').
+The settling run (bench `loop`, model/looprun.py) covers the loop at every corner, since the whole transistor loop takes 5 to 8 CPU seconds a simulated ns. The reference buffer, detector, pump, proportional RC, DTC, converter, bias and the logic in d_cosim stay as they are, and the real varactors stay on vp as its load. The tank and the dividers are replaced: a Verilog-A tuning law (va/vco_tune.va), fitted at the corner from the script's own tank runs, drives the XSPICE controlled oscillator d_osc, and a behavioural divider timed like the transistor one (benches/behav/loop_divider.sv) runs in the same Icarus process as the logic. The fit is checked against the transistor tank at three points (within 2.1 MHz). The run starts about 30 ps late from preset codes and the DTC gain of the corner's own DTC run (R8), takes a 30 ps phase step and a 1 MHz frequency step at 0.5 us, and stops at 2.5 us, and the model is started the same way. No cycle slipped at any corner and the residual is within 3.8 ps rms, but the model does not yet agree with the transistors: the transistor run settles 6 to 17 ps from the model's static error, and at the slow corner it jumped by one oscillator period twice after the release (note 'Settling run with a fitted oscillator').
 
 ### The logic
 

@@ -44,7 +44,7 @@ When the solver throws away a step in which an input to the logic changed, Icaru
 
 ## Results
 
-From `signoff sim signoff/vestigespur.toml loop --corner CORNER -j 1`, schematic:
+From `signoff sim signoff/vestigespur.toml loop --corner CORNER -j 1` on the helper branch, before the converter's new sampling switches, the DTC bit fit and the integral gain of 2^-7 were merged, schematic:
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -61,6 +61,8 @@ From `signoff sim signoff/vestigespur.toml loop --corner CORNER -j 1`, schematic
 | bench minutes, with the characterisation | 28.5 | 27.6 | 35.4 |
 
 The fit check compares the law with the tank (benches/model_vco.sp) at coarse 21, fine 100, vp 0.6 V; coarse 20, fine 180, vp 0.5 V; and coarse 22, fine 110, vp 0.7 V. At tt the law was 1.74 MHz low, 1.73 MHz high and 1.73 MHz low there, about 4.6 fine LSB or 0.04%, from the bank's own curvature away from fine 144. The fitted oscillator does not need to match the tank closely, since its presets come from the law itself, but the model's slopes are the same as the law's.
+
+In the sign-off of commit 791ea5b, with those merged, the bench gave no slip at any corner, residuals of 3.75, 2.82 and 2.45 ps rms, mean errors of -11.4, -1.1 and -19.4 ps over the last 32 cycles, and model against transistors of 46.2, 31.7 and 63.5% at tt, slow and fast, in 31.7, 30.1 and 32.1 bench minutes.
 
 ## Open: model agreement
 
