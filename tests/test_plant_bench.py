@@ -72,7 +72,8 @@ def test_missing_or_garbled_files_raise(tmp_path):
         tally(tmp_path / "broken.xml", records(tmp_path / "r.jsonl", [("first", 1, 0)]), expected=1)
 
 
-def test_script_fails_when_the_cases_cannot_run(tmp_path):
+def test_no_failures_figure_when_the_cases_cannot_run(tmp_path):
+    """The logic_bench row then fails for want of its figure, while the reset figures are still judged."""
     tree = tmp_path / "copy"
     for folder in ("rtl", "model", "tests"):
         shutil.copytree(ROOT / folder, tree / folder, ignore=shutil.ignore_patterns("__pycache__", ".pytest_cache"))
@@ -83,5 +84,6 @@ def test_script_fails_when_the_cases_cannot_run(tmp_path):
     done = subprocess.run(["bash", str(tree / "tests" / "logic_bench.sh")], capture_output=True, text=True,
                           timeout=600, env={**os.environ, "SIGNOFF_DIR": str(work)})
     print(done.stdout, done.stderr)
-    assert done.returncode != 0
     assert not re.search(r"^failures = ", done.stdout, re.MULTILINE)
+    assert "no failures figure" in done.stderr
+    assert re.search(r"^reset_unknowns = 0$", done.stdout, re.MULTILINE)
