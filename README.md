@@ -95,7 +95,7 @@ make lock     # the main job: the typical-corner transistor lock run
 make test     # pytest, then a whole `signoff run` of each configuration in signoff/
 ```
 
-`.ci/run` installs the Python packages of requirements.txt and calls `make test`. In a clean clone of commit 017623a on 8 cores, pytest took 3 minutes (181 passed) and the sign-off about 63 minutes, the lock bench (50 minutes) setting the floor. `signoff` is a tool the project needs; it is installed on the machine image and is not part of this repository. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, signoff/pending, which CI prints.
+`.ci/run` installs the Python packages of requirements.txt and calls `make test`. In a clean clone of commit 791ea5b on 8 cores the whole of it took 58 minutes: pytest 2.2 minutes (235 passed), the specification rows 44 minutes (the lock bench 34.7 minutes, setting the floor; the cycles, loop, model and flow benches run at a lower priority so that it keeps its cores) and the planted faults 11 minutes. That run ended in SIGNOFF FAIL on one item: with the cocotb bench added, the logic bench exited with an error under the planted missing reset instead of printing its reset figures, so the fault was not seen as caught. The logic bench now leaves out only its failures figure when the cocotb cases cannot finish; `signoff sim signoff/vestigespur.toml logic --corner tt` on a copy with that fault applied reads logic_reset 22 (missed) and logic_bench not measured, and 0 and 0 without it. `signoff` is a tool the project needs; it is installed on the machine image and is not part of this repository. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, signoff/pending, which CI prints.
 
 ## Layout of the repository
 
