@@ -28,12 +28,7 @@ def run_bench(bench, top, sources, work, tree=ROOT):
 
 
 # Checks that fail today and stay in the bench, each with its reason; they also stand in signoff/pending.
-KNOWN_MISSES = {
-    "sequencer_tb": {
-        "calibrated gain within 1%": "with the integral gain at 2^-7 the gain at 30.467 is 154.28 against 160 when "
-                                     "the status first reads calibrated, and within 1% about 40,000 cycles later",
-    },
-}
+KNOWN_MISSES = {}
 
 
 @pytest.mark.parametrize("bench, top, sources, checks", BENCHES, ids=[entry[1] for entry in BENCHES])

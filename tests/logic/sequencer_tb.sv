@@ -1,4 +1,4 @@
-`timescale 1ns / 1ps
+`timescale 1ns / 1fs
 
 // Self-checking bench of the sequencer with the whole logic around a behavioural loop
 module sequencer_tb;

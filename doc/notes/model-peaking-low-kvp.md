@@ -33,4 +33,4 @@ With the same model inputs at the fast corner (a one-off run of model/figures.py
 
 ## What the lower gain costs
 
-The Icarus sequencer bench then missed one check. At 30.467, after a 5% step of the DTC's true gain, the status read calibrated after its 512 conversions in lock with the gain at 154.28 against 160, and the gain was within 1% only about 40,000 cycles later (the same bench with four more waits of 5,000 cycles after the status, in a scratch copy). The cocotb bench's LMS cases, with the plant of the model, land within 0.5% when the status first reads calibrated, and the model bench's LMS settles within 10 us. The check stays in the bench as a listed miss (tests/test_logic_units.py), and the calibrated status still counts conversions rather than watching the gain settle.
+The Icarus sequencer bench then missed one check. At 30.467, after a 5% step of the DTC's true gain, the status read calibrated after its 512 conversions in lock with the gain at 154.28 against 160, and the gain was within 1% only about 40,000 cycles later (the same bench with four more waits of 5,000 cycles after the status, in a scratch copy). The cocotb bench's LMS cases, with the plant of the model, land within 0.5% when the status first reads calibrated, and the model bench's LMS settles within 10 us. The check was kept in the bench as a listed miss until its cause was found in the bench's time precision, not in the logic (note 'Sequencer bench: feedback edges rounded to the picosecond'). It passes since then, and the calibrated status still counts conversions.
