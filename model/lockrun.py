@@ -24,6 +24,10 @@ FCW = 1946419
 GAIN = 10805
 COARSE = 21
 FINE = 144
+# The lock bench starts its pre-runs on the whole code where the tank sits on the word at tt (207.4
+# from the third pre-run of the sign-off of commit 791ea5b), so that its first pre-run is usually also
+# the run at the preset and the third one is saved.
+LOCK_FINE = 207
 
 # the fine bank's span in codes, and roughly one coarse step in fine codes
 FINE_LOW, FINE_HIGH = 16, 239
@@ -186,14 +190,17 @@ def corner(folder):
     return header, netlist, float(os.environ.get("SIGNOFF_VDD", "1.2"))
 
 
-def presets(body, header, netlist, folder, vdd, start, prerun_stop, left):
+def presets(body, header, netlist, folder, vdd, start, prerun_stop, left, fine_start=FINE):
     """Coarse and fine presets that put the free-running tank on the word, from pre-runs of the same deck.
 
     Two pre-runs with the detector held, at fine codes PRERUN_STEP apart, give the tank frequency at each;
     the tank is linear enough in the code over a few LSB to interpolate. A preset outside the fine bank's
     span moves the coarse code and repeats them. A third pre-run at the preset itself gives the feedback
     edges that the run will have: the divider's first cycles after the tank starts differ by whole
-    oscillator periods from one code to another, so no other run can stand in for it."""
+    oscillator periods from one code to another, so only a pre-run at the same whole code can stand in
+    for it. Where the preset's whole code is one that the first two pre-runs used, that run serves: its
+    fraction of zero moves the feedback edge before the release by a few ps against the preset's dither,
+    well inside the converter's window."""
     target = FCW / 2**16 * REFERENCE
 
     def prerun(name, coarse, fine, fraction=0):
@@ -202,7 +209,7 @@ def presets(body, header, netlist, folder, vdd, start, prerun_stop, left):
                     transient(["v(ref)", "v(fb)", "v(hold)", "v(outp)", "v(outn)"], f"{name}.txt"), start, logic)
         return launch(text, folder, name)
 
-    coarse, fine = COARSE, FINE
+    coarse, fine = COARSE, fine_start
     for attempt in range(3):
         runs = [prerun("prerun_a", coarse, fine), prerun("prerun_b", coarse, fine + PRERUN_STEP)]
         for run in runs:
@@ -225,11 +232,18 @@ def presets(body, header, netlist, folder, vdd, start, prerun_stop, left):
         raise RuntimeError(f"fine preset {preset:.2f} outside {FINE_LOW} to {FINE_HIGH} after three pre-runs")
 
     chosen = Presets(coarse, preset, f_a, lsb, 0.0, 0.0, 0.0)
-    finish(prerun("prerun_c", coarse, chosen.whole, chosen.fraction), left())
-    f_c, fb_c, ref_c, end = prerun_edges(os.path.join(folder, "prerun_c.txt"), vdd)
-    print(f"prerun at the preset gives {f_c / 1e9:.6f} GHz", file=sys.stderr)
+    same = {fine: "prerun_a", fine + PRERUN_STEP: "prerun_b"}.get(chosen.whole)
+    if same:
+        f_c, fb_c, ref_c, end = prerun_edges(os.path.join(folder, f"{same}.txt"), vdd)
+        print(f"{same} is at the preset's whole code and serves as the pre-run at the preset", file=sys.stderr)
+    else:
+        finish(prerun("prerun_c", coarse, chosen.whole, chosen.fraction), left())
+        f_c, fb_c, ref_c, end = prerun_edges(os.path.join(folder, "prerun_c.txt"), vdd)
+        print(f"prerun at the preset gives {f_c / 1e9:.6f} GHz", file=sys.stderr)
     if len(fb_c) < 3 or len(ref_c) < 2:
         raise RuntimeError(f"the pre-run at the preset gave {len(fb_c)} feedback edges before the detector's release")
+    if same:
+        return Presets(coarse, preset, f_c, lsb, fb_c[-1], ref_c[0] - 0.1e-9, end)
 
     # The dither runs over the last part of that pre-run, so its frequency corrects the fraction. The
     # whole code is kept, since it sets the divider's start.
@@ -262,7 +276,7 @@ def main(argv=None):
     header, netlist, vdd = corner(folder)
     target = FCW / 2**16 * REFERENCE
     start = start_state(header, netlist, folder, left())
-    chosen = presets(args.body, header, netlist, folder, vdd, start, args.prerun, left)
+    chosen = presets(args.body, header, netlist, folder, vdd, start, args.prerun, left, LOCK_FINE)
 
     # measured run
     probes = ["v(ref)", "v(fb)", "i(vdd)", "v(hold)", "v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)"]

@@ -70,7 +70,7 @@ The rows that are not met yet, and every part of the specification that is not b
 
 ### The transistor loop
 
-The lock bench (`make lock`, or the bench `lock` of the sign-off) runs the whole loop on transistors at tt with the logic co-simulated in d_cosim: every block of circuits/ on sg13_lv devices, rppd and cap_cmim, the coil's pi model, fcw = 29.7 (1946419 / 2^16) and the DTC gain preset to 168.8 LSB a period (224.5 ps over the 1.3297 ps LSB of the DTC at tt). model/lockrun.py solves the operating point of the slow blocks and holds reset for 30 ns, so that the tank and its tail settle before anything is measured. Two pre-runs of the same deck at fine codes 8 apart give the fine code and fraction that put the free-running tank on the word, and a third pre-run at that preset gives the feedback edge that the run will have, since the divider's first cycles differ by whole oscillator periods from one code to another. The reference is then placed so that the first comparison after the detector's release sees the feedback edge about 30 ps late, inside the converter's window, and the run lasts 0.45 us. The run also counts the edges of the four outputs after the release and fails unless all four toggle at half the oscillator frequency.
+The lock bench (`make lock`, or the bench `lock` of the sign-off) runs the whole loop on transistors at tt with the logic co-simulated in d_cosim: every block of circuits/ on sg13_lv devices, rppd and cap_cmim, the coil's pi model, fcw = 29.7 (1946419 / 2^16) and the DTC gain preset to 168.8 LSB a period (224.5 ps over the 1.3297 ps LSB of the DTC at tt). model/lockrun.py solves the operating point of the slow blocks and holds reset for 30 ns, so that the tank and its tail settle before anything is measured. Two pre-runs of the same deck at fine codes 207 and 215 give the fine code and fraction that put the free-running tank on the word. The run needs the feedback edge that a pre-run at the preset's whole code gives, since the divider's first cycles differ by whole oscillator periods from one code to another. At tt the preset usually lands on code 207, so the first pre-run serves; otherwise a third pre-run at the preset gives that edge and corrects the fraction. The reference is then placed so that the first comparison after the detector's release sees the feedback edge about 30 ps late, inside the converter's window, and the run lasts 0.45 us. The run also counts the edges of the four outputs after the release and fails unless all four toggle at half the oscillator frequency.
 
 In the sign-off of commit 791ea5b the bench took 34.7 minutes, 23.8 CPU minutes and 113,749 time points for the 0.45 us run itself. The pre-runs put the tank at coarse 21 and fine 206.9 (4.455334 GHz at the preset against the word's 4.455004 GHz, 0.417 MHz a fine code), and the first comparison saw the feedback edge 41.3 ps late. No cycle slipped, the residual over the last 32 cycles was 2.64 ps rms about a mean of -3.7 ps, all four outputs toggled, and the supply drew 16.2 mW. In the sign-off of commit 017623a the same bench had run away linearly to -340 ps, because the start state forced the oscillator's bias input to the voltage of another diode and its tail filter then drifted over the run (note 'Transistor loop settling to a static error').
 
