@@ -19,8 +19,11 @@ Scratch runs in plain ngspice at tt, 27 C, 1.2 V, with the bench's bias block an
 | ramp parked on the follower, 1 pF local tap | 312 | 5.6 | -0.2 | 1.70 |
 | trip level 75 mV above the tap | 365 | 7.8 | 8.5 | 1.60 |
 | trip level 15 mV above, slave latch set in the operating point | 348 | 2.7 | 4.2 | 1.68 |
+| followers at l = 0.13 um (the circuit in the tree) | 331 | 4.3 | 4.0 | 1.65 |
 
 The deviations come from the sequence runs, so they mix the transfer curve with the memory of the previous code.
+
+The candidate's own bench, `benches/dtc_cs.sp`, is the `dtc` bench with the candidate in place, and a short run of it (two sweep codes and the first five sequence edges) gave 1510.9 ps at code 0 and 1841.4 ps at code 255 from the idle state, 330.5 ps of range, and code 0 after code 255 5.5 ps late against the sweep. The full sweep was not run. The `dtc_jitter` deck, with its source hold moved to `charge_n`, gave 0.33 mV of comparator noise and a slope of 0.85 mV/ps, 0.39 ps from the comparator. Its source figure (0.54 ps) is not usable, because the park switch joins the tap follower to the held ramp in that operating point.
 
 ## Failed steps
 
@@ -34,7 +37,14 @@ The deviations come from the sequence runs, so they mix the transfer curve with 
 
 **First edge after the operating point.** The first edge of every run came out 70 ps early, because the operating point left the input flip-flop's slave latch (sg13g2_dfrbp_1, nodes net5, net2 and net1) at mid-supply. The benches now set those nodes in their .nodeset.
 
-**Memory of the previous code.** After a code-255 cycle the tap and the parked ramp were still 0.6 mV low at the next edge, and code 0 came 4.2 ps late. The follower, at 600 uA with l = 0.5 um, refilled the plates and the ramp with a time constant of about 1.5 ns, and a 255 cycle returns its plates to the tap about 1 ns after the trip.
+**Memory of the previous code.** After a code-255 cycle the tap and the parked ramp were still 0.6 mV low at the next edge, and code 0 came 4.2 ps late. The follower, at 600 uA with l = 0.5 um, refilled the plates and the ramp with a time constant of about 1.5 ns. Shortening the followers to l = 0.13 um for more gm left the error at 4.0 ps, so the refill is not the whole of it. At 1 ps/mV of park level, 0.6 mV explains less than a picosecond. The trip node moved by only 0.1 mV. The ramp source's cascode and bias nodes, which the steering kicks for a time that grows with the code, were not probed, and they are the next suspects, as in the first attempt.
+
+## Next steps
+
+- Probe pcas, pbias and the ramp source's cascode node over a 0, 255, 0 sequence, and give pcas its own filter if it carries the memory.
+- Move the margin cap's return and the plates' return to before the park closes, so that the follower sees one disturbance per cycle.
+- Cancel the term in the square of the bits at 0, for example with a trip level taken from the local tap, or a larger local tap once the refill is fast enough.
+- Cut the 1.65 mA: the 600 uA follower and the 450 uA source that runs between ramps are both over the plan's 0.5 mW for the DTC.
 
 ## Runs
 

@@ -65,15 +65,18 @@ The ramp source alone uses up the 0.2 ps target. A larger overdrive on the ramp 
 
 ## Bench
 
-The bench runs one transient for each code, from an operating point with the DTC idle, and measures from the 50% crossing of `in` to that of `out`. Codes 0 and 255 run first, and every other code stops 150 ps after its expected output edge. A last run at 6.667 ns with two edges gives the supply current and checks that the output falls and the ramp is back near ground before the second edge. When any of these measures fails, the bench prints no figures.
+The `dtc` bench runs one transient for each code, from an operating point with the DTC idle, and measures from the 50% crossing of `in` to that of `out`. Codes 0 and 255 run first, and every other code stops 150 ps after its expected output edge. The operating point also sets the input flip-flop's slave latch, which can otherwise settle at mid-supply and make the first edge early.
 
-The divider cell is clocked at 1 GHz during the sweep and at 300 MHz for the current run. The bench also sets a 1 Tohm shunt on every node, because the floating nodes of the TSPC cell stop the operating point from converging at ss and -40 C (see dtc-bench-cold-start.md).
+A last transient clocks the divider cell at 300 MHz, so that the input edges come 6.667 ns apart as in the loop, and changes the code 3.5 ns after each edge. It runs three edges at code 0, codes 255 and 0 four times in turn, and 24 codes drawn with Python's `random.Random(2026)`. Each of these edges is compared with the sweep at its code, and the worst differences are printed as `alternating_error_ps` and `random_error_ps`, with the larger of the two as `sequence_error_ps`. The same run gives the ramp slope where the ramp crosses the trip level at codes 0 and 255 (`slope_code0_mv_ps`, `slope_code255_mv_ps`), and the supply current over the reference period that starts with the first code-255 edge (`ivdd_ma`). When any of these measures fails, the bench prints no figures.
 
-The maximum time step is 8 ps, which leaves about 0.05 ps of numerical scatter on each code-to-code step. One corner takes 7 to 13 minutes on one thread.
+The sweep clocks the divider cell at 1 GHz. The bench sets a 1 Tohm shunt on every node, because the floating nodes of the TSPC cell stop the operating point from converging at ss and -40 C (see dtc-bench-cold-start.md). The maximum time step is 8 ps, which leaves about 0.05 ps of numerical scatter on each code-to-code step.
+
+The jitter estimate comes from its own deck, `dtc_jitter`, at code 255. It holds the ramp through 1 ohm, moves the hold by bisection until the comparator output sits at a quarter of the supply, and takes the comparator's input noise from .noise over 10 kHz to 100 GHz. The ramp source is then switched onto the held ramp for its white noise, and one input edge gives the slope. The source noise is integrated over a ramp from vss to the trip level, and the kT/C of the reset on the ramp load is added.
 
 ## Open items
 
 - Jitter is estimated at about 0.36 ps rms at code 255, above the 0.2 ps target.
 - The INL is 1.5 ps at the fast and hot crossing and 1.8 ps at the slow and cold crossing, above the 1 ps target. The corners themselves stay under 1 ps.
 - The supply current is about 0.6 mA, above the 0.42 mA in the plan.
+- The delay depends on the previous codes by several picoseconds (`sequence_error_ps`), and the cause has not been separated.
 - The dependence of the delay on the previous code has not been measured.
