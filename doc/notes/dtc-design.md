@@ -33,12 +33,12 @@ All figures are from the `dtc` bench on the schematic, with every code from 0 to
 | condition | range_ps | lsb_ps | inl_ps | dnl_lsb | delay0_ps | ivdd_ma |
 |---|---|---|---|---|---|---|
 | tt, 27 C, 1.2 V | 339.1 | 1.330 | 0.70 | 0.06 | 671 | 0.614 |
-| slow: ss, wcs passives, 125 C, 1.14 V | 439.0 | 1.722 | 0.66 | 0.03 | 905 | 0.571 |
+| slow: ss, wcs passives, 125 C, 1.14 V | 439.0 | 1.722 | 0.62 | 0.03 | 904 | 0.571 |
 | fast: ff, bcs passives, -40 C, 1.26 V | 262.5 | 1.029 | 0.19 | 0.07 | 511 | 0.655 |
 | crossing: ss, wcs passives, -40 C, 1.14 V | 392.0 | 1.537 | 1.84 | 0.05 | 985 | 0.540 |
 | crossing: ff, bcs passives, 125 C, 1.26 V | 278.7 | 1.093 | 1.47 | 0.09 | 531 | 0.748 |
 
-The runs were made with `signoff sim signoff/vestigespur.toml dtc --corner tt` (and `slow`, `fast`), and the crossings with `--corner slow --at temp=-40` and `--corner fast --at temp=125`. The slow row comes from the previous version of the bench, which clocked the divider cell at 556 MHz and had no node shunt. At typical that version gave the same range and current, with an INL of 0.83 ps instead of 0.70 ps.
+The runs were made with `signoff sim signoff/vestigespur.toml dtc --corner tt` (and `slow`, `fast`), and the crossings with `--corner slow --at temp=-40` and `--corner fast --at temp=125`. The tt, slow and fast rows come from the current bench.
 
 The INL is mostly a smooth bow with its peak near mid-code, and its sign changes with the corner. At typical and slow the line sags (-0.7 to -0.8 ps), because the pbias kick of the ramp source still gives short ramps a little extra current. At the fast and hot crossing it bulges (+1.5 ps), because the comparator slows down and its delay then grows with the ramp time. At the slow and cold crossing it is S-shaped, +0.6 ps near code 32 and -1.8 ps near code 160. Both crossings miss the 1 ps target.
 
@@ -46,7 +46,15 @@ The range row of the specification asks for at least 230 ps at every corner. The
 
 ivdd_ma is the DTC's own supply over one 6.667 ns reference period at code 255 (the worst case), and excludes the 50 uA that the bias block sources into `ibias`. It is above the 0.42 mA (0.5 mW) in the plan. Most of it is static: 300 uA in the comparator tail, 100 uA in the trip copy and 50 uA in the reference branch. The rest is mostly the ramp source, which keeps running after the trip until the reset arrives a few hundred picoseconds later.
 
-A run with two edges at full code gives a second delay 2 to 6 ps longer than the single-edge sweep (6.0 ps at typical). We expect it comes from the previous cycle's disturbance of pbias and the trip node, which recover over several reference periods. We have not yet checked how much of it depends on the previous code.
+The delay also depends on the previous codes. The sequence run of the bench (input edges 6.667 ns apart, as in the loop) gives the following, against the single-edge sweep.
+
+| condition | alternating_error_ps | random_error_ps | slope_code0_mv_ps | slope_code255_mv_ps |
+|---|---|---|---|---|
+| tt, 27 C, 1.2 V | 8.37 | 8.38 | 2.44 | 0.94 |
+| slow: ss, wcs passives, 125 C, 1.14 V | 8.28 | 8.43 | 2.01 | 0.75 |
+| fast: ff, bcs passives, -40 C, 1.26 V | 6.77 | 6.84 | 2.85 | 1.16 |
+
+Code 0 after code 0 already comes about 4 ps later than code 0 from the idle state, and code 0 after code 255 about 8 ps later, so most of the error is a steady offset of running against the idle state plus a part that follows the previous code. We expect it comes from the previous cycle's disturbance of pbias and the trip node, which recover over several reference periods, but the causes have not been separated.
 
 ## Jitter
 
@@ -58,6 +66,8 @@ ngspice has no noise in transient, so the jitter is an estimate. We take the com
 | ramp source thermal noise | 0.20 mV | 0.21 ps |
 | reset kT/C | 0.08 mV | 0.08 ps |
 | total (root sum square) | | 0.36 ps |
+
+The `dtc_jitter` deck makes the same estimate automatically, with the comparator biased where its output sits at a quarter of the supply, and gives more: 0.58 ps at tt (0.51 ps from the comparator), 0.82 ps at slow and 0.43 ps at fast, at code 255.
 
 The ramp source figure takes 4kT gm with gm of about 4.6 mS (650 uA at the reference's overdrive of about 0.28 V), integrated over the 0.5 ns ramp onto the 0.68 pF that the ramp sees at code 255. The slope at the trip point is 0.96 mV/ps at code 255 and 2.5 mV/ps at code 0, so the low codes are about 2.5 times quieter. The flip-flop and the buffers in front of the ramp are not included.
 
