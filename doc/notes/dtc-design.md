@@ -33,12 +33,12 @@ All figures are from the `dtc` bench on the schematic, with every code from 0 to
 | condition | range_ps | lsb_ps | inl_ps | dnl_lsb | delay0_ps | ivdd_ma |
 |---|---|---|---|---|---|---|
 | tt, 27 C, 1.2 V | 339.1 | 1.330 | 0.70 | 0.06 | 671 | 0.614 |
-| slow: ss, wcs passives, 125 C, 1.14 V | 439.0 | 1.722 | 0.66 | 0.03 | 905 | 0.571 |
+| slow: ss, wcs passives, 125 C, 1.14 V | 439.0 | 1.722 | 0.62 | 0.03 | 904 | 0.571 |
 | fast: ff, bcs passives, -40 C, 1.26 V | 262.5 | 1.029 | 0.19 | 0.07 | 511 | 0.655 |
 | crossing: ss, wcs passives, -40 C, 1.14 V | 392.0 | 1.537 | 1.84 | 0.05 | 985 | 0.540 |
 | crossing: ff, bcs passives, 125 C, 1.26 V | 278.7 | 1.093 | 1.47 | 0.09 | 531 | 0.748 |
 
-The runs were made with `signoff sim signoff/vestigespur.toml dtc --corner tt` (and `slow`, `fast`), and the crossings with `--corner slow --at temp=-40` and `--corner fast --at temp=125`. The slow row comes from the previous version of the bench, which clocked the divider cell at 556 MHz and had no node shunt. At typical that version gave the same range and current, with an INL of 0.83 ps instead of 0.70 ps.
+The runs were made with `signoff sim signoff/vestigespur.toml dtc --corner tt` (and `slow`, `fast`), and the crossings with `--corner slow --at temp=-40` and `--corner fast --at temp=125`. The tt, slow and fast rows come from the current bench.
 
 The INL is mostly a smooth bow with its peak near mid-code, and its sign changes with the corner. At typical and slow the line sags (-0.7 to -0.8 ps), because the pbias kick of the ramp source still gives short ramps a little extra current. At the fast and hot crossing it bulges (+1.5 ps), because the comparator slows down and its delay then grows with the ramp time. At the slow and cold crossing it is S-shaped, +0.6 ps near code 32 and -1.8 ps near code 160. Both crossings miss the 1 ps target.
 
@@ -46,7 +46,15 @@ The range row of the specification asks for at least 230 ps at every corner. The
 
 ivdd_ma is the DTC's own supply over one 6.667 ns reference period at code 255 (the worst case), and excludes the 50 uA that the bias block sources into `ibias`. It is above the 0.42 mA (0.5 mW) in the plan. Most of it is static: 300 uA in the comparator tail, 100 uA in the trip copy and 50 uA in the reference branch. The rest is mostly the ramp source, which keeps running after the trip until the reset arrives a few hundred picoseconds later.
 
-A run with two edges at full code gives a second delay 2 to 6 ps longer than the single-edge sweep (6.0 ps at typical). We expect it comes from the previous cycle's disturbance of pbias and the trip node, which recover over several reference periods. We have not yet checked how much of it depends on the previous code.
+The delay also depends on the previous codes. The sequence run of the bench (input edges 6.667 ns apart, as in the loop) gives the following, against the single-edge sweep.
+
+| condition | alternating_error_ps | random_error_ps | slope_code0_mv_ps | slope_code255_mv_ps |
+|---|---|---|---|---|
+| tt, 27 C, 1.2 V | 8.37 | 8.38 | 2.44 | 0.94 |
+| slow: ss, wcs passives, 125 C, 1.14 V | 8.28 | 8.43 | 2.01 | 0.75 |
+| fast: ff, bcs passives, -40 C, 1.26 V | 6.77 | 6.84 | 2.85 | 1.16 |
+
+Code 0 after code 0 already comes about 4 ps later than code 0 from the idle state, and code 0 after code 255 about 8 ps later, so most of the error is a steady offset of running against the idle state plus a part that follows the previous code. We expect it comes from the previous cycle's disturbance of pbias and the trip node, which recover over several reference periods, but the causes have not been separated.
 
 ## Jitter
 
@@ -59,21 +67,26 @@ ngspice has no noise in transient, so the jitter is an estimate. We take the com
 | reset kT/C | 0.08 mV | 0.08 ps |
 | total (root sum square) | | 0.36 ps |
 
+The `dtc_jitter` deck makes the same estimate automatically, with the comparator biased where its output sits at a quarter of the supply, and gives more: 0.58 ps at tt (0.51 ps from the comparator), 0.82 ps at slow and 0.43 ps at fast, at code 255.
+
 The ramp source figure takes 4kT gm with gm of about 4.6 mS (650 uA at the reference's overdrive of about 0.28 V), integrated over the 0.5 ns ramp onto the 0.68 pF that the ramp sees at code 255. The slope at the trip point is 0.96 mV/ps at code 255 and 2.5 mV/ps at code 0, so the low codes are about 2.5 times quieter. The flip-flop and the buffers in front of the ramp are not included.
 
 The ramp source alone uses up the 0.2 ps target. A larger overdrive on the ramp source (lower gm for the same current) and a higher trip level are the next things to try, and both need the comparator tail to get its own bias so that it keeps its headroom.
 
 ## Bench
 
-The bench runs one transient for each code, from an operating point with the DTC idle, and measures from the 50% crossing of `in` to that of `out`. Codes 0 and 255 run first, and every other code stops 150 ps after its expected output edge. A last run at 6.667 ns with two edges gives the supply current and checks that the output falls and the ramp is back near ground before the second edge. When any of these measures fails, the bench prints no figures.
+The `dtc` bench runs one transient for each code, from an operating point with the DTC idle, and measures from the 50% crossing of `in` to that of `out`. Codes 0 and 255 run first, and every other code stops 150 ps after its expected output edge. The operating point also sets the input flip-flop's slave latch, which can otherwise settle at mid-supply and make the first edge early.
 
-The divider cell is clocked at 1 GHz during the sweep and at 300 MHz for the current run. The bench also sets a 1 Tohm shunt on every node, because the floating nodes of the TSPC cell stop the operating point from converging at ss and -40 C (see dtc-bench-cold-start.md).
+A last transient clocks the divider cell at 300 MHz, so that the input edges come 6.667 ns apart as in the loop, and changes the code 3.5 ns after each edge. It runs three edges at code 0, codes 255 and 0 four times in turn, and 24 codes drawn with Python's `random.Random(2026)`. Each of these edges is compared with the sweep at its code, and the worst differences are printed as `alternating_error_ps` and `random_error_ps`, with the larger of the two as `sequence_error_ps`. The same run gives the ramp slope where the ramp crosses the trip level at codes 0 and 255 (`slope_code0_mv_ps`, `slope_code255_mv_ps`), and the supply current over the reference period that starts with the first code-255 edge (`ivdd_ma`). When any of these measures fails, the bench prints no figures.
 
-The maximum time step is 8 ps, which leaves about 0.05 ps of numerical scatter on each code-to-code step. One corner takes 7 to 13 minutes on one thread.
+The sweep clocks the divider cell at 1 GHz. The bench sets a 1 Tohm shunt on every node, because the floating nodes of the TSPC cell stop the operating point from converging at ss and -40 C (see dtc-bench-cold-start.md). The maximum time step is 8 ps, which leaves about 0.05 ps of numerical scatter on each code-to-code step.
+
+The jitter estimate comes from its own deck, `dtc_jitter`, at code 255. It holds the ramp through 1 ohm, moves the hold by bisection until the comparator output sits at a quarter of the supply, and takes the comparator's input noise from .noise over 10 kHz to 100 GHz. The ramp source is then switched onto the held ramp for its white noise, and one input edge gives the slope. The source noise is integrated over a ramp from vss to the trip level, and the kT/C of the reset on the ramp load is added.
 
 ## Open items
 
 - Jitter is estimated at about 0.36 ps rms at code 255, above the 0.2 ps target.
 - The INL is 1.5 ps at the fast and hot crossing and 1.8 ps at the slow and cold crossing, above the 1 ps target. The corners themselves stay under 1 ps.
 - The supply current is about 0.6 mA, above the 0.42 mA in the plan.
+- The delay depends on the previous codes by several picoseconds (`sequence_error_ps`), and the cause has not been separated.
 - The dependence of the delay on the previous code has not been measured.
