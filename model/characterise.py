@@ -35,8 +35,8 @@ DTC_RAMP = "xdtc.ramp"
 DTC_CODES = sorted({0, 255, 85, 170, 200} | {(1 << bit) - 1 for bit in range(1, 8)} | {1 << bit for bit in range(8)})
 
 KEYS = ["kvp", "kvp_low", "kvp_high", "fine_lsb", "coarse_step", "icp_up", "icp_dn", "r_prop", "c_prop",
-        "v_ref", "pulse_extra", "t_sample", "dtc_lsb", "dtc_inl_codes", "dtc_inl", "dtc_jitter", "adc_lsb",
-        "adc_offset", "adc_noise", "ripple_sample", "osc_pn_1mhz", "osc_flicker_corner", "icp_noise",
+        "v_ref", "pulse_extra", "pump_offset", "t_sample", "dtc_lsb", "dtc_inl_codes", "dtc_inl", "dtc_jitter",
+        "adc_lsb", "adc_offset", "adc_noise", "ripple_sample", "osc_pn_1mhz", "osc_flicker_corner", "icp_noise",
         "ref_jitter", "pfd_jitter"]
 
 ESTIMATES = {"dtc_jitter", "adc_noise", "osc_pn_1mhz", "osc_flicker_corner", "icp_noise", "ref_jitter",
@@ -193,7 +193,7 @@ def detector(setup):
                'echo "align_ref = $&tr"', 'echo "align_fb = $&tf"',
                "let tnew = 1n + tr - tf", 'set tnew = "$&tnew"', "destroy all",
                "alterparam tfb = $tnew", "alterparam hlev = 0", "alterparam istep = 0", "reset", "tran 10p 26n",
-               f"wrdata det_pulse.txt v(up) v(dn) v(fb) v(xpfd.qu) v(upb) {' '.join(stages)}"]
+               f"wrdata det_pulse.txt v(up) v(dn) v(fb) v(xpfd.qu) v(upb) v(vp) {' '.join(stages)}"]
     output = setup.run("model_detector.sp", "detector", control)
     aligned = cm.figures(output, ["align_ref", "align_fb"])
     if not 40e-9 < aligned["align_ref"] < 48e-9 or not 40e-9 < aligned["align_fb"] < 48e-9:
@@ -253,6 +253,18 @@ def pump(setup, level):
     return {"icp_up": up, "icp_dn": down, "icp_noise": white}
 
 
+def pump_offset(setup, params):
+    """Charge beyond the ideal pulses that the pump puts on vp at one comparison of the aligned detector run."""
+    half = setup.vdd / 2
+    time_axis, (reference, feedback, vp) = setup.table("det_pulse.txt", ["v(ref)", "v(fb)", "v(vp)"])
+    after = 1e-9 + 3 * lockrun.PERIOD
+    edge = cm.crossing(time_axis, reference, half, True, after)
+    fb_edge = cm.crossing(time_axis, feedback, half, True, after)
+    charge = cm.pump_offset(time_axis, vp, edge, fb_edge, params["v_ref"], params["r_prop"], params["c_prop"],
+                            params["icp_up"], params["icp_dn"], params["pulse_extra"])
+    return {"pump_offset": charge}
+
+
 def ripple(setup, frequency):
     """Ripple at twice the oscillator frequency on the converter's sampling capacitor while it tracks."""
     start, stop = 9.0e-9, 11.5e-9
@@ -292,7 +304,9 @@ def converter(setup, rest):
     first_edge, read_at = 1.0e-9 + lockrun.PERIOD, 1.0e-9 + 2.7 * lockrun.PERIOD + 2.0e-9
     decide = ["reset", f"tran 40p {read_at + 0.2e-9:.4e}", "let level = -1",
               f"meas tran level find v(cmp) at={read_at:.4e}",
-              "if level < 0", "let decision = -1", "else", f"let decision = level > {half:.4f}", "end"]
+              "if level < 0", "let decision = -1", "else",
+              # 'gt', because '>' in a let line redirects its output to a file named after the level
+              f"let decision = level gt {half:.4f}", "end"]
     control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=10",
                "noise v(nz_p, nz_n) vnz dec 20 100k 100G", "setplot previous",
                "wrdata adc_noise.txt inoise_spectrum", "destroy all",
@@ -388,6 +402,7 @@ def measure(environment, minutes=25):
     result.update(oscillator_noise(setup, frequency))
     result.update(detector(setup))
     result.update(pump(setup, result["v_ref"]))
+    result.update(pump_offset(setup, result))
     result.update(ripple(setup, frequency))
     result.update(converter(setup, result["v_ref"]))
     result.update(dtc(setup))

@@ -326,4 +326,37 @@ def ripple_amplitude(time, value, frequency, start, stop):
     return float(2 * math.hypot(np.mean(sample * np.cos(phase)), np.mean(sample * np.sin(phase))))
 
 
+def pulse_step(current, resistance, capacitance, start, time):
+    """Deviation of a node with R to its rest level and C to ground at time, from a current step at start."""
+    if time <= start:
+        return 0.0
+    return current * resistance * (1 - math.exp(-(time - start) / (resistance * capacitance)))
+
+
+def pump_offset(time, vp, reference, feedback, rest, resistance, capacitance, up, down, extra,
+                before=0.3e-9, after=1.5e-9):
+    """Charge that one comparison puts on vp beyond the pump's two ideal pulses, coulombs, up positive.
+
+    vp is read before the reference edge and after the pulses, and the loop model's own pulses (up from
+    the reference edge, down from the feedback edge, both until extra after the later one) are taken
+    from the change, with the node's decay towards rest. The rest is returned as the charge that the
+    model places while both switches are on, so the model gives back the measured change exactly."""
+    tau = resistance * capacitance
+    if resistance <= 0 or capacitance <= 0 or up <= 0 or down <= 0 or extra <= 0:
+        raise MeasureError("resistance, capacitance, currents and reset width must be positive")
+    error = feedback - reference
+    reset = max(0.0, error) + extra
+    if abs(error) > extra or after <= reset + 0.1e-9:
+        raise MeasureError(f"edges {error * 1e12:.3g} ps apart are not a comparison that ends before the read")
+    if reference - before < time[0] or reference + after > time[-1]:
+        raise MeasureError("the pulse's window lies outside the run")
+    start, stop = np.interp([reference - before, reference + after], time, vp)
+    predicted = rest + (start - rest) * math.exp(-(before + after) / tau)
+    for current, at in ((up, 0.0), (-up, reset), (-down, error), (down, reset)):
+        predicted += pulse_step(current, resistance, capacitance, at, after)
+    per_coulomb = (pulse_step(1 / extra, resistance, capacitance, reset - extra, after)
+                   - pulse_step(1 / extra, resistance, capacitance, reset, after))
+    return float((stop - predicted) / per_coulomb)
+
+
 __all__ = ["MeasureError", "WaveformError"]

@@ -305,3 +305,59 @@ def test_hold_instant_of_a_tracking_node():
         cm.hold_instant(time, ramp, 4e-9, 0.01e9)
     with pytest.raises(cm.MeasureError):
         cm.hold_instant(time, held, 7e-9, 0.01e9)
+
+
+def pump_vp(time, edge, error, charge, rest=0.6, start=0.597, resistance=7.5e3, capacitance=0.76e-12,
+            up=490e-6, down=491e-6, extra=0.5e-9):
+    after = time - edge
+    reset = max(0.0, error) + extra
+    vp = rest + (start - rest) * np.exp(-(time - (edge - 0.3e-9)) / (resistance * capacitance))
+    for current, at in ((up, 0.0), (-up, reset), (-down, error), (down, reset),
+                        (charge / extra, reset - extra), (-charge / extra, reset)):
+        vp += np.array([cm.pulse_step(current, resistance, capacitance, at, value) for value in after])
+    return vp
+
+
+@pytest.mark.parametrize("error", [-12e-12, 7e-12])
+@pytest.mark.parametrize("charge", [2.5e-15, -1.2e-15])
+def test_pump_offset_recovers_the_charge_beyond_the_pulses(error, charge):
+    time = np.linspace(18e-9, 24e-9, 6001)
+    edge = 21e-9
+    vp = pump_vp(time, edge, error, charge)
+    found = cm.pump_offset(time, vp, edge, edge + error, 0.6, 7.5e3, 0.76e-12, 490e-6, 491e-6, 0.5e-9)
+    assert found == pytest.approx(charge, rel=0.02)
+
+
+def test_pump_offset_of_ideal_pulses_is_zero():
+    time = np.linspace(18e-9, 24e-9, 6001)
+    vp = pump_vp(time, 21e-9, -5e-12, 0.0)
+    found = cm.pump_offset(time, vp, 21e-9, 21e-9 - 5e-12, 0.6, 7.5e3, 0.76e-12, 490e-6, 491e-6, 0.5e-9)
+    assert abs(found) < 0.02e-15
+
+
+def test_pump_offset_needs_the_window_and_a_comparison():
+    time = np.linspace(18e-9, 24e-9, 6001)
+    vp = pump_vp(time, 21e-9, 0.0, 1e-15)
+    arguments = (0.6, 7.5e3, 0.76e-12, 490e-6, 491e-6, 0.5e-9)
+    with pytest.raises(cm.MeasureError):
+        cm.pump_offset(time, vp, 23.5e-9, 23.5e-9, *arguments)
+    with pytest.raises(cm.MeasureError):
+        cm.pump_offset(time, vp, 21e-9, 21.6e-9, *arguments)
+    with pytest.raises(cm.MeasureError):
+        cm.pump_offset(time, vp, 21e-9, 21e-9, 0.6, 7.5e3, 0.0, 490e-6, 491e-6, 0.5e-9)
+
+
+def test_converter_decisions_compare_without_a_redirection():
+    class Recorder:
+        vdd = 1.2
+
+        def run(self, body, name, control, extra=()):
+            self.control = control
+            raise RuntimeError("recorded")
+
+    recorder = Recorder()
+    with pytest.raises(RuntimeError, match="recorded"):
+        characterise.converter(recorder, 0.6)
+    lets = [line for line in recorder.control if line.startswith("let ")]
+    assert any(" gt " in line for line in lets)
+    assert not any(">" in line or "<" in line for line in lets)

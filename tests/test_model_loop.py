@@ -204,3 +204,21 @@ def test_ripple_reaches_the_codes_with_its_amplitude():
     baseline, first, second = correlations
     amplitude = 4 * np.pi * np.hypot(first - baseline, second - baseline)
     assert amplitude == pytest.approx(3e-3, rel=0.1)
+
+
+@pytest.mark.parametrize("charge", [2e-15, -2e-15])
+def test_pump_offset_charge_moves_the_settled_error_against_it(charge):
+    params = plan_parameters()
+    fcw = loop.word(29.7)
+    settings = dict(phase_error=0.0, fine=128, fraction=0, coarse=14, gain=loop.ideal_gain(params, fcw),
+                    fcw=fcw, cycles=600)
+    plain = loop.phase_error_response(params, **settings)
+    offset = loop.phase_error_response({**params, "pump_offset": charge}, **settings)
+    shift = offset[-100:].mean() - plain[-100:].mean()
+    # extra up charge is balanced by an earlier feedback edge, about a charge's worth of pump time
+    assert shift == pytest.approx(-charge / params["icp_up"], rel=0.25)
+
+
+def test_pump_offset_that_is_not_a_number_is_an_error():
+    with pytest.raises(loop.ModelError, match="pump_offset"):
+        loop.check_parameters({**plan_parameters(), "pump_offset": "none"})
