@@ -27,6 +27,9 @@ KICK_CURRENT = 1e-3
 KICK_WIDTH = 10e-12
 NOISE_PHASES = 16
 
+# feedback edge of the second aligned detector run, early by this much
+PUMP_SKEW = 20e-12
+
 # inner nets probed by name: the converter's sampling capacitor and the DTC's ramp
 ADC_SAMPLE = "xadc.vs"
 DTC_RAMP = "xdtc.ramp"
@@ -35,9 +38,9 @@ DTC_RAMP = "xdtc.ramp"
 DTC_CODES = sorted({0, 255, 85, 170, 200} | {(1 << bit) - 1 for bit in range(1, 8)} | {1 << bit for bit in range(8)})
 
 KEYS = ["kvp", "kvp_low", "kvp_high", "fine_lsb", "coarse_step", "icp_up", "icp_dn", "r_prop", "c_prop",
-        "v_ref", "pulse_extra", "pump_offset", "t_sample", "dtc_lsb", "dtc_inl_codes", "dtc_inl", "dtc_jitter",
-        "adc_lsb", "adc_offset", "adc_noise", "ripple_sample", "osc_pn_1mhz", "osc_flicker_corner", "icp_noise",
-        "ref_jitter", "pfd_jitter"]
+        "v_ref", "pulse_extra", "pump_offset", "pump_slope", "t_sample", "dtc_lsb", "dtc_inl_codes", "dtc_inl",
+        "dtc_jitter", "adc_lsb", "adc_offset", "adc_noise", "ripple_sample", "osc_pn_1mhz", "osc_flicker_corner",
+        "icp_noise", "ref_jitter", "pfd_jitter"]
 
 ESTIMATES = {"dtc_jitter", "adc_noise", "osc_pn_1mhz", "osc_flicker_corner", "icp_noise", "ref_jitter",
              "pfd_jitter"}
@@ -193,7 +196,10 @@ def detector(setup):
                'echo "align_ref = $&tr"', 'echo "align_fb = $&tf"',
                "let tnew = 1n + tr - tf", 'set tnew = "$&tnew"', "destroy all",
                "alterparam tfb = $tnew", "alterparam hlev = 0", "alterparam istep = 0", "reset", "tran 10p 26n",
-               f"wrdata det_pulse.txt v(up) v(dn) v(fb) v(xpfd.qu) v(upb) v(vp) {' '.join(stages)}"]
+               f"wrdata det_pulse.txt v(up) v(dn) v(fb) v(xpfd.qu) v(upb) v(vp) {' '.join(stages)}", "destroy all",
+               # the same with the feedback edge early, for the part of the pump's charge that follows the error
+               f"let tearly = $tnew - {PUMP_SKEW:.4e}", 'set tearly = "$&tearly"', "alterparam tfb = $tearly", "reset",
+               "tran 10p 26n", "wrdata det_skew.txt v(ref) v(fb) v(vp)"]
     output = setup.run("model_detector.sp", "detector", control)
     aligned = cm.figures(output, ["align_ref", "align_fb"])
     if not 40e-9 < aligned["align_ref"] < 48e-9 or not 40e-9 < aligned["align_fb"] < 48e-9:
@@ -254,15 +260,22 @@ def pump(setup, level):
 
 
 def pump_offset(setup, params):
-    """Charge beyond the ideal pulses that the pump puts on vp at one comparison of the aligned detector run."""
+    """Charge beyond the ideal pulses that the pump puts on vp, at zero error and per second of error.
+
+    Each is read at the fourth comparison of the detector runs with the edges aligned and with the
+    feedback edge early."""
     half = setup.vdd / 2
-    time_axis, (reference, feedback, vp) = setup.table("det_pulse.txt", ["v(ref)", "v(fb)", "v(vp)"])
     after = 1e-9 + 3 * lockrun.PERIOD
-    edge = cm.crossing(time_axis, reference, half, True, after)
-    fb_edge = cm.crossing(time_axis, feedback, half, True, after)
-    charge = cm.pump_offset(time_axis, vp, edge, fb_edge, params["v_ref"], params["r_prop"], params["c_prop"],
-                            params["icp_up"], params["icp_dn"], params["pulse_extra"])
-    return {"pump_offset": charge}
+    errors, charges = [], []
+    for name in ("det_pulse.txt", "det_skew.txt"):
+        time_axis, (reference, feedback, vp) = setup.table(name, ["v(ref)", "v(fb)", "v(vp)"])
+        edge = cm.crossing(time_axis, reference, half, True, after)
+        fb_edge = cm.crossing(time_axis, feedback, half, True, after)
+        errors.append(fb_edge - edge)
+        charges.append(cm.pump_offset(time_axis, vp, edge, fb_edge, params["v_ref"], params["r_prop"],
+                                      params["c_prop"], params["icp_up"], params["icp_dn"], params["pulse_extra"]))
+    offset, slope = cm.charge_line(errors, charges)
+    return {"pump_offset": offset, "pump_slope": slope}
 
 
 def ripple(setup, frequency):

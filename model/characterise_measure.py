@@ -359,4 +359,18 @@ def pump_offset(time, vp, reference, feedback, rest, resistance, capacitance, up
     return float((stop - predicted) / per_coulomb)
 
 
+def charge_line(errors, charges, spread=5e-12):
+    """Offset at zero error and slope of a straight line through charges measured at two or more errors."""
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.shape != charges.shape or errors.ndim != 1 or len(errors) < 2:
+        raise MeasureError("errors and charges must be equal lists of two or more")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise MeasureError("an error or charge that is not a number")
+    if np.ptp(errors) < spread:
+        raise MeasureError(f"errors {np.ptp(errors) * 1e12:.3g} ps apart are too close for a slope")
+    slope, offset = np.polyfit(errors, charges, 1)
+    return float(offset), float(slope)
+
+
 __all__ = ["MeasureError", "WaveformError"]

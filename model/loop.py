@@ -22,13 +22,13 @@ LFSR_SEED = 0xACE1
 
 PARAMETER_KEYS = (
     "kvp", "kvp_low", "kvp_high", "fine_lsb", "coarse_step", "icp_up", "icp_dn", "r_prop", "c_prop", "v_ref",
-    "pulse_extra", "pump_offset", "t_sample", "dtc_lsb", "dtc_inl_codes", "dtc_inl", "dtc_jitter", "adc_lsb",
-    "adc_offset", "adc_noise", "ripple_sample", "osc_pn_1mhz", "osc_flicker_corner", "icp_noise",
+    "pulse_extra", "pump_offset", "pump_slope", "t_sample", "dtc_lsb", "dtc_inl_codes", "dtc_inl", "dtc_jitter",
+    "adc_lsb", "adc_offset", "adc_noise", "ripple_sample", "osc_pn_1mhz", "osc_flicker_corner", "icp_noise",
     "ref_jitter", "pfd_jitter")
 ARRAY_KEYS = ("dtc_inl_codes", "dtc_inl")
 POSITIVE_KEYS = ("kvp", "kvp_low", "kvp_high", "fine_lsb", "coarse_step", "icp_up", "icp_dn", "r_prop",
                  "c_prop", "v_ref", "pulse_extra", "t_sample", "dtc_lsb", "adc_lsb", "osc_flicker_corner")
-DEFAULT_KEYS = {"pump_offset": 0.0}  # absent from figure sets that predate its measurement, the plan's
+DEFAULT_KEYS = {"pump_offset": 0.0, "pump_slope": 0.0}  # absent from figure sets older than their measurement
 NOT_NEGATIVE_KEYS = ("dtc_jitter", "adc_noise", "ripple_sample", "icp_noise", "ref_jitter", "pfd_jitter")
 
 # Flicker FM is built from first-order processes with poles half a decade apart, which gives a 1/f
@@ -198,7 +198,7 @@ def simulate(params, run):
         run.lms_on, lms_off, run.hold_cycles,
         run.step_cycle, run.phase_step, run.frequency_step, run.modulation, run.modulation_hz, run.ripple_phase,
         p["kvp"], p["fine_lsb"], p["coarse_step"], p["icp_up"], p["icp_dn"], p["r_prop"], p["c_prop"],
-        p["pulse_extra"], p["pump_offset"], p["t_sample"], p["dtc_lsb"], p["dtc_inl_codes"], p["dtc_inl"],
+        p["pulse_extra"], p["pump_offset"], p["pump_slope"], p["t_sample"], p["dtc_lsb"], p["dtc_inl_codes"], p["dtc_inl"],
         p["adc_lsb"], p["adc_offset"], p["ripple_sample"],
         p["adc_noise"] if noise.adc else 0.0, p["dtc_jitter"] if noise.dtc else 0.0,
         p["ref_jitter"] if noise.reference else 0.0, p["pfd_jitter"] if noise.detector else 0.0,
@@ -234,7 +234,7 @@ def _loop(
     lms_on, lms_off, hold_cycles,
     step_cycle, phase_step, frequency_step, modulation, modulation_hz, ripple_phase,
     kvp, fine_lsb, coarse_step, icp_up, icp_dn, r_prop, c_prop,
-    pulse_extra, pump_offset, t_sample, dtc_lsb, inl_codes, inl_values,
+    pulse_extra, pump_offset, pump_slope, t_sample, dtc_lsb, inl_codes, inl_values,
     adc_lsb, adc_offset, ripple_sample,
     adc_noise, dtc_jitter, ref_jitter, pfd_jitter,
     pump_charge, white_step, flicker_factor, flicker_drive,
@@ -409,7 +409,8 @@ def _loop(
         feedback_edge = reference + error
 
         # Pump: up from the reference edge and down from the feedback edge, both until the reset ends
-        # pulse_extra after the later edge. Noise and the pump's offset charge flow while both are on.
+        # pulse_extra after the later edge. Noise and the pump's charge beyond these pulses, which is
+        # an offset and a part that follows the error, flow while both are on.
         values_at_end = 0.0
         area = 0.0
         at_sample = 0.0
@@ -419,7 +420,7 @@ def _loop(
             noise_current = 0.0
             if pump_charge > 0.0:
                 noise_current = pump_charge * np.random.normal() / pulse_extra
-            both_on = noise_current + pump_offset / pulse_extra
+            both_on = noise_current + (pump_offset + pump_slope * error) / pulse_extra
             for current, start in ((icp_up, reference), (-icp_up, reset), (-icp_dn, feedback_edge), (icp_dn, reset),
                                    (both_on, reset - pulse_extra), (-both_on, reset)):
                 values_at_end += _pulse_value(current, r_prop, tau, start, period)

@@ -361,3 +361,21 @@ def test_converter_decisions_compare_without_a_redirection():
     lets = [line for line in recorder.control if line.startswith("let ")]
     assert any(" gt " in line for line in lets)
     assert not any(">" in line or "<" in line for line in lets)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_charge_line_gives_offset_and_slope_in_either_order(order):
+    errors = np.array([-2e-12, -22e-12])[::order]
+    charges = 2.2e-15 - 1.35e-4 * errors
+    offset, slope = cm.charge_line(errors, charges)
+    assert offset == pytest.approx(2.2e-15, rel=1e-6)
+    assert slope == pytest.approx(-1.35e-4, rel=1e-6)
+
+
+@pytest.mark.parametrize("errors, charges", [
+    ([-2e-12, -3e-12], [2e-15, 2.1e-15]), ([-2e-12], [2e-15]), ([-2e-12, -22e-12], [2e-15, float("nan")]),
+    ([-2e-12, -22e-12], [2e-15]),
+])
+def test_charge_line_needs_two_distinct_numbers(errors, charges):
+    with pytest.raises(cm.MeasureError):
+        cm.charge_line(errors, charges)

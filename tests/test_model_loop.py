@@ -222,3 +222,14 @@ def test_pump_offset_charge_moves_the_settled_error_against_it(charge):
 def test_pump_offset_that_is_not_a_number_is_an_error():
     with pytest.raises(loop.ModelError, match="pump_offset"):
         loop.check_parameters({**plan_parameters(), "pump_offset": "none"})
+
+
+def test_pump_slope_weakens_the_pull_on_a_start_error():
+    params = plan_parameters()
+    plain = response(phase_error=30e-12)
+    # a slope of minus a quarter of the up current leaves three quarters of the pump's pull
+    weak = loop.phase_error_response({**params, "pump_slope": -0.25 * params["icp_up"]}, phase_error=30e-12,
+                                     fine=128, fraction=0, coarse=14, gain=loop.ideal_gain(params, loop.word(29.7)),
+                                     fcw=loop.word(29.7), cycles=600)
+    assert 1 - weak[5] / 30e-12 == pytest.approx(0.75 * (1 - plain[5] / 30e-12), rel=0.15)
+    assert abs(weak[-100:].mean()) < 1e-12
