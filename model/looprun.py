@@ -37,7 +37,9 @@ PRERUN_STOP = 80e-9
 CHECK_POINTS = [(21, 100, 0.60), (20, 180, 0.50), (22, 110, 0.70)]
 CHECK_SETTLE, CHECK_WINDOW = 9.0e-9, 2.0e-9
 
-PROBES = ["v(ref)", "v(fb)", "v(hold)", "v(vp)", "v(ctl)"]
+# The converter's nets and the divider output are kept so that its codes and the time reversals can
+# be traced in the waveform afterwards.
+PROBES = ["v(ref)", "v(fb)", "v(hold)", "v(vp)", "v(ctl)", "v(div)", "v(sample)", "v(cmp)", "v(xadc.vs)"]
 
 
 class Fit(NamedTuple):
@@ -183,6 +185,7 @@ def characterised(setup):
     params.update(characterise.oscillator_noise(setup, centre))
     params.update(characterise.detector(setup))
     params.update(characterise.pump(setup, params["v_ref"]))
+    params.update(characterise.pump_offset(setup, params))
     params.update(characterise.ripple(setup, centre))
     params.update(characterise.converter(setup, params["v_ref"]))
     params.update(characterise.dtc(setup))

@@ -9,7 +9,7 @@ The decks use the blocks through their ports. Two inner nets are probed by name 
 | deck | blocks | figures |
 |---|---|---|
 | model_vco | bias, vco with coil and banks, div2 and mmd_cml as loads | kvp, kvp_low, kvp_high, fine_lsb, coarse_step, osc_pn_1mhz, osc_flicker_corner |
-| model_detector | bias, refbuf, pfd, cp, prop_rc, quiet tank, sar_adc tracking | v_ref, r_prop, c_prop, pulse_extra, ref_jitter, pfd_jitter |
+| model_detector | bias, refbuf, pfd, cp, prop_rc, quiet tank, sar_adc tracking | v_ref, r_prop, c_prop, pulse_extra, pump_offset, pump_slope, ref_jitter, pfd_jitter |
 | model_pump | bias, cp with its switches held and vp forced | icp_up, icp_dn, icp_noise |
 | model_ripple | bias, running vco with its loads, prop_rc, idle cp, sar_adc tracking | ripple_sample |
 | model_adc | bias, sar_adc, strongarm replicas | adc_lsb, adc_offset, adc_noise, t_sample |
@@ -34,6 +34,8 @@ and the 1/f^3 corner is mean(h sqrt(K))^2 / mean(h^2 S_w). Note that the forced 
 The pump deck holds the switch drives at DC and forces vp at the measured rest level. The current in the forcing source with only up on is icp_up, and with only down on is icp_dn. With both on, .noise across the 10 mohm sense resistor gives the pump's output current noise, read at 100 MHz where it is white.
 
 The detector deck first holds the detector cleared and steps 10 uA into vp at 12 ns. The rest level is vp's mean over the 4 ns before the step. The resistance is the final change over the current, and the time constant is the area between the final value and the response over the final change, so the capacitance is that time constant over the resistance. The feedback edge is then lined up with the buffered reference at the detector and the detector released. The reset pulse width is the mean of the time that upb is low and dn is high in the fourth cycle.
+
+The real pump does not deliver the charge of two clean current pulses. Its switches and the nodes behind them kick vp by tens of mV while both are on, and what is left after the pulses is not the DC currents times the pulse widths. The deck therefore reads vp 0.3 ns before and 1.5 ns after the fourth reference edge, once with the edges aligned and once with the feedback edge 20 ps early. From each change we take what the model's own pulses would give from the same start (up from the reference edge, down from the feedback edge, both until pulse_extra after the later one, with the node decaying towards its rest level), and turn the rest into a charge placed while both switches are on, as the model places it. A straight line through the two charges against the error at the detector gives pump_offset, the charge at zero error, and pump_slope, the charge per second of error. At typical the pump gives about 2.2 fC more than the pulses at zero error, and about 28% less than icp_up times the error, so a loop with this pump settles with the feedback edge about 5 ps early. The read at 1.5 ns comes after the pulses at every corner and before the converter's delayed reference edge, which kicks vp in this deck because its switch is always closed here.
 
 The jitters are noise over slope, summed in power over the stages, as the refbuf bench does. For the buffer, the noise of its first stage at its self-biased trip point (10 kHz to 100 GHz) is given to each of its four stages. For the detector, a kit inverter held at its trip point by a 1 Mohm feedback resistor stands in for each stage: the detector's input, two inner stages of its flip-flop taken at the slope of Q, Q itself and upb.
 
@@ -104,5 +106,7 @@ The detector's reset pulse is the time that both pump switches are on (upb low, 
 **Sampling instant at 0.79 ns, then none at the slow corner.** The first version found the instant by a bisection on the time of a step in vp. The decision turned about 1.4 ns before the switch opens, because the sampling capacitor follows vp with a time constant of about 1.5 ns, and at the slow corner the answer fell outside the bracket and nothing was printed. The instant is now read from a ramp, where the sampling capacitor stops following vp, which is the switch's own instant. A first ramp that started 40 mV below the rest level failed at the slow corner in turn, because the capacitor was still slewing from its start level at the edge. Seen with `signoff sim signoff/vestigespur.toml charz --corner slow -j 1 --out build/work/charz`.
 
 **Ripple leak from a settling node.** The sampling capacitor still moves by about 1 mV over the ripple window after the switch closes, and that ramp leaks about 15 uV into the tone. A straight line is now taken out before the tone is measured.
+
+**Pump charge read too late.** Read 2.5 or 4 ns after the edge, the extra charge of the detector deck falls by 1 to 2 fC at tt and slow, and it does not at fast. The converter's delayed reference edge, about 2 ns after the reference edge, kicks vp through the switch that this deck keeps closed, and a read after it counts the kick as pump charge. The read is at 1.5 ns for that reason. Seen with scratch copies of the deck's two runs at four feedback offsets (-30, -15, 0 and +15 ps), with the pump_offset arithmetic at each read time.
 
 **Kit cells missing under signoff.** The first run under signoff stopped at `sg13g2_buf_2`, which no listed block uses, so signoff's netlist does not hold it. The feedback edge now goes through two sg13g2_inv_2.

@@ -8,6 +8,8 @@ Each cycle starts at the reference edge. The modulator adds the word's fraction 
 
 The pump is two current pulses into R to vref and C. The up current runs from the reference edge and the down current from the feedback edge, and both stop `pulse_extra` after the later edge. We integrate each pulse exactly through the RC, which gives the sample at `t_sample`, the voltage at the end of the cycle and the area that the oscillator sees through Kvp. With the plan values, 1 ps of error moves the sample by 0.5 mV.
 
+The transistor pump leaves a different charge on vp than these two pulses would, so the model adds a charge of `pump_offset + pump_slope * error` while both switches are on. Both figures come from the detector deck of the characterisation (note 'Model characterisation'). At typical the offset is about 2.2 fC, which puts the settled feedback edge about 5 ps early, and the slope is about -0.14 mA, which takes a quarter off the pump's pull on an error. Figure sets that predate the measurement, such as the plan's, leave both out and they count as zero.
+
 The oscillator's phase is kept against the word's running count, so it stays small over millions of cycles. Its frequency over the cycle is set by the fine code (higher code, lower frequency), the coarse code, the integral of vp through Kvp, a frequency step if one is scheduled, and the flicker FM. The white FM is added as a random phase step each cycle.
 
 ## Logic
