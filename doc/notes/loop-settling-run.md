@@ -40,7 +40,7 @@ The step ceiling is set by the DTC, not the oscillator. On copies of the 80 ns p
 
 ## d_cosim time reversal
 
-When the solver throws away a step in which an input to the logic changed, Icarus has already advanced, and d_cosim prints "time reversal ... in Icarus Shim VPI". The input then reaches the logic up to one rejected step late. The lock deck, with its fixed 4 ps ceiling, does not show it. This deck does, a few times in each 80 ns pre-run, 5 times in the 2.5 us run at tt and 487 times at slow, mostly once in a reference cycle at a fixed phase. The bench counts these messages and prints the count (loop.logic_late_inputs) instead of failing the run, and every other error line still fails it. Whether such a message can move a divider edge is not settled (see the open items below).
+When the solver throws away a step in which an input to the logic changed, Icarus has already advanced, and d_cosim prints "time reversal ... in Icarus Shim VPI". The input then reaches the logic up to one rejected step late. The lock deck, with its fixed 4 ps ceiling, does not show it. This deck does, a few times in each 80 ns pre-run, 5 times in the 2.5 us run at tt and 487 times at slow, mostly once in a reference cycle at a fixed phase. The bench counts these messages and prints the count (loop.logic_late_inputs) instead of failing the run, and every other error line still fails it. They fall at the divider's falling edge, where they cannot move a feedback edge (see the last section).
 
 ## Results
 
@@ -64,10 +64,28 @@ The fit check compares the law with the tank (benches/model_vco.sp) at coarse 21
 
 In the sign-off of commit 791ea5b, with those merged, the bench gave no slip at any corner, residuals of 3.75, 2.82 and 2.45 ps rms, mean errors of -11.4, -1.1 and -19.4 ps over the last 32 cycles, and model against transistors of 46.2, 31.7 and 63.5% at tt, slow and fast, in 31.7, 30.1 and 32.1 bench minutes.
 
-## Open: model agreement
+With the pump's extra charge in the model, `signoff sim signoff/vestigespur.toml loop --corner tt -j 1 --out build/work/agree/tt` gave the same transistor run (residual 3.75 ps rms, mean -11.42 ps, 6 time reversals, no slip) and model against transistors of 16.8%, in 36.8 bench minutes with other runs sharing the core.
 
-At tt the transistor run and the model agree on the shape of the settling (the first 20 cycles within about 5 ps, and the step response from -38 ps within a few ps), but the transistor loop settles to a mean of -5.0 ps over its last 100 cycles and the model to +1.2 ps. That offset is 6.3 ps of the 7.9 ps rms difference, and the transistor run's cycle-to-cycle spread (2.5 ps rms against the model's 0.5) makes most of the rest. The static error of the model follows the converter's offset at about -1.4 ps a mV (model runs with the tt inputs, outside the bench), so the offset would take the converter about 4 mV off the figure that the converter bench measures (-1.1 mV). Where that difference arises in the loop is not traced yet. At fast the same happens with a larger offset (-13.3 ps against the model's +2.7 ps over the last 100 cycles, a mean difference of 16.6 ps). In the settled tt run, vp at the converter's sampling instant averages 0.6000 V, while the model's converter centres at 0.6018 V (v_ref less the measured offset), which accounts for about 2.5 ps of the tt offset. The next step is to probe the converter's codes and vp at the sampling instant in the settled run and compare them with the model's.
+## Static error: the pump's extra charge
 
-## Open: one-period jumps at slow
+At tt the transistor run and the old model agreed on the shape of the settling, but the transistor loop settled with the feedback edge 5 to 14 ps earlier than the model, and at fast 13 to 19 ps earlier. The cause is the pump. Over the settled cycles of the sign-off's tt run, vp 1.5 ns after each reference edge sat 3.7 mV above what the model's two pulses give from the level just before the edge, with the error that the detector saw. That is 3.3 fC of up charge a comparison that the model did not have, and at fast it was 9.6 mV (8.3 fC). Averaged over those cycles, vp swings to +8 mV and then -36 mV within the first 0.6 ns of the pulses at tt, so the switches and the nodes behind them move far more charge than the 2 to 7 fC that is left.
 
-At slow the transistor run's error jumped by +228 ps between the 6th and 7th reference cycles after the release, and by +213 ps between the 16th and 17th, each close to one oscillator period (224 ps). The loop pulled both back within about 50 cycles with no slip, and the last 32 cycles are clean (2.95 ps rms), but the jumps make most of the 93% model difference there. A jump of one period means the divider counted one input period too many or missed a d_osc edge. The time reversals are the first suspect, since slow has about a hundred times as many as tt, although none fell within those two cycles. The next step is a run at slow with the divider's count and modulus written out, and one with a 20 ps step ceiling, which gave no reversal in the 80 ns pre-run at tt.
+The detector deck of the characterisation shows the same pump on its own. vp is read across the fourth pulse with the edges aligned and with the feedback edge 20 ps early, and what the model's pulses do not explain is a straight line in the error (note 'Model characterisation'):
+
+| corner | charge at zero error, fC | charge per ps of error, fC | as a share of icp_up |
+|---|---|---|---|
+| tt | 2.18 | -0.139 | -28% |
+| slow | 0.51 | -0.100 | -23% |
+| fast | 5.0 | -0.166 | -31% |
+
+These are from the scratch runs of the deck at four feedback offsets (-30, -15, 0 and +15 ps) with the same arithmetic, except tt, which is the bench's own two-point figure. The model now carries both as `pump_offset` and `pump_slope`, a charge placed while both switches are on. Offset and slope were measured on the detector deck, never fitted to the loop run. Run on the sign-off's tt record with the bench's tt figures, the model's error over the last 100 cycles moves from -4.4 ps to -12.6 ps, against -12.6 ps in the transistor run, and the agreement from 46.2% to 16.5%. On the fast record with the fast figures it moves from 63.5% to 10.4%. The converter, which the old note suspected, accounts for much less. Its switch kicks vp by about +0.7 mV when it closes and -0.6 mV when it opens, once a conversion. In the bench's tt run with the converter's nets in the waveform, the codes read back from the comparator's decisions were on average 0.6 LSB above what the model's converter gives for the same vp at the sampling instant, over the last 18 conversions. That is about 0.8 ps of settled error, and it is left out of the model.
+
+This is a property of the pump rather than a defect of the loop. The integral path takes up any static phase error, and the offset only moves where the feedback edge settles. The slope takes about a quarter off the proportional gain, which the model's jitter, peaking and bandwidth figures now include.
+
+## Agreement at slow
+
+At slow the pump's figures do not help. The transistor record of the sign-off has an rms error of only 11.3 ps, and its cycle-to-cycle spread is 2.9 ps rms against the model's 1.9 ps, so the spread alone is about a quarter of that rms. Most of the spread is a pattern at the word's 10-cycle period, 1.6 to 2.8 ps in the transistor run at every corner against 0.5 ps in the model, which points at the DTC's cancellation of the residue. The DTC deck drives the DTC from the transistor divider cell, and this bench drives it from a bridge with 40 ps edges, so its delay per code can differ. That is the next item to measure.
+
+## d_cosim time reversals and one-period jumps
+
+In the sign-off of commit 791ea5b the tt, slow and fast runs had 6, 561 and 515 time reversals, and no slip or one-period jump at any corner. At slow and fast every reversal fell 1.1 to 1.3 ns (slow) and 1.45 to 1.65 ns (fast) after a feedback edge. That is where the behavioural divider's output falls, 10 oscillator periods after its terminal count, and the solver rejects a step when the DTC answers that edge. The only logic input that changes there is the oscillator's, so a late input moves the divider's falling edge by up to 30 ps, and nothing that sets a feedback edge. The next terminal count is 5 ns away, and the modulus is read 14 periods into the cycle, about 1 ns after the feedback edge reaches the logic at slow. The two jumps of the earlier slow run were not seen again, so their cause is not settled.
