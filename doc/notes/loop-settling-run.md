@@ -75,10 +75,10 @@ The detector deck of the characterisation shows the same pump on its own. vp is 
 | corner | charge at zero error, fC | charge per ps of error, fC | as a share of icp_up |
 |---|---|---|---|
 | tt | 2.18 | -0.139 | -28% |
-| slow | 0.51 | -0.100 | -23% |
-| fast | 5.0 | -0.166 | -31% |
+| slow | 0.51 | -0.101 | -23% |
+| fast | 5.12 | -0.155 | -29% |
 
-These are from the scratch runs of the deck at four feedback offsets (-30, -15, 0 and +15 ps) with the same arithmetic, except tt, which is the bench's own two-point figure. The model now carries both as `pump_offset` and `pump_slope`, a charge placed while both switches are on. Offset and slope were measured on the detector deck, never fitted to the loop run. Run on the sign-off's tt record with the bench's tt figures, the model's error over the last 100 cycles moves from -4.4 ps to -12.6 ps, against -12.6 ps in the transistor run, and the agreement from 46.2% to 16.5%. On the fast record with the fast figures it moves from 63.5% to 10.4%. The converter, which the old note suspected, accounts for much less. Its switch kicks vp by about +0.7 mV when it closes and -0.6 mV when it opens, once a conversion. In the bench's tt run with the converter's nets in the waveform, the codes read back from the comparator's decisions were on average 0.6 LSB above what the model's converter gives for the same vp at the sampling instant, over the last 18 conversions. That is about 0.8 ps of settled error, and it is left out of the model.
+The tt and fast rows are the loop bench's own figures. The slow row is from a scratch run of the deck at four feedback offsets (-30, -15, 0 and +15 ps) with the same arithmetic. The model now carries both as `pump_offset` and `pump_slope`, a charge placed while both switches are on. Offset and slope were measured on the detector deck, never fitted to the loop run. Run on the sign-off's tt record with the bench's tt figures, the model's error over the last 100 cycles moves from -4.4 ps to -12.6 ps, against -12.6 ps in the transistor run, and the agreement from 46.2% to 16.5%. On the fast record with the fast figures it moves from 63.5% to 10.4%. The converter, which the old note suspected, accounts for much less. Its switch kicks vp by about +0.7 mV when it closes and -0.6 mV when it opens, once a conversion. In the bench's tt run with the converter's nets in the waveform, the codes read back from the comparator's decisions were on average 0.6 LSB above what the model's converter gives for the same vp at the sampling instant, over the last 18 conversions. That is about 0.8 ps of settled error, and it is left out of the model.
 
 The offset alone was not enough. With only the charge at zero error, the model run on the sign-off's records went from 63.5% to 104% at fast and from 31.7% to 39.5% at slow. The larger up charge made the first conversion read 63 instead of 61, and the acquisition gear of the integral path then stepped the fine code by 8 LSB, which the transistor loop did not do. The slope, which weakens the pull on the large errors of the first cycles, brings both runs back onto the transistor's path. Seen with `loop.phase_error_response` on the records and block figures that the sign-off kept of each corner, outside the bench.
 
