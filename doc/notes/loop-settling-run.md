@@ -64,7 +64,17 @@ The fit check compares the law with the tank (benches/model_vco.sp) at coarse 21
 
 In the sign-off of commit 791ea5b, with those merged, the bench gave no slip at any corner, residuals of 3.75, 2.82 and 2.45 ps rms, mean errors of -11.4, -1.1 and -19.4 ps over the last 32 cycles, and model against transistors of 46.2, 31.7 and 63.5% at tt, slow and fast, in 31.7, 30.1 and 32.1 bench minutes.
 
-With the pump's extra charge in the model, `signoff sim signoff/vestigespur.toml loop --corner tt -j 1 --out build/work/agree/tt` gave the same transistor run (residual 3.75 ps rms, mean -11.42 ps, 6 time reversals, no slip) and model against transistors of 16.8%, in 36.8 bench minutes with other runs sharing the core.
+With the pump's extra charge in the model, `signoff sim signoff/vestigespur.toml loop --corner tt -j 1 --out build/work/agree/tt` gave the same transistor run (residual 3.75 ps rms, mean -11.42 ps, 6 time reversals, no slip) and model against transistors of 16.8%, in 36.8 bench minutes with other runs sharing the core. At fast (`--corner fast`) the transistor run was again the same (residual 2.45 ps rms, mean -19.35 ps, 510 time reversals, no slip), and the model against it 9.8%, in 34.7 bench minutes. The slow corner was not run with the new model; on the sign-off's slow record with the slow figures above the model gives about 33% (see 'Agreement at slow').
+
+The model bench (`signoff sim signoff/vestigespur.toml model --corner CORNER -j 1`) with the pump's figures:
+
+| figure | tt | fast |
+|---|---|---|
+| jitter, ps rms | 1.27 | 0.451 |
+| fractional spur, dBc | -50.97 | -52.62 |
+| jitter-transfer peaking, dB | 0.710 | 1.182 |
+| loop bandwidth, MHz | 1.526 | 1.352 |
+| LMS settling, us | 1.853 | 10.41 |
 
 ## Static error: the pump's extra charge
 
