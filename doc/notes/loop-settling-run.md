@@ -64,7 +64,7 @@ The fit check compares the law with the tank (benches/model_vco.sp) at coarse 21
 
 In the sign-off of commit 791ea5b, with those merged, the bench gave no slip at any corner, residuals of 3.75, 2.82 and 2.45 ps rms, mean errors of -11.4, -1.1 and -19.4 ps over the last 32 cycles, and model against transistors of 46.2, 31.7 and 63.5% at tt, slow and fast, in 31.7, 30.1 and 32.1 bench minutes.
 
-With the pump's extra charge in the model, `signoff sim signoff/vestigespur.toml loop --corner tt -j 1 --out build/work/agree/tt` gave the same transistor run (residual 3.75 ps rms, mean -11.42 ps, 6 time reversals, no slip) and model against transistors of 16.8%, in 36.8 bench minutes with other runs sharing the core. At fast (`--corner fast`) the transistor run was again the same (residual 2.45 ps rms, mean -19.35 ps, 510 time reversals, no slip), and the model against it 9.8%, in 34.7 bench minutes. The slow corner was not run with the new model; on the sign-off's slow record with the slow figures above the model gives about 33% (see 'Agreement at slow').
+With the pump's extra charge in the model, `signoff sim signoff/vestigespur.toml loop --corner tt -j 1 --out build/work/agree/tt` gave the same transistor run (residual 3.75 ps rms, mean -11.42 ps, 6 time reversals, no slip) and model against transistors of 16.8%, in 36.8 bench minutes with other runs sharing the core. At fast (`--corner fast`) the transistor run was again the same (residual 2.45 ps rms, mean -19.35 ps, 510 time reversals, no slip), and the model against it 9.8%, in 34.7 bench minutes. The slow corner was not run with the new model; on the sign-off's slow record with the slow figures above the model gives 49%, against 31.7% without them (see 'Agreement at slow').
 
 The model bench (`signoff sim signoff/vestigespur.toml model --corner CORNER -j 1`) with the pump's figures:
 
@@ -96,7 +96,7 @@ This is a property of the pump rather than a defect of the loop. The integral pa
 
 ## Agreement at slow
 
-At slow the pump's figures do not help. The transistor record of the sign-off has an rms error of only 11.3 ps, and its cycle-to-cycle spread is 2.9 ps rms against the model's 1.9 ps, so the spread alone is about a quarter of that rms. Most of the spread is a pattern at the word's 10-cycle period, 1.6 to 2.8 ps in the transistor run at every corner against 0.5 ps in the model, which points at the DTC's cancellation of the residue. The DTC deck drives the DTC from the transistor divider cell, and this bench drives it from a bridge with 40 ps edges, so its delay per code can differ. That is the next item to measure.
+At slow the pump's figures do not help. Run on the sign-off's slow record, the model with them agrees to 49% against 31.7% without, and its error over the cycles after the step lies about 5 ps below the transistor's. Over the settled cycles of that record, vp 1.5 ns after the edge sat 1 mV below what the deck's figures give, so the pump in the loop leaves about 0.8 fC less than in the detector deck at this corner, and the reason is not known. The transistor record of the sign-off has an rms error of only 11.3 ps, and its cycle-to-cycle spread is 2.9 ps rms against the model's 1.9 ps, so the spread alone is about a quarter of that rms. Most of the spread is a pattern at the word's 10-cycle period, 1.6 to 2.8 ps in the transistor run at every corner against 0.5 ps in the model, which points at the DTC's cancellation of the residue. The DTC deck drives the DTC from the transistor divider cell, and this bench drives it from a bridge with 40 ps edges, so its delay per code can differ. That is the next item to measure.
 
 ## d_cosim time reversals and one-period jumps
 
