@@ -68,13 +68,13 @@ With the pump's extra charge in the model, `signoff sim signoff/vestigespur.toml
 
 The model bench (`signoff sim signoff/vestigespur.toml model --corner CORNER -j 1`) with the pump's figures:
 
-| figure | tt | fast |
-|---|---|---|
-| jitter, ps rms | 1.27 | 0.451 |
-| fractional spur, dBc | -50.97 | -52.62 |
-| jitter-transfer peaking, dB | 0.710 | 1.182 |
-| loop bandwidth, MHz | 1.526 | 1.352 |
-| LMS settling, us | 1.853 | 10.41 |
+| figure | tt | slow | fast |
+|---|---|---|---|
+| jitter, ps rms | 1.27 | 0.909 | 0.451 |
+| fractional spur, dBc | -50.97 | -49.99 | -52.62 |
+| jitter-transfer peaking, dB | 0.710 | 0.509 | 1.182 |
+| loop bandwidth, MHz | 1.526 | 1.779 | 1.352 |
+| LMS settling, us | 1.853 | 8.933 | 10.41 |
 
 ## Static error: the pump's extra charge
 
