@@ -103,8 +103,23 @@ def launch(text, folder, name):
     return name, process, log, time.time(), Path(folder) / f"{name}.log"
 
 
-def finish(run, minutes):
-    """Wait for an ngspice run; its output and CPU seconds, or an error on any failure."""
+FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal)|Timestep too small|simulation\(s\) aborted|Unable to open")
+
+
+def run_failures(output, counted=None):
+    """Failure lines of an ngspice log, and how many lines matched `counted`, which are not failures."""
+    matches, failures = 0, []
+    for line in output.splitlines():
+        if counted is not None and counted.match(line):
+            matches += 1
+        elif FAILURE.search(line):
+            failures.append(line)
+    return failures, matches
+
+
+def wait(run, minutes, counted=None):
+    """Wait for an ngspice run; its output, CPU seconds (None where the log gives none) and the count of
+    `counted` lines, or an error on a time-out, an exit code or any other failure line."""
     name, process, log, start, path = run
     try:
         process.wait(timeout=max(1, minutes * 60 - (time.time() - start)))
@@ -114,12 +129,17 @@ def finish(run, minutes):
     finally:
         log.close()
     output = path.read_text(errors="replace")
-    bad = [line for line in output.splitlines()
-           if re.search(r"^\s*(Error|ERROR|Fatal)|Timestep too small|simulation\(s\) aborted|Unable to open", line)]
-    if process.returncode or bad:
-        raise RuntimeError(f"{name}: ngspice failed ({process.returncode}): {'; '.join(bad[:3])}")
+    failures, matches = run_failures(output, counted)
+    if process.returncode or failures:
+        raise RuntimeError(f"{name}: ngspice failed ({process.returncode}): {'; '.join(failures[:3])}")
     cpu = re.search(r"(?m)^\s*Total analysis time \(seconds\)\s*=\s*([\d.]+)", output)
-    return output, float(cpu[1]) if cpu else time.time() - start
+    return output, float(cpu[1]) if cpu else None, matches
+
+
+def finish(run, minutes):
+    """Wait for an ngspice run; its output and CPU seconds (wall seconds for a run without rusage)."""
+    output, cpu, _ = wait(run, minutes)
+    return output, cpu if cpu is not None else time.time() - run[3]
 
 
 def typical_setup(folder):

@@ -119,7 +119,6 @@ def settling_errors(wave, vdd, step_time):
 
 
 REVERSAL = re.compile(r"^Error: time reversal \([^)]*\) in Icarus Shim VPI!\s*$")
-FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal)|Timestep too small|simulation\(s\) aborted|Unable to open")
 
 
 def run_failures(output):
@@ -127,34 +126,16 @@ def run_failures(output):
 
     Each such message is an input that reached the logic up to one rejected step late, after the solver
     threw the step away. Every run of this deck has some, so they are counted and printed rather than
-    failed; whether one can move a divider edge is still open."""
-    reversals, failures = 0, []
-    for line in output.splitlines():
-        if REVERSAL.match(line):
-            reversals += 1
-        elif FAILURE.search(line):
-            failures.append(line)
-    return failures, reversals
+    failed; they fall at the divider's falling edge, where they cannot move a feedback edge."""
+    return lockrun.run_failures(output, REVERSAL)
 
 
 def finish(run, minutes):
     """Wait for an ngspice run; its output, CPU seconds and time reversals, or an error on any failure."""
-    name, process, log, start, path = run
-    try:
-        process.wait(timeout=max(1, minutes * 60 - (time.time() - start)))
-    except subprocess.TimeoutExpired:
-        process.kill()
-        raise RuntimeError(f"{name}: ngspice ran out of time")
-    finally:
-        log.close()
-    output = path.read_text(errors="replace")
-    failures, reversals = run_failures(output)
-    if process.returncode or failures:
-        raise RuntimeError(f"{name}: ngspice failed ({process.returncode}): {'; '.join(failures[:3])}")
-    cpu = re.search(r"(?m)^\s*Total analysis time \(seconds\)\s*=\s*([\d.]+)", output)
-    if not cpu:
-        raise RuntimeError(f"{name}: no analysis time in the log")
-    return output, float(cpu[1]), reversals
+    output, cpu, reversals = lockrun.wait(run, minutes, REVERSAL)
+    if cpu is None:
+        raise RuntimeError(f"{run[0]}: no analysis time in the log")
+    return output, cpu, reversals
 
 
 def compile_tuning(folder):
