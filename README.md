@@ -35,6 +35,8 @@ Every transistor figure below is from the schematic with estimated wire loads; n
 | worst thin-oxide gate voltage on the tank once regulated, V | at most 1.65 (project) | 1.40 | 1.32 | 1.47 | schematic, vco bench |
 | oscillator drift -40 to 125 C at fixed codes, fine LSB | at most 86 (project) | 18.1 | | | schematic, vco_drift bench |
 | DTC range, ps | at least 230 | 339.1 | 439.0 | 262.5 | schematic, dtc bench (first-cut DTC) |
+| DTC INL, each code from the idle state, ps | at most 1 (project) | 0.70 | 0.62 | 0.19 | schematic, dtc bench |
+| DTC jitter at code 255, ps rms | at most 0.2 (project) | 0.58 | 0.82 | 0.43 | schematic, dtc_jitter deck, estimated (not met) |
 | reference spur, dBc | at most -40 | -71.5 | -62.7 | -65.4 | schematic, pfdcp bench |
 | oscillator ripple at the converter's sample over its timing slope, ps | at most 0.45 (project) | 0.079 | 0.040 | 0.209 | schematic, pfdcp bench |
 | pump mismatch over vp 0.3 to 0.9 V, % | at most 3 (project) | 0.47 | 2.20 | 0.34 | schematic, pfdcp bench |
@@ -45,17 +47,17 @@ Every transistor figure below is from the schematic with estimated wire loads; n
 | divide-by-2 highest input frequency, GHz | at least 6.0 (project) | 8.0 or more | 8.0 or more | 8.0 or more | schematic, quad bench |
 | divider count at 29, 30 and 31, 0.3 and 0.75 V a side | 1 (project) | 1 | 1 | 1 | schematic, mmd bench |
 | bias start-up, free ramp and held core at the corner, -40 and 125 C | 1 (project) | 1 | 1 | 1 | schematic, bias bench |
-| integrated jitter 10 kHz to 75 MHz, worst word, ps rms | at most 2.0 | 1.04 | 0.84 | 0.43 | model, estimated |
-| fractional spur after LMS convergence, worst word, dBc | at most -40 | -48.7 | -49.1 | -53.3 | model |
-| jitter-transfer peaking, worst of three Kvp, dB | at most 1.5 | 0.57 | 0.41 | 0.89 | model |
-| loop bandwidth, MHz | recorded | 2.24 | 2.45 | 1.96 | model |
-| LMS settling from the preset, us | recorded | 1.18 | 6.73 | 7.07 | model |
+| integrated jitter 10 kHz to 75 MHz, worst word, ps rms | at most 2.0 | 1.27 | 0.91 | 0.45 | model, estimated |
+| fractional spur after LMS convergence, worst word, dBc | at most -40 | -51.0 | -50.0 | -52.6 | model |
+| jitter-transfer peaking, worst of three Kvp, dB | at most 1.5 | 0.71 | 0.51 | 1.18 | model |
+| loop bandwidth, MHz | recorded | 1.53 | 1.78 | 1.35 | model |
+| LMS settling from the preset, us | recorded | 1.85 | 8.93 | 10.41 | model |
 | slips after the first ten cycles, transistor loop | at most 0 | 0 | | | schematic, lock bench |
-| residual phase error over the last 32 cycles, ps rms | at most 10 | 2.64 | | | schematic, lock bench |
+| residual phase error over the last 32 cycles, ps rms | at most 10 | 3.27 | | | schematic, lock bench |
 | supply power of the whole transistor loop, mW | at most 50 | 16.2 | | | schematic, lock bench |
 | slips in the settling run | at most 0 | 0 | 0 | 0 | schematic with a fitted oscillator, loop bench |
 | residual phase error of the settling run over the last 32 cycles, ps rms | at most 10 | 3.75 | 2.82 | 2.45 | schematic with a fitted oscillator, loop bench |
-| model against the settling run, rms per-cycle difference, % | at most 20 | 46.2 | 31.7 | 63.5 | model and loop bench (not met) |
+| model against the settling run, rms per-cycle difference, % | at most 20 | 16.8 | 49.1 | 9.8 | model and loop bench (not met at slow) |
 | ten-cycle divider count error, cycles | at most 0 | 0 | 0 | 0 | schematic, cycles bench |
 | ten-cycle correction of the right sign | 1 | 1 | 1 | 1 | schematic, cycles bench |
 | loop logic outputs unknown after reset | at most 0 | 0 | | | RTL in Icarus, logic bench |
@@ -64,7 +66,7 @@ Every transistor figure below is from the schematic with estimated wire loads; n
 | worst setup slack, slow and fast with a 5% derate, ns | at least 0 | 0.038 | | | stock OpenROAD flow, flow bench |
 | worst hold slack, slow and fast with a 5% derate, ns | at least 0 | 0.056 | | | stock OpenROAD flow, flow bench |
 
-The sign-off run was that of `.ci/run` in a clean clone of commit 791ea5b. The DTC in the loop is still the variable-slope first cut, because the constant-slope design that replaces it missed its INL and history-error targets (see the note 'Constant-slope DTC: first attempt, not in the loop').
+The sign-off run was that of `.ci/run` in a clean clone of commit 277e94f. The DTC in the loop is still the variable-slope first cut, because both constant-slope designs that would replace it missed their linearity and history-error targets (notes 'Constant-slope DTC: first attempt, not in the loop' and 'Constant-slope DTC: second attempt, bottom-plate DAC'). The model's bandwidth fell from about 2.2 MHz to 1.5 MHz at tt once it carried the pump's weaker pull on an error, which the detector deck measures at every corner.
 
 The rows that are not met yet, and every part of the specification that is not built yet, stand in signoff/pending with their reasons.
 
@@ -72,11 +74,11 @@ The rows that are not met yet, and every part of the specification that is not b
 
 The lock bench (`make lock`, or the bench `lock` of the sign-off) runs the whole loop on transistors at tt with the logic co-simulated in d_cosim: every block of circuits/ on sg13_lv devices, rppd and cap_cmim, the coil's pi model, fcw = 29.7 (1946419 / 2^16) and the DTC gain preset to 168.8 LSB a period (224.5 ps over the 1.3297 ps LSB of the DTC at tt). model/lockrun.py solves the operating point of the slow blocks and holds reset for 30 ns, so that the tank and its tail settle before anything is measured. Two pre-runs of the same deck at fine codes 207 and 215 give the fine code and fraction that put the free-running tank on the word. The run needs the feedback edge that a pre-run at the preset's whole code gives, since the divider's first cycles differ by whole oscillator periods from one code to another. At tt the preset usually lands on code 207, so the first pre-run serves; otherwise a third pre-run at the preset gives that edge and corrects the fraction. The reference is then placed so that the first comparison after the detector's release sees the feedback edge about 30 ps late, inside the converter's window, and the run lasts 0.45 us. The run also counts the edges of the four outputs after the release and fails unless all four toggle at half the oscillator frequency.
 
-In the sign-off of commit 791ea5b the bench took 34.7 minutes, 23.8 CPU minutes and 113,749 time points for the 0.45 us run itself. The pre-runs put the tank at coarse 21 and fine 206.9 (4.455334 GHz at the preset against the word's 4.455004 GHz, 0.417 MHz a fine code), and the first comparison saw the feedback edge 41.3 ps late. No cycle slipped, the residual over the last 32 cycles was 2.64 ps rms about a mean of -3.7 ps, all four outputs toggled, and the supply drew 16.2 mW. In the sign-off of commit 017623a the same bench had run away linearly to -340 ps, because the start state forced the oscillator's bias input to the voltage of another diode and its tail filter then drifted over the run (note 'Transistor loop settling to a static error').
+In the clean-clone sign-off of commit 277e94f the bench took 44.0 minutes, 36.1 CPU minutes and 113,752 time points for the 0.45 us run itself, on a machine that ran every ngspice job about 1.5 times slower than the day before (the same run took 23.8 CPU minutes in the sign-off of commit 791ea5b). The first pre-run put the tank at coarse 21 and fine 207.29 (4.455117 GHz at fine 207 against the word's 4.455004 GHz, 0.407 MHz a fine code) and served as the run at the preset, and the first comparison saw the feedback edge 39.8 ps late. No cycle slipped, the residual over the last 32 cycles was 3.27 ps rms about a mean of -19.7 ps, all four outputs toggled, and the supply drew 16.2 mW. The settling run below shows a static error of the same sign from the pump's extra charge. In the sign-off of commit 791ea5b the third pre-run's fraction correction was clamped, the tank started about 0.28 MHz fast, and the mean was -3.7 ps; how much of the difference that start explains was not separated. In the sign-off of commit 017623a the same bench had run away linearly to -340 ps, because the start state forced the oscillator's bias input to the voltage of another diode and its tail filter then drifted over the run (note 'Transistor loop settling to a static error').
 
 The ten-cycle bench (`cycles`, model/cyclesrun.py) does the same at every corner and then runs the loop twice for ten reference cycles after the release, once started 30 ps late and once 30 ps early. It prints the divider count against the reference and whether the two runs draw together.
 
-The settling run (bench `loop`, model/looprun.py) covers the loop at every corner, since the whole transistor loop takes 5 to 8 CPU seconds a simulated ns. The reference buffer, detector, pump, proportional RC, DTC, converter, bias and the logic in d_cosim stay as they are, and the real varactors stay on vp as its load. The tank and the dividers are replaced: a Verilog-A tuning law (va/vco_tune.va), fitted at the corner from the script's own tank runs, drives the XSPICE controlled oscillator d_osc, and a behavioural divider timed like the transistor one (benches/behav/loop_divider.sv) runs in the same Icarus process as the logic. The fit is checked against the transistor tank at three points (within 2.1 MHz). The run starts about 30 ps late from preset codes and the DTC gain of the corner's own DTC run (R8), takes a 30 ps phase step and a 1 MHz frequency step at 0.5 us, and stops at 2.5 us, and the model is started the same way. No cycle slipped at any corner and the residual is within 3.8 ps rms, but the model does not yet agree with the transistors: the transistor run settles 6 to 17 ps from the model's static error, and at the slow corner it jumped by one oscillator period twice after the release (note 'Settling run with a fitted oscillator').
+The settling run (bench `loop`, model/looprun.py) covers the loop at every corner, since the whole transistor loop takes 5 to 8 CPU seconds a simulated ns. The reference buffer, detector, pump, proportional RC, DTC, converter, bias and the logic in d_cosim stay as they are, and the real varactors stay on vp as its load. The tank and the dividers are replaced: a Verilog-A tuning law (va/vco_tune.va), fitted at the corner from the script's own tank runs, drives the XSPICE controlled oscillator d_osc, and a behavioural divider timed like the transistor one (benches/behav/loop_divider.sv) runs in the same Icarus process as the logic. The fit is checked against the transistor tank at three points (within 2.1 MHz). The run starts about 30 ps late from preset codes and the DTC gain of the corner's own DTC run (R8), takes a 30 ps phase step and a 1 MHz frequency step at 0.5 us, and stops at 2.5 us, and the model is started the same way. The transistor run settles with the feedback edge several ps early, because the pump leaves more charge on vp than two clean current pulses would (about 2 fC at zero error at tt and 5 fC at fast, with about 28% less pull on an error than its DC current gives). The model carries both figures from the corner's own detector runs, never fitted to the loop run (note 'Settling run with a fitted oscillator').
 
 ### The logic
 
@@ -84,7 +86,7 @@ The logic (rtl/) holds the modulator, the DTC gain, the converter's SAR control,
 
 ### The model
 
-model/loop.py is a reference-rate phase-domain model of the whole loop. The converter, the integral path and the LMS use the logic's integer arithmetic and match the RTL cycle by cycle (tests/test_model_rtl.py). Its inputs are measured at the corner by model/characterise.py from short simulations of the blocks (about 5 minutes a corner), and model/bench.py sweeps eleven words, the near-integer ones included, for the jitter, fractional spur, peaking, bandwidth and LMS settling. The DTC is measured on both sides of every major transition and fitted with a weight per bit, so the model sees a bit of the wrong weight at every code; a DTC bit at half its weight (tests/faults/dtc_bit4_half_weight.patch) is a [[fault]] of the sign-off that the model bench catches on its fractional spur (-25.6 dBc at tt against -40, `signoff sim` on a patched copy of commit 88e911f). The integral gain is 2^-7 fine LSB per code LSB and conversion, which keeps the jitter-transfer peaking within 1.5 dB in the lowest band at the fast corner (note 'Jitter-transfer peaking at low Kvp'). doc/phase_noise_by_source.png shows the output phase noise by source, drawn by `python3 -m model.noise_plot` from the model with the plan's values of tests/cases/model_params_plan.json (model, estimated, not a corner).
+model/loop.py is a reference-rate phase-domain model of the whole loop. The converter, the integral path and the LMS use the logic's integer arithmetic and match the RTL cycle by cycle (tests/test_model_rtl.py). Its inputs are measured at the corner by model/characterise.py from short simulations of the blocks (about 5 minutes a corner), the pump's extra charge at zero error and its slope against the error included, and model/bench.py sweeps eleven words, the near-integer ones included, for the jitter, fractional spur, peaking, bandwidth and LMS settling. The DTC is measured on both sides of every major transition and fitted with a weight per bit, so the model sees a bit of the wrong weight at every code; a DTC bit at half its weight (tests/faults/dtc_bit4_half_weight.patch) is a [[fault]] of the sign-off that the model bench catches on its fractional spur (-25.6 dBc at tt against -40, `signoff sim` on a patched copy of commit 88e911f). The integral gain is 2^-7 fine LSB per code LSB and conversion, which keeps the jitter-transfer peaking within 1.5 dB in the lowest band at the fast corner (note 'Jitter-transfer peaking at low Kvp'). doc/phase_noise_by_source.png shows the output phase noise by source, drawn by `python3 -m model.noise_plot` from the model with the plan's values of tests/cases/model_params_plan.json (model, estimated, not a corner).
 
 ## Running
 
@@ -95,7 +97,7 @@ make lock     # the main job: the typical-corner transistor lock run
 make test     # pytest, then a whole `signoff run` of each configuration in signoff/
 ```
 
-`.ci/run` installs the Python packages of requirements.txt and calls `make test`. In a clean clone of commit 791ea5b on 8 cores the whole of it took 58 minutes: pytest 2.2 minutes (235 passed), the specification rows 44 minutes (the lock bench 34.7 minutes, setting the floor; the cycles, loop, model and flow benches run at a lower priority so that it keeps its cores) and the planted faults 11 minutes. That run ended in SIGNOFF FAIL on one item: with the cocotb bench added, the logic bench exited with an error under the planted missing reset instead of printing its reset figures, so the fault was not seen as caught. The logic bench now leaves out only its failures figure when the cocotb cases cannot finish; `signoff sim signoff/vestigespur.toml logic --corner tt` on a copy with that fault applied reads logic_reset 22 (missed) and logic_bench not measured, and 0 and 0 without it. `signoff` is a tool the project needs; it is installed on the machine image and is not part of this repository. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, signoff/pending, which CI prints.
+`.ci/run` installs the Python packages of requirements.txt and calls `make test`. In a clean clone of commit 277e94f on 8 cores, with an empty HOME, the whole of it took 81 minutes and 493 CPU minutes: pytest 3 minutes (252 passed), the specification rows 62 minutes and the planted faults 16 minutes, and it ended in SIGNOFF OPEN with the three rows of signoff/pending missed (quad_error, model_agreement at slow, dtc_jitter). Every ngspice job ran about 1.5 times slower that day than in the clean-clone run of commit 791ea5b the day before (58 minutes in all). The lock bench took 44.0 of its 60 minutes; the loop bench took 45 to 48 minutes and the cycles bench 41 to 46, which is why their time-outs are now 80 and 90 minutes (note 'CI: bench time-outs under load'). Signoff starts the long benches after the short block benches, in the order of the rows that use them, and the cycles, loop, model and flow benches run at a lower priority so that the lock bench keeps its core. `signoff` is a tool the project needs; it is installed on the machine image and is not part of this repository. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, signoff/pending, which CI prints.
 
 ## Layout of the repository
 
