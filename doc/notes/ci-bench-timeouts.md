@@ -5,3 +5,5 @@ The CI run of commit 6c8e8c7 failed after 5426 s with SIGNOFF FAIL on the specif
 We repeated the run on a clean clone with `.ci/run` confined to four of the eight cores (`taskset -c 0-3`, so signoff ran four benches at a time), while other work used the remaining cores and each ngspice run went 1.2 to 1.7 times slower than in the earlier run. The loop bench at fast stopped with "loop: ngspice ran out of time" at its own 40-minute limit, and the loop bench at tt finished in 39.5 minutes. Signoff starts the long benches in the order of the rows that use them, after the short block benches, so lock, loop and cycles run together, and the loop and cycles benches run at a lower priority so that the lock bench keeps its cores. Under load they take longer than their time-outs of 45 and 55 minutes allowed, since those were set from runs on an idle machine.
 
 The cycles and loop benches now have time-outs of 90 and 80 minutes, with their own limits two minutes inside. The lock bench keeps the 60 minutes of its issue. To shorten it, its pre-runs now start on fine code 207, where the tank sits on the word at tt, so that the first pre-run usually is at the preset's whole code and stands in for the third (model/lockrun.py). That saves one 80 ns pre-run, about 5.4 minutes of the bench's 35. Where the preset lands on another whole code, the third pre-run runs as before.
+
+The clean-clone run of commit 277e94f on all eight cores then ended in SIGNOFF OPEN after 81 minutes, with every ngspice job about 1.5 times slower than the day before. The lock bench took 44.0 minutes (the first pre-run stood in for the third), the loop bench 45 to 48 minutes and the cycles bench 41 to 46. Under the old time-outs the loop bench would have failed again. The whole of CI used 493 CPU minutes, so a machine with half the cores would need about the 120 minutes that CI allows; the next step to cut is the cycles bench, whose three pre-runs and two held stretches take about 150 CPU minutes over the three corners.
