@@ -252,23 +252,24 @@ def presets(body, header, netlist, folder, vdd, start, prerun_stop, left, fine_s
         raise RuntimeError(f"fine preset {preset:.2f} outside {FINE_LOW} to {FINE_HIGH} after three pre-runs")
 
     chosen = Presets(coarse, preset, f_a, lsb, 0.0, 0.0, 0.0)
-    same = {fine: "prerun_a", fine + PRERUN_STEP: "prerun_b"}.get(chosen.whole)
-    if same:
-        f_c, fb_c, ref_c, end = prerun_edges(os.path.join(folder, f"{same}.txt"), vdd)
-        print(f"{same} is at the preset's whole code and serves as the pre-run at the preset", file=sys.stderr)
+    standing_in = {fine: "prerun_a", fine + PRERUN_STEP: "prerun_b"}.get(chosen.whole)
+    if standing_in:
+        name = standing_in
+        print(f"{name} is at the preset's whole code and serves as the pre-run at the preset", file=sys.stderr)
     else:
-        finish(prerun("prerun_c", coarse, chosen.whole, chosen.fraction), left())
-        f_c, fb_c, ref_c, end = prerun_edges(os.path.join(folder, "prerun_c.txt"), vdd)
-        print(f"prerun at the preset gives {f_c / 1e9:.6f} GHz", file=sys.stderr)
+        name = "prerun_c"
+        finish(prerun(name, coarse, chosen.whole, chosen.fraction), left())
+    f_c, fb_c, ref_c, end = prerun_edges(os.path.join(folder, f"{name}.txt"), vdd)
     if len(fb_c) < 3 or len(ref_c) < 2:
         raise RuntimeError(f"the pre-run at the preset gave {len(fb_c)} feedback edges before the detector's release")
-    if same:
-        return Presets(coarse, preset, f_c, lsb, fb_c[-1], ref_c[0] - 0.1e-9, end)
 
-    # The dither runs over the last part of that pre-run, so its frequency corrects the fraction. The
-    # whole code is kept, since it sets the divider's start.
-    fine = min(max(preset + (f_c - target) / lsb, chosen.whole), chosen.whole + 0.9999)
-    return Presets(coarse, fine, f_c, lsb, fb_c[-1], ref_c[0] - 0.1e-9, end)
+    # A third pre-run has the dither over its last part, so its frequency corrects the fraction within the
+    # whole code, which sets the divider's start. A first or second pre-run standing in is the point that
+    # the preset was interpolated from, so it leaves nothing to correct.
+    if not standing_in:
+        print(f"prerun at the preset gives {f_c / 1e9:.6f} GHz", file=sys.stderr)
+        preset = min(max(preset + (f_c - target) / lsb, chosen.whole), chosen.whole + 0.9999)
+    return Presets(coarse, preset, f_c, lsb, fb_c[-1], ref_c[0] - 0.1e-9, end)
 
 
 def loop_run(body, header, netlist, folder, name, chosen, error, stop, probes, start, gain=GAIN):
