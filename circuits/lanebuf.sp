@@ -43,10 +43,10 @@ XM6na out d vss vss sg13_lv_nmos w=2.5u l=0.13u
 XM6nb out d vss vss sg13_lv_nmos w=2.5u l=0.13u
 XM6nc out d vss vss sg13_lv_nmos w=2.5u l=0.13u
 XM6nd out d vss vss sg13_lv_nmos w=2.5u l=0.13u
-XM6pa out d vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
-XM6pb out d vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
-XM6pc out d vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
-XM6pd out d vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
+XM6pa out d vdd vdd sg13_lv_pmos w=5.2u l=0.13u ng=2
+XM6pb out d vdd vdd sg13_lv_pmos w=5.2u l=0.13u ng=2
+XM6pc out d vdd vdd sg13_lv_pmos w=5.2u l=0.13u ng=2
+XM6pd out d vdd vdd sg13_lv_pmos w=5.2u l=0.13u ng=2
 
 * wire estimates
 Cwa a vss 3f
