@@ -70,7 +70,7 @@ let tsteps[3] = t4
 let tsteps[4] = t5
 
 let ncyc = 8
-* The lane self-bias and the clock coupling settle within 4 ns, and we wait 10 ns.
+* The lane self-bias has a time constant of 3 ns, so we wait 10 ns.
 let tstart = 10n
 let failed = 0
 let error_deg = 0

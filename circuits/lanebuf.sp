@@ -11,7 +11,7 @@ XMtail t ibias vss vss sg13_lv_nmos w=48u l=1u ng=24 $ 600 uA, 12 times the lane
 
 * input pair
 * The gates sit directly on the div2 outputs. Their common mode of about vdd minus 0.3 V
-* leaves the tail 0.15 V at the slow corner, and 0.4 V a side switches the pair fully.
+* gives far more drive than a bias at vdd/2, and 0.4 V a side switches the pair fully.
 * inp drives the output side, so a is inverted and three inverters follow.
 XM1a x inn t vss sg13_lv_nmos w=6u l=0.26u ng=4 $ 1.6 um2, small enough for div2 to pass 8 GHz
 XM1b a inp t vss sg13_lv_nmos w=6u l=0.26u ng=4

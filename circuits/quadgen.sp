@@ -5,7 +5,8 @@
 Xdiv inp inn i ib q qb ib_div vdd vss div2
 
 * lanes
-* Every div2 output drives the inp of exactly one lane, so the four phases see the same load.
+* Every div2 output drives the inp of one lane and the inn of another, so the four phases
+* see the same load.
 Xlane0 i ib ck0 ib_lane0 vdd vss lanebuf
 Xlane1 q qb ck90 ib_lane1 vdd vss lanebuf
 Xlane2 ib i ck180 ib_lane2 vdd vss lanebuf
