@@ -44,6 +44,6 @@ These are from `signoff sim signoff/vestigespur.toml quad --corner CORNER -j 1 -
 | slow | 0.95 to 3.93 | 0.031 | 0.55 to 1.21 | 8 (all samples) | 7.34 to 7.37 |
 | fast | not run | 0.015 | 0.24 | 8 | 9.85 |
 
-The limit of 3 degrees is still missed at tt (samples 3 and 4 at 3.22 and 3.37) and at slow (samples 4, 8 and 10 at 3.62, 3.93 and 3.55). With the single-input lane buffer the same samples gave up to 3.90 at tt and 4.29 at slow. The divider passes every step to 8 GHz, and the duty error stays within 1.6%. The supply current is about 1.1 mA higher than with the single-input lane, mostly the four 600 uA tails.
+The limit of 3 degrees is still missed at tt (samples 3 and 4 at 3.22 and 3.37) and at slow (samples 4, 8 and 10 at 3.62, 3.93 and 3.55). With the single-input lane buffer the same samples gave up to 3.90 at tt and 4.29 at slow. The divider passes every step to 8 GHz, and the duty error stays within 1.6%. The supply current is 1.1 to 1.3 mA higher than with the single-input lane, and it includes the four 600 uA tails.
 
 The split above shows div2, the input stage and the inverter chain each contributing 1.1 to 1.5 degrees in the worst sample, so no single stage is left to fix. A larger pair would cut its share, but an 8u/0.4u pair already cost the 8 GHz step at slow.
