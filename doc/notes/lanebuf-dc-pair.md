@@ -14,6 +14,8 @@ inp drives the output side of the pair, so a falls when inp rises and three inve
 | predriver | four 1.5u/3u at 0.13 um | copy of the inverter in length and ratio |
 | driver | four 2.5u/5.2u at 0.13 um | PMOS trimmed for duty into 50 ohm and 150 fF |
 
+These are the sizes of the first version of this lane. The chain was later doubled and split into more instances, and the pair went to 9u a side, as described in "Lane buffer mismatch on the rising-edge path".
+
 ## Mismatch budget
 
 We split the error of single mismatch samples by switching off device mismatch (mm_ok=0) on groups of devices in plain ngspice runs of the generated decks, at 0.3 V a side. Switching a group off also changes the draws of the other devices, so the figures below indicate the size of each part and do not add up exactly.
