@@ -37,6 +37,18 @@ The new lane keeps the topology and doubles the chain, with every device on the 
 
 Over mismatch samples 1 to 8 at slow and 0.3 V a side, the RMS deviation of the spacings fell from 1.58 to 1.07 degrees, and the worst sample from 3.79 to 2.22 degrees. The supply current at slow rose from 7.2 to 9.6 mA.
 
+## Results
+
+The sign-off runs without mismatch are `signoff sim signoff/vestigespur.toml quad --corner CORNER -j 1 --samples 0 --out build/work/quad3/final_CORNER0`. The mismatch samples are plain ngspice runs of the same deck with the kit's mismatch libraries and the sample's seed, cut to the 0.3 V quadrature window. This harness reproduced the sign-off figures of slow sample 8 of the old lane to the last digit. The 12-sample sign-off runs were not made, because a sample of this larger lane takes about three CPU minutes, so 36 samples did not fit in the time left.
+
+| corner | error_deg without mismatch | duty_err_pct | fmax_ghz | ivdd_ma | error_deg, mismatch at 0.3 V |
+|---|---|---|---|---|---|
+| tt | 0.006 | 1.66 | 8 | 11.45 | 0.62 to 2.16, samples 1 to 5 |
+| slow | 0.012 | 0.78 | 7 | 9.71 | 0.53 to 2.22, samples 1 to 12 |
+| fast | 0.009 | 1.08 | 8 | 12.98 | 1.32 and 2.02, samples 2 and 3 |
+
+At tt the duty error of samples 1 to 5 is 1.46 to 1.78%, a little above the 0.98 to 1.57% of the old lane. At slow the 8 GHz step fails on swing (0.19 V against 0.2 V), so fmax_ghz is 7, with 1 GHz of margin on the div2_fmax row. Slow sample 1 with both drives gave 1.30 degrees at 0.3 V and 1.00 at 0.75 V. The supply current is 2.4 to 3.1 mA above the old lane at every corner.
+
 ## Design failures
 
 All of these were plain ngspice runs of the deck that `signoff sim signoff/vestigespur.toml quad --corner slow -j 1 --samples 0 --out build/work/quad3/slow0` generates, with the lane under test in place of the cells and the run cut to the 0.3 V quadrature window.
