@@ -47,7 +47,7 @@ The sign-off runs without mismatch are `signoff sim signoff/vestigespur.toml qua
 | slow | 0.012 | 0.78 | 7 | 9.71 | 0.53 to 2.22, samples 1 to 12 |
 | fast | 0.009 | 1.08 | 8 | 12.98 | 1.32 and 2.02, samples 2 and 3 |
 
-At tt the duty error of samples 1 to 5 is 1.46 to 1.78%, a little above the 0.98 to 1.57% of the old lane. At slow the 8 GHz step fails on swing (0.19 V against 0.2 V), so fmax_ghz is 7, with 1 GHz of margin on the div2_fmax row. Slow sample 1 with both drives gave 1.30 degrees at 0.3 V and 1.00 at 0.75 V. The supply current is 2.4 to 3.1 mA above the old lane at every corner.
+At tt the duty error of samples 1 to 5 is 1.46 to 1.78%, a little above the 0.98 to 1.57% of the old lane. At slow the 8 GHz step fails on swing (0.19 V against 0.2 V), so fmax_ghz is 7, with 1 GHz of margin on the div2_fmax row. Slow sample 1 with both drives gave 1.30 degrees at 0.3 V and 1.00 at 0.75 V. The supply current is 2.3 to 3.1 mA above the old lane at every corner.
 
 ## Design failures
 
