@@ -8,7 +8,7 @@ import time
 import numpy as np
 
 from model import lockmeasure
-from model.lockrun import PERIOD, ROOT, corner, finish, loop_run, presets, start_state
+from model.lockrun import CORNER_FINE, FINE, PERIOD, ROOT, corner, finish, loop_run, presets, start_state
 
 CYCLES = 10
 
@@ -31,7 +31,8 @@ def main(argv=None):
     folder = os.path.abspath(os.environ.get("SIGNOFF_DIR", "build/cyclesrun"))
     header, netlist, vdd = corner(folder)
     start = start_state(header, netlist, folder, left())
-    chosen = presets(args.body, header, netlist, folder, vdd, start, args.prerun, left)
+    fine_start = CORNER_FINE.get(os.environ.get("SIGNOFF_CORNER", "tt"), FINE)
+    chosen = presets(args.body, header, netlist, folder, vdd, start, args.prerun, left, fine_start)
 
     # both starts at once, each to a cycle past the tenth after the detector's release
     stop = chosen.release + (CYCLES + 2) * PERIOD

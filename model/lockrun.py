@@ -29,6 +29,10 @@ FINE = 144
 # the run at the preset and the third one is saved.
 LOCK_FINE = 207
 
+# The same for the cycles bench at each corner, from the presets of its runs in the sign-off of commit
+# 277e94f (206.6, 137.5 and 230.6). A code that misses only costs the third pre-run.
+CORNER_FINE = {"tt": LOCK_FINE, "slow": 137, "fast": 230}
+
 # the fine bank's span in codes, and roughly one coarse step in fine codes
 FINE_LOW, FINE_HIGH = 16, 239
 COARSE_STEP_FINE = 64
