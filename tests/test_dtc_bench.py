@@ -2,10 +2,11 @@
 
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from tests import standin
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "dtc.sp"
@@ -70,16 +71,8 @@ def run(tmp_path, memory="0", bow="0", steeper="0", alive="1"):
     rest, count = re.subn(r"\n\.nodeset .*?\n(\+.*\n)*", "\n", rest)
     assert count == 1
     stand_in = STAND_IN.format(memory=memory, bow=bow, steeper=steeper, alive=alive)
-    path = tmp_path / "dtc.sp"
-    path.write_text(title + "\n.param vdd=1.2\n" + stand_in + rest)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True, timeout=900)
-    assert result.returncode == 0, result.stderr[-2000:]
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"^\s*(?:\w+\.)?(\w+)\s*=\s*(\S+)\s*$", line)
-        if match and match.group(1) in NAMES:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+    figures = standin.figures(tmp_path, "dtc", title + "\n.param vdd=1.2\n" + stand_in + rest, timeout=900)
+    return {name: value for name, value in figures.items() if name in NAMES}
 
 
 def test_linear_dtc_without_memory(tmp_path):

@@ -1,11 +1,11 @@
 """The quad bench's measurements, run on a stand-in quadgen whose edges are known."""
 
-import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from tests import standin
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "quad.sp"
@@ -46,16 +46,7 @@ def run(tmp_path, skews=("0", "0", "0", "0"), levels=("0", "0", "0", "0"), theta
     assert ".include circuits/quadgen.sp" in text
     title, rest = text.split("\n", 1)
     deck = title + "\n.param vdd=1.2\n" + rest.replace(".include circuits/quadgen.sp", stand_in)
-    path = tmp_path / "quad.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True, timeout=600)
-    assert result.returncode == 0, result.stderr[-2000:]
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"^\s*(\w+) = (\S+)\s*$", line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+    return standin.figures(tmp_path, "quad", deck)
 
 
 def test_ideal_quadrature(tmp_path):
