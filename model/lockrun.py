@@ -24,14 +24,14 @@ FCW = 1946419
 GAIN = 10805
 COARSE = 21
 FINE = 144
-# The lock bench starts its pre-runs on the whole code where the tank sits on the word at tt (207.4
-# from the third pre-run of the sign-off of commit 791ea5b), so that its first pre-run is usually also
-# the run at the preset and the third one is saved.
-LOCK_FINE = 207
+# The lock bench starts its pre-runs on the whole code where the tank sits on the word at tt, so that
+# its first pre-run is usually also the run at the preset and the third one is saved. With the
+# DC-coupled lane buffer on the divider, the lock bench's pre-runs put the preset at 206.1 and then
+# 206.2 at tt, and the cycles bench's at 134.8 at slow and 234.1 at fast.
+LOCK_FINE = 206
 
-# The same for the cycles bench at each corner, from the presets of its runs in the sign-off of commit
-# 277e94f (206.6, 137.5 and 230.6). A code that misses only costs the third pre-run.
-CORNER_FINE = {"tt": LOCK_FINE, "slow": 137, "fast": 230}
+# The same for the cycles bench at each corner. A code that misses only costs the third pre-run.
+CORNER_FINE = {"tt": LOCK_FINE, "slow": 134, "fast": 234}
 
 # the fine bank's span in codes, and roughly one coarse step in fine codes
 FINE_LOW, FINE_HIGH = 16, 239

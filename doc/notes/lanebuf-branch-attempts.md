@@ -1,6 +1,6 @@
-# Lane buffer: attempts kept on branches
+# Lane buffer: the attempts before the split DC-coupled lane
 
-The lane buffer in circuits/lanebuf.sp is still the self-biased single-input design, which misses quad_error (3.90 degrees at tt and 4.29 at slow). Two differential designs were built on branches and are not in the tree yet. Their full notes stay with them, and this note keeps the failures and fixes for the tree.
+The lane buffer in circuits/lanebuf.sp is the split DC-coupled design of 'Lane buffer mismatch on the rising-edge path', which meets quad_error. The self-biased single-input lane before it gave 3.90 degrees at tt and 4.29 at slow. The attempts in between were built on branches (h/quad2, h/quad3), whose full notes were merged with the final design. This table keeps their failures and fixes.
 
 | attempt | failure | cause | fix taken |
 |---|---|---|---|
@@ -12,6 +12,6 @@ The lane buffer in circuits/lanebuf.sp is still the self-biased single-input des
 | predriver NMOS doubled alone (h/quad3) | duty cycle 57.1% at slow | predriver threshold no longer matched the self-biased inverter | dropped |
 | 12u pair on a 1.2 mA tail (h/quad3) | fmax 6 GHz at slow, at the row's limit | the pair loaded div2 and cut its swing | pair back to 9u |
 
-The final design of h/quad3 (commit a0f2c35) splits every device on the rising-edge path into more instances, which averages the kit's per-instance length error, and doubles the chain. Its 12-sample runs (`signoff sim signoff/vestigespur.toml quad --corner C -j 2` on that branch, schematic) gave 2.00, 2.22 and 1.89 degrees at tt, slow and fast, with fmax 8, 7 and 8 GHz. It draws 2.7 to 3.1 mA more, and its samples take about four times as long, so it waits until the cycles bench is made cheaper and it has been run in the whole-loop benches.
+The final design splits every device on the rising-edge path into more instances, which averages the kit's per-instance length error, and doubles the chain. Its 12-sample runs gave 2.00, 2.22 and 1.89 degrees at tt, slow and fast, with fmax 8, 7 and 8 GHz. It draws 2.7 to 3.1 mA more than the self-biased lane, and a quad sample takes about three and a half CPU minutes against one. The cycles bench was made cheaper before it went in: it starts its pre-runs at the corner's expected fine code, so that the first pre-run usually serves as the one at the preset. With it in the tree, the lock bench at tt (`signoff sim signoff/vestigespur.toml lock --corner tt -j 1`, schematic) locked with no slip, 2.90 ps rms of residual about a mean of 0.23 ps and 21.1 mW, in 37.1 bench minutes and 25.9 CPU minutes with three pre-runs. The cycles bench at slow gave no count error and the right sign, in 18.6 minutes.
 
-The quad bench also voids a whole run when a frequency step above the row's 6 GHz fails to measure, because a failed `meas` is an error to the sign-off. With an 8u/0.4u pair the divider passed 7 GHz and failed 8, and no fmax figure came out. That bench fault is not fixed yet.
+The quad bench used to void a whole run when a frequency step above the row's 6 GHz failed to measure, because a failed `meas` is an error to the sign-off. The step's two crossings (ta and tb) are now listed in the bench's may_fail.

@@ -39,13 +39,21 @@ Over mismatch samples 1 to 8 at slow and 0.3 V a side, the RMS deviation of the 
 
 ## Results
 
-The sign-off runs without mismatch are `signoff sim signoff/vestigespur.toml quad --corner CORNER -j 1 --samples 0 --out build/work/quad3/final_CORNER0`. The mismatch samples are plain ngspice runs of the same deck with the kit's mismatch libraries and the sample's seed, cut to the 0.3 V quadrature window. This harness reproduced the sign-off figures of slow sample 8 of the old lane to the last digit. The 12-sample sign-off runs were not made, because a sample of this larger lane takes about three CPU minutes, so 36 samples did not fit in the time left.
+The sign-off runs without mismatch are `signoff sim signoff/vestigespur.toml quad --corner CORNER -j 1 --samples 0 --out build/work/quad3/final_CORNER0`. The mismatch samples are plain ngspice runs of the same deck with the kit's mismatch libraries and the sample's seed, cut to the 0.3 V quadrature window. This harness reproduced the sign-off figures of slow sample 8 of the old lane to the last digit.
 
 | corner | error_deg without mismatch | duty_err_pct | fmax_ghz | ivdd_ma | error_deg, mismatch at 0.3 V |
 |---|---|---|---|---|---|
 | tt | 0.006 | 1.66 | 8 | 11.45 | 0.62 to 2.16, samples 1 to 5 |
 | slow | 0.012 | 0.78 | 7 | 9.71 | 0.53 to 2.22, samples 1 to 12 |
 | fast | 0.009 | 1.08 | 8 | 12.98 | 1.32 and 2.02, samples 2 and 3 |
+
+The 12-sample sign-off runs came afterwards (`signoff sim signoff/vestigespur.toml quad --corner CORNER -j 2 --out build/work/quad3/lead_CORNER`, schematic, about 21 minutes a corner on two cores):
+
+| corner | error_deg, 12 samples | worst sample | duty_err_pct | fmax_ghz | ivdd_ma |
+|---|---|---|---|---|---|
+| tt | 0.26 to 2.00 | 12 | 1.64 to 1.89 | 8 | 11.41 to 11.45 |
+| slow | 0.55 to 2.22 | 4 | 0.75 to 1.28 | 7 to 8 | 9.68 to 9.71 |
+| fast | 0.56 to 1.89 | 4 | 1.04 to 1.31 | 8 | 12.93 to 12.98 |
 
 At tt the duty error of samples 1 to 5 is 1.46 to 1.78%, a little above the 0.98 to 1.57% of the old lane. At slow the 8 GHz step fails on swing (0.19 V against 0.2 V), so fmax_ghz is 7, with 1 GHz of margin on the div2_fmax row. Slow sample 1 with both drives gave 1.30 degrees at 0.3 V and 1.00 at 0.75 V. The supply current is 2.3 to 3.1 mA above the old lane at every corner.
 
@@ -65,4 +73,4 @@ A 12u pair on a 1.2 mA tail (RMS 1.04 degrees) lowered the div2 swing at slow, a
 
 ## fmax with the 8u/0.4u pair
 
-With the 8u/0.4u pair of the earlier lane, the deck at slow passes the 4.8, 6.0 and 7.0 GHz steps and prints fmax_ghz = 7 in plain ngspice. At the 8 GHz step the divider does fail: fewer than 21 rising crossings of i minus ib fall inside the step, so `meas tran tb when v(di)=0 rise=21` fails out of interval. The bench handles that as a failed step, but ngspice reports the failed measure as an error, and the sign-off tool voids a run with a failed measure that is not listed in the bench's may_fail. That is why no fmax_ghz came out. The divider was well above the 6 GHz row. This was not rerun under the sign-off tool.
+With the 8u/0.4u pair of the earlier lane, the deck at slow passes the 4.8, 6.0 and 7.0 GHz steps and prints fmax_ghz = 7 in plain ngspice. At the 8 GHz step the divider does fail: fewer than 21 rising crossings of i minus ib fall inside the step, so `meas tran tb when v(di)=0 rise=21` fails out of interval. The bench handles that as a failed step, but ngspice reports the failed measure as an error, and the sign-off tool voids a run with a failed measure that is not listed in the bench's may_fail. That is why no fmax_ghz came out. The divider was well above the 6 GHz row. The quad bench now lists ta and tb, the step's two crossings, in may_fail, so the search ends on the failed step and prints the last step passed. A divider that fails the first step still prints no fmax_ghz, and its row fails as unmeasured. No run of the sign-off tool has yet had a step fail on its crossings since then.
