@@ -92,10 +92,12 @@ Xpfd pfd_q pfd_qn fb vdd vdd vdd 0 sg13g2_dfrbp_1
 .option rshunt=1e12
 
 * Start every run with the DTC idle, its ramp parked, and the divider cell about to toggle, so that the first clock edge gives the measured input edge.
+* With the flip-flop set, the stop loop through the comparator can also hold the ramp at the trip level in the
+* operating point, so the ramp control is set idle too.
 * The input flip-flop's slave latch is set as well, because it can otherwise settle at mid-supply in the operating
 * point, and the first edge then comes out tens of picoseconds early against an edge in steady running.
 .nodeset v(xdtc.run)=0 v(xdtc.stop)=1.2 v(xdtc.reset_ramp)=1.2 v(xdtc.rearm_n)=1.2
-+ v(xdtc.compare)=0 v(fb)=0 v(xdiv.qb)=1.2 v(xdiv.qa)=0
++ v(xdtc.compare)=0 v(fb)=0 v(xdiv.qb)=1.2 v(xdiv.qa)=0 v(xdtc.charge_early)=0 v(xdtc.charge)=0
 + v(xdtc.xff.net5)=0 v(xdtc.xff.net2)=1.2 v(xdtc.xff.net1)=1.2
 
 .control
