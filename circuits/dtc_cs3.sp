@@ -6,26 +6,26 @@ XMB1 ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=2
 XMB2 pref ibias vss vss sg13_lv_nmos w=4u l=1u ng=2
 XMB3 pref pref vdd vdd sg13_lv_pmos w=0.5u l=1u m=39 ; 39 units at 50 uA, so one unit is 1.28 uA
 XRB pref pbias vss rppd w=0.5u l=10u b=0
-XCB pbias vdd cap_cmim w=40u l=40u
+XCB pbias vdd cap_cmim w=40u l=40u ; 2.4 pF, nothing on this line switches, so it only filters noise
 
 * comparator tail reference
 * The tail follows the ramp until the crossing, so it gets a dense device of its own with a small drain.
 XMB5 tail_ref ibias vss vss sg13_lv_nmos w=2u l=1u
-XMB6 tail_ref tail_ref vdd vdd sg13_lv_pmos w=2.5u l=0.5u
+XMB6 tail_ref tail_ref vdd vdd sg13_lv_pmos w=2.5u l=0.5u ; 25 uA
 XRTB tail_ref tail_bias vss rppd w=0.5u l=20u b=0
 XCTB tail_bias vdd cap_cmim w=30u l=30u
 
 * cascode bias
 XMPC cascode_top cascode_top vdd vdd sg13_lv_pmos w=1u l=0.5u
-XRC cascode_top pcas vss rppd w=0.5u l=60u b=0
+XRC cascode_top pcas vss rppd w=0.5u l=60u b=0 ; about 31 kohm, leaves the unit mirrors 0.35 V
 XNC pcas ibias vss vss sg13_lv_nmos w=0.8u l=1u
 XCC pcas vdd cap_cmim w=40u l=40u
 
 * trip level
 XMT trip_source pbias vdd vdd sg13_lv_pmos w=0.5u l=1u m=39
 XKT trip pcas trip_source vdd sg13_lv_pmos w=15.6u l=0.13u ng=4
-XRT trip vss vss rppd w=1u l=34u b=0
-XCT trip vss cap_cmim w=80u l=80u
+XRT trip vss vss rppd w=1u l=34u b=0 ; about 8.9 kohm, trip level near 0.44 V
+XCT trip vss cap_cmim w=80u l=80u ; 9.5 pF against the kick of the pair's overlap capacitance
 
 * ramp current, a base of 16 units and one branch for each bit
 XMUbase unitbase pbias vdd vdd sg13_lv_pmos w=0.5u l=1u m=16
@@ -37,6 +37,7 @@ XMU4 unit4 pbias vdd vdd sg13_lv_pmos w=0.5u l=1u m=16
 XMU5 unit5 pbias vdd vdd sg13_lv_pmos w=0.5u l=1u m=32
 XMU6 unit6 pbias vdd vdd sg13_lv_pmos w=0.5u l=1u m=64
 XMU7 unit7 pbias vdd vdd sg13_lv_pmos w=0.5u l=1u m=128
+* Cascodes and switches are fingered devices, which keeps the drains on the park node and the switching nodes small.
 XKCbase steerbase pcas unitbase vdd sg13_lv_pmos w=6.4u l=0.13u ng=2
 XKC0 steer0 pcas unit0 vdd sg13_lv_pmos w=0.4u l=0.13u
 XKC1 steer1 pcas unit1 vdd sg13_lv_pmos w=0.8u l=0.13u
@@ -107,12 +108,12 @@ XGD7 dump_gate7 reset_ramp d7 vdd vss sg13g2_nand2_2
 
 * park node and ramp load
 * Between edges the ramp sits on the park node, whose level is rppd times the current of the base and the bits at 0.
-XRS park vss vss rppd w=2u l=6.8u b=0
-XMP park reset_ramp ramp vss sg13_lv_nmos w=4u l=0.13u
-XCR ramp vss cap_cmim w=13u l=13u
+XRS park vss vss rppd w=2u l=6.8u b=0 ; about 890 ohm, 0.31 V at code 0, settles in about 0.35 ns
+XMP park reset_ramp ramp vss sg13_lv_nmos w=4u l=0.13u ; carries no current between edges, so it does not move the park level
+XCR ramp vss cap_cmim w=13u l=13u ; with the parasitics about 0.39 pF, 0.88 mV/ps at 347 uA and about 310 ps of range
 
 * comparator input stage
-XMTL tail tail_bias vdd vdd sg13_lv_pmos w=2.5u l=0.5u m=6
+XMTL tail tail_bias vdd vdd sg13_lv_pmos w=2.5u l=0.5u m=6 ; 150 uA
 XM1 stage_ramp ramp tail tail sg13_lv_pmos w=40u l=0.13u ng=8
 XM2 stage_trip trip tail tail sg13_lv_pmos w=40u l=0.13u ng=8
 XML1 stage_ramp stage_ramp vss vss sg13_lv_nmos w=2.25u l=0.2u
