@@ -99,6 +99,9 @@ Xpfd pfd_q pfd_qn fb vdd vdd vdd 0 sg13g2_dfrbp_1
 .nodeset v(xdtc.run)=0 v(xdtc.stop)=1.2 v(xdtc.reset_ramp)=1.2 v(xdtc.rearm_n)=1.2
 + v(xdtc.compare)=0 v(fb)=0 v(xdiv.qb)=1.2 v(xdiv.qa)=0 v(xdtc.charge_early)=0 v(xdtc.charge)=0
 + v(xdtc.xff.net5)=0 v(xdtc.xff.net2)=1.2 v(xdtc.xff.net1)=1.2
+* A nodeset alone still left the slave latch at mid-supply for one code of the sweep at tt, so the latch is
+* held for the operating point as well.
+.ic v(xdtc.xff.net5)=0 v(xdtc.xff.net2)=1.2
 
 .control
 set num_threads=1
