@@ -1,4 +1,4 @@
-* Constant-slope DTC: a gated current ramp on a code-switched cap_cmim bank, tripped at a mirrored I times R level
+* Variable-slope DTC: a gated current ramp on a code-switched cap_cmim bank, tripped at a mirrored I times R level
 .subckt dtc in out d0 d1 d2 d3 d4 d5 d6 d7 ibias vdd vss
 
 * bias input and PMOS reference

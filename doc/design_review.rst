@@ -111,7 +111,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The code switched the ramp's load, so the slope at the trip point fell from 2.5 to 1 mV/ps and the INL reached 1.47 and 1.84 ps at the crossings.
      - serious
      - A constant-slope DTC (charge sharing sets the start level, then a fixed current, load and trip level) was designed; it missed INL (2.48 ps at tt) and showed a 6 ps history error, so the first cut stays in the loop.
-     - Not closed (pending: dtc_constant_slope). The dtc bench now also prints the delay error in a run of alternating and seeded random codes at the reference spacing (8.4 ps at tt and slow, 6.8 ps at fast against the idle sweep) and the slopes at codes 0 and 255 (2.44 and 0.94 mV/ps at tt); dtc_inl is a project row (0.70, 0.62 and 0.19 ps, met) and the dtc_jitter deck estimates 0.58 ps at tt (row dtc_jitter, pending). The attempts are in the notes 'Constant-slope DTC: first attempt, not in the loop' and 'Constant-slope DTC: second attempt, bottom-plate DAC'.
+     - Not closed (pending: dtc_constant_slope). The dtc bench now also prints the delay error in a run of alternating and seeded random codes at the reference spacing (8.4 ps at tt and slow, 6.8 ps at fast against the idle sweep) and the slopes at codes 0 and 255 (2.44 and 0.94 mV/ps at tt); dtc_inl is a project row (0.70, 0.62 and 0.19 ps, met) and the dtc_jitter deck estimates 0.58 ps at tt (row dtc_jitter, pending). A third attempt, a code-steered ramp current parked on rppd (circuits/dtc_cs3.sp, not in the loop), cut the sequence error to 1.6 ps at tt but has 3.5 to 6.9 ps of INL and 0.59 ps of jitter. The attempts are in the notes 'Constant-slope DTC: first attempt, not in the loop', 'Constant-slope DTC: second attempt, bottom-plate DAC' and 'Constant-slope DTC: third attempt, a steered ramp current parked on rppd', whose last section holds 0.2 ps out of reach at the DTC's power on this supply.
    * - R17 comparator offset and corner code error
      - The comparator's offset spread was 3.6 mV sigma with no row, and the code error was 2 LSB at slow and fast.
      - serious
@@ -165,7 +165,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - R27 the constant-slope DTC's range follows its DAC reference
      - A DAC loaded from a node like the trip node droops 14% at full code and carries the recovery into the next delay.
      - serious
-     - A buffered or heavily decoupled vbg-derived tap for the DAC. The first attempt kept the plates at the cut-off level instead and showed a history error of about 6 ps; the second pulled the plates' bottoms from a buffered tap (circuits/dtc_cs.sp) and still showed about 4 ps in plain ngspice runs at tt.
+     - A buffered or heavily decoupled vbg-derived tap for the DAC. The first attempt kept the plates at the cut-off level instead and showed a history error of about 6 ps; the second pulled the plates' bottoms from a buffered tap (circuits/dtc_cs.sp) and still showed about 4 ps in plain ngspice runs at tt. The third parks the ramp on an rppd node that carries the DAC's own current, so no plate loads a reference, and 1.6 ps remains at tt.
      - Not closed (pending: dtc_constant_slope).
    * - R28 one tail setting cannot meet 1.65 V and start
      - The fine units bound first at 0.39 V a side at the fast corner, while start-up at slow needed about 0.35 V.
