@@ -62,8 +62,9 @@ aout [d_div d_hold d_sample d_a5 d_a4 d_a3 d_a2 d_a1 d_a0 d_f7 d_f6 d_f5 d_f4 d_
 * logic outputs: flip-flop edges of about 40 ps
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=40p t_fall=40p
 
-* With the bridge tolerance at 2 and a 50 ps step ceiling, the DTC's edges come within about
-* 1 ps rms of a run with a 10 ps ceiling, in half its CPU time.
-.option xtrtol=2
+* With the bridge tolerance at 1 and a 50 ps step ceiling, the DTC's delay in the closed loop
+* comes within 1.1 ps rms of a run with a 10 ps ceiling, in 60% of its CPU time. At 2 it was
+* 2.7 ps rms, and 0.5 stops at the first step.
+.option xtrtol=1
 .tran 4p {tstop} 0 50p
 .end

@@ -134,6 +134,8 @@ class Run:
     ripple_phase: float = 0.0
     noise: Noise = field(default_factory=Noise)
     seed: int = 1
+    # modulator residue, LFSR, gap, and the cycle at which a conversion of the start level arrives
+    logic: tuple = (0, LFSR_SEED, 0, -1)
 
 
 @dataclass
@@ -169,6 +171,7 @@ def simulate(params, run):
         raise ModelError("a run needs at least one cycle")
     if not (0 <= run.fine <= 255 and 0 <= run.fraction < FRACTION_ONE and GAIN_MIN <= run.gain <= GAIN_MAX):
         raise ModelError(f"presets fine {run.fine}, fraction {run.fraction} or gain {run.gain} outside their registers")
+    check_logic(run.logic)
     changes = sorted(run.word_changes)
     for cycle, value in changes:
         if not FCW_MIN <= value <= FCW_MAX:
@@ -193,7 +196,7 @@ def simulate(params, run):
     _loop(
         run.cycles, run.seed,
         run.fcw, np.array([c for c, _ in changes], np.int64), np.array([w for _, w in changes], np.int64),
-        run.fine, run.fraction, run.gain, run.phase_error, vp - p["v_ref"],
+        run.fine, run.fraction, run.gain, *run.logic, run.phase_error, vp - p["v_ref"],
         fcw_lock, fine_lock, float(run.coarse - coarse_lock),
         run.lms_on, lms_off, run.hold_cycles,
         run.step_cycle, run.phase_step, run.frequency_step, run.modulation, run.modulation_hz, run.ripple_phase,
@@ -229,7 +232,7 @@ def _pulse_area(current, resistance, tau, start, time):
 def _loop(
     cycles, seed,
     fcw, change_cycles, change_words,
-    fine_preset, fraction_preset, gain_preset, phase_error, vp_offset,
+    fine_preset, fraction_preset, gain_preset, residue_start, lfsr_start, gap_start, pending_start, phase_error, vp_offset,
     fcw_lock, fine_lock, coarse_offset,
     lms_on, lms_off, hold_cycles,
     step_cycle, phase_step, frequency_step, modulation, modulation_hz, ripple_phase,
@@ -248,22 +251,19 @@ def _loop(
     next_change = 0
 
     # modulator and DTC pipeline
-    residue = 0
+    residue = residue_start
     gain_pipe = np.full(4, gain_preset, np.int64)
 
-    # converter sequencer
-    lfsr = 0xACE1
-    gap = 0
+    # converter sequencer; a conversion from before the start holds vp's start level
+    lfsr, gap = lfsr_start, gap_start
     sample = 0
     code = 32
     code_valid = 0
-    pending_code = 0
-    pending_edge = -1
+    pending_code = min(max(math.floor((vp_offset + adc_offset) / adc_lsb + 32.5), 0), 63)
+    pending_edge = pending_start
 
     # integral path
-    history0 = 32
-    history1 = 32
-    history2 = 32
+    history0 = history1 = history2 = 32
     code_sum = 128
     sum_valid = 0
     primed = 0
@@ -465,14 +465,38 @@ def _loop(
 
 def phase_error_response(params, *, phase_error, fine, fraction, coarse, gain, fcw, cycles,
                          step_cycle=0, phase_step=0.0, frequency_step=0.0, fine_lock=None, coarse_lock=None,
-                         fcw_lock=None, vp=None, hold_cycles=0, noise=False, seed=1):
+                         fcw_lock=None, vp=None, hold_cycles=0, logic=(0, LFSR_SEED, 0, -1), noise=False, seed=1):
     """Per-cycle phase error at the detector (fb minus ref, s) from a start state, for the comparison
     with the transistor loop. A phase step delays the reference edges, a frequency step raises the
     oscillator's free-running frequency, both from step_cycle on. The LMS runs from the start."""
     run = Run(
         cycles=cycles, fcw=fcw, fine=fine, fraction=fraction, coarse=coarse, gain=gain, phase_error=phase_error,
         vp=vp, fcw_lock=fcw_lock, fine_lock=fine_lock, coarse_lock=coarse_lock, hold_cycles=hold_cycles,
-        step_cycle=step_cycle, phase_step=phase_step, frequency_step=frequency_step,
+        step_cycle=step_cycle, phase_step=phase_step, frequency_step=frequency_step, logic=tuple(logic),
         noise=Noise() if noise else Noise.off(), seed=seed,
     )
     return simulate(params, run).error
+
+
+def check_logic(logic):
+    """The logic's start state (residue, LFSR, gap, pending conversion); a state the logic cannot reach raises."""
+    try:
+        residue, lfsr, gap, pending = (int(value) for value in logic)
+    except (TypeError, ValueError) as error:
+        raise ModelError(f"logic start state {logic!r} is not four integers") from error
+    # the converter finishes a conversion before it samples again
+    if not (0 <= residue < FRACTION_ONE and 0 < lfsr < 1 << 16 and 0 <= gap <= 8 and -1 <= pending <= gap + 1):
+        raise ModelError(f"logic start residue {residue}, LFSR {lfsr:#x}, gap {gap} or pending conversion at "
+                         f"{pending} outside their registers")
+
+
+def dtc_code(gain, residue):
+    """DTC code as the logic rounds gain times residue, for arrays or scalars."""
+    rounded = ((np.asarray(gain, dtype=np.int64) * (np.asarray(residue, dtype=np.int64) >> 4)) >> 17) + 1
+    return np.where(rounded >= 512, 255, rounded >> 1)
+
+
+def lfsr_step(lfsr):
+    """The converter sequencer's LFSR after one conversion."""
+    feedback = ((lfsr >> 15) ^ (lfsr >> 13) ^ (lfsr >> 12) ^ (lfsr >> 10)) & 1
+    return ((lfsr << 1) & 0xFFFF) | feedback

@@ -38,8 +38,17 @@ CHECK_POINTS = [(21, 100, 0.60), (20, 180, 0.50), (22, 110, 0.70)]
 CHECK_SETTLE, CHECK_WINDOW = 9.0e-9, 2.0e-9
 
 # The converter's nets and the divider output are kept so that its codes and the time reversals can
-# be traced in the waveform afterwards.
-PROBES = ["v(ref)", "v(fb)", "v(hold)", "v(vp)", "v(ctl)", "v(div)", "v(sample)", "v(cmp)", "v(xadc.vs)"]
+# be traced in the waveform afterwards. The DTC code gives the modulator's state at the release.
+DTC_BITS = [f"v(k{bit})" for bit in range(8)]
+PROBES = ["v(ref)", "v(fb)", "v(hold)", "v(vp)", "v(ctl)", "v(div)", "v(sample)", "v(cmp)", "v(xadc.vs)", *DTC_BITS]
+
+# the converter's held nodes, with the inner nodes of their capacitors, by the filtered input they track
+HELD_NODES = {"xadc.vpf": r"xadc\.(vs|xcs[0-5ohf]\.1)", "xadc.vrf": r"xadc\.(vn|xc[0-5ohf]\.1)"}
+
+# cycles of DTC code that place the modulator, and the most modulator steps before the release
+MATCH_CYCLES = 8
+MODULATOR_STEPS = 64
+CONVERSION_CYCLES = 7
 
 
 class Fit(NamedTuple):
@@ -119,6 +128,100 @@ def settling_errors(wave, vdd, step_time):
 
 
 REVERSAL = re.compile(r"^Error: time reversal \([^)]*\) in Icarus Shim VPI!\s*$")
+
+
+def tracked_start(lines):
+    """Start state with the converter's held nodes, and the inner nodes of the capacitors on them, at
+    the levels that its switches track.
+
+    In the operating point these nodes float with the switches open, and at the slow corner they
+    came out at 1.02 V. The first closing then kicked vp up by 71 mV during the hold, and the first
+    conversions after the release read up to 31 codes low."""
+    values = {}
+    for line in lines:
+        match = re.match(r"\.ic v\(([\w.]+)\)=(\S+)$", line)
+        if match:
+            values[match[1]] = match[2]
+    missing = [name for name in ("xadc.vpf", "xadc.vrf") if name not in values]
+    if missing:
+        raise RuntimeError(f"start state: no value for {', '.join(missing)}")
+    tracked, found = [], {}
+    for line in lines:
+        match = re.match(r"\.ic v\(([\w.]+)\)=", line)
+        group = next((group for group, pattern in HELD_NODES.items() if match and re.fullmatch(pattern, match[1])),
+                     None)
+        if group:
+            found[group] = found.get(group, 0) + 1
+            line = f".ic v({match[1]})={values[group]}"
+        tracked.append(line)
+    if set(found) != set(HELD_NODES):
+        raise RuntimeError(f"start state: no held node of the converter follows {set(HELD_NODES) - set(found)}")
+    return tracked
+
+
+def dtc_codes(wave, fb_edges, vdd):
+    """DTC code at each feedback edge, read from the bits 0.2 ns before its divider edge."""
+    times = wave["time"]
+    div_edges = lockmeasure.rising_edges(times, wave["v(div)"], vdd / 2)
+    index = np.searchsorted(div_edges, fb_edges) - 1
+    if np.any(index < 0):
+        raise lockmeasure.WaveformError("a feedback edge has no divider edge before it")
+    read = div_edges[index] - 0.2e-9
+    return sum((np.interp(read, times, wave[name]) > vdd / 2).astype(int) << bit for bit, name in enumerate(DTC_BITS))
+
+
+def modulator_start(codes, gain, fcw=FCW):
+    """Residue before the first compared cycle: the fewest modulator steps that give its first codes."""
+    fraction = fcw & 0xFFFF
+    codes = np.asarray(codes[:MATCH_CYCLES])
+    if len(codes) < MATCH_CYCLES:
+        raise lockmeasure.WaveformError(f"{len(codes)} DTC codes, {MATCH_CYCLES} needed")
+    cycles = np.arange(1, MATCH_CYCLES + 1)
+    for steps in range(MODULATOR_STEPS):
+        residue = ((steps + cycles) * fraction) & 0xFFFF
+        if np.array_equal(loop.dtc_code(gain, residue), codes):
+            return (steps * fraction) & 0xFFFF
+    raise lockmeasure.WaveformError(f"no modulator state gives the DTC codes {codes.tolist()}")
+
+
+def sequencer_start(wave, ref_edges, first, vdd):
+    """LFSR, gap and pending conversion of the converter's sequencer at the first compared cycle.
+
+    ref_edges holds every reference edge and first the index of the first compared one. Each rise of
+    sample steps the LFSR once, and the edge that launched it is the last reference edge before it.
+    A conversion launched before the first cycle samples vp at rest, and its code reaches the logic
+    CONVERSION_CYCLES after its sampling edge."""
+    rises = lockmeasure.rising_edges(wave["time"], wave["v(sample)"], vdd / 2)
+    launched = np.searchsorted(ref_edges, rises) - 1 - first
+    before, after = launched[launched < 0], launched[launched >= 0]
+    if not len(after) or after[0] > 8:
+        raise lockmeasure.WaveformError(f"no conversion starts within 8 cycles of the first, at {after[:1]}")
+    lfsr = loop.LFSR_SEED
+    for _ in before:
+        lfsr = loop.lfsr_step(lfsr)
+    pending = -1
+    if len(before):
+        if before[-1] == -1:
+            raise lockmeasure.WaveformError("a conversion samples on the first compared edge")
+        arrival = before[-1] + 1 + CONVERSION_CYCLES
+        pending = int(arrival) if arrival >= 0 else -1
+    return lfsr, int(after[0]), pending
+
+
+def logic_start(wave, vdd, errors, gain):
+    """Modulator residue, LFSR, gap and pending conversion of the logic at the first compared cycle."""
+    times = wave["time"]
+    released = lockmeasure.rising_edges(times, vdd - wave["v(hold)"], vdd / 2)
+    if not len(released):
+        raise lockmeasure.WaveformError("the detector was never released")
+    ref_edges = lockmeasure.rising_edges(times, wave["v(ref)"], vdd / 2)
+    first = int(np.searchsorted(ref_edges, released[0], side="right"))
+    compared = ref_edges[first:first + MATCH_CYCLES]
+    if len(compared) < MATCH_CYCLES or len(errors) < MATCH_CYCLES:
+        raise lockmeasure.WaveformError(f"{len(compared)} reference edges after the release")
+    codes = dtc_codes(wave, compared + np.asarray(errors[:MATCH_CYCLES]), vdd)
+    residue = modulator_start(codes, gain)
+    return (residue, *sequencer_start(wave, ref_edges, first, vdd))
 
 
 def run_failures(output):
@@ -241,7 +344,7 @@ def main(argv=None):
     print(f"presets: coarse {coarse}, fine {fine:.4f}, gain {gain}", file=sys.stderr)
 
     tuning = compile_tuning(folder)
-    start = lockrun.start_state(header, netlist, folder, left())
+    start = tracked_start(lockrun.start_state(header, netlist, folder, left()))
     control_head = [f"pre_osdi {tuning}"]
     deck_params = fit.deck_params()
 
@@ -269,12 +372,14 @@ def main(argv=None):
     if wave["time"][-1] < args.stop * (1 - 1e-6):
         raise lockmeasure.WaveformError(f"{path}: ends at {wave['time'][-1] * 1e9:.1f} ns")
     errors, slips, step_cycle = settling_errors(wave, vdd, frequency_at - 0.5 * PERIOD)
+    residue, lfsr, gap, pending = logic_start(wave, vdd, errors, gain)
 
     # the model from the same start; the fitted oscillator has no tank, so no ripple reaches the converter
     model_params = {**params, "ripple_sample": 0.0}
     predicted = loop.phase_error_response(
         model_params, phase_error=float(errors[0]), fine=whole, fraction=fraction, coarse=coarse, gain=gain,
-        fcw=FCW, cycles=len(errors), step_cycle=step_cycle, phase_step=PHASE_STEP, frequency_step=FREQUENCY_STEP)
+        fcw=FCW, cycles=len(errors), step_cycle=step_cycle, phase_step=PHASE_STEP, frequency_step=FREQUENCY_STEP,
+        logic=(residue, lfsr, gap, pending))
     np.savetxt(os.path.join(folder, "loop_errors_ps.txt"), np.column_stack([errors, predicted]) * 1e12,
                fmt="%.4f", header="transistor model")
     points = re.search(r"(?m)^\s*Transient timepoints\s*=\s*(\d+)", output)
@@ -285,6 +390,7 @@ def main(argv=None):
     print(f"fit_error_mhz = {max(abs(error) for error in fit_errors) / 1e6:.4g}")
     print(f"initial_error_ps = {errors[0] * 1e12:.4g}")
     print(f"step_cycle = {step_cycle}")
+    print(f"logic_start = residue {residue}, lfsr {lfsr:#06x}, gap {gap}, pending {pending}")
     print(f"cycles = {len(errors)}")
     print(f"slips = {slips}")
     print(f"residual_ps = {lockmeasure.residual(errors) * 1e12:.4g}")

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from model import lockmeasure, looprun
+from model import lockmeasure, loop, looprun
 
 VDD = 1.2
 PERIOD = looprun.PERIOD
@@ -163,6 +163,97 @@ def test_prerun_edges_before_the_release(tmp_path):
 def test_prerun_edges_missing_file_fails(tmp_path):
     with pytest.raises(lockmeasure.WaveformError):
         looprun.prerun_edges(str(tmp_path / "none.txt"), VDD)
+
+
+# logic state at the release
+
+START_LINES = [".ic v(xadc.vpf)=0.57001", ".ic v(xadc.vrf)=0.570008", ".ic v(xadc.vs)=1.01747",
+               ".ic v(xadc.vn)=1.01748", ".ic v(xadc.xcs5.1)=1.01747", ".ic v(xadc.xcsf.1)=1.01747",
+               ".ic v(xadc.xc0.1)=1.01748", ".ic v(xadc.xco.1)=1.01748", ".ic v(xadc.xcr.1)=0.2",
+               ".ic v(xadc.xcd1.1)=0.3", ".ic v(xdtc.ramp)=0"]
+
+
+def test_tracked_start_puts_each_held_side_on_its_input():
+    tracked = dict(line.split("=") for line in looprun.tracked_start(START_LINES))
+    for name in ("xadc.vs", "xadc.xcs5.1", "xadc.xcsf.1"):
+        assert tracked[f".ic v({name})"] == "0.57001"
+    for name in ("xadc.vn", "xadc.xc0.1", "xadc.xco.1"):
+        assert tracked[f".ic v({name})"] == "0.570008"
+    # the ramp and ladder capacitors and other blocks keep their operating point
+    assert tracked[".ic v(xadc.xcr.1)"] == "0.2" and tracked[".ic v(xadc.xcd1.1)"] == "0.3"
+    assert tracked[".ic v(xdtc.ramp)"] == "0"
+
+
+@pytest.mark.parametrize("dropped", [".ic v(xadc.vpf)=0.57001", ".ic v(xadc.vn)=1.01748"])
+def test_tracked_start_with_a_node_missing_fails(dropped):
+    lines = [line for line in START_LINES if line != dropped and not (dropped.endswith("1.01748") and "1.01748" in line)]
+    with pytest.raises(RuntimeError):
+        looprun.tracked_start(lines)
+
+
+def code_wave(codes, cycles_before=0, sample_launch=(), delay=1e-9):
+    """Reference and feedback edges a period apart, the divider edge a delay before each feedback edge,
+    each code set 0.1 ns after the feedback edge before its own, and sample launched on the given
+    reference edges."""
+    times = np.arange(0, (len(codes) + cycles_before + 2) * PERIOD, 5e-12)
+    ref_edges = 1e-9 + PERIOD * np.arange(len(codes) + cycles_before + 1)
+    compared = ref_edges[cycles_before:cycles_before + len(codes)]
+    release = compared[0] - PERIOD / 2
+    wave = {"time": times, "v(ref)": square(times, ref_edges), "v(fb)": square(times, compared),
+            "v(div)": square(times, compared - delay), "v(hold)": np.where(times < release, VDD, 0.0),
+            "v(sample)": square(times, ref_edges[cycles_before + np.asarray(sample_launch, dtype=int)] + 50e-12,
+                                width=PERIOD - 0.1e-9) if len(sample_launch) else np.zeros_like(times)}
+    changes = np.concatenate([[0.0], compared[:-1] + 0.1e-9])
+    held = np.asarray(codes)[np.searchsorted(changes, times, side="right") - 1]
+    for bit in range(8):
+        wave[f"v(k{bit})"] = VDD * ((held >> bit) & 1)
+    return wave, compared, ref_edges
+
+
+def test_dtc_codes_read_every_bit_in_its_place():
+    codes = [1, 128, 85, 170, 0, 255, 13, 104]
+    wave, compared, _ = code_wave(codes, cycles_before=1)
+    assert looprun.dtc_codes(wave, compared, VDD).tolist() == codes
+
+
+def test_modulator_start_finds_the_steps_before_the_release():
+    fraction = looprun.FCW & 0xFFFF
+    for steps in (0, 2, 7):
+        residue = ((steps + np.arange(1, 9)) * fraction) & 0xFFFF
+        codes = loop.dtc_code(8345, residue)
+        assert looprun.modulator_start(codes, 8345) == (steps * fraction) & 0xFFFF
+
+
+def test_modulator_start_with_codes_no_state_gives_fails():
+    with pytest.raises(lockmeasure.WaveformError):
+        looprun.modulator_start([13, 104, 65, 26, 117, 78, 40, 130], 8345)
+    with pytest.raises(lockmeasure.WaveformError):
+        looprun.modulator_start([13, 104, 65], 8345)
+
+
+def test_sequencer_start_counts_the_conversions_before_the_release():
+    # launched 5 cycles before the first compared edge, then on its cycle 4
+    wave, _, ref_edges = code_wave(np.zeros(20, int), cycles_before=8, sample_launch=[-5, 4, 13])
+    lfsr, gap, pending = looprun.sequencer_start(wave, ref_edges, 8, VDD)
+    assert lfsr == loop.lfsr_step(loop.LFSR_SEED) and gap == 4 and pending == 3
+    wave, _, ref_edges = code_wave(np.zeros(20, int), cycles_before=8, sample_launch=[0, 9])
+    assert looprun.sequencer_start(wave, ref_edges, 8, VDD) == (loop.LFSR_SEED, 0, -1)
+
+
+@pytest.mark.parametrize("launch", [[-1, 8], [-6], [10]])
+def test_sequencer_start_out_of_reach_fails(launch):
+    wave, _, ref_edges = code_wave(np.zeros(20, int), cycles_before=8, sample_launch=launch)
+    with pytest.raises(lockmeasure.WaveformError):
+        looprun.sequencer_start(wave, ref_edges, 8, VDD)
+
+
+def test_logic_start_from_a_run():
+    fraction = looprun.FCW & 0xFFFF
+    codes = loop.dtc_code(8345, ((2 + np.arange(1, 11)) * fraction) & 0xFFFF)
+    wave, _, _ = code_wave(codes, cycles_before=8, sample_launch=[-5, 4])
+    residue, lfsr, gap, pending = looprun.logic_start(wave, VDD, np.zeros(len(codes)), 8345)
+    assert residue == (2 * fraction) & 0xFFFF
+    assert (lfsr, gap, pending) == (loop.lfsr_step(loop.LFSR_SEED), 4, 3)
 
 
 # ngspice log

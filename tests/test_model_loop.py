@@ -233,3 +233,61 @@ def test_pump_slope_weakens_the_pull_on_a_start_error():
                                      fcw=loop.word(29.7), cycles=600)
     assert 1 - weak[5] / 30e-12 == pytest.approx(0.75 * (1 - plain[5] / 30e-12), rel=0.15)
     assert abs(weak[-100:].mean()) < 1e-12
+
+
+def test_dtc_code_and_lfsr_known_answers():
+    # gain 2^14 (256 LSB a period) times half a period is code 128
+    assert loop.dtc_code(16384, 0x8000) == 128
+    assert loop.dtc_code(16383, 0xFFFF) == 255
+    assert loop.dtc_code(8192, 0x1000).tolist() == 8
+    assert loop.lfsr_step(0xACE1) == 0x59C3
+    assert loop.lfsr_step(0x8000) == 0x0001
+
+
+def start_run(**changes):
+    params = plan_parameters()
+    fcw = loop.word(29.7)
+    settings = dict(cycles=40, fcw=fcw, fine=128, fraction=0, coarse=14, gain=loop.ideal_gain(params, fcw),
+                    noise=loop.Noise.off())
+    settings.update(changes)
+    return loop.simulate(params, loop.Run(**settings))
+
+
+def test_logic_start_defaults_are_the_reset_state():
+    plain = start_run()
+    stated = start_run(logic=(0, loop.LFSR_SEED, 0, -1))
+    assert np.array_equal(plain.error, stated.error) and np.array_equal(plain.code, stated.code)
+
+
+def test_logic_start_moves_the_conversions_and_the_residue():
+    result = start_run(logic=(0, loop.lfsr_step(loop.LFSR_SEED), 4, -1))
+    assert np.nonzero(start_run().code >= 0)[0][:3].tolist() == [1, 10, 19]
+    # the stepped LFSR gives the gaps of the second conversion on
+    assert np.nonzero(result.code >= 0)[0][:3].tolist() == [5, 14, 23]
+    # With the DTC gain 20% low, a fifth of each residue is left in the error, so the error follows the
+    # residue that the start state gives.
+    fraction = loop.word(29.7) & 0xFFFF
+    cycles = np.arange(1, 31)
+    gain = int(0.8 * loop.ideal_gain(plan_parameters(), loop.word(29.7)))
+    for steps in (0, 2):
+        error = start_run(logic=((steps * fraction) & 0xFFFF, loop.LFSR_SEED, 0, -1), cycles=30, gain=gain).error
+        own = np.corrcoef(error, ((cycles + steps) * fraction) & 0xFFFF)[0, 1]
+        other = np.corrcoef(error, ((cycles + 2 - steps) * fraction) & 0xFFFF)[0, 1]
+        assert abs(own) > 0.8 and abs(other) < 0.5
+
+
+@pytest.mark.parametrize("offset, sign", [(40e-3, -1), (-40e-3, 1)])
+def test_pending_conversion_of_the_start_level_reaches_the_integral(offset, sign):
+    # A start level at an end of the converter's range engages the acquisition gear (8 fine LSB a
+    # step). A high code is a slow oscillator, so the integral lowers the fine code.
+    plain = start_run(vp=0.6 + offset, logic=(0, loop.LFSR_SEED, 4, -1))
+    pending = start_run(vp=0.6 + offset, logic=(0, loop.LFSR_SEED, 4, 2))
+    assert np.all(plain.fine[:9] == 128)
+    assert sign * (pending.fine[8] - 128) == pytest.approx(8, abs=1)
+
+
+@pytest.mark.parametrize("logic", [(1 << 16, 0xACE1, 0, -1), (0, 0, 0, -1), (0, 0xACE1, 9, -1),
+                                   (0, 0xACE1, 0, -2), (0, 0xACE1, 4, 6), (0, 0xACE1, 4), ("none", 0xACE1, 0, -1)])
+def test_logic_start_outside_its_registers_is_an_error(logic):
+    with pytest.raises(loop.ModelError):
+        start_run(logic=logic)
