@@ -38,8 +38,8 @@ DTC_RAMP = "xdtc.ramp"
 DTC_CODES = sorted({0, 255, 85, 170, 200} | {(1 << bit) - 1 for bit in range(1, 8)} | {1 << bit for bit in range(8)})
 
 KEYS = ["kvp", "kvp_low", "kvp_high", "fine_lsb", "coarse_step", "icp_up", "icp_dn", "r_prop", "c_prop",
-        "v_ref", "pulse_extra", "pump_offset", "pump_slope", "t_sample", "dtc_lsb", "dtc_inl_codes", "dtc_inl",
-        "dtc_jitter", "adc_lsb", "adc_offset", "adc_noise", "ripple_sample", "osc_pn_1mhz", "osc_flicker_corner",
+        "v_ref", "pulse_extra", "pump_offset", "pump_slope", "pump_area", "pump_area_slope", "t_sample", "dtc_lsb",
+        "dtc_inl_codes", "dtc_inl", "dtc_jitter", "adc_lsb", "adc_offset", "adc_noise", "ripple_sample", "osc_pn_1mhz", "osc_flicker_corner",
         "icp_noise", "ref_jitter", "pfd_jitter"]
 
 ESTIMATES = {"dtc_jitter", "adc_noise", "osc_pn_1mhz", "osc_flicker_corner", "icp_noise", "ref_jitter",
@@ -260,22 +260,25 @@ def pump(setup, level):
 
 
 def pump_offset(setup, params):
-    """Charge beyond the ideal pulses that the pump puts on vp, at zero error and per second of error.
+    """Charge beyond the ideal pulses that the pump puts on vp, at zero error and per second of error, and
+    the area of its kicks on vp beyond the model's wave, likewise.
 
     Each is read at the fourth comparison of the detector runs with the edges aligned and with the
     feedback edge early."""
     half = setup.vdd / 2
     after = 1e-9 + 3 * lockrun.PERIOD
-    errors, charges = [], []
+    figures = ("v_ref", "r_prop", "c_prop", "icp_up", "icp_dn", "pulse_extra")
+    runs = []
     for name in ("det_pulse.txt", "det_skew.txt"):
         time_axis, (reference, feedback, vp) = setup.table(name, ["v(ref)", "v(fb)", "v(vp)"])
         edge = cm.crossing(time_axis, reference, half, True, after)
-        fb_edge = cm.crossing(time_axis, feedback, half, True, after)
-        errors.append(fb_edge - edge)
-        charges.append(cm.pump_offset(time_axis, vp, edge, fb_edge, params["v_ref"], params["r_prop"],
-                                      params["c_prop"], params["icp_up"], params["icp_dn"], params["pulse_extra"]))
+        runs.append((time_axis, vp, edge, cm.crossing(time_axis, feedback, half, True, after)))
+    errors = [fb_edge - edge for _, _, edge, fb_edge in runs]
+    charges = [cm.pump_offset(*run, *(params[key] for key in figures)) for run in runs]
     offset, slope = cm.charge_line(errors, charges)
-    return {"pump_offset": offset, "pump_slope": slope}
+    areas = [cm.pump_area(*run, *(params[key] for key in figures), offset, slope) for run in runs]
+    area, area_slope = cm.charge_line(errors, areas)
+    return {"pump_offset": offset, "pump_slope": slope, "pump_area": area, "pump_area_slope": area_slope}
 
 
 def ripple(setup, frequency):

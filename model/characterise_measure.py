@@ -359,6 +359,31 @@ def pump_offset(time, vp, reference, feedback, rest, resistance, capacitance, up
     return float((stop - predicted) / per_coulomb)
 
 
+def pump_area(time, vp, reference, feedback, rest, resistance, capacitance, up, down, extra, offset, slope,
+              before=0.3e-9, after=1.5e-9):
+    """Area of vp beyond the loop model's own wave over one comparison, volt seconds.
+
+    The model's wave starts from vp before the reference edge and carries the two pulses and the extra
+    charge of offset + slope * error while both switches are on. The switches' own kicks come and go
+    within the comparison, so they leave little charge but move the oscillator through this area."""
+    tau = resistance * capacitance
+    if resistance <= 0 or capacitance <= 0 or up <= 0 or down <= 0 or extra <= 0:
+        raise MeasureError("resistance, capacitance, currents and reset width must be positive")
+    error = feedback - reference
+    reset = max(0.0, error) + extra
+    if abs(error) > extra or after <= reset + 0.1e-9:
+        raise MeasureError(f"edges {error * 1e12:.3g} ps apart are not a comparison that ends before the read")
+    if reference - before < time[0] or reference + after > time[-1]:
+        raise MeasureError("the pulse's window lies outside the run")
+    grid = np.linspace(-before, after, 1 + round((before + after) / 2.5e-12))
+    start = np.interp(reference - before, time, vp) - rest
+    model = start * np.exp(-(grid + before) / tau)
+    both = (offset + slope * error) / extra
+    for current, at in ((up, 0.0), (-up, reset), (-down, error), (down, reset), (both, reset - extra), (-both, reset)):
+        model += np.where(grid > at, current * resistance * (1 - np.exp(-np.clip(grid - at, 0, None) / tau)), 0.0)
+    return float(np.trapezoid(np.interp(reference + grid, time, vp) - rest - model, grid))
+
+
 def charge_line(errors, charges, spread=5e-12):
     """Offset at zero error and slope of a straight line through charges measured at two or more errors."""
     errors = np.asarray(errors, dtype=float)

@@ -22,13 +22,13 @@ LFSR_SEED = 0xACE1
 
 PARAMETER_KEYS = (
     "kvp", "kvp_low", "kvp_high", "fine_lsb", "coarse_step", "icp_up", "icp_dn", "r_prop", "c_prop", "v_ref",
-    "pulse_extra", "pump_offset", "pump_slope", "t_sample", "dtc_lsb", "dtc_inl_codes", "dtc_inl", "dtc_jitter",
-    "adc_lsb", "adc_offset", "adc_noise", "ripple_sample", "osc_pn_1mhz", "osc_flicker_corner", "icp_noise",
-    "ref_jitter", "pfd_jitter")
+    "pulse_extra", "pump_offset", "pump_slope", "pump_area", "pump_area_slope", "t_sample", "dtc_lsb", "dtc_inl_codes",
+    "dtc_inl", "dtc_jitter", "adc_lsb", "adc_offset", "adc_noise", "ripple_sample", "osc_pn_1mhz", "osc_flicker_corner",
+    "icp_noise", "ref_jitter", "pfd_jitter")
 ARRAY_KEYS = ("dtc_inl_codes", "dtc_inl")
 POSITIVE_KEYS = ("kvp", "kvp_low", "kvp_high", "fine_lsb", "coarse_step", "icp_up", "icp_dn", "r_prop",
                  "c_prop", "v_ref", "pulse_extra", "t_sample", "dtc_lsb", "adc_lsb", "osc_flicker_corner")
-DEFAULT_KEYS = {"pump_offset": 0.0, "pump_slope": 0.0}  # absent from figure sets older than their measurement
+DEFAULT_KEYS = {"pump_offset": 0.0, "pump_slope": 0.0, "pump_area": 0.0, "pump_area_slope": 0.0}  # not in older sets
 NOT_NEGATIVE_KEYS = ("dtc_jitter", "adc_noise", "ripple_sample", "icp_noise", "ref_jitter", "pfd_jitter")
 
 # Flicker FM is built from first-order processes with poles half a decade apart, which gives a 1/f
@@ -201,8 +201,8 @@ def simulate(params, run):
         run.lms_on, lms_off, run.hold_cycles,
         run.step_cycle, run.phase_step, run.frequency_step, run.modulation, run.modulation_hz, run.ripple_phase,
         p["kvp"], p["fine_lsb"], p["coarse_step"], p["icp_up"], p["icp_dn"], p["r_prop"], p["c_prop"],
-        p["pulse_extra"], p["pump_offset"], p["pump_slope"], p["t_sample"], p["dtc_lsb"], p["dtc_inl_codes"], p["dtc_inl"],
-        p["adc_lsb"], p["adc_offset"], p["ripple_sample"],
+        p["pulse_extra"], p["pump_offset"], p["pump_slope"], p["pump_area"], p["pump_area_slope"], p["t_sample"],
+        p["dtc_lsb"], p["dtc_inl_codes"], p["dtc_inl"], p["adc_lsb"], p["adc_offset"], p["ripple_sample"],
         p["adc_noise"] if noise.adc else 0.0, p["dtc_jitter"] if noise.dtc else 0.0,
         p["ref_jitter"] if noise.reference else 0.0, p["pfd_jitter"] if noise.detector else 0.0,
         pump_charge, white_step, flicker_factor, flicker_drive,
@@ -237,7 +237,7 @@ def _loop(
     lms_on, lms_off, hold_cycles,
     step_cycle, phase_step, frequency_step, modulation, modulation_hz, ripple_phase,
     kvp, fine_lsb, coarse_step, icp_up, icp_dn, r_prop, c_prop,
-    pulse_extra, pump_offset, pump_slope, t_sample, dtc_lsb, inl_codes, inl_values,
+    pulse_extra, pump_offset, pump_slope, pump_area, pump_area_slope, t_sample, dtc_lsb, inl_codes, inl_values,
     adc_lsb, adc_offset, ripple_sample,
     adc_noise, dtc_jitter, ref_jitter, pfd_jitter,
     pump_charge, white_step, flicker_factor, flicker_drive,
@@ -426,6 +426,8 @@ def _loop(
                 values_at_end += _pulse_value(current, r_prop, tau, start, period)
                 area += _pulse_area(current, r_prop, tau, start, period)
                 at_sample += _pulse_value(current, r_prop, tau, start, sample_time)
+            # The switches' kicks leave little charge, but the oscillator follows vp through them.
+            area += pump_area + pump_area_slope * error
 
         # converter sample, with the ripple at twice the oscillator frequency locked to the oscillator phase
         if sampled_now:
