@@ -347,6 +347,46 @@ def test_pump_offset_needs_the_window_and_a_comparison():
         cm.pump_offset(time, vp, 21e-9, 21e-9, 0.6, 7.5e3, 0.0, 490e-6, 491e-6, 0.5e-9)
 
 
+def kicked_vp(time, edge, error, charge, kick):
+    """The pump wave with a triangular kick of the given area from 0.2 to 1.0 ns after the edge."""
+    vp = pump_vp(time, edge, error, charge)
+    return vp + np.interp(time - edge, [0.2e-9, 0.6e-9, 1.0e-9], [0.0, 2 * kick / 0.8e-9, 0.0])
+
+
+@pytest.mark.parametrize("kick", [-8e-12, 3e-12])
+@pytest.mark.parametrize("error, charge", [(-12e-12, 2.5e-15), (7e-12, -1.2e-15)])
+def test_pump_area_recovers_a_kick_that_leaves_no_charge(kick, error, charge):
+    time = np.linspace(18e-9, 24e-9, 6001)
+    vp = kicked_vp(time, 21e-9, error, charge, kick)
+    arguments = (0.6, 7.5e3, 0.76e-12, 490e-6, 491e-6, 0.5e-9)
+    # the kick has gone by the read, so the charge is the same as without it
+    assert cm.pump_offset(time, vp, 21e-9, 21e-9 + error, *arguments) == pytest.approx(charge, rel=0.02)
+    # the offset and slope give this comparison's charge, so only the kick is left
+    found = cm.pump_area(time, vp, 21e-9, 21e-9 + error, *arguments, charge, 0.0)
+    assert found == pytest.approx(kick, rel=0.02)
+    sloped = cm.pump_area(time, vp, 21e-9, 21e-9 + error, *arguments, 0.0, charge / error)
+    assert sloped == pytest.approx(kick, rel=0.02)
+
+
+def test_pump_area_of_the_model_wave_is_zero():
+    time = np.linspace(18e-9, 24e-9, 6001)
+    vp = pump_vp(time, 21e-9, -5e-12, 1e-15)
+    found = cm.pump_area(time, vp, 21e-9, 21e-9 - 5e-12, 0.6, 7.5e3, 0.76e-12, 490e-6, 491e-6, 0.5e-9, 1e-15, 0.0)
+    assert abs(found) < 0.02e-12
+
+
+def test_pump_area_needs_the_window_and_a_comparison():
+    time = np.linspace(18e-9, 24e-9, 6001)
+    vp = pump_vp(time, 21e-9, 0.0, 1e-15)
+    arguments = (0.6, 7.5e3, 0.76e-12, 490e-6, 491e-6, 0.5e-9, 1e-15, 0.0)
+    with pytest.raises(cm.MeasureError):
+        cm.pump_area(time, vp, 23.5e-9, 23.5e-9, *arguments)
+    with pytest.raises(cm.MeasureError):
+        cm.pump_area(time, vp, 21e-9, 21.6e-9, *arguments)
+    with pytest.raises(cm.MeasureError):
+        cm.pump_area(time, vp, 21e-9, 21e-9, 0.6, 7.5e3, 0.76e-12, 0.0, 491e-6, 0.5e-9, 0.0, 0.0)
+
+
 def test_converter_decisions_compare_without_a_redirection():
     class Recorder:
         vdd = 1.2

@@ -291,3 +291,23 @@ def test_pending_conversion_of_the_start_level_reaches_the_integral(offset, sign
 def test_logic_start_outside_its_registers_is_an_error(logic):
     with pytest.raises(loop.ModelError):
         start_run(logic=logic)
+
+
+@pytest.mark.parametrize("kick", [-10e-12, 10e-12])
+def test_pump_area_moves_the_oscillator_by_kvp_times_its_area(kick):
+    # A positive area speeds the oscillator, so the next feedback edge comes kvp times the area cycles early.
+    params = plan_parameters()
+    fcw = loop.word(29.7)
+    settings = dict(phase_error=0.0, fine=128, fraction=0, coarse=14, gain=loop.ideal_gain(params, fcw), fcw=fcw,
+                    cycles=3)
+    plain = loop.phase_error_response(params, **settings)
+    kicked = loop.phase_error_response({**params, "pump_area": kick}, **settings)
+    assert kicked[1] - plain[1] == pytest.approx(-params["kvp"] * kick / (fcw * 150e6 / 65536), rel=1e-6)
+    sloped = loop.phase_error_response({**params, "pump_area_slope": kick / 10e-12}, **{**settings, "phase_error": 10e-12})
+    shifted = loop.phase_error_response(params, **{**settings, "phase_error": 10e-12})
+    assert sloped[1] - shifted[1] == pytest.approx(-params["kvp"] * kick / (fcw * 150e6 / 65536), rel=1e-3)
+
+
+def test_pump_area_slope_that_is_not_a_number_is_an_error():
+    with pytest.raises(loop.ModelError, match="pump_area_slope"):
+        loop.check_parameters({**plan_parameters(), "pump_area_slope": "none"})
