@@ -9,7 +9,7 @@ The decks use the blocks through their ports. Two inner nets are probed by name 
 | deck | blocks | figures |
 |---|---|---|
 | model_vco | bias, vco with coil and banks, div2 and mmd_cml as loads | kvp, kvp_low, kvp_high, fine_lsb, coarse_step, osc_pn_1mhz, osc_flicker_corner |
-| model_detector | bias, refbuf, pfd, cp, prop_rc, quiet tank, sar_adc tracking | v_ref, r_prop, c_prop, pulse_extra, pump_offset, pump_slope, ref_jitter, pfd_jitter |
+| model_detector | bias, refbuf, pfd, cp, prop_rc, quiet tank, sar_adc tracking | v_ref, r_prop, c_prop, pulse_extra, pump_offset, pump_slope, pump_area, pump_area_slope, ref_jitter, pfd_jitter |
 | model_pump | bias, cp with its switches held and vp forced | icp_up, icp_dn, icp_noise |
 | model_ripple | bias, running vco with its loads, prop_rc, idle cp, sar_adc tracking | ripple_sample |
 | model_adc | bias, sar_adc, strongarm replicas | adc_lsb, adc_offset, adc_noise, t_sample |
@@ -36,6 +36,8 @@ The pump deck holds the switch drives at DC and forces vp at the measured rest l
 The detector deck first holds the detector cleared and steps 10 uA into vp at 12 ns. The rest level is vp's mean over the 4 ns before the step. The resistance is the final change over the current, and the time constant is the area between the final value and the response over the final change, so the capacitance is that time constant over the resistance. The feedback edge is then lined up with the buffered reference at the detector and the detector released. The reset pulse width is the mean of the time that upb is low and dn is high in the fourth cycle.
 
 The real pump does not deliver the charge of two clean current pulses. Its switches and the nodes behind them kick vp by tens of mV while both are on, and what is left after the pulses is not the DC currents times the pulse widths. The deck therefore reads vp 0.3 ns before and 1.5 ns after the fourth reference edge, once with the edges aligned and once with the feedback edge 20 ps early. From each change we take what the model's own pulses would give from the same start (up from the reference edge, down from the feedback edge, both until pulse_extra after the later one, with the node decaying towards its rest level), and turn the rest into a charge placed while both switches are on, as the model places it. A straight line through the two charges against the error at the detector gives pump_offset, the charge at zero error, and pump_slope, the charge per second of error. At typical the pump gives about 2.2 fC more than the pulses at zero error, and about 28% less than icp_up times the error, so a loop with this pump settles with the feedback edge about 5 ps early. The read at 1.5 ns comes after the pulses at every corner and before the converter's delayed reference edge, which kicks vp in this deck because its switch is always closed here.
+
+Within the comparison the kicks do more than their net charge suggests. At slow vp falls about 30 mV below the model's wave for some 0.7 ns after the pulses start and is back on it by 1.5 ns, and the oscillator follows vp through the whole excursion. The same two runs therefore also give the area of vp minus the model's wave (now with the extra charge of the line above) from 0.3 ns before to 1.5 ns after the fourth reference edge. A line through the two areas gives pump_area, in volt seconds at zero error, and pump_area_slope, in volt seconds per second of error. The model adds this area to vp's own in every comparison, so each one moves the oscillator by kvp times the area.
 
 The jitters are noise over slope, summed in power over the stages, as the refbuf bench does. For the buffer, the noise of its first stage at its self-biased trip point (10 kHz to 100 GHz) is given to each of its four stages. For the detector, a kit inverter held at its trip point by a 1 Mohm feedback resistor stands in for each stage: the detector's input, two inner stages of its flip-flop taken at the slope of Q, Q itself and upb.
 

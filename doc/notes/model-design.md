@@ -8,13 +8,13 @@ Each cycle starts at the reference edge. The modulator adds the word's fraction 
 
 The pump is two current pulses into R to vref and C. The up current runs from the reference edge and the down current from the feedback edge, and both stop `pulse_extra` after the later edge. We integrate each pulse exactly through the RC, which gives the sample at `t_sample`, the voltage at the end of the cycle and the area that the oscillator sees through Kvp. With the plan values, 1 ps of error moves the sample by 0.5 mV.
 
-The transistor pump leaves a different charge on vp than these two pulses would, so the model adds a charge of `pump_offset + pump_slope * error` while both switches are on. Both figures come from the detector deck of the characterisation (note 'Model characterisation'). At typical the offset is about 2.2 fC, which puts the settled feedback edge about 5 ps early, and the slope is about -0.14 mA, which takes a quarter off the pump's pull on an error. Figure sets that predate the measurement, such as the plan's, leave both out and they count as zero.
+The transistor pump leaves a different charge on vp than these two pulses would, so the model adds a charge of `pump_offset + pump_slope * error` while both switches are on. Both figures come from the detector deck of the characterisation (note 'Model characterisation'). At typical the offset is about 2.2 fC, which puts the settled feedback edge about 5 ps early, and the slope is about -0.14 mA, which takes a quarter off the pump's pull on an error. The switches' kicks also take vp well away from the model's wave for a fraction of a ns while leaving little charge, and the oscillator follows vp through them. The model therefore adds an area of `pump_area + pump_area_slope * error` to vp's own in each comparison, from the same deck. At slow it is about -16 mV ns, which moves the oscillator by 0.4 ps a comparison. Figure sets that predate these measurements, such as the plan's, leave them out and they count as zero.
 
 The oscillator's phase is kept against the word's running count, so it stays small over millions of cycles. Its frequency over the cycle is set by the fine code (higher code, lower frequency), the coarse code, the integral of vp through Kvp, a frequency step if one is scheduled, and the flicker FM. The white FM is added as a random phase step each cycle.
 
 ## Logic
 
-The converter sequencer, the integral path and the LMS are emulated from the RTL, with every register updated from the values before the edge. The LFSR and its 8 or 9 cycle spacing, the sample taken `t_sample` after the falling edge of `sample`, the code seven edges later, the four-code sum, the acquisition gear, the clamp and the first-order dither all match the RTL bit for bit, which tests/test_model_rtl.py checks by driving the RTL in Icarus with the model's codes and residues and comparing the fine code and the gain every cycle. The fine code changes 11 cycles after its sample.
+The converter sequencer, the integral path and the LMS are emulated from the RTL, with every register updated from the values before the edge. The LFSR and its 8 or 9 cycle spacing, the sample taken `t_sample` after the falling edge of `sample`, the code seven edges later, the four-code sum, the acquisition gear, the clamp and the first-order dither all match the RTL bit for bit, which tests/test_model_rtl.py checks by driving the RTL in Icarus with the model's codes and residues and comparing the fine code and the gain every cycle. The fine code changes 11 cycles after its sample. A run starts from reset by default. The comparison with the transistor loop starts it instead from the logic's state at the first compared cycle (the modulator's residue, the LFSR, the gap to the next conversion, and a conversion of vp's start level still on its way), which the loop bench reads from its own run.
 
 The LMS takes the residue of the sampled cycle's own feedback edge (a residue one cycle late would invert the gradient at fraction 1/2), and steps the 26-bit accumulator by the product of the deviation in quarter codes and the centred 8-bit residue, shifted up by 8. The launched gain reaches the DTC four feedback edges after the update, as the falling-edge launch and the two stages of dtc_gain take it.
 
