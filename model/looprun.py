@@ -190,7 +190,8 @@ def sequencer_start(wave, ref_edges, first, vdd):
     ref_edges holds every reference edge and first the index of the first compared one. Each rise of
     sample steps the LFSR once, and the edge that launched it is the last reference edge before it.
     A conversion launched before the first cycle samples vp at rest, and its code reaches the logic
-    CONVERSION_CYCLES after its sampling edge."""
+    CONVERSION_CYCLES after its sampling edge. A code that arrives before the first cycle is cleared
+    by the integral path's re-arm at the release."""
     rises = lockmeasure.rising_edges(wave["time"], wave["v(sample)"], vdd / 2)
     launched = np.searchsorted(ref_edges, rises) - 1 - first
     before, after = launched[launched < 0], launched[launched >= 0]

@@ -12,7 +12,7 @@ Here f_lock is the tank frequency at coarse 21, fine 144 and vp = 0.6 V, and the
 
 The presets put the fitted oscillator on the word (fcw 29.7) at vp's rest level, and the DTC gain is preset from this corner's DTC LSB, as `loop.ideal_gain` computes it. A short pre-run with the detector held gives the feedback edge, and the reference is then placed so that the first comparison sees the feedback edge about 30 ps late. At 0.5 us the reference is delayed by 30 ps and the oscillator's free-running frequency rises by 1 MHz, both at the same reference edge. The run lasts 2.5 us, so the integral path's slow pole (about 0.9 us) has settled over the last 32 cycles.
 
-The model (`loop.phase_error_response`, noise off) starts from the same codes, gain and first error, with the same steps at the same cycle. Its ripple on the converter is set to zero, because the fitted oscillator has no tank.
+The model (`loop.phase_error_response`, noise off) starts from the same codes, gain and first error, and from the logic's own state at the first compared edge, with the same steps at the same cycle. Its ripple on the converter is set to zero, because the fitted oscillator has no tank.
 
 | figure | meaning |
 |---|---|
@@ -36,7 +36,7 @@ With the integrator, the edge is only found where a time point falls, so its acc
 
 ## Time step
 
-The step ceiling is set by the DTC, not the oscillator. On copies of the 80 ns pre-run deck at tt, with only the options changed, the spread of the feedback period during hold (which should be constant) was 5.6 ps rms with a 50 ps ceiling and `xtrtol=7`, 2.2 ps at 20 ps, and about 1 ps at 10 ps, which took three times as long. With `xtrtol=2` and a 50 ps ceiling it was 0.9 ps at 1.5 times the CPU time of the first, so the deck uses that.
+The step ceiling is set by the DTC, not the oscillator. On copies of the 80 ns pre-run deck at tt, with only the options changed, the spread of the feedback period during hold (which should be constant) was 5.6 ps rms with a 50 ps ceiling and `xtrtol=7`, 2.2 ps at 20 ps, and about 1 ps at 10 ps, which took three times as long. With `xtrtol=2` and a 50 ps ceiling it was 0.9 ps at 1.5 times the CPU time of the first, so the deck used that at first. The closed loop showed more, because the DTC's delay per cycle scattered by 3.1 ps rms about its line at slow, and the deck now uses `xtrtol=1` (see 'Agreement at slow, third attempt').
 
 ## d_cosim time reversal
 
@@ -97,6 +97,79 @@ This is a property of the pump rather than a defect of the loop. The integral pa
 ## Agreement at slow
 
 At slow the pump's figures do not help. Run on the sign-off's slow record, the model with them agrees to 49% against 31.7% without, and its error over the cycles after the step lies about 5 ps below the transistor's. Over the settled cycles of that record, vp 1.5 ns after the edge sat 1 mV below what the deck's figures give, so the pump in the loop leaves about 0.8 fC less than in the detector deck at this corner, and the reason is not known. The transistor record of the sign-off has an rms error of only 11.3 ps, and its cycle-to-cycle spread is 2.9 ps rms against the model's 1.9 ps, so the spread alone is about a quarter of that rms. Most of the spread is a pattern at the word's 10-cycle period, 1.6 to 2.8 ps in the transistor run at every corner against 0.5 ps in the model, which points at the DTC's cancellation of the residue. The DTC deck drives the DTC from the transistor divider cell, and this bench drives it from a bridge with 40 ps edges, so its delay per code can differ. That is the next item to measure.
+
+## Agreement at slow, third attempt
+
+We compared the two runs cycle by cycle on the sign-off's slow record and on 400 ns copies of its loop deck, run with plain ngspice in build/work with the DTC's code bits, its ramp and the converter's nets added to the waveform. Each copy kept the sign-off's start, presets and logic image, so only the options or the start lines changed between them. The model was run on each record with `loop.phase_error_response` outside the bench. Four things part the runs, and three of them were not in the DTC's delay per code.
+
+**The model's start.** The logic runs through the hold, so at the first compared edge the modulator had taken two steps and the sequencer had made one conversion. The model started both from reset. Its 10-cycle code sequence (91, 52, 13, 104, ...) ran two cycles behind the transistor's (13, 104, 65, ...), its conversions fell on cycles 1, 10 and 19 against 5, 14 and 23, and the conversion made during the hold, which reaches the integral path on cycle 3, was missing. On the sign-off's slow record the aligned start alone moves the agreement from 49.1% to 41.0%.
+
+**The converter's held nodes.** The start state comes from an operating point in which the sampling switches are open, so the held node and the inner nodes of its capacitors float to whatever the leakage sets. They came out at 1.017 V at slow and 0.544 V at tt, and at vp's 0.630 V at fast. When the switch first closed during the hold, vp jumped by 71 mV at slow (-11 mV at tt), and the first conversions after the release read 17, 14, 17, 20 and 23 where the model's converter gives 48, 37, 34, 32 and 32 for the same vp. Forcing the transistor's first five codes into the model took the record from 45% to 29%.
+
+**The DTC's delay per cycle.** With the DTC bits in the waveform, the delay from the divider edge to the feedback edge scattered 3.1 ps rms about a straight line through its codes, with no pattern in the code, the previous code, the divider period or the error. It was the solver. On the same 400 ns copy:
+
+| options | scatter about the line, ps rms | error against the 10 ps run, ps rms | CPU s |
+|---|---|---|---|
+| `xtrtol=2`, 50 ps ceiling (sign-off) | 3.08 | 3.24 | 108 |
+| `xtrtol=2`, 25 ps ceiling | 1.73 | 1.83 | 123 |
+| `xtrtol=1`, 50 ps ceiling | 1.66 | 1.43 | 128 |
+| `xtrtol=1`, 25 ps ceiling | 2.10 | 1.68 | 134 |
+| `xtrtol=2`, 10 ps ceiling | 1.22 | 0 | 205 |
+| `xtrtol=0.5`, 50 ps ceiling | stops with "Timestep too small" at 40 fs | | |
+
+With the transistor's own delays put into the model in place of its DTC, the record went from 29% to 12%. The drive that the brief of this attempt suspected is not the cause. On copies of the characterisation's DTC deck at slow, a 40 ps linear edge in place of the divider cell gives the same step from code 0 to 128 (1.7172 against 1.7177 ps a code), with every delay 15.5 ps shorter. What the deck does not see is the code changing from cycle to cycle. With the DTC clocked every 6.667 ns and the code alternating between 0 and 128, a code that follows a larger one is slower, by about what the capacitance switched off since the last cycle gives:
+
+| corner | static LSB, 20th cycle, ps | code 0 after code 128, ps longer | per unit switched off, ps | code 128 after code 0, ps |
+|---|---|---|---|---|
+| tt | 1.337 | 3.40 | 0.027 | -0.73 |
+| slow | 1.730 | 4.81 | 0.038 | -0.52 |
+| fast | 1.038 | 1.78 | 0.014 | -0.52 |
+
+The time of the change, 1.3 ns after the divider edge or 60 ps after the output edge as in the loop, makes no difference. In the loop runs the delay fits 0.014 to 0.024 ps per unit switched off, and the LSB 1.70 ps at slow against the deck's 1.72 ps. With 0.02 or 0.038 ps per unit in a scratch copy of the model, the 400 ns record with the other fixes moved from 8.8% to 8.2% and 9.0%, and the slow bench run below from 15.6% to 14.8% (0.014) and 16.2% (0.038), so this is left out of the model for now.
+
+**The pump's kicks.** At slow the pump switches pull vp up to 37 mV below the model's wave between 0.4 and 1.2 ns after the reference edge, and vp is back within 1 mV of it by the 1.5 ns read. The charge left is small, but the oscillator follows vp through the whole dip. Over 0.3 ns before to 1.5 ns after each edge, vp minus the model's wave gave these areas:
+
+| corner | loop, at zero error | loop, per ps of error | detector deck, aligned | detector deck, 20 ps early |
+|---|---|---|---|---|
+| tt | -7.6 mV ns | +0.11 mV ns | -7.9 mV ns | -8.3 mV ns |
+| slow | -15.5 mV ns | -0.01 mV ns | -15.9 mV ns | -15.0 mV ns |
+| fast | -0.9 mV ns | +0.16 mV ns | -2.8 mV ns | -3.9 mV ns |
+
+The loop columns come from the sign-off's records, cycles with a converter switch edge in the window left out. At slow the dip moves the oscillator by 0.39 ps every comparison, and the proportional path has to meet it with about 1.9 fC of up charge. The deck shows the same dip, so the characterisation now reads the two areas from its detector runs as `pump_area` and `pump_area_slope` (note 'Model characterisation'), and the model adds that area to vp's in every comparison. The 0.8 fC that the second attempt found missing at the 1.5 ns read is a smaller matter. The extra charge read there in the loop runs is flatter than the deck's line (-0.03 against -0.10 fC a ps at slow), but the loop's line made the agreement worse, so the deck's line stays.
+
+### Fixes
+
+| file | change |
+|---|---|
+| model/looprun.py | the held nodes and the inner nodes of their capacitors start at the filtered input each side tracks (`tracked_start`) |
+| model/looprun.py | the logic's state at the first compared edge is read from the run: the modulator's steps from the DTC code of the first 8 cycles, the LFSR, gap and pending conversion from the rises of sample; the model starts from it |
+| model/loop.py | `Run.logic` and `phase_error_response(logic=...)` (residue, LFSR, gap, pending conversion), reset by default |
+| model/loop.py, model/characterise.py | `pump_area` and `pump_area_slope` from the detector deck, added to vp's area each comparison |
+| benches/loop.sp | `xtrtol=1` |
+
+Every figure the model uses still comes from the block runs of the bench's own characterisation.
+
+### Results
+
+`taskset -c 5,6 signoff sim signoff/vestigespur.toml loop --corner CORNER -j 1 --out build/work/agree2/CORNER`:
+
+RESULTS_TABLE
+
+On the slow run the agreement is 15.6% with everything, 31.5% without the kick area, 18.9% with the model started from reset and 40.5% with neither. The DTC's delay scatters 1.36 ps rms about its line over the 363 cycles.
+
+The model bench (`signoff sim signoff/vestigespur.toml model --corner CORNER -j 1`) with the kick area:
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| jitter, ps rms | 1.276 | 0.923 | 0.489 |
+| fractional spur, dBc | -50.96 | -48.85 | -50.76 |
+| jitter-transfer peaking, dB | 0.713 | 0.526 | 1.102 |
+| loop bandwidth, MHz | 1.538 | 1.744 | 1.382 |
+| LMS settling, us | 1.853 | 8.933 | 10.41 |
+
+### Failed steps
+
+The first tracked start set only `xadc.vs` and `xadc.vn`. The inner node of each cmim capacitor on them kept its 1.017 V, and vs was back at 0.96 V 10 ps into the run. Seen on a 400 ns copy of the slow loop deck with the two lines changed. `xtrtol=0.5` stopped at the first step (see the table above). Before the kick area was found, the pump lines read from the loop runs were put into the model on the 400 ns record, and gave 25 to 31% against 26% with the deck's line, so the pump's net charge was not the cause.
 
 ## d_cosim time reversals and one-period jumps
 
