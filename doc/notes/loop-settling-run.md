@@ -117,7 +117,7 @@ We compared the two runs cycle by cycle on the sign-off's slow record and on 400
 | `xtrtol=2`, 10 ps ceiling | 1.22 | 0 | 205 |
 | `xtrtol=0.5`, 50 ps ceiling | stops with "Timestep too small" at 40 fs | | |
 
-With the transistor's own delays put into the model in place of its DTC, the record went from 29% to 12%. The drive that the brief of this attempt suspected is not the cause. On copies of the characterisation's DTC deck at slow, a 40 ps linear edge in place of the divider cell gives the same step from code 0 to 128 (1.7172 against 1.7177 ps a code), with every delay 15.5 ps shorter. What the deck does not see is the code changing from cycle to cycle. With the DTC clocked every 6.667 ns and the code alternating between 0 and 128, a code that follows a larger one is slower, by about what the capacitance switched off since the last cycle gives:
+With the transistor's own delays put into the model in place of its DTC, the record went from 29% to 12%. The drive that the second attempt suspected is not the cause. On copies of the characterisation's DTC deck at slow, a 40 ps linear edge in place of the divider cell gives the same step from code 0 to 128 (1.7172 against 1.7177 ps a code), with every delay 15.5 ps shorter. What the deck does not see is the code changing from cycle to cycle. With the DTC clocked every 6.667 ns and the code alternating between 0 and 128, a code that follows a larger one is slower, by about what the capacitance switched off since the last cycle gives:
 
 | corner | static LSB, 20th cycle, ps | code 0 after code 128, ps longer | per unit switched off, ps | code 128 after code 0, ps |
 |---|---|---|---|---|
@@ -153,9 +153,36 @@ Every figure the model uses still comes from the block runs of the bench's own c
 
 `taskset -c 5,6 signoff sim signoff/vestigespur.toml loop --corner CORNER -j 1 --out build/work/agree2/CORNER`:
 
-RESULTS_TABLE
+| figure | tt | slow | fast |
+|---|---|---|---|
+| coarse, fine preset | 21, 215.64 | 21, 126.70 | 21, 231.66 |
+| DTC gain register | 10804 | 8345 | 13955 |
+| worst fit error at the check points, MHz | 1.738 | 2.097 | 1.239 |
+| first error after the release, ps | 41.7 | 34.3 | 44.6 |
+| logic start: residue, LFSR, gap, pending conversion | 26214, 22979, 4, 3 | 26214, 22979, 4, 3 | 26214, 22979, 4, 3 |
+| slips | 0 | 0 | 0 |
+| residual over the last 32 cycles, ps rms | 1.653 | 1.567 | 1.095 |
+| mean error over the last 32 cycles, ps | -10.74 | -2.127 | -19.02 |
+| model's residual, ps rms | 1.326 | 1.11 | 1.172 |
+| model against transistors, % | 13.14 | 15.64 | 18.79 |
+| d_cosim time reversals | 49 | 514 | 487 |
+| CPU minutes of the 2.5 us run | 20.22 | 15.77 | 28.44 |
+| bench minutes | 25.84 | 22.45 | 36.54 |
+| time points | 154,840 | 140,807 | 156,420 |
 
-On the slow run the agreement is 15.6% with everything, 31.5% without the kick area, 18.9% with the model started from reset and 40.5% with neither. The DTC's delay scatters 1.36 ps rms about its line over the 363 cycles.
+The slow run printed the logic start as one line, which signoff shows as none; the bench now prints it as four numbers, with nothing else changed. The runs shared the machine with other jobs (a CI run during fast), so the minutes are not comparable with the sign-off's. On the 400 ns copies `xtrtol=1` took 19% more CPU time than `xtrtol=2`, which at the 29.8 CPU minutes of the sign-off's slow run would be about 6 minutes.
+
+Run on each bench's own records outside the bench, the parts of the model move the agreement like this:
+
+| model | tt | slow | fast |
+|---|---|---|---|
+| as in the bench | 13.1% | 15.6% | 18.8% |
+| without the kick area | 6.7% | 31.5% | 15.9% |
+| started from reset | 9.5% | 18.9% | 10.3% |
+| neither | 11.3% | 40.5% | 8.3% |
+| started from the logic's state without the pending conversion | 9.0% | 16.0% | 13.0% |
+
+At slow both parts are needed. At tt and fast each of them costs agreement, and fast ends 1.2 points inside the limit. Two things that the model lacks show there. The converter reads higher in the loop than the model's converter does for the same vp at the sampling instant: by 0.7 LSB at tt, -0.4 LSB at slow and 2.3 LSB at fast over the last 18 conversions, and by 4 LSB at fast in the first ones, including the conversion from the hold (34 against 30). The pending conversion therefore starts the model's integral path from a different average at fast. And at tt the model with the kick area settles about 2.5 ps above the transistor run, although the loop shows the same area as the deck (-7.5 mV ns at zero error). The pump's net charge read 1.5 ns after the edge in the loop runs is flatter than the deck's line at tt as well (-0.04 against -0.14 fC a ps), but the loop's line made the agreement worse at both corners where it was tried (26% at tt, 39% at slow). The converter's reading at fast is the next item to measure, in the converter deck with vp moving as the pump moves it. The DTC's delay scatters 1.36 ps rms about its line over the 363 cycles of the slow run.
 
 The model bench (`signoff sim signoff/vestigespur.toml model --corner CORNER -j 1`) with the kick area:
 
