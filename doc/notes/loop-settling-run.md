@@ -104,7 +104,7 @@ We compared the two runs cycle by cycle on the sign-off's slow record and on 400
 
 **The model's start.** The logic runs through the hold, so at the first compared edge the modulator had taken two steps and the sequencer had made one conversion. The model started both from reset. Its 10-cycle code sequence (91, 52, 13, 104, ...) ran two cycles behind the transistor's (13, 104, 65, ...), its conversions fell on cycles 1, 10 and 19 against 5, 14 and 23, and the conversion made during the hold, which reaches the integral path on cycle 3, was missing. On the sign-off's slow record the aligned start alone moves the agreement from 49.1% to 41.0%.
 
-**The converter's held nodes.** The start state comes from an operating point in which the sampling switches are open, so the held node and the inner nodes of its capacitors float to whatever the leakage sets. They came out at 1.017 V at slow and 0.544 V at tt, and at vp's 0.630 V at fast. When the switch first closed during the hold, vp jumped by 71 mV at slow (-11 mV at tt), and the first conversions after the release read 17, 14, 17, 20 and 23 where the model's converter gives 48, 37, 34, 32 and 32 for the same vp. Forcing the transistor's first five codes into the model took the record from 45% to 29%.
+**The converter's held nodes.** The start state comes from an operating point in which the sampling switches are open, so the held node and the inner nodes of its capacitors float to whatever the leakage sets. They came out at 1.017 V at slow and 0.544 V at tt, and at vp's 0.630 V at fast. When the switch first closed during the hold, vp jumped by 71 mV at slow (-11 mV at tt), and the first conversions after the release read 17, 14, 17, 20 and 23 where the model's converter gives 48, 37, 34, 32 and 32 for the same vp. Forcing the transistor's first five codes into the model with the aligned start took the record from 45% to 29%.
 
 **The DTC's delay per cycle.** With the DTC bits in the waveform, the delay from the divider edge to the feedback edge scattered 3.1 ps rms about a straight line through its codes, with no pattern in the code, the previous code, the divider period or the error. It was the solver. On the same 400 ns copy:
 
