@@ -151,7 +151,7 @@ Every figure the model uses still comes from the block runs of the bench's own c
 
 ### Results
 
-`taskset -c 5,6 signoff sim signoff/vestigespur.toml loop --corner CORNER -j 1 --out build/work/agree2/CORNER`:
+`taskset -c 5,6 signoff sim signoff/vestigespur.toml loop --corner CORNER -j 1 --out build/work/agree2/CORNER` (slow from `--out build/work/agree2/slow2`):
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -166,11 +166,11 @@ Every figure the model uses still comes from the block runs of the bench's own c
 | model's residual, ps rms | 1.326 | 1.11 | 1.172 |
 | model against transistors, % | 13.14 | 15.64 | 18.79 |
 | d_cosim time reversals | 49 | 514 | 487 |
-| CPU minutes of the 2.5 us run | 20.22 | 15.77 | 28.44 |
-| bench minutes | 25.84 | 22.45 | 36.54 |
+| CPU minutes of the 2.5 us run | 20.22 | 23.28 | 28.44 |
+| bench minutes | 25.84 | 31.28 | 36.54 |
 | time points | 154,840 | 140,807 | 156,420 |
 
-The slow run printed the logic start as one line, which signoff shows as none; the bench now prints it as four numbers, with nothing else changed. The runs shared the machine with other jobs (a CI run during fast), so the minutes are not comparable with the sign-off's. On the 400 ns copies `xtrtol=1` took 19% more CPU time than `xtrtol=2`, which at the 29.8 CPU minutes of the sign-off's slow run would be about 6 minutes.
+A first slow run, before the bench printed the logic start as four numbers, gave the same figures in 15.77 CPU minutes and 22.45 bench minutes on a quieter machine. The runs shared the machine with other jobs (a CI run during fast and the second slow run), so the minutes are not comparable with the sign-off's. On the 400 ns copies `xtrtol=1` took 19% more CPU time than `xtrtol=2`, which at the 29.8 CPU minutes of the sign-off's slow run would be about 6 minutes.
 
 Run on each bench's own records outside the bench, the parts of the model move the agreement like this:
 
