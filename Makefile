@@ -4,9 +4,9 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all logic va test pytest signoff lock clean
+.PHONY: all logic layout va test pytest signoff lock clean
 
-all: logic
+all: logic layout
 
 # the logic as d_cosim loads it; the lock run builds its own with the presets of its pre-runs
 logic: $(if $(RTL),build/logic/cosim_top.vvp)
@@ -14,6 +14,17 @@ logic: $(if $(RTL),build/logic/cosim_top.vvp)
 build/logic/cosim_top.vvp: $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s cosim_top $(RTL)
+
+# the drawn quadgen, from the kit's PCells
+LAYOUT := $(sort $(wildcard layout/*.py))
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: $(if $(LAYOUT),build/gds/quadgen.gds)
+
+build/gds/quadgen.gds: $(LAYOUT)
+	@mkdir -p $(@D)
+	klayout -zz -r layout/quadgen.py -rd out=$@
 
 # the settling run's tuning law; the loop bench compiles its own copy into its run folder
 va: build/va/vco_tune.osdi

@@ -41,7 +41,7 @@ XCa a xa cap_cmim w=14u l=14u $ 294 fF, about four times the inverter input
 * self-biased inverter
 * The feedback resistor centres the inverter on the average of the pair output, which sets
 * the duty cycle at every corner.
-XRfb b xa vss rppd w=0.4u l=15.5u b=0 $ 10 kohm, 3 ns with the 294 fF
+XRfb b xa vss rppd w=0.5u l=19.3u b=0 $ 10 kohm, 3 ns with the 294 fF; 0.5 um is the narrowest rppd
 XM3n0 b xa vss vss sg13_lv_nmos w=1.5u l=0.13u $ short, at 0.26 um the slow corner lost half its swing
 XM3n1 b xa vss vss sg13_lv_nmos w=1.5u l=0.13u
 XM3n2 b xa vss vss sg13_lv_nmos w=1.5u l=0.13u

@@ -24,6 +24,9 @@ class Kit:
             cell = self.ly.create_cell(name, "SG13_dev", {k: (v if isinstance(v, int) else str(v)) for k, v in params.items()})
             if cell is None:
                 raise RuntimeError(f"the kit has no PCell {name}")
+            # A PCell whose code fails is drawn empty and KLayout goes on, so stop here.
+            if cell.bbox().empty():
+                raise RuntimeError(f"the PCell {name} drew nothing for {params}")
             self.cache[key] = cell
         return self.cache[key]
 
