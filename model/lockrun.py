@@ -39,13 +39,38 @@ COARSE_STEP_FINE = 64
 PRERUN_STEP = 8
 
 
+def subcircuits(path, seen=None):
+    """Names of the subcircuits that a netlist defines, its includes followed."""
+    seen = set() if seen is None else seen
+    path = Path(path)
+    if path in seen or not path.is_file():
+        return set()
+    seen.add(path)
+    names = set()
+    for line in path.read_text(errors="replace").splitlines():
+        match = re.match(r"\s*\.subckt\s+(\S+)", line, re.I)
+        if match:
+            names.add(match[1].lower())
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+        if match:
+            names |= subcircuits(path.parent / match[1].strip("'\""), seen)
+    return names
+
+
 def deck(body, header, netlist, params, control, extra=(), logic=None):
     """The bench body with the corner's header and cells, its parameters set, extra lines and a control block."""
     lines = [f"* {os.path.basename(body)} at {params}", f".include {header}", f".include {netlist}"]
+    # A drawn block that the cells already hold, extracted, is not included again as its schematic.
+    cells = subcircuits(netlist)
     for line in Path(body).read_text().splitlines()[1:]:
         match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
         if match and not os.path.isabs(match[1]):
-            line = f".include {ROOT / match[1]}"
+            included = ROOT / match[1]
+            defined = subcircuits(included)
+            if defined and defined <= cells:
+                lines.append(f"* {match[1]} comes with the cells")
+                continue
+            line = f".include {included}"
         if re.match(r"\s*\.param\s", line, re.I):
             line = re.sub(r"(\w+)\s*=\s*(\S+)", lambda m: f"{m[1]}={params.get(m[1], m[2])}", line)
         if re.match(r"\s*\.end\s*$", line, re.I):
