@@ -21,7 +21,7 @@ PIN_STEP = 6.7
 TAIL_Y = 3.0
 CLOCK_Y = 5.6
 PAIR_Y = 14.2
-LOAD_Y = 21.6
+LOAD_Y = 24.0
 CAP_Y = 27.5
 
 # clock tracks, ckp left of the middle on the lower one
@@ -34,9 +34,10 @@ CROSS_HALF = 1.0
 SENSE_LINE = 12.0
 HOLD_LINE = 12.8
 
-# output bus, bottom up
-BUS = {"i": 17.6, "ib": 18.4, "q": 19.2, "qb": 20.0}
-BUS_TOP = 20.2
+# output bus, bottom up, every track between two vss shields
+BUS = {"i": 18.1, "ib": 19.5, "q": 20.9, "qb": 22.3}
+SHIELDS = [17.4, 18.8, 20.2, 21.6, 23.0]
+BUS_TOP = 22.5
 
 # pair geometry
 PAIR_WIDTH = 4.38
@@ -252,7 +253,7 @@ def draw(k, labels=False):
         stack(k, c, "Metal2", "Metal3", x, BUS[net])
         k.box(c, "Metal3", x - PIN / 2, 0, x + PIN / 2, BUS_TOP)
         pins[net] = (round(x, 3), 0.0)
-    for y in BUS.values():
+    for y in list(BUS.values()) + SHIELDS:
         k.box(c, "Metal2", MIDDLE - reach, y - WIRE / 2, MIDDLE + reach, y + WIRE / 2)
 
     # clock coupling caps and their drops to the clock tracks
@@ -320,9 +321,10 @@ def draw(k, labels=False):
     k.box(c, "Metal3", MIDDLE - PIN / 2, 0, MIDDLE + PIN / 2, bias_y + 0.3)
     pins["ibias"] = (MIDDLE, 0.0)
 
-    # hold cap's bottom plate down to vss
+    # hold cap's bottom plate down to vss, picking up the bus shields
     vwire(k, c, "Metal3", MIDDLE + 1.5, tab_y, RAIL / 2)
-    stack(k, c, "Metal2", "Metal3", MIDDLE + 1.5, RAIL / 2)
+    for y in SHIELDS + [RAIL / 2]:
+        stack(k, c, "Metal2", "Metal3", MIDDLE + 1.5, y)
 
     pins["vdd"] = (MIDDLE, HEIGHT)
     pins["vss"] = (MIDDLE, 0.0)
