@@ -1,10 +1,4 @@
-# div2: CML master-slave divide-by-2 of quadgen, drawn from the kit's PCells
-#
-# The latch is one cell, placed twice: the master as drawn and the slave mirrored about the
-# block's middle. Outputs meet on a bus of four Metal2 tracks of one length, and every output net
-# reaches it through one drain stub, two gate stubs and its pin, all of the same length, so i, ib,
-# q and qb carry the same wire. The clock nets are mirror images of each other and cross once,
-# in the middle, ckp on Metal1 and ckn on Metal2.
+# div2, the quadgen divide-by-2, drawn from the kit's PCells
 import pya
 
 # cell outline
@@ -106,7 +100,7 @@ class Mos:
         k.box(self.cell, "Metal2", self.x0 + 0.07, y - 0.2, self.x0 + self.width - 0.07, y + 0.2)
 
     def gates(self):
-        """Fingers strapped above the diffusion, contacted along a Metal1 bar; returns its y."""
+        """Strap the fingers above the diffusion and contact them along a Metal1 bar at the returned y."""
         k = self.k
         left, right = self.x0 + 0.34, self.x0 + 0.34 + (self.ng - 1) * self.pitch + self.l
         k.box(self.cell, "GatPoly", left, self.top + 0.12, right, self.top + 0.62)
@@ -176,7 +170,7 @@ def draw_latch(k):
         vwire(k, c, "Metal1", clock.centre(), y, track)
         stack(k, c, "Metal1", "Metal2", clock.centre(), track)
 
-    # source lines: sense pair to the left clock device, hold pair to the right one
+    # sense and hold source lines
     hwire(k, c, "Metal2", -sense_x, sense_x, SENSE_LINE)
     hwire(k, c, "Metal2", -hold_x, clock_x, HOLD_LINE)
 
@@ -186,16 +180,19 @@ def draw_latch(k):
     k.box(c, "Metal1", -1.98, top[1] - 0.15, 1.98, CLOCK_Y - 0.5)
     k.box(c, "Metal1", -1.98, RAIL - 0.1, 1.98, bottom[1] + 0.15)
 
-    stubs = {"B drain": -drain_x, "A drain": drain_x, "X1 gate": -sense_x, "X2 gate": sense_x,
-             "A gate": -hold_x, "B gate": hold_x}
+    # stubs reaching the bus: the net's role in the latch and the stub's x
+    stubs = [("B", -drain_x), ("A", drain_x), ("X1", -sense_x), ("X2", sense_x), ("A", -hold_x), ("B", hold_x)]
     return c, stubs
 
 
+def top_box(k, cell, layer, x1, y1, x2, y2):
+    box = pya.Box(round(x1 / 0.001), round(y1 / 0.001), round(x2 / 0.001), round(y2 / 0.001))
+    cell.shapes(k.ly.layer(*layer)).insert(box)
+
+
 def cap(k, cell, x0, y0, size, plate_x, pin_x, tab_x):
-    """A cmim; its top plate climbs on TopMetal1 to a Metal5 island above, Via4 at pin_x, and its
-    bottom plate gets a tab below with a Via4 at tab_x. Returns the y of both vias."""
-    top_metal = k.ly.layer(*TOP_METAL)
-    top_via = k.ly.layer(*TOP_VIA)
+    """A cmim with both plates brought down to Metal3, the top plate at pin_x above the cap and the
+    bottom plate at tab_x below it. Returns the y of the two Metal3 landings."""
     k.put(cell, k.pcell("cmim", w=f"{size}u", l=f"{size}u"), x0, y0)
 
     # top plate out through an island clear of the bottom plate
@@ -203,10 +200,8 @@ def cap(k, cell, x0, y0, size, plate_x, pin_x, tab_x):
     lo, hi = min(plate_x, pin_x) - 0.5, max(plate_x, pin_x) + 0.5
     k.box(cell, "Metal5", lo, island_y, hi, island_y + 1.0)
     via_y = island_y + 0.5
-    b = pya.Box
-    u = lambda v: round(v * 1000)
-    cell.shapes(top_via).insert(b(u(plate_x - 0.21), u(via_y - 0.21), u(plate_x + 0.21), u(via_y + 0.21)))
-    cell.shapes(top_metal).insert(b(u(plate_x - 0.9), u(y0 + size - 0.5), u(plate_x + 0.9), u(via_y + 0.7)))
+    top_box(k, cell, TOP_VIA, plate_x - 0.21, via_y - 0.21, plate_x + 0.21, via_y + 0.21)
+    top_box(k, cell, TOP_METAL, plate_x - 0.9, y0 + size - 0.5, plate_x + 0.9, via_y + 0.7)
     stack(k, cell, "Metal3", "Metal5", pin_x, via_y)
 
     # bottom plate tab
@@ -222,6 +217,7 @@ def draw(k, labels=False):
     master_x = MIDDLE - LATCH_OFFSET
     slave_x = MIDDLE + LATCH_OFFSET
     k.put(c, latch, master_x, 0)
+    # The slave is the master mirrored, so ckp and ckn reach mirror-image gates.
     k.put(c, latch, slave_x, 0, rot=180, mirror=True)
 
     # rails, with substrate taps under vss
@@ -239,14 +235,15 @@ def draw(k, labels=False):
         k.put(c, tap, x, 0.5)
         x += 4.0
 
-    # outputs: stubs of both latches onto the bus, then down to the pins
+    # output bus and pins
+    # Every output net has one drain stub, two gate stubs and a pin, each crossing the whole bus,
+    # and one track of the common length, so i, ib, q and qb carry the same wire.
     nets = {"master": {"A": "i", "B": "ib", "X1": "qb", "X2": "q"},
             "slave": {"A": "q", "B": "qb", "X1": "i", "X2": "ib"}}
     for name, axis, sign in (("master", master_x, 1), ("slave", slave_x, -1)):
-        for stub, x in stubs.items():
-            net = nets[name][stub.split()[0]]
-            stack(k, c, "Metal2", "Metal3", axis + sign * x, BUS[net])
-    reach = max(abs(x) for x in stubs.values()) + LATCH_OFFSET + 0.25
+        for role, x in stubs:
+            stack(k, c, "Metal2", "Metal3", axis + sign * x, BUS[nets[name][role]])
+    reach = max(abs(x) for role, x in stubs) + LATCH_OFFSET + 0.25
     pins = {}
     for n, net in enumerate(["ib", "i", "q", "qb"]):
         x = MIDDLE + (2 * n - 3) * PIN_STEP
@@ -278,7 +275,9 @@ def draw(k, labels=False):
     hwire(k, c, "Metal2", MIDDLE - clock_reach, MIDDLE - CROSS_HALF, CLOCK_HIGH)
     hwire(k, c, "Metal2", MIDDLE + clock_reach, MIDDLE + CROSS_HALF, CLOCK_HIGH)
 
-    # crossing: the same path for both, ckp on Metal1 and ckn on Metal2
+    # clock crossing
+    # Both nets take one path through the middle, ckp on Metal1 and ckn on Metal2, because a
+    # mirror-image crossing cannot use one layer for both.
     for layer in ("Metal1", "Metal2"):
         first, last = (CLOCK_LOW, CLOCK_HIGH) if layer == "Metal1" else (CLOCK_HIGH, CLOCK_LOW)
         vwire(k, c, layer, MIDDLE - CROSS_HALF, first, CLOCK_CROSS)
@@ -297,7 +296,7 @@ def draw(k, labels=False):
         stack(k, c, "Metal1", "Metal2", bottom[0], bottom[1])
     hwire(k, c, "Metal2", MIDDLE - 2.75, MIDDLE + 2.75, bias_y)
 
-    # replica: XRref under XMref's source, XMref diode connected
+    # replica and its resistor
     bottom, top = rppd(k, c, MIDDLE - 1.5, TAIL_Y, 0.5, 4.6)
     k.box(c, "Metal1", bottom[0] - 0.23, RAIL - 0.1, bottom[0] + 0.23, bottom[1] + 0.15)
     replica = Mos(k, c, MIDDLE + 0.2, 5.2, 2.4, 0.2, 1)
@@ -314,14 +313,14 @@ def draw(k, labels=False):
     k.box(c, "Metal1", drain_x - 0.08, replica.top - 0.1, drain_x + 0.08, gate_y)
     stack(k, c, "Metal1", "Metal3", MIDDLE, gate_y)
 
-    # ibias: pin, resistor feed, replica and the hold cap on one Metal3 line
+    # ibias line and bias cap
     bias_via, tab_y = cap(k, c, MIDDLE - 6.0, CAP_Y, 12, MIDDLE - 1.0, MIDDLE, MIDDLE + 1.5)
     stack(k, c, "Metal2", "Metal3", MIDDLE, bias_y)
     vwire(k, c, "Metal3", MIDDLE, WIRE / 2, bias_via)
     k.box(c, "Metal3", MIDDLE - PIN / 2, 0, MIDDLE + PIN / 2, bias_y + 0.3)
     pins["ibias"] = (MIDDLE, 0.0)
 
-    # hold cap's bottom plate down to vss, picking up the bus shields
+    # bias cap to vss, with the bus shields
     vwire(k, c, "Metal3", MIDDLE + 1.5, tab_y, RAIL / 2)
     for y in SHIELDS + [RAIL / 2]:
         stack(k, c, "Metal2", "Metal3", MIDDLE + 1.5, y)
