@@ -182,6 +182,25 @@ def draw(k, labels=False):
     Row(k, c, "nmos", 1.5, 0.26, pair_x, p2, upper, ["a", "t", "x", "t", "a", "t", "x"],
         [(p2 + 1.5 + 0.45, p2_lines)], {"x": p2 + 0.25, "t": p2 + 0.75, "a": p2 + 1.25}, reach=reach)
 
+    # dummies at the row ends, gate, source and drain on vss; the left pair reaches the tail's
+    # vss bus through a Metal3 drop, the right pair the substrate tie below it
+    dummy = k.pcell("nmos", w="1.5u", l="0.26u", ng=1)
+    gap = (p1 + 1.5 + p2) / 2
+    vss_drop = t_x - 1.0
+    for dx, bottom in ((pair_x - 1.24, p1 - 0.95), (pair_x + 4.44, row_y[2] + 3.4)):
+        for dy in (p1, p2):
+            k.put(c, dummy, dx, dy)
+        k.box(c, "GatPoly", dx + 0.34, p1 + 1.5, dx + 0.6, p2)
+        k.box(c, "GatPoly", dx + 0.32, gap - 0.15, dx + 0.62, gap + 0.15)
+        cut(k, c, "Cont", dx + 0.47, gap, 0.16)
+        k.box(c, "Metal1", dx + 0.07, bottom, dx + 0.87, p2 + 1.5)
+    k.box(c, "Metal1", pair_x + 4.51, row_y[2] + 3.4, 32.92, row_y[2] + 3.97)
+    via12(k, c, pair_x - 0.77, p1 - 0.8, pads=False)
+    hbus(k, c, vss_drop - 0.2, pair_x - 0.57, p1 - 0.8)
+    vertical(k, c, vss_drop, row_y[2] + 0.8, p1 - 0.6)
+    for y in (row_y[2] + 1.0, p1 - 0.8):
+        via23(k, c, vss_drop, y)
+
     # equal, mirrored input routes: both run down to the lowest gate line
     low = p1_lines["inp"] - 0.2
     vertical(k, c, inn_x, low, H, PIN_WIDTH)
