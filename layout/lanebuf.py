@@ -144,7 +144,7 @@ def draw(k, labels=False):
     # tail: three rows of twelve 4 um fingers, gates contacted in the gaps between rows
     tail_x = 2.3
     tail = ["vss", "t"] * 6 + ["vss"]
-    tail_y = [2.6, 7.75, 12.9]
+    tail_y = [2.6 + i * (4.0 + CONTACT + 0.7) for i in range(3)]
     gaps = [(y + 4.0 + CONTACT, {"ibias": y + 4.0 + CONTACT + LINE}) for y in tail_y[:2]]
     pair_width = 6 * 0.64 + 0.3
     pair_x = MIDDLE - pair_width / 2
@@ -180,10 +180,12 @@ def draw(k, labels=False):
     # input pair
     # Two rows of six 1.5 um fingers, the upper the mirror image of the lower, so both halves
     # share one centroid and the pattern is symmetric about MIDDLE with inp and inn exchanged.
+    # Every source stripe serves one finger of each half, so the drop along t is common.
     x_x = pair_x - 1.0
     a_x = pair_x + pair_width + 1.0
     inn_x, inp_x = MIDDLE - 1.0, MIDDLE + 1.0
-    p1, p2 = 18.7, 20.8
+    p1 = tail_y[2] + 4.0 + 1.8     # gate pads clear of the tail stripes
+    p2 = p1 + 1.5 + 0.6
     lower = ["inn", "inp", "inp", "inn", "inn", "inp"]
     p1_contact = p1 - CONTACT
     p2_contact = p2 + 1.5 + CONTACT
