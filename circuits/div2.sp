@@ -41,12 +41,5 @@ XMsc1 ss ckn ts vss sg13_lv_nmos w=36u l=0.2u ng=12
 XMsc2 hs ckp ts vss sg13_lv_nmos w=36u l=0.2u ng=12
 XRst ts vss vss rppd w=4u l=1.2u b=0
 
-* wire estimates
-Cwi i vss 4f
-Cwib ib vss 4f
-Cwq q vss 4f
-Cwqb qb vss 4f
-Cwckp ckp vss 6f
-Cwckn ckn vss 6f
 
 .ends div2

@@ -113,8 +113,5 @@ XM5p13 out d vdd vdd sg13_lv_pmos w=2.6u l=0.13u ng=2
 XM5p14 out d vdd vdd sg13_lv_pmos w=2.6u l=0.13u ng=2
 XM5p15 out d vdd vdd sg13_lv_pmos w=2.6u l=0.13u ng=2
 
-* wire estimates
-Cwa a vss 3f
-Cwt t vss 2f
 
 .ends lanebuf

@@ -12,10 +12,4 @@ Xlane1 q qb ck90 ib_lane1 vdd vss lanebuf
 Xlane2 ib i ck180 ib_lane2 vdd vss lanebuf
 Xlane3 qb q ck270 ib_lane3 vdd vss lanebuf
 
-* wire estimates
-Cwi i vss 8f
-Cwib ib vss 8f
-Cwq q vss 8f
-Cwqb qb vss 8f
-
 .ends quadgen

@@ -78,6 +78,7 @@ def main():
         y += div_y
         k.box(top, "Metal3", x - 0.3, y - 1.2, x + 0.3, y)
         k.via(top, "Metal3", "Metal5", x, y - 0.8)
+        k.box(top, "Metal4", x - 0.3, y - 1.1, x + 0.3, y - 0.5)  # the stack's own Metal4 is under M4.d
         k.box(top, "Metal5", x - 0.3, line_y[net] - 0.3, x + 0.3, y - 0.5)
         k.via(top, "Metal4", "Metal5", x, line_y[net])
         if net == "ib_div":
