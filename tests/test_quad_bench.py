@@ -1,4 +1,4 @@
-"""The quad bench's measurements, run on a stand-in quadgen whose edges are known."""
+"""The quad and quad_fmax benches' measurements, run on a stand-in quadgen whose edges are known."""
 
 import shutil
 from pathlib import Path
@@ -8,7 +8,12 @@ import pytest
 from tests import standin
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCH = ROOT / "benches" / "quad.sp"
+QUAD = ROOT / "benches" / "quad.sp"
+FMAX = ROOT / "benches" / "quad_fmax.sp"
+
+# phase where the quad_fmax steps start, in input cycles
+SETTLE = 45
+STEP = 52
 
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
@@ -39,21 +44,33 @@ def lane(index, skew="0", level="0"):
     return f"0.6*(1 + tanh(40*(sin(2*pi*(v(theta) - {shift})) - ({level}))))"
 
 
-def run(tmp_path, skews=("0", "0", "0", "0"), levels=("0", "0", "0", "0"), theta="v(phase)/2", lanes=None):
+def run(tmp_path, bench=QUAD, skews=("0", "0", "0", "0"), levels=("0", "0", "0", "0"), theta="v(phase)/2", lanes=None):
     lanes = lanes or [lane(index, skews[index], levels[index]) for index in range(4)]
     stand_in = STAND_IN.format(theta=theta, lane0=lanes[0], lane1=lanes[1], lane2=lanes[2], lane3=lanes[3])
-    text = BENCH.read_text()
+    text = bench.read_text()
     assert ".include circuits/quadgen.sp" in text
     title, rest = text.split("\n", 1)
     deck = title + "\n.param vdd=1.2\n" + rest.replace(".include circuits/quadgen.sp", stand_in)
-    return standin.figures(tmp_path, "quad", deck)
+    return standin.figures(tmp_path, bench.stem, deck)
 
 
 def test_ideal_quadrature(tmp_path):
     figures = run(tmp_path)
     assert figures["error_deg"] == pytest.approx(0, abs=0.05)
     assert figures["duty_err_pct"] == pytest.approx(0, abs=0.1)
-    assert figures["fmax_ghz"] == pytest.approx(8.0)
+    assert run(tmp_path, FMAX)["fmax_ghz"] == pytest.approx(8.0)
+
+
+def test_quad_prints_no_fmax(tmp_path):
+    figures = run(tmp_path)
+    assert "ivdd_ma" in figures
+    assert "fmax_ghz" not in figures
+
+
+def test_fmax_prints_no_quadrature_figures(tmp_path):
+    figures = run(tmp_path, FMAX)
+    assert "fmax_ghz" in figures
+    assert not {"error_deg", "duty_err_pct", "ivdd_ma"} & figures.keys()
 
 
 def test_late_ck90_is_spacing_not_fitted_grid(tmp_path):
@@ -102,20 +119,18 @@ def test_stuck_lane_gives_no_figure(tmp_path):
 
 def test_slip_of_one_count_in_ten_fails_the_step(tmp_path):
     # Above the phase where the 7 GHz step starts, the stand-in divides by 2.2.
-    start = 66 + 2 * 52
+    start = SETTLE + 2 * STEP
     theta = f"v(phase) > {start} ? {start}/2 + (v(phase) - {start})/2.2 : v(phase)/2"
-    figures = run(tmp_path, theta=theta)
+    figures = run(tmp_path, FMAX, theta=theta)
     assert figures["fmax_ghz"] == pytest.approx(6.0)
 
 
 def test_slip_from_the_first_step_gives_no_fmax(tmp_path):
-    theta = "v(phase) > 66 ? 33 + (v(phase) - 66)/2.2 : v(phase)/2"
-    figures = run(tmp_path, theta=theta)
+    theta = f"v(phase) > {SETTLE} ? {SETTLE}/2 + (v(phase) - {SETTLE})/2.2 : v(phase)/2"
+    figures = run(tmp_path, FMAX, theta=theta)
     assert "fmax_ghz" not in figures
-    assert figures["error_deg"] == pytest.approx(0, abs=0.05)
 
 
 def test_dead_divider_gives_no_fmax(tmp_path):
-    figures = run(tmp_path, theta="0.1")
-    assert "fmax_ghz" not in figures
-    assert "error_deg" not in figures
+    assert "fmax_ghz" not in run(tmp_path, FMAX, theta="0.1")
+    assert "error_deg" not in run(tmp_path, theta="0.1")
