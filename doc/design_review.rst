@@ -150,7 +150,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - R24 divider benches below the oscillator's swing
      - The quad and mmd benches drove 0.3 V a side against 0.58 to 0.75 V from the oscillator, the lock run did not check the four outputs, and fmax stopped at 7 GHz.
      - minor
-     - The quad bench drives 0.3 and 0.75 V a side and judges fmax on the divider's phase over 20 output cycles up to 8 GHz, the mmd bench counts at 0.3 and 0.75 V a side, and the lock run counts the edges of the four outputs after the detector's release and fails unless all four toggle at half the oscillator frequency.
+     - The quad bench drives 0.3 and 0.75 V a side, the quad_fmax deck judges fmax on the divider's phase over 20 output cycles up to 8 GHz, the mmd bench counts at 0.3 and 0.75 V a side, and the lock run counts the edges of the four outputs after the detector's release and fails unless all four toggle at half the oscillator frequency.
      - quad bench (fmax 8 GHz or more at every corner, tests/test_quad_bench.py with a one-in-ten slip); lock bench figure lock.outputs_toggling; mmd bench at 0.3 and 0.75 V a side (row mmd_count, every cycle at 29, 30 and 31 exact at both drives and every corner).
    * - R25 project records
      - The README filed the flow's figures as schematic, the pending list lacked several open items, the logic constraints gave cmp the wrong delay, and sizing comments in div2 and lanebuf were wrong or dead.

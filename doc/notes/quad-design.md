@@ -40,16 +40,16 @@ In `quadgen`, lane 0 gets (i, ib), lane 1 (q, qb), lane 2 (ib, i) and lane 3 (qb
 
 The quad bench drives quadgen from two sines about vdd through 50 ohm per side. Their phase is a PWL node, so the input frequency is piecewise constant and the input phase at any edge is exact. Each output drives 50 ohm into 150 fF, and each lane bias port takes 50 uA. A 30 ps pulse of 50 uA across the master outputs tips the divider off its metastable point.
 
-The bench runs twice, at 0.3 V and at 0.75 V a side, which are the ends of the tank swing. Each run first holds 4.46 GHz for 66 input cycles. From 10 ns it takes eight output cycles and, in each, the next rising edge of ck90, ck180, ck270 and ck0 after the ck0 edge. The four spacings of a cycle add up to one output period, and the error is the largest deviation of a mean spacing from 90 degrees, ck270 to ck0 included. A lane that fires out of order lands past the next ck0 edge, and the run then prints no figures. The run at 0.3 V then steps the input to 4.8, 6.0, 7.0 and 8.0 GHz for 52 input cycles each. The 0.75 V run stops after the quadrature measurement, to keep a mismatch sample near 70 s. After 4 output cycles of settling, the divider passes a step when its output advances by exactly 40 input cycles (within half a cycle) over the next 20 output cycles with at least 200 mV of differential swing. A divider that slips one count in ten is two cycles off and fails.
+The bench runs twice, at 0.3 V and at 0.75 V a side, which are the ends of the tank swing. Each run holds 4.46 GHz for 66 input cycles. From 10 ns it takes eight output cycles and, in each, the next rising edge of ck90, ck180, ck270 and ck0 after the ck0 edge. The four spacings of a cycle add up to one output period, and the error is the largest deviation of a mean spacing from 90 degrees, ck270 to ck0 included. A lane that fires out of order lands past the next ck0 edge, and the run then prints no figures. The divider's range has a deck of its own (benches/quad_fmax.sp), because the loop's configuration runs the quad bench for 12 mismatch samples at every corner and the range is needed only once per corner. It has the same drive, loads and kick at 0.3 V a side, holds 4.46 GHz for 45 input cycles (the same 10 ns of settling) and then steps the input to 4.8, 6.0, 7.0 and 8.0 GHz for 52 input cycles each. After 4 output cycles of settling, the divider passes a step when its output advances by exactly 40 input cycles (within half a cycle) over the next 20 output cycles with at least 200 mV of differential swing. A divider that slips one count in ten is two cycles off and fails.
 
 | figure | meaning |
 |---|---|
 | error_deg | largest deviation from 90 degrees of the spacing between adjacent rising edges at the samplers, at vdd/2, worst of the two swings |
 | duty_err_pct | largest deviation of a sampler duty cycle from 50%, worst of the two swings |
-| fmax_ghz | highest step that the divider passed at 0.3 V a side; 8 means every step passed; missing when 4.8 GHz fails |
+| fmax_ghz | quad_fmax deck only, highest step that the divider passed at 0.3 V a side; 8 means every step passed; missing when 4.8 GHz fails |
 | ivdd_ma | quadgen supply current at 4.46 GHz, bias currents excluded, larger of the two swings |
 
-The measure is checked by tests/test_quad_bench.py, which runs the bench on a stand-in quadgen of behavioural sources with known skews, duty cycles and a divider that slips one count in ten.
+The measures are checked by tests/test_quad_bench.py, which runs both decks on a stand-in quadgen of behavioural sources with known skews, duty cycles and a divider that slips one count in ten.
 
 ## Results
 
