@@ -3,9 +3,11 @@
 #   klayout -zz -r layout/quadgen.py -rd out=build/gds/quadgen.gds
 #
 # The four lanes are one cell placed four times side by side, so they are drawn alike and their
-# rails abut. The divider sits above them, centred, and a channel between carries its four
-# outputs on Metal4 lines that all span the same length, so that i, ib, q and qb see the same
-# wire load. Lane inputs come up to the lines on Metal3 and the divider's outputs come down on
+# rails abut. The two in-phase lanes (ck0, ck180) sit on the left and the two quadrature lanes
+# (ck90, ck270) on the right, under the divider's i, ib and q, qb outputs, so each output line
+# only spans its own half. The lines of both halves have the same length and share two tracks,
+# each track between vss shields, so that i, ib, q and qb see the same wire load and none couples
+# into another. Lane inputs come up to the lines on Metal3 and the divider's outputs come down on
 # Metal5, so the two never cross on one layer.
 import os
 import sys
@@ -21,10 +23,17 @@ out = globals().get("out", "build/gds/quadgen.gds")
 
 # lanes and the divider outputs each one takes, as circuits/quadgen.sp connects them
 LANES = [("ck0", "i", "ib"), ("ck90", "q", "qb"), ("ck180", "ib", "i"), ("ck270", "qb", "q")]
-BUS = ["ib_div", "i", "ib", "q", "qb"]
 
-LINE_WIDTH = 0.6
-LINE_PITCH = 1.6
+# the lanes from left to right
+PLACES = [0, 2, 1, 3]
+
+# channel tracks from the bottom, and the output line that each track carries in each half
+# The first drawn channel ran all four lines across the whole block with no shields: ib coupled
+# 12.7 fF into q and the quadrature lanes were about 2 degrees late.
+TRACKS = ["ib_div", "shield", ("i", "q"), "shield", ("ib", "qb"), "shield"]
+
+LINE_WIDTH = 0.4
+LINE_PITCH = 1.1
 STRAP_WIDTH = 2.0
 
 
@@ -46,43 +55,61 @@ def main():
     width = 4 * lane_w
 
     # lanes
-    for n in range(4):
-        k.put(top, lane, n * lane_w, 0)
+    place_x = {}
+    for position, n in enumerate(PLACES):
+        place_x[n] = position * lane_w
+        k.put(top, lane, place_x[n], 0)
 
-    # channel lines, ib_div lowest
-    line_y = {net: lane_h + 2.0 + j * LINE_PITCH for j, net in enumerate(BUS)}
+    # channel tracks, ib_div lowest
+    track_y = [lane_h + 2.0 + j * LINE_PITCH for j in range(len(TRACKS))]
+    line_y = {}
+    line_span = {}
+    half = 2 * lane_w
+    for track, y in zip(TRACKS, track_y):
+        if isinstance(track, tuple):
+            for side, net in enumerate(track):
+                line_y[net] = y
+                line_span[net] = (side * half + 1.0, (side + 1) * half - 1.0)
+        elif track != "shield":
+            line_y[track] = y
     div_x = round((width - div_w) / 2, 2)
-    div_y = round(line_y[BUS[-1]] + 3.0, 2)
+    div_y = round(track_y[-1] + 3.0, 2)
     k.put(top, div, div_x, div_y)
 
-    line_x1 = 1.0
-    line_x2 = width - 1.0
-    for net in BUS[1:]:
+    for net, (x1, x2) in line_span.items():
         y = line_y[net]
-        k.box(top, "Metal4", line_x1, y - LINE_WIDTH / 2, line_x2, y + LINE_WIDTH / 2)
-        k.label(top, "Metal4", net, line_x1 + 0.5, y)
+        k.box(top, "Metal4", x1, y - LINE_WIDTH / 2, x2, y + LINE_WIDTH / 2)
+        k.label(top, "Metal4", net, x1 + 0.5, y)
+
+    # shields, joined to the vss strap on the left
+    for track, y in zip(TRACKS, track_y):
+        if track == "shield":
+            k.box(top, "Metal4", -1.0 - STRAP_WIDTH, y - LINE_WIDTH / 2, width - 1.0, y + LINE_WIDTH / 2)
+            k.via(top, "Metal3", "Metal4", -1.0 - STRAP_WIDTH / 2, y)
 
     # lane inputs up to their lines
     for n, (ck, plus, minus) in enumerate(LANES):
         for pin, net in (("inp", plus), ("inn", minus)):
             x, y = lane_pins[pin]
-            x += n * lane_w
+            x += place_x[n]
             k.box(top, "Metal3", x - 0.3, y, x + 0.3, line_y[net] + 0.3)
             k.via(top, "Metal3", "Metal4", x, line_y[net])
 
     # divider outputs down to their lines on Metal5
-    for net in BUS:
+    for net in ("ib_div", "i", "ib", "q", "qb"):
         pin = "ibias" if net == "ib_div" else net
         x, y = div_pins[pin]
         x += div_x
         y += div_y
+        if net in line_span and not line_span[net][0] < x < line_span[net][1]:
+            raise SystemExit(f"error: the divider's {net} output at x = {x} is off its line")
         k.box(top, "Metal3", x - 0.3, y - 1.2, x + 0.3, y)
         k.via(top, "Metal3", "Metal5", x, y - 0.8)
         k.box(top, "Metal4", x - 0.3, y - 1.1, x + 0.3, y - 0.5)  # the stack's own Metal4 is under M4.d
         k.box(top, "Metal5", x - 0.3, line_y[net] - 0.3, x + 0.3, y - 0.5)
         k.via(top, "Metal4", "Metal5", x, line_y[net])
         if net == "ib_div":
-            # the divider's bias leaves on the lowest line, to the block's left edge
+            # the divider's bias leaves on the lowest track, to the block's left edge
             k.box(top, "Metal4", -STRAP_WIDTH - 1.0, line_y[net] - LINE_WIDTH / 2, x + 0.3,
                   line_y[net] + LINE_WIDTH / 2)
             k.label(top, "Metal4", "ib_div", -STRAP_WIDTH - 0.5, line_y[net])
@@ -91,7 +118,7 @@ def main():
     for n, (ck, plus, minus) in enumerate(LANES):
         for pin, net in (("out", ck), ("ibias", f"ib_lane{n}")):
             x, y = lane_pins[pin]
-            k.label(top, "Metal3", net, x + n * lane_w, y + 0.3)
+            k.label(top, "Metal3", net, x + place_x[n], y + 0.3)
 
     # divider inputs from the tank
     for pin in ("inp", "inn"):
