@@ -33,7 +33,7 @@ PLACES = [0, 2, 1, 3]
 TRACKS = ["ib_div", "shield", ("i", "q"), "shield", ("ib", "qb"), "shield"]
 
 LINE_WIDTH = 0.4
-LINE_PITCH = 1.1
+LINE_PITCH = 1.5
 STRAP_WIDTH = 2.0
 
 
@@ -76,7 +76,21 @@ def main():
     div_y = round(track_y[-1] + 3.0, 2)
     k.put(top, div, div_x, div_y)
 
-    for net, (x1, x2) in line_span.items():
+    # Each line spans only its own taps, stretched to the longest line's length so that all four
+    # carry the same wire.
+    taps = {net: [] for net in line_span}
+    for n, (ck, plus, minus) in enumerate(LANES):
+        taps[plus].append(place_x[n] + lane_pins["inp"][0])
+        taps[minus].append(place_x[n] + lane_pins["inn"][0])
+    for net in line_span:
+        taps[net].append(div_x + div_pins[net][0])
+    length = max(max(xs) - min(xs) for xs in taps.values()) + 2.0
+    for net, (low, high) in line_span.items():
+        x1 = max(low, min(min(taps[net]) - 1.0, high - length))
+        x2 = x1 + length
+        if x2 > high or max(taps[net]) > x2 - 0.5:
+            raise SystemExit(f"error: the {net} line does not fit its half")
+        line_span[net] = (x1, x2)
         y = line_y[net]
         k.box(top, "Metal4", x1, y - LINE_WIDTH / 2, x2, y + LINE_WIDTH / 2)
         k.label(top, "Metal4", net, x1 + 0.5, y)
