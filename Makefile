@@ -26,6 +26,10 @@ build/gds/quadgen.gds: $(LAYOUT)
 	@mkdir -p $(@D)
 	klayout -zz -r layout/quadgen.py -rd out=$@
 
+# the committed picture of the layout
+doc/quadgen_layout.png: build/gds/quadgen.gds layout/png.py
+	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@
+
 # the settling run's tuning law; the loop bench compiles its own copy into its run folder
 va: build/va/vco_tune.osdi
 

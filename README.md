@@ -24,7 +24,7 @@ vestigespur is a fractional-N hybrid PLL for IHP SG13G2 (1.2 V CMOS), the shared
 
 ## Results
 
-Every transistor figure below is from the schematic with estimated wire loads; nothing is drawn or extracted yet. Model figures come from the loop model fed by block simulations at the same corner, and jitter is an estimate from device noise (ngspice has no periodic noise analysis). Unless a row says otherwise, the figures were printed by the whole `signoff run signoff/vestigespur.toml` of `.ci/run` in a clean clone (its table is build/signoff/vestigespur/spec/table.md), at the three corners of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives).
+Transistor figures are from the schematic, except where a row says extracted: quadgen (the divide-by-2 and its four lane buffers) is drawn, and the quad, quad_fmax, lock and cycles benches simulate its extracted netlist. The other blocks are schematics; the drawn block's own schematic has lost its wire estimates. Model figures come from the loop model fed by block simulations at the same corner, and jitter is an estimate from device noise (ngspice has no periodic noise analysis). Unless a row says otherwise, the figures were printed by the whole `signoff run signoff/vestigespur.toml` of `.ci/run` in a clean clone (its table is build/signoff/vestigespur/spec/table.md), at the three corners of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives).
 
 | figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
@@ -80,6 +80,12 @@ The ten-cycle bench (`cycles`, model/cyclesrun.py) does the same at every corner
 
 The settling run (bench `loop`, model/looprun.py) covers the loop at every corner, since the whole transistor loop takes 5 to 8 CPU seconds a simulated ns. The reference buffer, detector, pump, proportional RC, DTC, converter, bias and the logic in d_cosim stay as they are, and the real varactors stay on vp as its load. The tank and the dividers are replaced: a Verilog-A tuning law (va/vco_tune.va), fitted at the corner from the script's own tank runs, drives the XSPICE controlled oscillator d_osc, and a behavioural divider timed like the transistor one (benches/behav/loop_divider.sv) runs in the same Icarus process as the logic. The fit is checked against the transistor tank at three points (within 2.1 MHz). The run starts about 30 ps late from preset codes and the DTC gain of the corner's own DTC run (R8), takes a 30 ps phase step and a 1 MHz frequency step at 0.5 us, and stops at 2.5 us, and the model is started the same way. The transistor run settles with the feedback edge several ps early, because the pump leaves more charge on vp than two clean current pulses would (about 2 fC at zero error at tt and 5 fC at fast, with about 28% less pull on an error than its DC current gives). The pump's switches also kick vp for a fraction of a ns at each comparison (about -16 mV ns at slow in the detector deck), which moves the oscillator by a fraction of a ps. The model carries the charge, its slope and the kick area from the corner's own detector runs, never fitted to the loop run, and starts from the logic's own state at the release (modulator residue, LFSR, gap and pending conversion), which the bench reads from the run (note 'Settling run with a fitted oscillator').
 
+### The drawn block
+
+quadgen is drawn by layout/quadgen.py under KLayout (`make layout` writes build/gds/quadgen.gds; the GDS is never committed). The script places the kit's PCells with explicit coordinates: layout/div2.py draws the divide-by-2, with its master and slave latches as one cell placed twice, mirrored, and layout/lanebuf.py the lane buffer, whose input pair and mirror are common-centroid rows with dummy fingers at the pair's ends. The four lanes are one cell placed side by side, the two in-phase lanes (ck0, ck180) on the left and the two quadrature lanes on the right, under the divider's i, ib and q, qb outputs. Each output runs on its own Metal4 line between vss shields, and the four lines have the same length (note 'quadgen: the first channel put the quadrature lanes 2 degrees late'). The coil stays a pi model outside the cell. doc/quadgen_layout.png shows the block (238 by 94 um), drawn by layout/png.py.
+
+signoff/quadgen.toml is the block's own configuration, of kind analog: zero DRC errors in the kit's KLayout deck, an LVS match of the extracted block against circuits/quadgen.sp, div2.sp and lanebuf.sp, and the divider's highest input frequency on the extracted netlist with its lane loads (quad_fmax deck). Its fault leaves out the via of one lane input (tests/faults/quadgen_lane_input_via.patch), which LVS must catch. In signoff/vestigespur.toml the block is a cell with its layout, so every deck that includes quadgen gets the extracted netlist with capacitance only. Magic extracts every finger as a device, 781 in all, so the lock and cycles runs, which have no mismatch, merge parallel fingers into one device of multiplier m (model/netmerge.py), which on the quad deck at tt gave the same figures to five digits in a tenth of the CPU time (note 'Extracted quadgen: run time and merged fingers'). The quad bench keeps every finger for its mismatch samples.
+
 ### The logic
 
 The logic (rtl/) holds the modulator, the DTC gain, the converter's SAR control, the integral path with its gear, hold and load, the LMS with its LFSR spacing, enable, load and sticky failure, the start-up sequencer (band search by frequency count over 4096-cycle windows, loop closing, helper-word calibration near integer words, relock), lock and loss-of-lock detection with the fine-end check and the reference watchdog, and the register block with the range-checked frequency word. Its self-checking Icarus benches (tests/logic, tests/lms, tests/integral, run by pytest) each come with planted bugs in tests/faults that make them fail. The d_cosim wrapper (rtl/cosim_top.sv) starts the loop from preset codes with no band search, for the transistor runs. The cocotb bench (tests/cocotb, run by tests/logic_bench.sh as the sign-off's logic bench) closes the logic around an event-driven plant with the model's plan values (model/plant.py) and runs 26 cases from reset: cold starts with band search, the LMS from plus and minus 20% at seven fractions, a calibration that cannot succeed, words out of range, reference loss, reset mid-run, a word change across bands while locked and a relock that keeps its calibration. It found one fault in the sequencer (the return from a helper word read a stale lock), which is fixed, and now reports no failed check. The faults that only add noise (a lost dither, a wrong gear) are left to the integral bench, since this bench does not judge noise.
@@ -110,5 +116,6 @@ make test     # pytest, then a whole `signoff run` of each configuration in sign
 | flow/ | the stock OpenROAD flow of the logic: configuration, constraints and run script |
 | model/ | the loop model and its measurements, the block characterisation, the lock and ten-cycle run scripts |
 | tests/ | pytest: the measurements, the logic benches with their planted bugs, the model, the bench measurements |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table, notes on design failures, the phase-noise plot |
+| signoff/ | the sign-off configurations of the loop and of the drawn block, the locked limits and the pending list |
+| layout/ | the KLayout script that draws quadgen, and its PNG |
+| doc/ | design review table, notes on design failures, the phase-noise and layout plots |
