@@ -25,13 +25,13 @@ GAIN = 10805
 COARSE = 21
 FINE = 144
 # The lock bench starts its pre-runs on the whole code where the tank sits on the word at tt, so that
-# its first pre-run is usually also the run at the preset and the third one is saved. With the
-# DC-coupled lane buffer on the divider, the lock bench's pre-runs put the preset at 206.1 and then
-# 206.2 at tt, and the cycles bench's at 134.8 at slow and 234.1 at fast.
-LOCK_FINE = 206
+# its first pre-run is usually also the run at the preset and the third one is saved. The extracted
+# quadgen loads the tank more than the schematic did: at tt the preset moved from 206.2 to 145.2.
+LOCK_FINE = 145
 
 # The same for the cycles bench at each corner. A code that misses only costs the third pre-run.
-CORNER_FINE = {"tt": LOCK_FINE, "slow": 134, "fast": 234}
+# Those of slow and fast are the schematic's 134.8 and 234.1 moved by the same 61 codes as at tt.
+CORNER_FINE = {"tt": LOCK_FINE, "slow": 73, "fast": 173}
 
 # the fine bank's span in codes, and roughly one coarse step in fine codes
 FINE_LOW, FINE_HIGH = 16, 239
