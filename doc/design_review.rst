@@ -36,7 +36,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - A 5.0 GHz schematic target leaves too little margin for extraction at the top of the band.
      - serious
      - 3 mA, 6.0 GHz schematic target at the slow corner at the smallest swing.
-     - quad bench prints quad.fmax_ghz at each corner; the extracted row waits for the layout (pending: extracted_div2_fmax).
+     - quad_fmax deck at each corner: 8 GHz or more on the schematic; on the drawn and extracted quadgen 7, 6 and 8 GHz at tt, slow and fast against the specification's 4.8 GHz (signoff run of signoff/quadgen.toml, extracted). The project row of 6.0 GHz now reads the extracted block in the loop's configuration too. The first drawn channel reached only 4.8 GHz at slow, until the output lines were shortened (note 'quadgen: the first channel put the quadrature lanes 2 degrees late').
    * - R6 DTC range where mobility is high
      - A beta-multiplier ramp current goes as 1/(mu R^2), and the range fell to 116 ps hot with fast passives.
      - serious
@@ -151,7 +151,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The quad and mmd benches drove 0.3 V a side against 0.58 to 0.75 V from the oscillator, the lock run did not check the four outputs, and fmax stopped at 7 GHz.
      - minor
      - The quad bench drives 0.3 and 0.75 V a side, the quad_fmax deck judges fmax on the divider's phase over 20 output cycles up to 8 GHz, the mmd bench counts at 0.3 and 0.75 V a side, and the lock run counts the edges of the four outputs after the detector's release and fails unless all four toggle at half the oscillator frequency.
-     - quad bench (fmax 8 GHz or more at every corner, tests/test_quad_bench.py with a one-in-ten slip); lock bench figure lock.outputs_toggling; mmd bench at 0.3 and 0.75 V a side (row mmd_count, every cycle at 29, 30 and 31 exact at both drives and every corner).
+     - quad_fmax deck (fmax 8 GHz or more at every corner on the schematic, 7, 6 and 8 GHz extracted; tests/test_quad_bench.py with a one-in-ten slip); lock bench figure lock.outputs_toggling; mmd bench at 0.3 and 0.75 V a side (row mmd_count, every cycle at 29, 30 and 31 exact at both drives and every corner).
    * - R25 project records
      - The README filed the flow's figures as schematic, the pending list lacked several open items, the logic constraints gave cmp the wrong delay, and sizing comments in div2 and lanebuf were wrong or dead.
      - minor

@@ -30,8 +30,9 @@ FINE = 144
 LOCK_FINE = 145
 
 # The same for the cycles bench at each corner. A code that misses only costs the third pre-run.
-# Those of slow and fast are the schematic's 134.8 and 234.1 moved by the same 61 codes as at tt.
-CORNER_FINE = {"tt": LOCK_FINE, "slow": 73, "fast": 173}
+# At slow the extracted block put the preset at 74.1. Fast is the schematic's 234.1 moved by the
+# 61 codes of tt.
+CORNER_FINE = {"tt": LOCK_FINE, "slow": 74, "fast": 173}
 
 # the fine bank's span in codes, and roughly one coarse step in fine codes
 FINE_LOW, FINE_HIGH = 16, 239
