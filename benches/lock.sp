@@ -9,8 +9,10 @@ vdd vdd 0 {vdd}
 * buffer from their own operating point (benches/lock_start.sp), and builds the logic with the
 * presets of its pre-runs as $LOGIC. Without the .ic lines the loop's operating point does not
 * converge; with them it does by source stepping. The first divider cell is symmetric and needs a
-* nudge.
+* nudge, and so does the divide-by-2: on its extracted netlist at fast, source stepping failed
+* without one.
 .ic v(xmmd.xc0.qsp)=1.1 v(xmmd.xc0.qsn)=0.8
+.ic v(xquad.i)=1.1 v(xquad.ib)=0.8 v(xquad.q)=1.1 v(xquad.qb)=0.8
 
 * start-up kick across the tank, standing in for the device noise that a transient lacks
 ikick outp outn pulse(0 8m 1n 10p 10p 100p 1)
