@@ -30,9 +30,8 @@ FINE = 144
 LOCK_FINE = 145
 
 # The same for the cycles bench at each corner. A code that misses only costs the third pre-run.
-# At slow the extracted block put the preset at 74.1. Fast is the schematic's 234.1 moved by the
-# 61 codes of tt.
-CORNER_FINE = {"tt": LOCK_FINE, "slow": 74, "fast": 173}
+# The extracted block put the preset at 74.1 at slow and 188.3 at fast.
+CORNER_FINE = {"tt": LOCK_FINE, "slow": 74, "fast": 188}
 
 # the fine bank's span in codes, and roughly one coarse step in fine codes
 FINE_LOW, FINE_HIGH = 16, 239
