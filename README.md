@@ -72,7 +72,7 @@ The rows that are not met yet, and every part of the specification that is not b
 
 ### The transistor loop
 
-The lock bench (`make lock`, or the bench `lock` of the sign-off) runs the whole loop on transistors at tt with the logic co-simulated in d_cosim: every block of circuits/ on sg13_lv devices, rppd and cap_cmim, the coil's pi model, fcw = 29.7 (1946419 / 2^16) and the DTC gain preset to 168.8 LSB a period (224.5 ps over the 1.3297 ps LSB of the DTC at tt). model/lockrun.py solves the operating point of the slow blocks and holds reset for 30 ns, so that the tank and its tail settle before anything is measured. Two pre-runs of the same deck at fine codes 145 and 153 give the fine code and fraction that put the free-running tank on the word. The run needs the feedback edge that a pre-run at the preset's whole code gives, since the divider's first cycles differ by whole oscillator periods from one code to another. At tt the preset lands on code 145 with the extracted quadgen (206 with the schematic, whose lighter load left the tank 24 MHz faster at the same codes), so the first pre-run serves; otherwise a third pre-run at the preset gives that edge and corrects the fraction. The reference is then placed so that the first comparison after the detector's release sees the feedback edge about 30 ps late, inside the converter's window, and the run lasts 0.45 us. The run also counts the edges of the four outputs after the release and fails unless all four toggle at half the oscillator frequency.
+The lock bench (`make lock`, or the bench `lock` of the sign-off) runs the whole loop on transistors at tt with the logic co-simulated in d_cosim: every block of circuits/ on sg13_lv devices, rppd and cap_cmim, quadgen from its extracted layout, the coil's pi model, fcw = 29.7 (1946419 / 2^16) and the DTC gain preset to 168.8 LSB a period (224.5 ps over the 1.3297 ps LSB of the DTC at tt). model/lockrun.py solves the operating point of the slow blocks and holds reset for 30 ns, so that the tank and its tail settle before anything is measured. Two pre-runs of the same deck at fine codes 145 and 153 give the fine code and fraction that put the free-running tank on the word. The run needs the feedback edge that a pre-run at the preset's whole code gives, since the divider's first cycles differ by whole oscillator periods from one code to another. At tt the preset lands on code 145 with the extracted quadgen (206 with the schematic, whose lighter load left the tank 24 MHz faster at the same codes), so the first pre-run serves; otherwise a third pre-run at the preset gives that edge and corrects the fraction. The reference is then placed so that the first comparison after the detector's release sees the feedback edge about 30 ps late, inside the converter's window, and the run lasts 0.45 us. The run also counts the edges of the four outputs after the release and fails unless all four toggle at half the oscillator frequency. The deck nudges both latches of the divide-by-2 and the first cell of the multi-modulus divider out of their symmetric operating points, without which the extracted block at fast found no operating point.
 
 In the clean-clone sign-off of commit 277e94f the bench took 44.0 minutes, 36.1 CPU minutes and 113,752 time points for the 0.45 us run itself, on a machine that ran every ngspice job about 1.5 times slower than the day before (the same run took 23.8 CPU minutes in the sign-off of commit 791ea5b). The first pre-run put the tank at coarse 21 and fine 207.29 (4.455117 GHz at fine 207 against the word's 4.455004 GHz, 0.407 MHz a fine code) and served as the run at the preset, and the first comparison saw the feedback edge 39.8 ps late. No cycle slipped, the residual over the last 32 cycles was 3.27 ps rms about a mean of -19.7 ps, all four outputs toggled, and the supply drew 16.2 mW. The settling run below shows a static error of the same sign from the pump's extra charge. In the sign-off of commit 791ea5b the third pre-run's fraction correction was clamped, the tank started about 0.28 MHz fast, and the mean was -3.7 ps; how much of the difference that start explains was not separated. In the sign-off of commit 017623a the same bench had run away linearly to -340 ps, because the start state forced the oscillator's bias input to the voltage of another diode and its tail filter then drifted over the run (note 'Transistor loop settling to a static error').
 
