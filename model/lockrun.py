@@ -26,8 +26,8 @@ COARSE = 21
 FINE = 144
 # The lock bench starts its pre-runs on the whole code where the tank sits on the word at tt, so that
 # its first pre-run is usually also the run at the preset and the third one is saved. The extracted
-# quadgen loads the tank more than the schematic did: at tt the preset moved from 206.2 to 145.2.
-LOCK_FINE = 145
+# quadgen loads the tank more than the schematic did: at tt the preset moved from 206.2 to 151.5.
+LOCK_FINE = 151
 
 # The same for the cycles bench at each corner. A code that misses only costs the third pre-run.
 # The extracted block put the preset at 74.1 at slow and 188.3 at fast.

@@ -43,8 +43,13 @@ Transistor figures are from the schematic, except where a row says extracted: qu
 | vp against vdd/2 with the detector held, mV | within 10 (project) | 0.03 | 0.09 | -0.13 | schematic, pfdcp bench |
 | comparator offset, worst of 12 mismatch samples, mV | within 8 (project) | 3.5 | 4.0 | 3.5 | schematic, adc_comparator bench |
 | ADC code error, LSB | at most 1 (project) | 1 | 1 | 1 | schematic, adc bench |
-| quadrature error, worst of 12 mismatch samples, deg | at most 3 | 3.90 | 4.29 | 2.81 | schematic, quad bench, scored on adjacent spacing (not met at tt and slow) |
-| divide-by-2 highest input frequency, GHz | at least 6.0 (project) | 8.0 or more | 8.0 or more | 8.0 or more | schematic, quad bench |
+| quadrature error, worst of 12 mismatch samples, deg | at most 3 | 2.00 | 2.22 | 1.89 | schematic with wire estimates, quad bench, `signoff sim` runs on branch h/int (split DC-coupled lane) |
+| quadrature error, worst of 12 mismatch samples, deg | at most 3 | 1.26 | 2.86 | 1.56 | extracted quadgen, quad bench in the clean-clone `.ci/run` of commit 710c27c |
+| duty-cycle error, worst of 12 mismatch samples, % | recorded | 2.26 | 1.32 | 1.77 | extracted quadgen, the same runs |
+| quadgen supply current, worst of 12 mismatch samples, mA | recorded | 11.01 | 9.36 | 12.49 | extracted quadgen, the same runs |
+| divide-by-2 highest input frequency, GHz | at least 6.0 (project) | 8.0 or more | 7 | 8.0 or more | schematic with wire estimates, quad bench, `signoff sim` runs on branch h/int |
+| divide-by-2 highest input frequency, drawn block, GHz | at least 4.8 | 7 | 6 | 8 | extracted quadgen, quad_fmax deck, `signoff run signoff/quadgen.toml` in the clean-clone `.ci/run` of commit 710c27c |
+| quadgen DRC errors, LVS | 0, match | 0, 369 devices and 13 ports match | | | drawn quadgen, the same run (238 by 94 um, 873 fF of wiring) |
 | divider count at 29, 30 and 31, 0.3 and 0.75 V a side | 1 (project) | 1 | 1 | 1 | schematic, mmd bench |
 | bias start-up, free ramp and held core at the corner, -40 and 125 C | 1 (project) | 1 | 1 | 1 | schematic, bias bench |
 | integrated jitter 10 kHz to 75 MHz, worst word, ps rms | at most 2.0 | 1.27 | 0.91 | 0.45 | model, estimated |
