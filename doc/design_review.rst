@@ -96,7 +96,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - Subtracting the mean of the four phase errors hid a 93.34 degree spacing from ck270 to ck0 (3.34 off) behind a printed 2.09 degrees, and the lane buffer took only one divider output.
      - serious
      - The quad bench scores the worst deviation from 90 degrees of the spacing between adjacent outputs, ck270 to ck0 included. The lane buffer takes both divider outputs on a DC-coupled NMOS pair with a mirror load, and every device on the rising-edge path after it is split into parallel instances, because the kit draws one length error for each instance. An AC-coupled pair came first and lost its edges at the slow corner.
-     - quad bench and tests/test_quad_bench.py (the R13 case reads 3.34 degrees, a +3 degree ck90 reads 3.0). The self-biased lane buffer gave 3.90 degrees at tt and 4.29 at slow; the split DC-coupled lane gives 2.00, 2.22 and 1.89 degrees at tt, slow and fast over 12 mismatch samples (schematic, signoff sim runs), and the lock bench at tt with it locks with no slip (note 'Lane buffer mismatch on the rising-edge path').
+     - quad bench and tests/test_quad_bench.py (the R13 case reads 3.34 degrees, a +3 degree ck90 reads 3.0). The self-biased lane buffer gave 3.90 degrees at tt and 4.29 at slow; the split DC-coupled lane gives 2.00, 2.22 and 1.89 degrees at tt, slow and fast over 12 mismatch samples (schematic, signoff sim runs), and the lock bench at tt with it locks with no slip (note 'Lane buffer mismatch on the rising-edge path'). On the drawn and extracted quadgen the 12-sample figures are 1.26, 2.86 and 1.56 degrees (quad bench in the clean-clone run of commit 710c27c), after the output lines were shielded and split by half (note 'quadgen: the first channel put the quadrature lanes 2 degrees late').
    * - R14 thin-oxide overstress on the tank
      - At the fast corner each tank node swung from 0.48 to 1.99 V, so the cross-coupled gates, the varactor, the fine units and the off coarse switches saw more than the 1.65 V the kit allows a sg13_lv gate.
      - serious
