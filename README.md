@@ -81,7 +81,7 @@ The lock bench (`make lock`, or the bench `lock` of the sign-off) runs the whole
 
 In the clean-clone sign-off of commit 277e94f the bench took 44.0 minutes, 36.1 CPU minutes and 113,752 time points for the 0.45 us run itself, on a machine that ran every ngspice job about 1.5 times slower than the day before (the same run took 23.8 CPU minutes in the sign-off of commit 791ea5b). The first pre-run put the tank at coarse 21 and fine 207.29 (4.455117 GHz at fine 207 against the word's 4.455004 GHz, 0.407 MHz a fine code) and served as the run at the preset, and the first comparison saw the feedback edge 39.8 ps late. No cycle slipped, the residual over the last 32 cycles was 3.27 ps rms about a mean of -19.7 ps, all four outputs toggled, and the supply drew 16.2 mW. The settling run below shows a static error of the same sign from the pump's extra charge. In the sign-off of commit 791ea5b the third pre-run's fraction correction was clamped, the tank started about 0.28 MHz fast, and the mean was -3.7 ps; how much of the difference that start explains was not separated. In the sign-off of commit 017623a the same bench had run away linearly to -340 ps, because the start state forced the oscillator's bias input to the voltage of another diode and its tail filter then drifted over the run (note 'Transistor loop settling to a static error').
 
-With the drawn block, a `signoff sim` of the lock bench at tt on commit 710c27c's successor put the tank at 4.455205 GHz at coarse 21 and fine 151 (0.408 MHz a fine code, preset 151.50), so the first pre-run serves as the run at the preset. No lock run with the extracted block has finished yet: on the machine of this work the run needs more than the bench's 60 minutes (above), so the lock rows in the table are still those of the schematic in the sign-off of commit 277e94f. The cycles bench with the extracted block counted no error and corrected with the right sign at slow (`signoff sim`, 40.3 bench minutes).
+With the drawn block, a `signoff sim` of the lock bench at tt on commit a55aac2 put the tank at 4.455205 GHz at coarse 21 and fine 151 (0.408 MHz a fine code, preset 151.50), so the first pre-run serves as the run at the preset. No lock run with the extracted block has finished yet: on the machine of this work the run needs more than the bench's 60 minutes (above), so the lock rows in the table are still those of the schematic in the sign-off of commit 277e94f. The cycles bench with the extracted block counted no error and corrected with the right sign at slow (`signoff sim`, 40.3 bench minutes).
 
 The ten-cycle bench (`cycles`, model/cyclesrun.py) does the same at every corner, starting its pre-runs on the code where the tank sat on the word at that corner with the extracted quadgen (145, 74 and 188 at tt, slow and fast), and then runs the loop twice for ten reference cycles after the release, once started 30 ps late and once 30 ps early. It prints the divider count against the reference and whether the two runs draw together.
 
