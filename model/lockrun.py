@@ -30,7 +30,8 @@ FINE = 144
 LOCK_FINE = 151
 
 # The same for the cycles bench at each corner. A code that misses only costs the third pre-run.
-# The extracted block put the preset at 74.1 at slow and 188.3 at fast.
+# The extracted block put the preset at 188.3 at fast, and at 74.1 at slow on an earlier drawing of
+# its output lines.
 CORNER_FINE = {"tt": LOCK_FINE, "slow": 74, "fast": 188}
 
 # the fine bank's span in codes, and roughly one coarse step in fine codes
