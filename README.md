@@ -52,11 +52,11 @@ Transistor figures are from the schematic, except where a row says extracted: qu
 | quadgen DRC errors, LVS | 0, match | 0, 369 devices and 13 ports match | | | drawn quadgen, the same run (238 by 94 um, 873 fF of wiring) |
 | divider count at 29, 30 and 31, 0.3 and 0.75 V a side | 1 (project) | 1 | 1 | 1 | schematic, mmd bench |
 | bias start-up, free ramp and held core at the corner, -40 and 125 C | 1 (project) | 1 | 1 | 1 | schematic, bias bench |
-| integrated jitter 10 kHz to 75 MHz, worst word, ps rms | at most 2.0 | 1.27 | 0.91 | 0.45 | model, estimated |
-| fractional spur after LMS convergence, worst word, dBc | at most -40 | -51.0 | -50.0 | -52.6 | model |
-| jitter-transfer peaking, worst of three Kvp, dB | at most 1.5 | 0.71 | 0.51 | 1.18 | model |
-| loop bandwidth, MHz | recorded | 1.53 | 1.78 | 1.35 | model |
-| LMS settling from the preset, us | recorded | 1.85 | 8.93 | 10.41 | model |
+| integrated jitter 10 kHz to 75 MHz, worst word, ps rms | at most 2.0 | 0.82 | 1.01 | 0.44 | model, estimated, model bench in the clean-clone run of 710c27c |
+| fractional spur after LMS convergence, worst word, dBc | at most -40 | -50.8 | -49.3 | -52.0 | model, the same run |
+| jitter-transfer peaking, worst of three Kvp, dB | at most 1.5 | 0.67 | 0.53 | 1.14 | model, the same run |
+| loop bandwidth, MHz | recorded | 1.55 | 1.75 | 1.39 | model, the same run |
+| LMS settling from the preset, us | recorded | 1.80 | 8.93 | 10.69 | model, the same run |
 | slips after the first ten cycles, transistor loop | at most 0 | 0 | | | schematic, lock bench |
 | residual phase error over the last 32 cycles, ps rms | at most 10 | 3.27 | | | schematic, lock bench |
 | supply power of the whole transistor loop, mW | at most 50 | 16.2 | | | schematic, lock bench |
