@@ -71,7 +71,7 @@ Transistor figures are from the schematic, except where a row says extracted: qu
 | worst setup slack, slow and fast with a 5% derate, ns | at least 0 | 0.038 | | | stock OpenROAD flow, flow bench |
 | worst hold slack, slow and fast with a 5% derate, ns | at least 0 | 0.056 | | | stock OpenROAD flow, flow bench |
 
-Rows that name no other run come from the whole sign-off of `.ci/run` in a clean clone of commit 277e94f, before quadgen was drawn, so their quadgen was the schematic with wire estimates. The clean-clone `.ci/run` of commit 710c27c, with the drawn block, passed pytest (308), signed off signoff/quadgen.toml (SIGNOFF PASS) and ran the quad bench of the loop's configuration on the extracted block, but was stopped after 95 minutes, in its long benches. Its lock bench needed a third pre-run, because the block as committed put the tank on the word at fine 151.5 rather than at the 145 of an earlier drawing, and at about 35 ms a time point on that loaded machine it was heading past its 60 minutes (note 'Extracted quadgen: run time and merged fingers'). The pre-runs now start at 151. The DTC in the loop is still the variable-slope first cut, because the three constant-slope designs that would replace it missed their linearity and history-error targets (notes 'Constant-slope DTC: first attempt, not in the loop', 'Constant-slope DTC: second attempt, bottom-plate DAC' and 'Constant-slope DTC: third attempt, a steered ramp current parked on rppd'). The last of those notes explains why its jitter row, 0.2 ps, is out of reach at the DTC's power on a 1.14 V supply. The model's bandwidth fell from about 2.2 MHz to 1.5 MHz at tt once it carried the pump's weaker pull on an error, which the detector deck measures at every corner.
+Rows that name no other run come from the whole sign-off of `.ci/run` in a clean clone of commit 277e94f, before quadgen was drawn, so their quadgen was the schematic with wire estimates. The clean-clone `.ci/run` of commit 710c27c, with the drawn block, passed pytest (308), signed off signoff/quadgen.toml (SIGNOFF PASS) and ran the quad bench of the loop's configuration on the extracted block and the model bench, but was stopped after 95 minutes, in its long benches. Its lock bench needed a third pre-run, because the block as committed put the tank on the word at fine 151.5 rather than at the 145 of an earlier drawing, and at about 35 ms a time point on that loaded machine it was heading past its 60 minutes (note 'Extracted quadgen: run time and merged fingers'). The pre-runs now start at 151. The DTC in the loop is still the variable-slope first cut, because the three constant-slope designs that would replace it missed their linearity and history-error targets (notes 'Constant-slope DTC: first attempt, not in the loop', 'Constant-slope DTC: second attempt, bottom-plate DAC' and 'Constant-slope DTC: third attempt, a steered ramp current parked on rppd'). The last of those notes explains why its jitter row, 0.2 ps, is out of reach at the DTC's power on a 1.14 V supply. The model's bandwidth fell from about 2.2 MHz to 1.5 MHz at tt once it carried the pump's weaker pull on an error, which the detector deck measures at every corner.
 
 The rows that are not met yet, and every part of the specification that is not built yet, stand in signoff/pending with their reasons.
 
