@@ -51,7 +51,3 @@ class Kit:
 
     def label(self, cell, layer, name, x, y):
         cell.shapes(self.text[layer]).insert(pya.Text(name, round(x / DBU), round(y / DBU)))
-
-    def shapes_of(self, cell, layer):
-        """The merged region of one layer in a cell, its subcells included (for checks while drawing)."""
-        return pya.Region(cell.begin_shapes_rec(self.layer[layer])).merged()

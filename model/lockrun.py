@@ -40,22 +40,13 @@ COARSE_STEP_FINE = 64
 PRERUN_STEP = 8
 
 
-def subcircuits(path, seen=None):
-    """Names of the subcircuits that a netlist defines, its includes followed."""
-    seen = set() if seen is None else seen
+def subcircuits(path):
+    """Names of the subcircuits that a netlist file defines (the cells reach the decks inlined)."""
     path = Path(path)
-    if path in seen or not path.is_file():
+    if not path.is_file():
         return set()
-    seen.add(path)
-    names = set()
-    for line in path.read_text(errors="replace").splitlines():
-        match = re.match(r"\s*\.subckt\s+(\S+)", line, re.I)
-        if match:
-            names.add(match[1].lower())
-        match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
-        if match:
-            names |= subcircuits(path.parent / match[1].strip("'\""), seen)
-    return names
+    return {match[1].lower() for match in re.finditer(r"^\s*\.subckt\s+(\S+)", path.read_text(errors="replace"),
+                                                     re.I | re.M)}
 
 
 def deck(body, header, netlist, params, control, extra=(), logic=None):

@@ -32,8 +32,8 @@ def parse(line):
 
 
 def mergeable(params):
-    # Only extracted fingers: each carries its own diffusion, so the areas add up. A schematic
-    # instance leaves them to the model, which shares diffusion between its own fingers.
+    # Only extracted fingers, which carry their own diffusion figures; schematic instances stay as
+    # written.
     if any(key not in params for key in AREAS + ("w", "l")):
         return False
     if number(params.get("m", "1")) != 1 or number(params.get("ng", "1")) != 1:

@@ -18,10 +18,9 @@ def test_schematic_included_when_the_cells_lack_the_block(tmp_path):
     assert f".include {lockrun.ROOT / 'circuits/quadgen.sp'}" in text
 
 
-def test_extracted_block_in_an_included_file_replaces_the_schematic(tmp_path):
-    Path(tmp_path, "extracted.spice").write_text("* flat\n.SUBCKT quadgen a b\n.ends quadgen\n")
+def test_extracted_block_replaces_the_schematic(tmp_path):
     netlist = Path(tmp_path, "cells.spice")
-    netlist.write_text(".include extracted.spice\n.subckt div2 a b\n.ends\n")
+    netlist.write_text("* flat\n.SUBCKT quadgen a b\n.ends quadgen\n.subckt div2 a b\n.ends\n")
     text = lockrun.deck(write_body(tmp_path), "header.spice", netlist, {}, ["run"])
     assert "circuits/quadgen.sp comes with the cells" in text
     assert "quadgen.sp\n" not in text.replace("comes with the cells", "")
