@@ -66,7 +66,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The gain launched on the rising edge of ref could be captured torn on the coinciding fb edge.
      - minor
      - Residue captured and gain launched on the falling edge of ref.
-     - The residue is captured and the gain launched on the falling edge of ref (rtl/lms.sv). The flow bench times ref and fb as clocks of one period at zero phase with the 5% derate: worst setup 0.066 ns and hold 0.047 ns over slow and fast. The gate-level case with fb moved by 100 ps is not run yet (pending: gate_level_crossing).
+     - The residue is captured and the gain launched on the falling edge of ref (rtl/lms.sv). The flow bench times ref and fb as clocks of one period at zero phase with the 5% derate (rows flow_setup and flow_hold), and its gate-level case simulates the routed netlist at slow and fast with fb 100 ps late and early against the RTL (row gate_level). With the gain launched on the rising edge again (tests/faults/lms_gain_rising_edge.patch) the flow still meets timing, but the case counts 210 differing samples, all with fb late.
    * - R12 residue pairing
      - A residue one cycle late inverts the gradient at fraction one half.
      - minor
@@ -156,7 +156,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The README filed the flow's figures as schematic, the pending list lacked several open items, the logic constraints gave cmp the wrong delay, and sizing comments in div2 and lanebuf were wrong or dead.
      - minor
      - Flow figures filed under the flow bench; pending rows for the gate-level case, the word check and the LMS gating; cmp arrives 2.0 to 2.38 ns after the edge and dac and sample are required within 1.4 ns; the sizing comments corrected.
-     - flow/constraint.sdc with the flow rows met; signoff/pending.
+     - flow/constraint.sdc with the flow rows met; signoff/pending. The kit's extraction rules hold a single corner, so the flow writes one SPEF and both corners read it (flow/figures.tcl).
    * - R26 oscillator tail noise
      - The tail was an 80 to 1 mirror from a short device with no filter, so the bias block's noise and the mirror's flicker reached the tank.
      - minor

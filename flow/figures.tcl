@@ -9,6 +9,9 @@ read_liberty -corner fast $libs/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 read_db $results/6_final.odb
 read_sdc $::env(SDC)
+
+# The kit's extraction rules hold a single corner, so the flow writes one SPEF
+# and both corners read it.
 read_spef $results/6_final.spef
 set_propagated_clock [all_clocks]
 

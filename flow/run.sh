@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Stock ORFS run of the loop logic, then its three sign-off figures
+# Stock ORFS run of the loop logic, its sign-off figures and its gate-level case
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
@@ -46,3 +46,14 @@ hold=$(read_figure hold)
 echo "route_violations = $((drc + antenna))"
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"
+
+# gate-level case on this run's own netlist
+if ! gate=$(nice -n 10 bash "$root/tests/gate/run.sh" "$results" "$work/gate"); then
+  echo "gate-level case failed, see $work/gate" >&2
+  exit 1
+fi
+if [[ ! $gate =~ ^gate_level_failures\ =\ [0-9]+$ ]]; then
+  echo "gate-level case printed no figure: $gate" >&2
+  exit 1
+fi
+echo "$gate"
