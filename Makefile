@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all logic layout va test pytest signoff lock clean
+.PHONY: all logic layout va test pytest signoff lock crossings plots clean
 
 all: logic layout
 
@@ -45,9 +45,28 @@ pytest:
 signoff:
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-# the whole transistor loop at tt, as the lock bench runs it
+# the whole transistor loop at tt with the extracted quadgen, the sign-off's lock bench alone
 lock: all
-	$(PYTHON) -m model.lockrun
+	signoff sim signoff/vestigespur.toml lock --corner tt
+
+# the datasheet's plots, from the output of a whole sign-off run
+RUN ?= build/signoff/vestigespur
+NOISE_RUN ?= $(RUN)
+
+plots:
+	$(PYTHON) -m model.plots tuning --run $(RUN) --out doc/tuning_curves.png
+	$(PYTHON) -m model.plots lock --run $(RUN) --out doc/lock_transient.png
+	$(PYTHON) -m model.plots noise --run $(NOISE_RUN) --corner slow --out doc/phase_noise_by_source.png
+
+# each block's bench once at the crossings of the ranges, outside CI; figures in build/crossings.log
+CROSSING_CORNERS := slow_cold,fast_hot_low,slow_bcs,fast_wcs
+CROSSING_BENCHES := bias refbuf pfdcp vco dtc adc adc_comparator mmd quad quad_fmax
+JOBS ?= $(shell nproc)
+
+crossings: all
+	@mkdir -p build
+	signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+		-j $(JOBS) --out build/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 
 clean:
 	rm -rf build

@@ -34,6 +34,16 @@ def file_parameters(path):
     return params
 
 
+def keep_parameters(params, folder):
+    """Leaves the corner's measured inputs in the run folder, for the datasheet's noise plot."""
+    if not folder:
+        return
+    record = {"_note": "written by model/bench.py from this corner's block simulations"}
+    record.update({name: value.tolist() if hasattr(value, "tolist") else value for name, value in params.items()})
+    with open(os.path.join(folder, "model_params.json"), "w") as handle:
+        json.dump(record, handle, indent=1)
+
+
 def main(argv=None):
     # The lock bench has the tightest time-out of the sign-off, so this bench and its simulations
     # run at a lower priority and leave it the cores it needs.
@@ -54,6 +64,7 @@ def main(argv=None):
             params = file_parameters(args.params)
         else:
             params = characterised_parameters(os.environ)
+            keep_parameters(params, os.environ.get("SIGNOFF_DIR"))
         results = figures.corner_figures(params, report=report)
         report(f"model CPU time {time.process_time() - started:.0f} s")
     except Exception as error:

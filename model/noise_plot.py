@@ -73,11 +73,12 @@ def main(argv=None):
     parser.add_argument("--params", help="model inputs from this JSON file instead of characterising the corner")
     parser.add_argument("--ratio", type=float, default=29.375)
     parser.add_argument("--out", default="doc/phase_noise_by_source.png")
+    parser.add_argument("--origin", help="where the inputs come from, for the title")
     args = parser.parse_args(argv)
     try:
         if args.params:
             params = bench.file_parameters(args.params)
-            origin = f"inputs {os.path.basename(args.params)}"
+            origin = args.origin or f"inputs {os.path.basename(args.params)}"
         else:
             params = bench.characterised_parameters(os.environ)
             origin = f"corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}"

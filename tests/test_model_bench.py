@@ -56,3 +56,17 @@ def test_garbled_inputs_fail(tmp_path):
     path = tmp_path / "params.json"
     path.write_text(PLAN.read_text()[:200])
     assert bench.main(["--params", str(path)]) == 1
+
+
+def test_corner_inputs_are_left_in_the_run_folder(monkeypatch, tmp_path):
+    import numpy as np
+
+    params = bench.file_parameters(PLAN)
+    params["dtc_inl"] = np.array(params["dtc_inl"])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setitem(sys.modules, "model.characterise", types.SimpleNamespace(measure=lambda environment: params))
+    monkeypatch.setattr(figures, "corner_figures", lambda params, report=None: dict(FIGURES))
+    assert bench.main([]) == 0
+    kept = bench.file_parameters(tmp_path / "model_params.json")
+    assert kept["dtc_inl"] == list(params["dtc_inl"])
+    assert kept["kvp"] == params["kvp"]
