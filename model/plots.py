@@ -125,7 +125,7 @@ def main(argv=None):
                 os.environ[variable] = "1"
             from model import noise_plot
 
-            origin = f"inputs measured at {args.corner} by the model bench"
+            origin = f"{args.corner}, model bench inputs"
             return noise_plot.main(["--params", str(model_inputs(args.run, args.corner)), "--out", args.out,
                                     "--origin", origin])
     except (OSError, ValueError) as error:

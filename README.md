@@ -24,7 +24,7 @@ vestigespur is a fractional-N hybrid PLL for IHP SG13G2 (1.2 V CMOS), the shared
 
 ## Results
 
-Transistor figures are from the schematic, except where a row says extracted: quadgen (the divide-by-2 and its four lane buffers) is drawn, and the quad, quad_fmax, lock and cycles benches simulate its extracted netlist. The other blocks are schematics; the drawn block's own schematic has lost its wire estimates. Model figures come from the loop model fed by block simulations at the same corner, and jitter is an estimate from device noise (ngspice has no periodic noise analysis). Unless a row says otherwise, the figures were printed by the whole `signoff run signoff/vestigespur.toml` of `.ci/run` in a clean clone (its table is build/signoff/vestigespur/spec/table.md), at the three corners of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives).
+The datasheet (doc/datasheet.md) gives the ports, the registers, the operating modes and the figures by corner, with the plots. Transistor figures are from the schematic, except where a row says extracted: quadgen (the divide-by-2 and its four lane buffers) is drawn, and the quad, quad_fmax, lock and cycles benches simulate its extracted netlist. The other blocks are schematics; the drawn block's own schematic has lost its wire estimates. Model figures come from the loop model fed by block simulations at the same corner, and jitter is an estimate from device noise (ngspice has no periodic noise analysis). Unless a row says otherwise, the figures were printed by the whole `signoff run signoff/vestigespur.toml` of `.ci/run` in a clean clone (its table is build/signoff/vestigespur/spec/table.md), at the three corners of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives).
 
 | figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
@@ -65,6 +65,7 @@ Transistor figures are from the schematic, except where a row says extracted: qu
 | model against the settling run, rms per-cycle difference, % | at most 20 | 16.8 | 49.1 | 9.8 | model and loop bench (not met at slow) |
 | ten-cycle divider count error, cycles | at most 0 | 0 | 0 | 0 | schematic, cycles bench |
 | ten-cycle correction of the right sign | 1 | 1 | 1 | 1 | schematic, cycles bench |
+| ten-cycle divider count error and correction sign, drawn block | 0, 1 | 0, 1 | 0, 1 | out of time | extracted quadgen, cycles bench, clean-clone `.ci/run` of commit d52bbc3 |
 | loop logic outputs unknown after reset | at most 0 | 0 | | | RTL in Icarus, logic bench |
 | failed checks of the cocotb logic bench around the plant | at most 0 | 0 | | | RTL in Icarus under cocotb, logic bench |
 | routing and antenna violations of the logic | at most 0 | 0 | | | stock OpenROAD flow, flow bench |
@@ -78,13 +79,13 @@ The rows that are not met yet, and every part of the specification that is not b
 
 ### The transistor loop
 
-The lock bench (`make lock`, or the bench `lock` of the sign-off) runs the whole loop on transistors at tt with the logic co-simulated in d_cosim: every block of circuits/ on sg13_lv devices, rppd and cap_cmim, quadgen from its extracted layout, the coil's pi model, fcw = 29.7 (1946419 / 2^16) and the DTC gain preset to 168.8 LSB a period (224.5 ps over the 1.3297 ps LSB of the DTC at tt). model/lockrun.py solves the operating point of the slow blocks and holds reset for 30 ns, so that the tank and its tail settle before anything is measured. Two pre-runs of the same deck at fine codes 145 and 153 give the fine code and fraction that put the free-running tank on the word. The run needs the feedback edge that a pre-run at the preset's whole code gives, since the divider's first cycles differ by whole oscillator periods from one code to another. At tt the preset lands on code 145 with the extracted quadgen (206 with the schematic, whose lighter load left the tank 24 MHz faster at the same codes), so the first pre-run serves; otherwise a third pre-run at the preset gives that edge and corrects the fraction. The reference is then placed so that the first comparison after the detector's release sees the feedback edge about 30 ps late, inside the converter's window, and the run lasts 0.45 us. The run also counts the edges of the four outputs after the release and fails unless all four toggle at half the oscillator frequency. The deck nudges both latches of the divide-by-2 and the first cell of the multi-modulus divider out of their symmetric operating points, without which the extracted block at fast found no operating point.
+The lock bench (the bench `lock` of the sign-off; `make lock` runs it alone through `signoff sim` at tt) runs the whole loop on transistors at tt with the logic co-simulated in d_cosim: every block of circuits/ on sg13_lv devices, rppd and cap_cmim, quadgen from its extracted layout, the coil's pi model, fcw = 29.7 (1946419 / 2^16) and the DTC gain preset to 168.8 LSB a period (224.5 ps over the 1.3297 ps LSB of the DTC at tt). model/lockrun.py solves the operating point of the slow blocks and holds reset for 30 ns, so that the tank and its tail settle before anything is measured. Two pre-runs of the same deck at fine codes 151 and 159 give the fine code and fraction that put the free-running tank on the word. The run needs the feedback edge that a pre-run at the preset's whole code gives, since the divider's first cycles differ by whole oscillator periods from one code to another. At tt the preset lands on code 151 with the extracted quadgen (206 with the schematic, whose lighter load left the tank faster at the same codes), so the first pre-run serves; otherwise a third pre-run at the preset gives that edge and corrects the fraction. The reference is then placed so that the first comparison after the detector's release sees the feedback edge about 30 ps late, inside the converter's window, and the run lasts 0.45 us. The run also counts the edges of the four outputs after the release and fails unless all four toggle at half the oscillator frequency. The deck nudges both latches of the divide-by-2 and the first cell of the multi-modulus divider out of their symmetric operating points, without which the extracted block at fast found no operating point.
 
 In the clean-clone sign-off of commit 277e94f the bench took 44.0 minutes, 36.1 CPU minutes and 113,752 time points for the 0.45 us run itself, on a machine that ran every ngspice job about 1.5 times slower than the day before (the same run took 23.8 CPU minutes in the sign-off of commit 791ea5b). The first pre-run put the tank at coarse 21 and fine 207.29 (4.455117 GHz at fine 207 against the word's 4.455004 GHz, 0.407 MHz a fine code) and served as the run at the preset, and the first comparison saw the feedback edge 39.8 ps late. No cycle slipped, the residual over the last 32 cycles was 3.27 ps rms about a mean of -19.7 ps, all four outputs toggled, and the supply drew 16.2 mW. The settling run below shows a static error of the same sign from the pump's extra charge. In the sign-off of commit 791ea5b the third pre-run's fraction correction was clamped, the tank started about 0.28 MHz fast, and the mean was -3.7 ps; how much of the difference that start explains was not separated. In the sign-off of commit 017623a the same bench had run away linearly to -340 ps, because the start state forced the oscillator's bias input to the voltage of another diode and its tail filter then drifted over the run (note 'Transistor loop settling to a static error').
 
 With the drawn block, a `signoff sim` of the lock bench at tt on commit a55aac2 put the tank at 4.455205 GHz at coarse 21 and fine 151 (0.408 MHz a fine code, preset 151.50), so the first pre-run serves as the run at the preset. No lock run with the extracted block has finished yet: on the machine of this work the run needs more than the bench's 60 minutes (above), so the lock rows in the table are still those of the schematic in the sign-off of commit 277e94f. The cycles bench with the extracted block counted no error and corrected with the right sign at slow (`signoff sim`, 40.3 bench minutes).
 
-The ten-cycle bench (`cycles`, model/cyclesrun.py) does the same at every corner, starting its pre-runs on the code where the tank sat on the word at that corner with the extracted quadgen (145, 74 and 188 at tt, slow and fast), and then runs the loop twice for ten reference cycles after the release, once started 30 ps late and once 30 ps early. It prints the divider count against the reference and whether the two runs draw together.
+The ten-cycle bench (`cycles`, model/cyclesrun.py) does the same at every corner, starting its pre-runs on the code where the tank sat on the word at that corner with the extracted quadgen (151, 74 and 188 at tt, slow and fast), and then runs the loop twice for ten reference cycles after the release, once started 30 ps late and once 30 ps early. It prints the divider count against the reference and whether the two runs draw together.
 
 The settling run (bench `loop`, model/looprun.py) covers the loop at every corner, since the whole transistor loop takes 5 to 8 CPU seconds a simulated ns. The reference buffer, detector, pump, proportional RC, DTC, converter, bias and the logic in d_cosim stay as they are, and the real varactors stay on vp as its load. The tank and the dividers are replaced: a Verilog-A tuning law (va/vco_tune.va), fitted at the corner from the script's own tank runs, drives the XSPICE controlled oscillator d_osc, and a behavioural divider timed like the transistor one (benches/behav/loop_divider.sv) runs in the same Icarus process as the logic. The fit is checked against the transistor tank at three points (within 2.1 MHz). The run starts about 30 ps late from preset codes and the DTC gain of the corner's own DTC run (R8), takes a 30 ps phase step and a 1 MHz frequency step at 0.5 us, and stops at 2.5 us, and the model is started the same way. The transistor run settles with the feedback edge several ps early, because the pump leaves more charge on vp than two clean current pulses would (about 2 fC at zero error at tt and 5 fC at fast, with about 28% less pull on an error than its DC current gives). The pump's switches also kick vp for a fraction of a ns at each comparison (about -16 mV ns at slow in the detector deck), which moves the oscillator by a fraction of a ps. The model carries the charge, its slope and the kick area from the corner's own detector runs, never fitted to the loop run, and starts from the logic's own state at the release (modulator residue, LFSR, gap and pending conversion), which the bench reads from the run (note 'Settling run with a fitted oscillator').
 
@@ -102,7 +103,7 @@ The flow bench (`bash flow/run.sh`) runs the stock OpenROAD flow of ihp-sg13g2 o
 
 ### The model
 
-model/loop.py is a reference-rate phase-domain model of the whole loop. The converter, the integral path and the LMS use the logic's integer arithmetic and match the RTL cycle by cycle (tests/test_model_rtl.py). Its inputs are measured at the corner by model/characterise.py from short simulations of the blocks (about 5 minutes a corner), the pump's extra charge at zero error and its slope against the error included, and model/bench.py sweeps eleven words, the near-integer ones included, for the jitter, fractional spur, peaking, bandwidth and LMS settling. The DTC is measured on both sides of every major transition and fitted with a weight per bit, so the model sees a bit of the wrong weight at every code; a DTC bit at half its weight (tests/faults/dtc_bit4_half_weight.patch) is a [[fault]] of the sign-off that the model bench catches on its fractional spur (-25.6 dBc at tt against -40, `signoff sim` on a patched copy of commit 88e911f). The integral gain is 2^-7 fine LSB per code LSB and conversion, which keeps the jitter-transfer peaking within 1.5 dB in the lowest band at the fast corner (note 'Jitter-transfer peaking at low Kvp'). doc/phase_noise_by_source.png shows the output phase noise by source, drawn by `python3 -m model.noise_plot` from the model with the plan's values of tests/cases/model_params_plan.json (model, estimated, not a corner).
+model/loop.py is a reference-rate phase-domain model of the whole loop. The converter, the integral path and the LMS use the logic's integer arithmetic and match the RTL cycle by cycle (tests/test_model_rtl.py). Its inputs are measured at the corner by model/characterise.py from short simulations of the blocks (about 5 minutes a corner), the pump's extra charge at zero error and its slope against the error included, and model/bench.py sweeps eleven words, the near-integer ones included, for the jitter, fractional spur, peaking, bandwidth and LMS settling. The DTC is measured on both sides of every major transition and fitted with a weight per bit, so the model sees a bit of the wrong weight at every code; a DTC bit at half its weight (tests/faults/dtc_bit4_half_weight.patch) is a [[fault]] of the sign-off that the model bench catches on its fractional spur (-25.6 dBc at tt against -40, `signoff sim` on a patched copy of commit 88e911f). The integral gain is 2^-7 fine LSB per code LSB and conversion, which keeps the jitter-transfer peaking within 1.5 dB in the lowest band at the fast corner (note 'Jitter-transfer peaking at low Kvp'). doc/phase_noise_by_source.png shows the output phase noise by source at the slow corner, drawn by `make plots` from the inputs that the model bench measured there and left in its run folder (model, estimated, `signoff sim signoff/vestigespur.toml model --corner slow --out build/model_slow` on commit 636785c with the bench's time-out raised to 50 minutes, which printed the same five figures as the model bench in the clean-clone run of commit 710c27c).
 
 ## Running
 
@@ -113,7 +114,11 @@ make lock     # the main job: the typical-corner transistor lock run
 make test     # pytest, then a whole `signoff run` of each configuration in signoff/
 ```
 
-`.ci/run` installs the Python packages of requirements.txt and calls `make test`. In a clean clone of commit 277e94f on 8 cores, with an empty HOME, the whole of it took 81 minutes and 493 CPU minutes: pytest 3 minutes (252 passed), the specification rows 62 minutes and the planted faults 16 minutes, and it ended in SIGNOFF OPEN with the three rows of signoff/pending missed (quad_error, model_agreement at slow, dtc_jitter). Every ngspice job ran about 1.5 times slower that day than in the clean-clone run of commit 791ea5b the day before (58 minutes in all). The lock bench took 44.0 of its 60 minutes; the loop bench took 45 to 48 minutes and the cycles bench 41 to 46, which is why their time-outs are now 80 and 90 minutes (note 'CI: bench time-outs under load'). Signoff starts the long benches after the short block benches, in the order of the rows that use them, and the cycles, loop, model and flow benches run at a lower priority so that the lock bench keeps its core. `signoff` is a tool the project needs; it is installed on the machine image and is not part of this repository. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, signoff/pending, which CI prints.
+Two more targets repeat one-off runs outside CI. `make crossings` runs each block's shortest bench at the four crossings of the specification's ranges through signoff/crossings/crossings.toml, a configuration with no rows (note 'Corners: the block benches at the crossings of the ranges'). `make plots` draws the datasheet's plots from the output of a whole sign-off run in build/signoff/vestigespur (RUN and NOISE_RUN name other run folders).
+
+`.ci/run` installs the Python packages of requirements.txt and calls `make test`. In a clean clone of commit 277e94f on 8 cores, with an empty HOME, the whole of it took 81 minutes and 493 CPU minutes: pytest 3 minutes (252 passed), the specification rows 62 minutes and the planted faults 16 minutes, and it ended in SIGNOFF OPEN with the three rows of signoff/pending missed (quad_error, model_agreement at slow, dtc_jitter). Every ngspice job ran about 1.5 times slower that day than in the clean-clone run of commit 791ea5b the day before (58 minutes in all). The lock bench took 44.0 of its 60 minutes; the loop bench took 45 to 48 minutes and the cycles bench 41 to 46, which is why their time-outs are now 80 and 90 minutes (note 'CI: bench time-outs under load').
+
+The clean-clone `.ci/run` of commit d52bbc3, the first with the drawn block in every bench that includes it, did not finish on the machine of this work, where every ngspice job ran about 1.8 times slower per time point than in the run of commit 277e94f (the lock deck took 34.5 to 36.6 ms a time point, with and without the other benches running, against 19 ms). pytest took 5 minutes (308 passed), signoff/quadgen.toml 11 minutes (SIGNOFF PASS) and the specification rows of signoff/vestigespur.toml 139 minutes. Every row that its benches printed was met except dtc_jitter, which is pending. The quad bench's 36 extracted mismatch runs took about 7 CPU minutes each, so the lock, loop and cycles benches started only 55 minutes in. The lock bench ran out of its 60 minutes in its 0.45 us run, after a 15-minute pre-run; the model bench, at its lower priority, ran out of its 30 minutes behind the block benches; the loop bench ran out of its 80 minutes at every corner; and the cycles bench finished at tt and slow (no count error, right sign) but ran out of its 90 minutes at fast. The run was stopped in the fault runs after 2 hours 44 minutes. The model bench now has 50 minutes. On a machine as slow as that one the whole of CI would take about 3 hours, against the 120 minutes that CI allows, and the lock bench would need about 80 minutes. Clean-clone runs of earlier commits took 58 and 81 minutes here, and the CI runs that landed the last two submissions took 55 and 70 minutes. Signoff starts the long benches after the short block benches, in the order of the rows that use them, and the cycles, loop, model and flow benches run at a lower priority so that the lock bench keeps its core. `signoff` is a tool the project needs; it is installed on the machine image and is not part of this repository. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, signoff/pending, which CI prints.
 
 ## Layout of the repository
 
@@ -124,8 +129,8 @@ make test     # pytest, then a whole `signoff run` of each configuration in sign
 | rtl/ | the SystemVerilog logic and its d_cosim wrapper |
 | va/ | the Verilog-A oscillator of the behavioural loop |
 | flow/ | the stock OpenROAD flow of the logic: configuration, constraints and run script |
-| model/ | the loop model and its measurements, the block characterisation, the lock and ten-cycle run scripts |
+| model/ | the loop model and its measurements, the block characterisation, the lock and ten-cycle run scripts, the datasheet plots |
 | tests/ | pytest: the measurements, the logic benches with their planted bugs, the model, the bench measurements; the gate-level case of the flow bench |
-| signoff/ | the sign-off configurations of the loop and of the drawn block, the locked limits and the pending list |
+| signoff/ | the sign-off configurations of the loop and of the drawn block, the locked limits, the pending list, and the crossings configuration run outside CI |
 | layout/ | the KLayout script that draws quadgen, and its PNG |
-| doc/ | design review table, notes on design failures, the phase-noise and layout plots |
+| doc/ | datasheet, design review table, notes on design failures, the plots of the datasheet |

@@ -106,3 +106,7 @@ Without mismatch the offset figure is zero by symmetry.
 The sampling capacitor keeps the previous sample, and closing the switch shares that charge with vp. With 7.5 kohm and 0.6 pF on vp, about 10% of the change of vp since the previous conversion is still missing at the sampling instant. The testbench steps vp by 7 to 12 mV between conversions, which costs about one LSB, and the quarter step is set for that. In lock the steps are a few millivolts of either sign, so there the thresholds sit up to about 0.7 mV lower than in the testbench.
 
 The converter contains about 225 transistors, 146 of them in kit cells (the track flip-flop alone has 32, and the twelve NOR gates of the bit drivers 48). A custom flip-flop would cut that if the transistor-level loop runs too long.
+
+## Crossings
+
+At the four crossings of the ranges the code error was 3 LSB at ss, wcs, -40 C, 1.14 V and at ff, bcs, 125 C, 1.14 V, and 1 LSB at the other two (`make crossings`, note 'Corners: the block benches at the crossings of the ranges').

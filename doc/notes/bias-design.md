@@ -63,3 +63,7 @@ The bench also runs `.noise` at the corner temperature on the current that ib_cp
 | ib_vco | 5.2e-21 | 1.4e-21 | 4.4e-23 | 1.1e-23 |
 
 At slow and fast every figure lies within 30% of its tt value. For scale, 3.4e-21 A^2/Hz on 50 uA is a relative noise of 1.2e-6 per root hertz. ib_vco is higher than the others below 100 kHz and far lower from 1 MHz up because of its gate filter.
+
+## Crossings
+
+The core started in every run at the four crossings of the ranges, but its outputs left the bench's 40 to 60 uA window: 60.3 uA at ss with bcs passives in the -40 C runs, and 39.9 uA at 3.5 us at ff with wcs passives in the 125 C runs (`make crossings`, note 'Corners: the block benches at the crossings of the ranges').

@@ -90,3 +90,7 @@ The jitter estimate comes from its own deck, `dtc_jitter`, at code 255. It holds
 - The supply current is about 0.6 mA, above the 0.42 mA in the plan.
 - The delay depends on the previous codes by several picoseconds (`sequence_error_ps`), and the cause has not been separated.
 - The dependence of the delay on the previous code has not been measured.
+
+## Crossings
+
+At the four crossings of the ranges the range held (284 to 403 ps), but at ss, wcs, -40 C and 1.14 V the delay in a run of edges differed from the idle sweep by 393 ps, and the INL was 1.84 ps there and 1.12 ps at ff, bcs, 125 C and 1.14 V (`make crossings`, note 'Corners: the block benches at the crossings of the ranges').

@@ -29,3 +29,7 @@ The testbench (benches/mmd.sp) drives the divider from a 150 ohm differential so
 | fast | 1 | 7.80 | 2.15 |
 
 On their own, in scratch runs at the slow corner, mmd_cml divides by 2 and 3 at 5.5 GHz and mmd_tspc divides by 2 and 3 at 2.8 GHz from an inverter-driven clock. At the slow corner the whole chain also counted right at a fixed 5.5 GHz with the sequence and at 5.6 GHz with p held, so the chirp figure there is on the low side of what the chain can do at a fixed frequency.
+
+## Crossings
+
+At ss, bcs, 125 C and 1.14 V the first cell gave no output edge with the bench's drive at 0.3 V a side, and counted exactly at 0.75 V. The other three crossings of the ranges counted exactly at both drives (`make crossings`, note 'Corners: the block benches at the crossings of the ranges').

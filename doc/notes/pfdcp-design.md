@@ -117,3 +117,7 @@ ngspice has no noise in transient, so the buffer's added jitter is an estimate. 
 - The pump's mismatch at the slow corner rises to 5% at vp = 0.95 V, just outside the range the plan asks for.
 - The crossing with passives against transistors (slow transistors with fast passives, and the reverse) has not been run.
 - The amplifier in the pump needs 30 to 40 ns to follow a change of the vp average. Faster moves of vp, as in acquisition, see the bare mirrors until it catches up, with the down current moving about 2% per 100 mV.
+
+## Crossings
+
+Every pfdcp row held at the four crossings of the ranges: reference spur -56.3 dBc or lower, pump mismatch at most 2.20%, held vp within 0.32 mV and sample ripple at most 0.415 ps (ff, bcs, 125 C, 1.14 V), from `make crossings` (note 'Corners: the block benches at the crossings of the ranges').

@@ -68,3 +68,7 @@ The limit of 3 degrees is not met at tt (sample 4 at 3.90) or slow (samples 4, 7
 The lane buffer still takes one divider output, so it has no common-mode rejection and no matching of its own. A differential first stage with duty-cycle correction worked at tt but lost its edges at slow at 0.3 V a side (see "Differential lane buffer without edges at the slow corner"), and the self-biased inverter is back in its place. The settling and loop-gain work on that design is in "Duty loop settling in the lane buffer" and "Active duty loop in the lane buffer".
 
 The mmd bench still drives 0.3 V a side only.
+
+## Crossings
+
+The extracted block held at the four crossings of the ranges: nominal quadrature error at most 0.12 degrees, duty error at most 2.41% and a highest input frequency of 6 GHz or more (`make crossings`, note 'Corners: the block benches at the crossings of the ranges').

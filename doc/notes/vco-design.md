@@ -121,3 +121,7 @@ There is one transient for each coarse code. A 0.4 pC kick across the tank start
 The vco_drift bench uses the same circuit and windows and runs three transients at coarse 16 with the fine code stepped as above, at the corner temperature, at -40 C and at 125 C. drift_mhz is the fine 128 frequency at -40 C less that at 125 C, and drift_fine_lsb divides its magnitude by the LSB of the run at the corner temperature.
 
 The gate-stress and start-up measurements of the bench are tested on stub waveforms in tests/test_vco_gate_stress.py and tests/test_vco_startup.py.
+
+## Crossings
+
+At ss transistors with bcs passives, 125 C and 1.14 V the lowest frequency was 4.379 GHz, 29 MHz short of the range. Overlap, fine span and regulated gate stress held at all four crossings of the ranges (`make crossings`, note 'Corners: the block benches at the crossings of the ranges').
