@@ -28,7 +28,7 @@ The command was `make crossings JOBS=6` on commit 636785c, which runs `signoff s
 | adc_comparator | input noise, mV rms | 0.16 | 0.40 | 0.29 | 0.18 |
 | quad | quadrature error, deg (at most 3), nominal | 0.11 | 0.08 | 0.06 | 0.12 |
 | quad | duty-cycle error, % | 0.73 | 2.41 | 0.83 | 1.04 |
-| quad_fmax | divide-by-2 highest input frequency, GHz (at least 4.8, project 6.0) | 6 | 6 | 6 | FMAXWCS |
+| quad_fmax | divide-by-2 highest input frequency, GHz (at least 4.8, project 6.0) | 6 | 6 | 6 | 7 |
 | mmd | highest frequency, GHz | 5.89 | 6.52 | 5.92 | 9.15 |
 
 The oscillator at fast_wcs still overshoots to 2.10 V before its amplitude loop acts (listed as vco_startup_overshoot), and the pump's ripple at fast_hot_low, 0.415 ps, leaves little margin.
