@@ -14,6 +14,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+from model import lockmeasure
+
 CORNERS = ("tt", "slow", "fast")
 REFERENCE_NS = 1e3 / 150.0
 
@@ -77,16 +79,28 @@ def tuning_curves(run, out):
     plt.close(figure)
 
 
-def lock_transient(run, out):
-    """Per-cycle phase error of the typical-corner transistor lock run."""
-    path = Path(run, "spec", "lock", "tt", "lock_errors_ps.txt")
-    errors = np.loadtxt(path, ndmin=1)
-    if errors.size < 42:
-        raise ValueError(f"{path}: {errors.size} cycles, fewer than the 10 settling and 32 measured ones")
-    cycles = np.arange(errors.size)
+def lock_transient(run, out, vdd=1.2):
+    """Per-cycle phase error of the typical-corner transistor lock run, from the detector's release on.
+
+    lock_errors_ps.txt holds one error for each reference edge of the run's waveform, the held
+    stretch before the release included, so the release is found on the run's own hold signal."""
+    folder = Path(run, "spec", "lock", "tt")
+    errors = np.loadtxt(folder / "lock_errors_ps.txt", ndmin=1)
+    wave = lockmeasure.load_wave(str(folder / "lock.txt"), ["v(ref)", "v(hold)"])
+    released = lockmeasure.rising_edges(wave["time"], vdd - wave["v(hold)"], vdd / 2)
+    edges = lockmeasure.rising_edges(wave["time"], wave["v(ref)"], vdd / 2)
+    if not len(released):
+        raise ValueError(f"{folder}: the detector was never released")
+    if len(edges) != errors.size:
+        raise ValueError(f"{folder}: {errors.size} errors for {len(edges)} reference edges")
+    first = int(np.searchsorted(edges, released[0]))
+    if errors.size - first < 42:
+        raise ValueError(f"{folder}: {errors.size - first} cycles after the release, fewer than the 10 settling "
+                         "and 32 measured ones")
+    times = (edges[first:] - released[0]) * 1e6
     figure, axis = plt.subplots(figsize=(6.4, 3.2), dpi=90)
-    axis.plot(cycles * REFERENCE_NS * 1e-3, errors, marker=".", markersize=3, linewidth=0.8)
-    axis.axvspan((errors.size - 32) * REFERENCE_NS * 1e-3, errors.size * REFERENCE_NS * 1e-3, color="0.9", zorder=0)
+    axis.plot(times, errors[first:], marker=".", markersize=3, linewidth=0.8)
+    axis.axvspan(times[-32], times[-1], color="0.9", zorder=0)
     axis.axhline(0, color="0.5", linewidth=0.5)
     axis.set_xlabel("time after the detector's release, us")
     axis.set_ylabel("feedback edge after reference, ps")
@@ -128,7 +142,7 @@ def main(argv=None):
             origin = f"{args.corner}, model bench inputs"
             return noise_plot.main(["--params", str(model_inputs(args.run, args.corner)), "--out", args.out,
                                     "--origin", origin])
-    except (OSError, ValueError) as error:
+    except (OSError, ValueError, lockmeasure.WaveformError) as error:
         print(f"plot failed: {error}", file=sys.stderr)
         return 1
     return 0

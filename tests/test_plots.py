@@ -49,15 +49,38 @@ def test_garbled_value_fails():
         plots.printed_columns(TABLE.replace("5.1e+00", "5.1e+0x"), ("fhi",))
 
 
-def test_lock_plot_needs_the_measured_cycles(tmp_path):
+def lock_folder(tmp_path, cycles, released_after):
+    """A lock run folder: reference edges every 6.667 ns, hold falling after the given edge count."""
     folder = tmp_path / "spec" / "lock" / "tt"
     folder.mkdir(parents=True)
-    np.savetxt(folder / "lock_errors_ps.txt", np.zeros(20))
-    with pytest.raises(ValueError, match="20 cycles"):
-        plots.lock_transient(tmp_path, tmp_path / "lock.png")
+    period = 1 / 150e6
+    time = np.arange(0, cycles * period, period / 20)
+    phase = (time / period) % 1
+    ref = np.where((phase > 0.25) & (phase < 0.75), 1.2, 0.0)
+    hold = np.where(time < (released_after + 0.1) * period, 1.2, 0.0)
+    np.savetxt(folder / "lock.txt", np.column_stack([time, ref, hold]), header="time v(ref) v(hold)", comments="")
+    return folder
+
+
+def test_lock_plot_starts_at_the_release(tmp_path):
+    folder = lock_folder(tmp_path, cycles=60, released_after=8)
     np.savetxt(folder / "lock_errors_ps.txt", np.linspace(30, 0, 60))
     plots.lock_transient(tmp_path, tmp_path / "lock.png")
     assert (tmp_path / "lock.png").stat().st_size > 0
+
+
+def test_lock_plot_needs_the_measured_cycles(tmp_path):
+    folder = lock_folder(tmp_path, cycles=45, released_after=8)
+    np.savetxt(folder / "lock_errors_ps.txt", np.zeros(45))
+    with pytest.raises(ValueError, match="37 cycles after the release"):
+        plots.lock_transient(tmp_path, tmp_path / "lock.png")
+
+
+def test_lock_plot_needs_one_error_an_edge(tmp_path):
+    folder = lock_folder(tmp_path, cycles=60, released_after=8)
+    np.savetxt(folder / "lock_errors_ps.txt", np.zeros(59))
+    with pytest.raises(ValueError, match="59 errors for 60"):
+        plots.lock_transient(tmp_path, tmp_path / "lock.png")
 
 
 def test_missing_run_fails(tmp_path, capsys):

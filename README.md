@@ -60,6 +60,7 @@ The datasheet (doc/datasheet.md) gives the ports, the registers, the operating m
 | slips after the first ten cycles, transistor loop | at most 0 | 0 | | | schematic, lock bench |
 | residual phase error over the last 32 cycles, ps rms | at most 10 | 3.27 | | | schematic, lock bench |
 | supply power of the whole transistor loop, mW | at most 50 | 16.2 | | | schematic, lock bench |
+| slips, residual ps rms and power mW of the whole transistor loop, drawn block | 0, 10, 50 | 0, 3.85, 20.6 | | | extracted quadgen, the lock bench's script outside signoff on the header and cells of the lock bench of the clean-clone run of d52bbc3 (below) |
 | slips in the settling run | at most 0 | 0 | 0 | 0 | schematic with a fitted oscillator, loop bench |
 | residual phase error of the settling run over the last 32 cycles, ps rms | at most 10 | 3.75 | 2.82 | 2.45 | schematic with a fitted oscillator, loop bench |
 | model against the settling run, rms per-cycle difference, % | at most 20 | 16.8 | 49.1 | 9.8 | model and loop bench (not met at slow) |
@@ -83,7 +84,7 @@ The lock bench (the bench `lock` of the sign-off; `make lock` runs it alone thro
 
 In the clean-clone sign-off of commit 277e94f the bench took 44.0 minutes, 36.1 CPU minutes and 113,752 time points for the 0.45 us run itself, on a machine that ran every ngspice job about 1.5 times slower than the day before (the same run took 23.8 CPU minutes in the sign-off of commit 791ea5b). The first pre-run put the tank at coarse 21 and fine 207.29 (4.455117 GHz at fine 207 against the word's 4.455004 GHz, 0.407 MHz a fine code) and served as the run at the preset, and the first comparison saw the feedback edge 39.8 ps late. No cycle slipped, the residual over the last 32 cycles was 3.27 ps rms about a mean of -19.7 ps, all four outputs toggled, and the supply drew 16.2 mW. The settling run below shows a static error of the same sign from the pump's extra charge. In the sign-off of commit 791ea5b the third pre-run's fraction correction was clamped, the tank started about 0.28 MHz fast, and the mean was -3.7 ps; how much of the difference that start explains was not separated. In the sign-off of commit 017623a the same bench had run away linearly to -340 ps, because the start state forced the oscillator's bias input to the voltage of another diode and its tail filter then drifted over the run (note 'Transistor loop settling to a static error').
 
-With the drawn block, a `signoff sim` of the lock bench at tt on commit a55aac2 put the tank at 4.455205 GHz at coarse 21 and fine 151 (0.408 MHz a fine code, preset 151.50), so the first pre-run serves as the run at the preset. No lock run with the extracted block has finished yet: on the machine of this work the run needs more than the bench's 60 minutes (above), so the lock rows in the table are still those of the schematic in the sign-off of commit 277e94f. The cycles bench with the extracted block counted no error and corrected with the right sign at slow (`signoff sim`, 40.3 bench minutes).
+With the drawn block the lock bench of the clean-clone run of commit d52bbc3 put the tank at 4.455205 GHz at coarse 21 and fine 151 (0.408 MHz a fine code, preset 151.503), so its first pre-run served as the run at the preset, but on that machine it ran out of its 60 minutes in the 0.45 us run. The same script, `python3 -m model.lockrun --minutes 115`, was then run outside signoff on that bench's corner header and cell netlist. It started 40.2 ps late and slipped no cycle. Over the last 32 cycles the residual was 3.85 ps rms about a mean of -17.5 ps. All four outputs toggled, and the supply drew 20.6 mW. The run took 113,767 time points and 62.5 CPU minutes, and 77.6 minutes in all with the operating point and the pre-runs, which is over the bench's 60 minutes on a machine this slow. doc/lock_transient.png shows its per-cycle error. The cycles bench of the same clean-clone run, on the extracted block, counted no error and corrected with the right sign at tt and slow, and ran out of its 90 minutes at fast.
 
 The ten-cycle bench (`cycles`, model/cyclesrun.py) does the same at every corner, starting its pre-runs on the code where the tank sat on the word at that corner with the extracted quadgen (151, 74 and 188 at tt, slow and fast), and then runs the loop twice for ten reference cycles after the release, once started 30 ps late and once 30 ps early. It prints the divider count against the reference and whether the two runs draw together.
 

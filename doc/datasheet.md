@@ -1,0 +1,182 @@
+# vestigespur datasheet
+
+vestigespur is a fractional-N hybrid PLL for IHP SG13G2 1.2 V CMOS. It is the shared receive clock of a four-lane serial PHY: from a 150 MHz reference it delivers four quadrature phases at 2.175 to 2.285 GHz to quarter-rate samplers at 8.70 to 9.14 Gb/s. An NMOS cross-coupled LC oscillator runs at 4.35 to 4.57 GHz and a CML divide-by-2 gives the four phases. A multi-modulus divider, driven by a first-order modulator between 29 and 31, closes the loop through a DTC that delays each divider edge by the modulator residue, so the detector sees almost no fractional error.
+
+The loop is hybrid. A tri-state detector and charge pump drive a proportional path (an RC on a MOS varactor), and a 6-bit SAR ADC samples that path's control node 2.0 ns after every eighth or ninth reference edge. The converter codes feed two digital loops. Their running average drives the integral accumulator, which steps a fine capacitor bank with first-order dither. Each code's deviation from the average, correlated with the residue of the sampled cycle, steps the DTC gain (LMS), so the DTC's range tracks one oscillator period without trim. Because the conversions are spaced 8 or 9 cycles apart by an LFSR, the sampled residue varies at every fractional word, multiples of 1/8 included.
+
+## Block diagram
+
+```
+ ref_in --[refbuf]--ref-----------+--------------------------------+
+ (50 ohm)                         |                                | sample clock
+                              +---v---+  up/dn  +----+   vp    +---v----+  code
+                   fb ------->|  pfd  |-------->| cp |--+----->| sar_adc|------+
+                   ^          +---^---+         +----+  |      +--------+      |
+                   |              | hold      prop_rc (R to vref, C)           |
+                +--+--+  dtc_code[7:0]                  | vp                   |
+                | dtc |<---------------+          +-----v-------------+        |
+                +--^--+                |          | vco  (coil pi     |        |
+                   | div         +-----+------+   |  model, coarse,   |        |
+                +--+--+  p[3:0]  |   logic    |<--|  fine, varactor)  |        |
+                | mmd |<---------| dsm1, lms, |   +---------+---------+        |
+                +--^--+          | integral,  |-- coarse[4:0], fine[7:0] -->   |
+                   |             | sar, seq,  |<-------------------------------+
+                   +---- vco ----| locks, regs|--> lock, lol, cal_status
+                                 +------------+
+                     vco --> div2 --> lanebuf x4 --> ck0 ck90 ck180 ck270
+```
+
+| block | what it is | file |
+|---|---|---|
+| refbuf | reference input buffer, 50 ohm source | circuits/refbuf.sp |
+| pfd, cp, prop_rc | tri-state detector with delayed reset and hold, V over R referenced pump, proportional RC | circuits/pfd.sp, cp.sp, prop_rc.sp |
+| vco, coil, coarse_bank, fine_bank, varactor | NMOS LC oscillator with amplitude loop, 5-bit coarse bank, 8-bit fine bank, MOS varactor | circuits/vco.sp and the bank files |
+| quadgen (div2, lanebuf) | CML divide-by-2 and four lane buffers, drawn | circuits/quadgen.sp, layout/quadgen.py |
+| mmd (mmd_cml, mmd_tspc) | 2/3 cells, the first CML and three TSPC | circuits/mmd.sp |
+| dtc | ramp DTC with an 8-bit capacitor load | circuits/dtc.sp |
+| sar_adc, strongarm | 6-bit SAR converter with a StrongARM comparator | circuits/sar_adc.sp, strongarm.sp |
+| bias | beta-multiplier bias with start-up, the reference voltages vbg and vref | circuits/bias.sp |
+| logic | sequencer, modulator, integral path, LMS, lock detection, registers | rtl/ |
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| ref_in | in | 150 MHz reference, from a 50 ohm source |
+| rst_n | in | asynchronous reset, active low, released synchronously in each clock domain |
+| fcw[20:0] | in | frequency word, 5 integer and 16 fraction bits (divide ratio = fcw / 2^16); loaded after reset and on a write to WORD |
+| reg_we, reg_addr[3:0], reg_wdata[15:0] | in | register write port, sampled on the rising edge of the reference |
+| ck0, ck90, ck180, ck270 | out | quadrature outputs at half the oscillator frequency, each loaded by a lane clock buffer |
+| lock | out | loop in lock |
+| lol | out | loss of lock, sticky until the next register write to CONTROL or a reset |
+| cal_status[1:0] | out | 00 busy, 01 calibrated, 10 calibration failed, 11 word out of range |
+| vdd, vss | supply | 1.2 V within 5% |
+
+The output frequency of each phase is fcw / 2^16 times 150 MHz, divided by 2. The word must lie between 1900544 (29.000) and 1996685 (30.467).
+
+## Registers
+
+All registers are written through the write port, which is sampled on a rising reference edge and decoded on the next. There is no read port, so the state of the loop is seen on lock, lol and cal_status.
+
+| address | name | bits | reset | description |
+|---|---|---|---|---|
+| 0 | CONTROL | [2] calibrate, [1] search, [0] relock | 111 | enables of the LMS calibration, the band search and the relock on loss of lock |
+| 1 | WORD | none | | strobe: loads fcw whole, range-checked, and restarts the sequence |
+| 2 | GAIN | [13:0] | 168.0 LSB | DTC gain in DTC LSB per oscillator period, 6 fraction bits |
+| 3 | COARSE | [4:0] | 16 | coarse code used when the search is disabled |
+| 4 | FINE | [7:0] | 128 | fine code preset of the integral accumulator |
+| 5 | FRACTION | [15:0] | 0 | fraction preset of the integral accumulator |
+
+A word outside its range sets cal_status to 11 and leaves the old word running. The word enters the feedback domain on the falling edge of the reference, half a cycle away from the feedback edges that coincide with the reference in lock. The same holds for the DTC gain. A written GAIN is loaded into the LMS accumulator, and the preset codes load only after a reset or a register write, so a relock keeps the calibrated gain.
+
+## Operation
+
+**Start-up.** After reset the detector is held for four reference cycles, which keeps vp at vref.
+
+**Band search.** With search enabled the detector stays held and the modulator runs at the full word. Each trial settles for 128 cycles and counts feedback edges over a 4096-cycle window. A count above 4096 is a fast oscillator, and the coarse code is found bit by bit from the top. The kept band and its upper neighbour are then counted again and the nearer of the two is kept. The whole search takes seven windows, about 200 us.
+
+**Acquisition and lock.** The loop is closed from the presets. While the average of four conversions sits at the converter's end codes, the integral path steps at 32 times its normal gain, and it falls back to the normal gain once the average is inside. Lock is declared after 16 conversions in a row within 16 codes of mid-scale (about 29 ps). Loss of lock is declared after 8 conversions outside the window, when the undithered fine code comes within 4 LSB of either end of the bank, or when no reference edge arrives for 64 feedback cycles.
+
+**Calibration.** The LMS runs only in lock. Within 2^-6 of an integer word the residue hardly moves, so the gain cannot be learned there. The sequencer then moves to a helper word 2^-4 toward the middle of the range, calibrates over 512 conversions, returns to the word and holds the gain. cal_status reads 01 once 512 conversions have passed in lock. The gain is clamped to 96 to 256 LSB a period, and cal_status reads 10 once clamped updates outnumber free ones by 64, a DTC whose range cannot reach one period.
+
+**Relock.** With relock enabled a loss of lock restarts the sequence from the band search (or from the presets when the search is disabled), keeping the gain. A write to WORD does the same with the new word.
+
+## Figures
+
+The figures below were printed by the sign-off benches at the three corners of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives). The source column says whether a figure comes from the model, a schematic or the extracted layout of quadgen, and which run printed it. Run A is the whole `signoff run signoff/vestigespur.toml` of `.ci/run` in a clean clone of commit d52bbc3. On the machine of that run every ngspice job ran about 1.8 times slower per time point than in earlier runs, so its model, lock and settling benches ran out of time and its fault runs were stopped. Run B is the same command on commit 710c27c, whose model bench finished, and run C is the same command on commit 277e94f, before quadgen was drawn. The specification's rows and their limits are in the README's table.
+
+### Frequency and range
+
+| figure | tt | slow | fast | source |
+|---|---|---|---|---|
+| lowest oscillator frequency, GHz | 4.219 | 4.152 | 4.263 | schematic, vco bench, run A |
+| highest oscillator frequency, GHz | 5.220 | 5.249 | 5.167 | schematic, vco bench, run A |
+| smallest overlap of adjacent coarse bands, MHz | 62.0 | 47.4 | 78.7 | schematic, vco bench, run A |
+| fine span, coarse steps | 3.81 | 2.96 | 4.92 | schematic, vco bench, run A |
+| drift at fixed codes from -40 to 125 C, fine LSB | 17.7 | | | schematic, vco_drift bench, run A |
+| DTC range, ps | 339.1 | 439.0 | 262.5 | schematic, dtc bench, run A |
+| divide-by-2 highest input frequency, GHz | 7 | 6 | 8 | extracted, quad_fmax deck, run A |
+
+![Tuning curves](tuning_curves.png)
+
+The tuning curves (doc/tuning_curves.png, `make plots` from run A) show the frequency of every coarse code at fine codes 0, 128 and 255. The band 4.35 to 4.57 GHz is covered at every corner with at least 2.96 coarse steps of fine span.
+
+### Jitter and spurs
+
+| figure | tt | slow | fast | source |
+|---|---|---|---|---|
+| integrated jitter 10 kHz to 75 MHz, worst word, ps rms | 0.82 | 1.01 | 0.44 | model, estimated, run B |
+| fractional spur after LMS convergence, worst word, dBc | -50.8 | -49.3 | -52.0 | model, run B |
+| reference spur, dBc | -71.6 | -62.7 | -65.1 | schematic, pfdcp bench, run A |
+| DTC jitter at code 255, ps rms | 0.58 | 0.82 | 0.43 | schematic, dtc_jitter deck, estimated, run A |
+| oscillator ripple at the converter's sample over its timing slope, ps | 0.101 | 0.035 | 0.246 | schematic, pfdcp bench, run A |
+
+Jitter is an estimate: ngspice has no periodic noise analysis and its devices are silent in a transient, so the model adds the noise of each source from .noise runs and the oscillator's impulse sensitivity from charge kicks. The oscillator dominates the jitter, then the pump and the ADC. The plot below breaks the output phase noise down by source at the slow corner, for a divide ratio of 29.375 after calibration (doc/phase_noise_by_source.png, `make plots NOISE_RUN=build/model_slow` after `signoff sim signoff/vestigespur.toml model --corner slow --out build/model_slow`, model, estimated).
+
+The fractional spur depends on the word. Near an integer the residue moves slowly, its spur falls inside the loop bandwidth and the LMS sees little to learn from, so the helper-word calibration holds the gain there. The table gives the worst spur over four ripple phases and the gain presets, and the jitter, for each word of the model bench's sweep at slow (the same `signoff sim` run, model).
+
+| divide ratio | fractional spur, dBc | jitter, ps rms | LMS settling, us |
+|---|---|---|---|
+| 29.000015 | -49.3 | 0.94 | 2.82 |
+| 29.000977 | -53.0 | 0.87 | 2.88 |
+| 29.001953 | -51.7 | 0.87 | 3.21 |
+| 29.003906 | -60.2 | 0.82 | 3.04 |
+| 29.250000 | -84.4 | 0.89 | 5.83 |
+| 29.375000 | -91.0 | 1.01 | 6.84 |
+| 29.500000 | -94.4 | 0.86 | 8.93 |
+| 29.700000 | -91.2 | 1.01 | 5.43 |
+| 29.998047 | -59.3 | 0.81 | 2.93 |
+| 30.125000 | -78.0 | 0.92 | 5.78 |
+| 30.466995 | -93.5 | 0.98 | 5.38 |
+
+![Phase noise by source](phase_noise_by_source.png)
+
+### Loop dynamics and calibration
+
+| figure | tt | slow | fast | source |
+|---|---|---|---|---|
+| jitter-transfer peaking, worst of three Kvp, dB | 0.67 | 0.53 | 1.14 | model, run B |
+| loop bandwidth, MHz | 1.55 | 1.75 | 1.39 | model, run B |
+| LMS settling within 1% from the preset, us | 1.80 | 8.93 | 10.69 | model, run B |
+| ten-cycle divider count error, cycles | 0 | 0 | not finished | extracted quadgen, cycles bench, run A |
+| ten-cycle correction of the right sign | 1 | 1 | not finished | extracted quadgen, cycles bench, run A |
+| slips in the settling run | 0 | 0 | 0 | schematic with a fitted oscillator, loop bench, run C |
+| residual phase error of the settling run, last 32 cycles, ps rms | 3.75 | 2.82 | 2.45 | schematic with a fitted oscillator, loop bench, run C |
+
+| figure | tt | source |
+|---|---|---|
+| slips after the first ten cycles, whole transistor loop | 0 | extracted quadgen, lock run D |
+| residual phase error over the last 32 cycles, ps rms about the mean | 3.85 | extracted quadgen, lock run D |
+| mean phase error over the last 32 cycles, ps | -17.5 | extracted quadgen, lock run D |
+| supply power of the whole loop in lock, mW | 20.6 | extracted quadgen, lock run D |
+
+Run D is the lock bench's own script, `python3 -m model.lockrun --minutes 115`, run outside signoff on the corner header and cell netlist (extracted quadgen) that run A had given its lock bench. The bench there had run out of its 60 minutes. The whole loop is on transistors at tt with the logic in d_cosim, at fcw 29.7, and starts with the feedback edge 40 ps late. It took 113,767 time points and 62.5 CPU minutes for the 0.45 us run. All four outputs toggled at half the oscillator frequency.
+
+![Lock transient](lock_transient.png)
+
+The lock transient (doc/lock_transient.png, drawn by `python3 -m model.plots lock --run FOLDER --out doc/lock_transient.png` on the folder of run D) shows the feedback edge against the reference at each cycle after the detector's release. The 40 ps start passes through zero after about 16 cycles (0.11 us). The edge then settles a few ps early, because the pump leaves a little more charge on vp than two clean current pulses would, and the integral path's slow pole (about 0.9 us) is still drawing that offset in over the measured cycles.
+
+### Quadrature outputs
+
+| figure | tt | slow | fast | source |
+|---|---|---|---|---|
+| quadrature error, worst of 12 mismatch samples, deg | 1.26 | 2.86 | 1.56 | extracted, quad bench, run A |
+| duty-cycle error, worst of 12 samples, % | 2.26 | 1.32 | 1.77 | extracted, quad bench, run A |
+
+quadgen is drawn (238 by 94 um) and passes the kit's DRC with no error and LVS with a match of 369 devices and 13 ports.
+
+![quadgen layout](quadgen_layout.png)
+
+### Power
+
+| block | tt | slow | fast | source |
+|---|---|---|---|---|
+| quadgen (divide-by-2 and four lane buffers), worst of 12 samples | 11.01 | 9.36 | 12.49 | extracted, quad bench, run A |
+| oscillator with its amplitude loop | 2.68 | 3.17 | 2.34 | schematic, vco bench, run A |
+| multi-modulus divider | 1.94 | 1.67 | 2.15 | schematic, mmd bench, run A |
+| SAR ADC | 0.68 | 0.63 | 0.72 | schematic, adc bench, run A |
+| DTC | 0.61 | 0.57 | 0.65 | schematic, dtc bench, run A |
+| bias | 0.54 | 0.50 | 0.57 | schematic, bias bench, run A |
+| detector and pump | 0.24 | 0.24 | 0.25 | schematic, pfdcp bench, run A |
+
+The table gives the supply current in mA of each block in its own bench, with the bench's loads, so the rows do not add up to the loop's supply exactly. The whole loop drew 20.6 mW at tt in lock run D, against the specification's 50 mW. In run C, with the schematic quadgen of that commit, the same bench had given 16.2 mW. The difference has not been split by block.
