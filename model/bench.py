@@ -41,7 +41,7 @@ def keep_parameters(params, folder):
     record = {"_note": "written by model/bench.py from this corner's block simulations"}
     record.update({name: value.tolist() if hasattr(value, "tolist") else value for name, value in params.items()})
     with open(os.path.join(folder, "model_params.json"), "w") as handle:
-        json.dump(record, handle, indent=1)
+        json.dump(record, handle, indent=1, default=lambda value: value.tolist() if hasattr(value, "tolist") else str(value))
 
 
 def main(argv=None):
