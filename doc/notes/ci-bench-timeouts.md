@@ -7,3 +7,9 @@ We repeated the run on a clean clone with `.ci/run` confined to four of the eigh
 The cycles and loop benches now have time-outs of 90 and 80 minutes, with their own limits two minutes inside. The lock bench keeps the 60 minutes of its issue. To shorten it, its pre-runs now start on fine code 207, where the tank sits on the word at tt, so that the first pre-run usually is at the preset's whole code and stands in for the third (model/lockrun.py). That saves one 80 ns pre-run, about 5.4 minutes of the bench's 35. Where the preset lands on another whole code, the third pre-run runs as before.
 
 The clean-clone run of commit 277e94f on all eight cores then ended in SIGNOFF OPEN after 81 minutes, with every ngspice job about 1.5 times slower than the day before. The lock bench took 44.0 minutes (the first pre-run stood in for the third), the loop bench 45 to 48 minutes and the cycles bench 41 to 46. Under the old time-outs the loop bench would have failed again. The whole of CI used 493 CPU minutes, so a machine with half the cores would need about the 120 minutes that CI allows; the next step to cut is the cycles bench, whose three pre-runs and two held stretches take about 150 CPU minutes over the three corners.
+
+## The clean-clone run of commit d52bbc3
+
+With quadgen extracted in the quad, lock and cycles benches, the clean-clone `.ci/run` of commit d52bbc3 ran on a machine where the lock deck took 34.5 to 36.6 ms a time point, busy or idle, against 19 ms in the run of commit 277e94f. The quad bench's 36 extracted mismatch runs, at about 7 CPU minutes each, held the lock, loop and cycles benches back until 55 minutes in. The lock bench then ran out of its 60 minutes in its 0.45 us run. The model bench, at its lower priority behind the block benches, ran out of its 30 minutes. The loop bench ran out of its 80 minutes at every corner, and the cycles bench ran out of its 90 at fast. The cause is the machine's speed, not load: the same lock run, repeated outside signoff with a longer limit, took 62.5 CPU minutes and 77.6 minutes in all.
+
+The model bench now has 50 minutes, since it is starved while the block benches run. The lock bench keeps its 60 minutes and fits them only on a machine about 1.3 times faster than that one. The fix that is still to build is to start the measured run on the recorded presets beside the pre-runs, and to keep it only where the pre-runs agree with them. That saves the 15 minutes of pre-run that the bench now spends before its run.
