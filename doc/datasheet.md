@@ -163,7 +163,7 @@ The lock transient (doc/lock_transient.png, drawn by `python3 -m model.plots loc
 | quadrature error, worst of 12 mismatch samples, deg | 1.26 | 2.86 | 1.56 | extracted, quad bench, run A |
 | duty-cycle error, worst of 12 samples, % | 2.26 | 1.32 | 1.77 | extracted, quad bench, run A |
 
-quadgen is drawn (238 by 94 um) and passes the kit's DRC with no error and LVS with a match of 369 devices and 13 ports.
+quadgen is drawn (238 by 94 um). In run A, signoff/quadgen.toml found no error in the kit's DRC and an LVS match of 369 devices and 13 ports on the extracted layout.
 
 ![quadgen layout](quadgen_layout.png)
 
