@@ -94,6 +94,9 @@ Xpfd pfd_q pfd_qn fb vdd vdd vdd 0 sg13g2_dfrbp_1
 .nodeset v(xdtc.run)=0 v(xdtc.stop)=1.2 v(xdtc.reset_ramp)=1.2 v(xdtc.ramp)=0 v(xdtc.rearm_n)=1.2
 + v(xdtc.compare)=0 v(fb)=0 v(xdiv.qb)=1.2 v(xdiv.qa)=0
 + v(xdtc.xff.net5)=0 v(xdtc.xff.net2)=1.2 v(xdtc.xff.net1)=1.2
+* At ss and -40 C the shunt pulls the divider cell's floating qb to ground against the nodeset, and the cell then gives
+* its first edge one clock late, which in the sequence run puts every code change on an input edge. Hold qb by .ic.
+.ic v(xdiv.qb)={vdd}
 
 .control
 set num_threads=1
@@ -167,6 +170,7 @@ tran 8p 234n
 
 * delay of every edge against the sweep at its code
 * Each output edge must come within 3 ns of its input edge, or the edge counts of the two no longer pair up.
+* Each input edge must come in the first nanosecond of its reference period, because the code changes 3.5 ns later.
 let sequence_delay = vector(edges)*0
 let missing = 0
 let n = 0
@@ -176,7 +180,7 @@ while n < edges
   let tout = -1
   meas tran tin when v(div)=$&half rise=$&rise
   meas tran tout when v(fb)=$&half rise=$&rise
-  if tin < 0 | tout < tin | tout > tin + 3n
+  if tin < 0 | tin > n*6.6666n + 1n | tout < tin | tout > tin + 3n
     let missing = missing + 1
   end
   let sequence_delay[n] = (tout - tin)*1e12

@@ -64,13 +64,18 @@ NAMES = ("range_ps", "lsb_ps", "inl_ps", "dnl_lsb", "delay0_ps", "ivdd_ma", "alt
          "random_error_ps", "sequence_error_ps", "slope_code0_mv_ps", "slope_code255_mv_ps")
 
 
-def run(tmp_path, memory="0", bow="0", steeper="0", alive="1"):
+def run(tmp_path, memory="0", bow="0", steeper="0", alive="1", late_divider=False):
     text = BENCH.read_text()
     title, rest = text.split("\n", 1)
-    # the nodeset names the real DTC's and divider's inner nodes
+    # the nodeset and the .ic name the real DTC's and divider's inner nodes
     rest, count = re.subn(r"\n\.nodeset .*?\n(\+.*\n)*", "\n", rest)
     assert count == 1
+    rest, count = re.subn(r"\n\.ic v\(xdiv\..*\n", "\n", rest)
+    assert count == 1
     stand_in = STAND_IN.format(memory=memory, bow=bow, steeper=steeper, alive=alive)
+    if late_divider:
+        # the divider wakes with its output high, so its first rising edge comes one clock late
+        stand_in += ".ic v(xdiv.slave)=1.2\n"
     figures = standin.figures(tmp_path, "dtc", title + "\n.param vdd=1.2\n" + stand_in + rest, timeout=900)
     return {name: value for name, value in figures.items() if name in NAMES}
 
@@ -112,4 +117,10 @@ def test_slopes_at_each_end_not_swapped(tmp_path):
 
 def test_dead_dtc_gives_no_figures(tmp_path):
     figures = run(tmp_path, alive="0")
+    assert not figures
+
+
+def test_late_divider_gives_no_figures(tmp_path):
+    # edges one clock late are out of step with the code changes of the sequence run
+    figures = run(tmp_path, late_divider=True)
     assert not figures

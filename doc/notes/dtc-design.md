@@ -32,15 +32,16 @@ All figures are from the `dtc` bench on the schematic, with every code from 0 to
 
 | condition | range_ps | lsb_ps | inl_ps | dnl_lsb | delay0_ps | ivdd_ma |
 |---|---|---|---|---|---|---|
-| tt, 27 C, 1.2 V | 339.1 | 1.330 | 0.70 | 0.06 | 671 | 0.614 |
-| slow: ss, wcs passives, 125 C, 1.14 V | 439.0 | 1.722 | 0.62 | 0.03 | 904 | 0.571 |
-| fast: ff, bcs passives, -40 C, 1.26 V | 262.5 | 1.029 | 0.19 | 0.07 | 511 | 0.655 |
-| crossing: ss, wcs passives, -40 C, 1.14 V | 392.0 | 1.537 | 1.84 | 0.05 | 985 | 0.540 |
+| tt, 27 C, 1.2 V | 339.1 | 1.330 | 0.69 | 0.06 | 676 | 0.614 |
+| slow: ss, wcs passives, 125 C, 1.14 V | 439.0 | 1.721 | 0.69 | 0.03 | 908 | 0.571 |
+| fast: ff, bcs passives, -40 C, 1.26 V | 262.5 | 1.029 | 0.26 | 0.07 | 515 | 0.655 |
+| crossing slow_cold: ss, wcs passives, -40 C, 1.14 V | 392.0 | 1.537 | 1.86 | 0.05 | 986 | 0.539 |
+| crossing fast_hot_low: ff, bcs passives, 125 C, 1.14 V | 284.0 | 1.114 | 1.07 | 0.05 | 599 | 0.702 |
 | crossing: ff, bcs passives, 125 C, 1.26 V | 278.7 | 1.093 | 1.47 | 0.09 | 531 | 0.748 |
 
-The runs were made with `signoff sim signoff/vestigespur.toml dtc --corner tt` (and `slow`, `fast`), and the crossings with `--corner slow --at temp=-40` and `--corner fast --at temp=125`. The tt, slow and fast rows come from the current bench.
+The runs were made with `signoff sim signoff/vestigespur.toml dtc --corner tt` (and `slow`, `fast`), and the slow_cold and fast_hot_low rows with `signoff sim signoff/crossings/crossings.toml dtc --corner slow_cold` (and `fast_hot_low`). The ff row at 125 C and 1.26 V comes from `--corner fast --at temp=125` on the bench before its divider cell was held in the operating point (note 'DTC bench: the sequence run out of step at the slow and cold crossing').
 
-The INL is mostly a smooth bow with its peak near mid-code, and its sign changes with the corner. At typical and slow the line sags (-0.7 to -0.8 ps), because the pbias kick of the ramp source still gives short ramps a little extra current. At the fast and hot crossing it bulges (+1.5 ps), because the comparator slows down and its delay then grows with the ramp time. At the slow and cold crossing it is S-shaped, +0.6 ps near code 32 and -1.8 ps near code 160. Both crossings miss the 1 ps target.
+The INL is mostly a smooth bow with its peak near mid-code, and its sign changes with the corner. At typical and slow the line sags (-0.7 to -0.8 ps), because the pbias kick of the ramp source still gives short ramps a little extra current. At the fast and hot crossings it bulges (+1.1 ps at 1.14 V, +1.5 ps at 1.26 V), because the comparator slows down and its delay then grows with the ramp time. At the slow and cold crossing it is S-shaped, +0.6 ps near code 32 and -1.9 ps near code 160. There the ramp itself is straight and the error is the comparator's, whose tail runs out of headroom (note 'DTC bench: the sequence run out of step at the slow and cold crossing'). Both crossings miss the 1 ps target.
 
 The range row of the specification asks for at least 230 ps at every corner. The design target is 257 ps at the shortest corner or crossing, and the shortest run is the fast corner at 262.5 ps.
 
@@ -50,11 +51,13 @@ The delay also depends on the previous codes. The sequence run of the bench (inp
 
 | condition | alternating_error_ps | random_error_ps | slope_code0_mv_ps | slope_code255_mv_ps |
 |---|---|---|---|---|
-| tt, 27 C, 1.2 V | 8.37 | 8.38 | 2.44 | 0.94 |
-| slow: ss, wcs passives, 125 C, 1.14 V | 8.28 | 8.43 | 2.01 | 0.75 |
-| fast: ff, bcs passives, -40 C, 1.26 V | 6.77 | 6.84 | 2.85 | 1.16 |
+| tt, 27 C, 1.2 V | 3.97 | 3.98 | 2.44 | 0.94 |
+| slow: ss, wcs passives, 125 C, 1.14 V | 5.04 | 5.20 | 2.01 | 0.75 |
+| fast: ff, bcs passives, -40 C, 1.26 V | 3.39 | 3.45 | 2.85 | 1.16 |
+| crossing slow_cold: ss, wcs passives, -40 C, 1.14 V | 3.04 | 2.16 | 2.18 | 0.78 |
+| crossing fast_hot_low: ff, bcs passives, 125 C, 1.14 V | 2.85 | 2.78 | 2.47 | 1.04 |
 
-Code 0 after code 0 already comes about 4 ps later than code 0 from the idle state, and code 0 after code 255 about 8 ps later, so most of the error is a steady offset of running against the idle state plus a part that follows the previous code. We expect it comes from the previous cycle's disturbance of pbias and the trip node, which recover over several reference periods, but the causes have not been separated.
+Code 0 after code 0 matches the sweep within 0.5 ps at tt and slow, and code 0 after code 255 comes 3.8 to 4.0 ps late at tt and 4.7 to 5.0 ps late at slow, so the error follows the previous code. We expect it comes from the previous cycle's disturbance of pbias and the trip node, which recover over several reference periods, but the causes have not been separated. Before the bench held its divider cell in the operating point, every sweep edge started from a half-set cell and came out about 4 ps early, which doubled these figures.
 
 ## Jitter
 
@@ -75,9 +78,9 @@ The ramp source alone uses up the 0.2 ps target. A larger overdrive on the ramp 
 
 ## Bench
 
-The `dtc` bench runs one transient for each code, from an operating point with the DTC idle, and measures from the 50% crossing of `in` to that of `out`. Codes 0 and 255 run first, and every other code stops 150 ps after its expected output edge. The operating point also sets the input flip-flop's slave latch, which can otherwise settle at mid-supply and make the first edge early.
+The `dtc` bench runs one transient for each code, from an operating point with the DTC idle, and measures from the 50% crossing of `in` to that of `out`. Codes 0 and 255 run first, and every other code stops 150 ps after its expected output edge. The operating point also sets the input flip-flop's slave latch, which can otherwise settle at mid-supply and make the first edge early. The divider cell's qb is held at the supply by `.ic`, because the shunt below pulls it down against the nodeset (to 0.7 V at tt and to ground at ss and -40 C), and the cell then gives a weaker first edge or one a clock late.
 
-A last transient clocks the divider cell at 300 MHz, so that the input edges come 6.667 ns apart as in the loop, and changes the code 3.5 ns after each edge. It runs three edges at code 0, codes 255 and 0 four times in turn, and 24 codes drawn with Python's `random.Random(2026)`. Each of these edges is compared with the sweep at its code, and the worst differences are printed as `alternating_error_ps` and `random_error_ps`, with the larger of the two as `sequence_error_ps`. The same run gives the ramp slope where the ramp crosses the trip level at codes 0 and 255 (`slope_code0_mv_ps`, `slope_code255_mv_ps`), and the supply current over the reference period that starts with the first code-255 edge (`ivdd_ma`). When any of these measures fails, the bench prints no figures.
+A last transient clocks the divider cell at 300 MHz, so that the input edges come 6.667 ns apart as in the loop, and changes the code 3.5 ns after each edge. It runs three edges at code 0, codes 255 and 0 four times in turn, and 24 codes drawn with Python's `random.Random(2026)`. Every input edge must come within 1 ns of the start of its reference period, or the bench prints no figures. Each of these edges is compared with the sweep at its code, and the worst differences are printed as `alternating_error_ps` and `random_error_ps`, with the larger of the two as `sequence_error_ps`. The same run gives the ramp slope where the ramp crosses the trip level at codes 0 and 255 (`slope_code0_mv_ps`, `slope_code255_mv_ps`), and the supply current over the reference period that starts with the first code-255 edge (`ivdd_ma`). When any of these measures fails, the bench prints no figures.
 
 The sweep clocks the divider cell at 1 GHz. The bench sets a 1 Tohm shunt on every node, because the floating nodes of the TSPC cell stop the operating point from converging at ss and -40 C (see dtc-bench-cold-start.md). The maximum time step is 8 ps, which leaves about 0.05 ps of numerical scatter on each code-to-code step.
 
@@ -86,11 +89,13 @@ The jitter estimate comes from its own deck, `dtc_jitter`, at code 255. It holds
 ## Open items
 
 - Jitter is estimated at about 0.36 ps rms at code 255, above the 0.2 ps target.
-- The INL is 1.5 ps at the fast and hot crossing and 1.8 ps at the slow and cold crossing, above the 1 ps target. The corners themselves stay under 1 ps.
+- The INL is 1.1 ps at the fast and hot crossing (1.5 ps at 1.26 V) and 1.9 ps at the slow and cold crossing, above the 1 ps target. The corners themselves stay under 1 ps.
 - The supply current is about 0.6 mA, above the 0.42 mA in the plan.
-- The delay depends on the previous codes by several picoseconds (`sequence_error_ps`), and the cause has not been separated.
+- The delay depends on the previous code by up to 5 ps (`sequence_error_ps`), and the cause has not been separated.
 - The dependence of the delay on the previous code has not been measured.
 
 ## Crossings
 
 At the four crossings of the ranges the range held (284 to 403 ps), but at ss, wcs, -40 C and 1.14 V the delay in a run of edges differed from the idle sweep by 393 ps, and the INL was 1.84 ps there and 1.12 ps at ff, bcs, 125 C and 1.14 V (`make crossings`, note 'Corners: the block benches at the crossings of the ranges').
+
+The 393 ps was the bench's, not the DTC's. At ss and -40 C its divider cell woke one clock late, so every code change of the sequence run landed 30 ps before an input edge. With the cell held in the operating point the sequence error there is 3.0 ps, and the INL, 1.86 ps, comes from the comparator's delay (note 'DTC bench: the sequence run out of step at the slow and cold crossing').
