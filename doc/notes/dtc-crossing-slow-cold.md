@@ -23,11 +23,13 @@ The same nodeset was not holding at tt either. There qb settled at 0.70 V in the
 | fast_hot_low, before | 283.9 | 1.12 | 3.7 | | |
 | fast_hot_low, after | 284.0 | 1.07 | 2.85 | 2.47, 1.04 | 0.702 |
 | slow_bcs, before | 292.4 | 0.59 | 6.9 | | |
+| slow_bcs, after | 292.3 | 0.64 | 3.64 | 2.42, 1.02 | 0.641 |
 | fast_wcs, before | 403.3 | 0.21 | 8.8 | | |
+| fast_wcs, after | 403.4 | 0.21 | 5.41 | 2.30, 0.81 | 0.567 |
 
-The "after" rows come from `nice -n 19 signoff sim signoff/vestigespur.toml dtc --corner tt` (and `slow`, `fast`) and `nice -n 19 signoff sim signoff/crossings/crossings.toml dtc --corner slow_cold` (and `fast_hot_low`), all on the schematic with this change. The runs at slow_bcs and fast_wcs had not finished on a fully loaded machine when this was written. The "before" rows at the sign-off corners are the figures that the DTC note gave on 18cac62, and those at the crossings other than slow_cold come from note 'Corners: the block benches at the crossings of the ranges', which did not record the slopes or the current. The slow_cold "before" supply current was taken over a period that the shift gave code 0.
+The "after" rows come from `nice -n 19 signoff sim signoff/vestigespur.toml dtc --corner tt` (and `slow`, `fast`) and `nice -n 19 signoff sim signoff/crossings/crossings.toml dtc --corner slow_cold` (and the other three crossings), all on the schematic with this change. The "before" rows at the sign-off corners are the figures that the DTC note gave on 18cac62, and those at the crossings other than slow_cold come from note 'Corners: the block benches at the crossings of the ranges', which did not record the slopes or the current. The slow_cold "before" supply current was taken over a period that the shift gave code 0.
 
-With the sweep and the running edges alike, code 0 after code 0 now matches the sweep within 0.5 ps at tt, slow, fast and fast_hot_low, and code 0 after code 255 comes 2.7 to 5.0 ps late, so what is left of the sequence error follows the previous code. At slow_cold code 0 after code 0 comes 1.9 ps early and after code 255 2.5 to 3.0 ps late. The INL moved by up to 0.07 ps (0.62 to 0.69 ps at slow, 0.19 to 0.26 ps at fast), because every code of the sweep now starts from a running edge rather than from a half-set divider cell. Both stay under the 1 ps of the dtc_inl row.
+With the sweep and the running edges alike, code 0 after code 0 now matches the sweep within 0.5 ps at every corner and crossing but slow_cold, and code 0 after code 255 comes 2.7 to 5.0 ps late, so what is left of the sequence error follows the previous code. At slow_cold code 0 after code 0 comes 1.9 ps early and after code 255 2.5 to 3.0 ps late. The INL moved by up to 0.07 ps (0.62 to 0.69 ps at slow, 0.19 to 0.26 ps at fast, 0.59 to 0.64 ps at slow_bcs), because every code of the sweep now starts from a running edge rather than from a half-set divider cell. The sign-off corners stay under the 1 ps of the dtc_inl row, and the range moved by 0.1 ps at most.
 
 ## INL at the crossings
 

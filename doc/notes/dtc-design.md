@@ -98,4 +98,4 @@ The jitter estimate comes from its own deck, `dtc_jitter`, at code 255. It holds
 
 At the four crossings of the ranges the range held (284 to 403 ps), but at ss, wcs, -40 C and 1.14 V the delay in a run of edges differed from the idle sweep by 393 ps, and the INL was 1.84 ps there and 1.12 ps at ff, bcs, 125 C and 1.14 V (`make crossings`, note 'Corners: the block benches at the crossings of the ranges').
 
-The 393 ps was the bench's, not the DTC's. At ss and -40 C its divider cell woke one clock late, so every code change of the sequence run landed 30 ps before an input edge. With the cell held in the operating point the sequence error there is 3.0 ps, and the INL, 1.86 ps, comes from the comparator's delay (note 'DTC bench: the sequence run out of step at the slow and cold crossing').
+The 393 ps was the bench's, not the DTC's. At ss and -40 C its divider cell woke one clock late, so every code change of the sequence run landed 30 ps before an input edge. With the cell held in the operating point the sequence error is 3.0, 2.9, 3.6 and 5.4 ps at slow_cold, fast_hot_low, slow_bcs and fast_wcs, the range is unchanged within 0.1 ps, and the INL is 1.86, 1.07, 0.64 and 0.21 ps. At slow_cold the INL comes from the comparator's delay (note 'DTC bench: the sequence run out of step at the slow and cold crossing').
