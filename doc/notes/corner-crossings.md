@@ -44,7 +44,7 @@ The oscillator at fast_wcs still overshoots to 2.10 V before its amplitude loop 
 | mmd | count at 29, 30 and 31 (1, project) | 1 | 1 | **0** | 1 |
 | bias | every output within 40 to 60 uA (1, project) | 1 | 1 | **0** | **0** |
 
-**Oscillator, slow_bcs.** The low capacitance of the bcs cap_cmim with the slow transistors leaves the last coarse band 29 MHz above 4.35 GHz at fine 255. The coarse bank has no spare capacitance at the bottom of the range. The fix is a larger last step of the coarse bank or a little more fixed capacitance with a band moved up at the top, where the highest frequency has 490 MHz to spare at every crossing. Not done yet, since every loop preset moves with it.
+**Oscillator, slow_bcs.** The low capacitance of the bcs cap_cmim with the slow transistors leaves the last coarse band 29 MHz above 4.35 GHz at fine 255. The coarse bank has no spare capacitance at the bottom of the range. The fix is a larger last step of the coarse bank or a little more fixed capacitance with a band moved up at the top, where the highest frequency has 490 MHz to spare at every crossing. A coarse unit of 3.18 um square instead of 3.1 um puts the lowest frequency here at 4.328 GHz, but it is not in the circuit yet, since every loop preset moves with it (note 'VCO: the low end at ss transistors with bcs passives').
 
 **DTC, slow_cold.** In the run of edges at the reference spacing the delay differed from the idle sweep by 393 ps, about the whole range. That was the bench's. Its divider cell woke one clock late at this crossing, which put every code change of the sequence run 30 ps before an input edge, and with the cell held in the operating point the error is 3.0 ps (note 'DTC bench: the sequence run out of step at the slow and cold crossing'). The idle sweep itself works (392 ps of range, 1.84 ps INL, the S-shaped error of note 'DTC: INL above 1 ps at the crossings'), and that INL comes from the comparator's delay. The constant-slope DTC that is to replace this one (pending: dtc_constant_slope) must be run here first.
 

@@ -124,4 +124,4 @@ The gate-stress and start-up measurements of the bench are tested on stub wavefo
 
 ## Crossings
 
-At ss transistors with bcs passives, 125 C and 1.14 V the lowest frequency was 4.379 GHz, 29 MHz short of the range. Overlap, fine span and regulated gate stress held at all four crossings of the ranges (`make crossings`, note 'Corners: the block benches at the crossings of the ranges').
+At ss transistors with bcs passives, 125 C and 1.14 V the lowest frequency was 4.379 GHz, 29 MHz short of the range. A coarse unit of 3.18 um square instead of 3.1 um gave 4.328 GHz there in a run on a branch, and moved coarse 21 at fine 207 down by 41 MHz at tt, so it waits for the loop presets to move with it (note 'VCO: the low end at ss transistors with bcs passives'). Overlap, fine span and regulated gate stress held at all four crossings of the ranges (`make crossings`, note 'Corners: the block benches at the crossings of the ranges').
