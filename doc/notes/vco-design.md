@@ -22,7 +22,7 @@ The tank is AC-coupled through 40 fF onto the gates of a PMOS pair (MDP and MDN)
 
 MPU keeps the detector carrying a few uA in equilibrium. Without it the detector sits at the edge of subthreshold, where its gain is proportional to its small current, and the loop gain at the slow corner falls to about 1 (VCO note on the amplitude loop settling). The loop settles within about 8 ns of a start from the full tail.
 
-Start-up is fast (the small-signal loop gain is 3.8 at slow), so the swing reaches the full-tail amplitude in under a nanosecond, well before the loop can act. Each tank node then overshoots to about 2.3 V at the fast corner for about 1 ns before it is pulled down. The gate stress row therefore covers the regulated oscillation, and the start-up peak is printed apart as gate_stress_start_v.
+Start-up is fast (the small-signal loop gain is 3.8 at slow), so the swing reaches the full-tail amplitude in under a nanosecond, well before the loop can act. Each tank node then overshoots to about 2.3 V at the fast corner for about 1 ns before it is pulled down. The gate stress row therefore covers the regulated oscillation, and the start-up peak is printed apart as gate_stress_start_v. That start, a kick with the tail already at full current, is the bench's and not the chip's. In the chip the tail comes up through the 200 kohm, 2.4 pF filter on pf over about a microsecond after ibias arrives, and the swing grows with it (VCO note on the start-up overshoot and the tail filter as a soft start). The vco_start bench starts the oscillator that way.
 
 ### Oxide stress
 
@@ -120,7 +120,9 @@ There is one transient for each coarse code. A 0.4 pC kick across the tank start
 
 The vco_drift bench uses the same circuit and windows and runs three transients at coarse 16 with the fine code stepped as above, at the corner temperature, at -40 C and at 125 C. drift_mhz is the fine 128 frequency at -40 C less that at 125 C, and drift_fine_lsb divides its magnitude by the LSB of the run at the corner temperature.
 
-The gate-stress and start-up measurements of the bench are tested on stub waveforms in tests/test_vco_gate_stress.py and tests/test_vco_startup.py.
+The vco_start bench holds coarse 0 and fine 0, steps ibias on at 1 ns with 2 uA rms of noise current across the tank, and runs for 1.6 us. It prints the worst gate voltage of the whole start (startup_peak_v), the swing at the end and the time to 90% of it.
+
+The gate-stress and start-up measurements of the bench are tested on stub waveforms in tests/test_vco_gate_stress.py and tests/test_vco_startup.py, and those of vco_start in tests/test_vco_start.py.
 
 ## Crossings
 
