@@ -1,6 +1,6 @@
 # VCO: start-up overshoot and the tail filter as a soft start
 
-The vco bench starts every run from the DC operating point, where the loop is idle and the tail carries its full current (vt at 0.545 V at the fast corner), and then kicks the tank. The pair's loop gain is 7.4 there, so the tank reaches the full-tail amplitude within about 0.5 ns, while the amplitude loop needs about 2 ns to pull vt down. Each tank node overshoots for under 1 ns, and the worst gate voltage on the tank reaches about 2 V. The bench prints this as gate_stress_start_v, outside the gate stress row.
+The vco bench starts every run from the DC operating point, where the loop is idle and the tail carries its full current (vt at 0.545 V at the fast corner), and then kicks the tank. The pair's small-signal loop gain is above 7 there, so the tank reaches the full-tail amplitude within about 0.5 ns, while the amplitude loop needs about 2 ns to pull vt down. Each tank node overshoots for under 1 ns, and the worst gate voltage on the tank reaches about 2 V. The bench prints this as gate_stress_start_v, outside the gate stress row.
 
 In the chip the tail cannot be at full current while the tank is quiet. The tail takes its current from pb through RPF and CPF (200 kohm and 2.4 pF, about 480 ns), and ibias itself comes from the bias block's filtered ib_vco output, which starts about 4 us after the other outputs. The tail therefore comes up over about a microsecond. The tank starts from noise as soon as the pair's loop gain passes 1, and its amplitude then grows with the tail until the loop takes over at the regulated level. The existing filter is the soft start, and no circuit was added.
 
