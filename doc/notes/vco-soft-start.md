@@ -26,7 +26,7 @@ A few-ns ramp of the tail would not help the bench's kick start, because the ben
 
 The vco_start bench (`signoff sim signoff/vestigespur.toml vco_start --corner CORNER`) holds coarse 0 and fine 0, steps ibias on at 1 ns with the noise current above, and runs for 1.6 us. It prints startup_peak_v (worst gate voltage over the whole run, the same devices as gate_stress_v), startup_swing_v (differential peak over the last 2.5 ns) and startup_us (from the step to 90% of that swing). It prints nothing when the tank has not started by the end. Its measure is tested on stub waveforms in tests/test_vco_start.py.
 
-Only a 30 ns version of the deck with ibias held on and a 4 fC kick was run to completion (plain ngspice at fast, which printed 2.006 V and a swing of 0.935 V, as the full-tail start above). The 1.6 us runs at fast and at slow (coarse 31, fine 255) in plain ngspice and the bench at fast were stopped unfinished, as the machine was loaded by a CI run and each got under a tenth of a core. The bench has not been run at tt, slow or fast, nor at the crossing fast_wcs, and it is about 375 000 time points a corner, so we expect 15 to 20 CPU minutes for each.
+Only a 30 ns version of the deck with ibias held on and a 4 fC kick was run to completion (plain ngspice at fast, which printed 2.006 V and a swing of 0.935 V, as the full-tail start above). The 1.6 us runs at fast and at slow (coarse 31, fine 255) in plain ngspice and the bench at fast and slow were stopped unfinished, as the machine was loaded by a CI run and each got under a tenth of a core. The bench has not been run at tt, slow or fast, nor at the crossing fast_wcs, and it is about 375 000 time points a corner, so we expect 15 to 20 CPU minutes for each.
 
 ## Open
 
