@@ -60,7 +60,7 @@ plots:
 
 # each block's bench once at the crossings of the ranges, outside CI; figures in build/crossings.log
 CROSSING_CORNERS := slow_cold,fast_hot_low,slow_bcs,fast_wcs
-CROSSING_BENCHES := bias refbuf pfdcp vco dtc adc adc_comparator mmd quad quad_fmax
+CROSSING_BENCHES := bias refbuf pfdcp vco vco_start dtc adc adc_comparator mmd quad quad_fmax
 JOBS ?= $(shell nproc)
 
 crossings: all
