@@ -9,8 +9,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
 TOPLEVEL = "vestigespur_logic"
-# six cold starts, fourteen LMS runs and six single cases
-EXPECTED_CASES = 26
+# six cold starts, fourteen LMS runs and seven single cases
+EXPECTED_CASES = 27
 
 
 class TallyError(Exception):

@@ -312,3 +312,38 @@ async def relock_keeps_calibration(dut):
     loop.check(f"gain within 1% after the relock ({error:+.2%})", abs(error) <= GAIN_TOLERANCE)
     loop.check("loss of lock stays flagged", loop.read("lol") == 1)
     loop.record()
+
+
+# From an integer word, where the DTC code stays at zero, to a near-integer word 0.45 MHz away. The gain
+# must be the calibrated one at the new word, not the preset, although the fine bank could absorb the move.
+@cocotb.test()
+async def integer_to_near_integer(dut):
+    ratio = 29.0
+    target = 29 + 197 / 65536
+    coarse, offset = centred(ratio)
+    loop = Loop(dut, "word change from 29.000 to 29.003 while locked", Plant(PARAMETERS, offset_hz=offset))
+    loop.start()
+    preset = round(ideal_gain(PARAMETERS, ratio * REFERENCE_HZ) * 0.86)
+    await close_without_search(loop, ratio, coarse, preset)
+    calibrated = await loop.wait_status(STATUS_CALIBRATED, CALIBRATION_LIMIT)
+    locked = await loop.wait_lock(LOCK_LIMIT)
+    error = gain_error(loop.gain(), ratio)
+    loop.check(f"calibrated and locked at 29.000 from 14% low ({error:+.2%})",
+               calibrated and locked and abs(error) <= GAIN_TOLERANCE)
+
+    loop.helper_samples = 0
+    await loop.set_word(word(target))
+    await loop.cycles(4)
+    loop.check("the strobe drops lock", loop.read("lock") == 0 and loop.read("cal_status") == STATUS_BUSY)
+    calibrated = await loop.wait_status(STATUS_CALIBRATED, CALIBRATION_LIMIT)
+    locked = await loop.wait_lock(LOCK_LIMIT)
+    error = gain_error(loop.gain(), target)
+    loop.log.info("helper word used for %d cycles after the change", loop.helper_samples)
+    loop.check(f"calibrated and locked at 29.003, gain within 1% ({error:+.2%})",
+               calibrated and locked and abs(error) <= GAIN_TOLERANCE)
+    mean = await loop.mean_fine()
+    loop.check(f"fine code in its middle 70% (mean {mean:.1f})", FINE_LOW <= mean <= FINE_HIGH)
+    loop.check("word at the new value in both domains",
+               int(dut.word.value) == word(target) and int(dut.word_fb.value) == word(target))
+    loop.check("a commanded change is no loss of lock", loop.read("lol") == 0)
+    loop.record()

@@ -1,6 +1,6 @@
 # Logic: the cocotb bench around the plant
 
-The logic bench closes `vestigespur_logic` around a behavioural plant of the analog side and checks what the loop does from reset. It runs in Icarus under cocotb. The plant (`model/plant.py`) takes its figures from the model's plan values and works on events, so the simulator wakes only at reference edges, feedback edges and the comparator decisions. The 26 cases take under two minutes on one core.
+The logic bench closes `vestigespur_logic` around a behavioural plant of the analog side and checks what the loop does from reset. It runs in Icarus under cocotb. The plant (`model/plant.py`) takes its figures from the model's plan values and works on events, so the simulator wakes only at reference edges, feedback edges and the comparator decisions. The 27 cases take under two minutes on one core.
 
 ## Plant
 
@@ -38,6 +38,7 @@ Every case starts from a reset with a fresh plant. Each wait is bounded by a cou
 | reference loss for 450 cycles | lol high and lock low, relock on return, lol kept until a control write, gain within 1% (the preset was 20% high) |
 | reset mid-run | reset values of every output and the gain preset, then a search and lock |
 | register write and word change across bands | preset and control writes leave lock and status alone, the strobe drops lock and freezes the LMS, relock in the new band with the same gain and no loss of lock |
+| word change from 29.000 to 29.003 while locked | calibration at 29.000 from a gain 14% low, the strobe dropping lock, then calibrated status, lock and a gain within 1% at the new word, the fine code in its middle 70%, the new word in both domains and no loss of lock |
 | relock at 29 + 2^-9 | calibration from 14% low, then a reference loss, the relock keeping the gain and repeating the helper calibration |
 
 The search targets sit half a coarse step less one count (one count is the target over 4096) from a band centre. In the word change, the fine preset written just before (100) is in effect during the search, so the nearest band is worked out with it.
@@ -58,3 +59,7 @@ The bench prints `failures = 11` at present. Every miss is the one described in 
 ## A race in the word-change case
 
 With the integral gain halved to 2^-7, the case 'register write and word change across bands while locked' failed its check that the relock keeps the calibrated gain (gain 168.86 against the one frozen at the strobe). The check read the gain when the lock output was first seen, and waits poll every eight cycles. At 29.3 the LMS runs again from the first cycle in which the detector is locked, and the lock output follows that by about eight cycles (2677.367 us against 2677.421 us in the passing run), so the LMS could already have taken a step. The case now compares the gain in the cycle in which the LMS is re-enabled, which is what the relock must keep, and it passes (`SIGNOFF_DIR=build/work/logicfix4 bash tests/logic_bench.sh`, failures = 0).
+
+## Word change from an integer word
+
+At 29.000 the DTC code stays at zero, so the LMS sees nothing, and a move to 29.003 (0.45 MHz) fits inside the fine bank. The case checks that the gain after such a change is a calibrated one. In the bench run of `python3 tests/cocotb/bench.py run` on the working tree that added it, the sequencer calibrated at the helper word again for 5274 cycles after the strobe, and the gain ended 0.41% below the plant's at 29.003.
