@@ -13,3 +13,9 @@ The clean-clone run of commit 277e94f on all eight cores then ended in SIGNOFF O
 With quadgen extracted in the quad, lock and cycles benches, the clean-clone `.ci/run` of commit d52bbc3 ran on a machine where the lock deck took 34.5 to 36.6 ms a time point, busy or idle, against 19 ms in the run of commit 277e94f. The quad bench's 36 extracted mismatch runs, at about 7 CPU minutes each, held the lock, loop and cycles benches back until 55 minutes in. The lock bench then ran out of its 60 minutes in its 0.45 us run. The model bench, at its lower priority behind the block benches, ran out of its 30 minutes. The loop bench ran out of its 80 minutes at every corner, and the cycles bench ran out of its 90 at fast. The cause is the machine's speed, not load: the same lock run, repeated outside signoff with a longer limit, took 62.5 CPU minutes and 77.6 minutes in all.
 
 The model bench now has 50 minutes, since it is starved while the block benches run. The lock bench keeps its 60 minutes and fits them only on a machine about 1.3 times faster than that one. The fix that is still to build is to start the measured run on the recorded presets beside the pre-runs, and to keep it only where the pre-runs agree with them. That saves the 15 minutes of pre-run that the bench now spends before its run.
+
+## The clean-clone run of commit 18cac62
+
+A clean-clone `.ci/run` of commit 18cac62, with the model bench's 50 minutes and the gate-level case in the flow bench, passed on a machine that ran about twice as fast as the one of commit d52bbc3 (pytest took 148 s against 5 minutes, signoff/quadgen.toml 4.5 minutes against 11). The whole run took 97 minutes and 499 CPU minutes and ended in SIGNOFF OPEN with dtc_jitter the only open row. The specification rows took 4618 s and the planted faults 788 s. The lock bench started 43 minutes in, behind the quad bench's 36 samples, and took 36.4 minutes (29.3 CPU minutes, 113,767 time points). The cycles bench took 28.6 to 32.6 minutes a corner, and the loop bench about 39 minutes at each corner.
+
+For the first 25 minutes, block simulations of other work ran beside it under `nice -n 19`. The kernel groups processes by session (autogroup) and shares the cores between the groups before it looks at nice, so these simulations took about as many cores as the run itself. With autogroup switched off (`/proc/sys/kernel/sched_autogroup_enabled` at 0) the niced simulations fell to about a tenth of a core each. The 97 minutes therefore include some load from outside the run. Within one run, signoff's own lower priority for the loop, cycles, model and flow benches works as intended, since they are in the run's own group.
