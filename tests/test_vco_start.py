@@ -1,9 +1,9 @@
 """Tests of the start-up measurement in the vco_start bench, run on stub waveforms."""
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from tests.standin import figures
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -30,14 +30,11 @@ def run(tmp_path, outp, ox):
         ".endc",
         ".end",
     ]) + "\n"
-    path = tmp_path / "start.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
-                            cwd=tmp_path, timeout=120)
-    values = dict(re.findall(r"^(startup_\w+) = (\S+)$", result.stdout, re.M))
-    if result.returncode != 0 or "rror" in result.stdout + result.stderr or len(values) < 3:
-        raise RuntimeError(result.stdout[-2000:] + result.stderr[-2000:])
-    return {key: float(value) for key, value in values.items()}
+    found = figures(tmp_path, "start", deck, timeout=120)
+    values = {key: value for key, value in found.items() if key.startswith("startup_")}
+    if len(values) < 3:
+        raise RuntimeError(f"no start-up figures printed: {found}")
+    return values
 
 
 def test_slow_ramp(tmp_path):

@@ -67,6 +67,15 @@ async def close_without_search(loop, ratio, coarse, gain=None):
     await loop.set_word(word(ratio))
 
 
+async def calibrating(dut, name, ratio, scale):
+    """Close the loop at the word from the plant's own gain times scale, and wait for the calibrated status."""
+    coarse, offset = centred(ratio)
+    loop = Loop(dut, name, Plant(PARAMETERS, offset_hz=offset))
+    loop.start()
+    await close_without_search(loop, ratio, coarse, round(ideal_gain(PARAMETERS, ratio * REFERENCE_HZ) * scale))
+    return loop, await loop.wait_status(STATUS_CALIBRATED, CALIBRATION_LIMIT)
+
+
 async def stop_reference(loop, cycles):
     loop.reference_running = False
     await loop.cycles(cycles)
@@ -189,12 +198,7 @@ async def word_out_of_range(dut):
 @cocotb.test()
 async def reference_loss(dut):
     ratio = 29.375
-    coarse, offset = centred(ratio)
-    loop = Loop(dut, "reference loss", Plant(PARAMETERS, offset_hz=offset))
-    loop.start()
-    preset = round(ideal_gain(PARAMETERS, ratio * REFERENCE_HZ) * 1.2)
-    await close_without_search(loop, ratio, coarse, preset)
-    calibrated = await loop.wait_status(STATUS_CALIBRATED, CALIBRATION_LIMIT)
+    loop, calibrated = await calibrating(dut, "reference loss", ratio, 1.2)
     loop.check("calibrated before the loss", calibrated)
 
     lost = await stop_reference(loop, LOSS_CYCLES)
@@ -287,12 +291,7 @@ async def write_and_word_change(dut):
 @cocotb.test()
 async def relock_keeps_calibration(dut):
     ratio = 29 + 2 ** -9
-    coarse, offset = centred(ratio)
-    loop = Loop(dut, "relock at 29 + 2^-9 keeps its calibration", Plant(PARAMETERS, offset_hz=offset))
-    loop.start()
-    preset = round(ideal_gain(PARAMETERS, ratio * REFERENCE_HZ) * 0.86)
-    await close_without_search(loop, ratio, coarse, preset)
-    calibrated = await loop.wait_status(STATUS_CALIBRATED, CALIBRATION_LIMIT)
+    loop, calibrated = await calibrating(dut, "relock at 29 + 2^-9 keeps its calibration", ratio, 0.86)
     gain = loop.gain()
     error = gain_error(gain, ratio)
     loop.check(f"calibrated from 14% low ({error:+.2%})", calibrated and abs(error) <= GAIN_TOLERANCE)
@@ -320,12 +319,7 @@ async def relock_keeps_calibration(dut):
 async def integer_to_near_integer(dut):
     ratio = 29.0
     target = 29 + 197 / 65536
-    coarse, offset = centred(ratio)
-    loop = Loop(dut, "word change from 29.000 to 29.003 while locked", Plant(PARAMETERS, offset_hz=offset))
-    loop.start()
-    preset = round(ideal_gain(PARAMETERS, ratio * REFERENCE_HZ) * 0.86)
-    await close_without_search(loop, ratio, coarse, preset)
-    calibrated = await loop.wait_status(STATUS_CALIBRATED, CALIBRATION_LIMIT)
+    loop, calibrated = await calibrating(dut, "word change from 29.000 to 29.003 while locked", ratio, 0.86)
     locked = await loop.wait_lock(LOCK_LIMIT)
     error = gain_error(loop.gain(), ratio)
     loop.check(f"calibrated and locked at 29.000 from 14% low ({error:+.2%})",
