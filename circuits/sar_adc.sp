@@ -57,13 +57,10 @@ XRFN vref vrf vss rppd w=1u l=5u b=0 ; gives the vn switch the same source as th
 XCFN vrf vss cap_cmim w=8u l=8u
 
 * sampling switches, both sides alike
-* The PMOS wells sit on the input side, so the PMOS has no body effect while
-* tracking. With the wells on vdd the gate was 26 kohm at ss and -40 C, and vs
-* ended each track several millivolts short of vpf.
-XSP1 vs trk vpf vss sg13_lv_nmos w=2u l=0.13u ng=1
-XSP2 vs trkb vpf vpf sg13_lv_pmos w=4u l=0.13u ng=2
+XSP1 vs trk vpf vss sg13_lv_nmos w=2u l=0.13u ng=1 ; settles vs within a period at slow, its charge is matched on vn
+XSP2 vs trkb vpf vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XSN1 vn trk vrf vss sg13_lv_nmos w=2u l=0.13u ng=1
-XSN2 vn trkb vrf vrf sg13_lv_pmos w=4u l=0.13u ng=2
+XSN2 vn trkb vrf vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * sampling capacitor, 27.5 units laid out like the DAC
 * Each group's bottom plate sits on a 6u switch that is always on, with an off

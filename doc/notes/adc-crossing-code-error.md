@@ -74,6 +74,6 @@ The sample delay is unchanged (2.00 ns at tt, 2.39 ns at slow, 1.69 ns at fast, 
 
 ## Where it stands
 
-The switch change is kept, because it removes the cause at slow_cold. crossing_adc stays open. Both crossings now miss on the LSB, which follows vbg, and that has to be fixed in the bias block.
+The switch change was merged for the whole sign-off run of commit 851b6c6 (`signoff run signoff/vestigespur.toml --release` in a clean clone) and then taken out again. In that run the settling run on transistors moved. Its residual over the last 32 cycles rose from 1.49, 1.25 and 1.11 ps at tt, slow and fast in the clean-clone run of commit 18cac62 to 1.84, 1.89 and 1.25 ps, its mean error at tt went from -10.4 to -12.0 ps, and the model's agreement with it rose from 12.9, 15.9 and 17.7 % to 21.1, 16.4 and 23.3 %, over the 20 % of the specification at tt and fast. The cause was not separated. The lower switch resistance lets more of the tank's ripple and of the switch's own charge through to the sample, and the wells now load vpf and vrf, none of which the model carries. circuits/sar_adc.sp therefore keeps the 2u transmission gate with its PMOS well on vdd, and crossing_adc stays open at 3 LSB at both crossings.
 
-The nwells of the two PMOS switches now hang on vpf and vrf. Their junction capacitance to the substrate is not in the schematic and adds a few femtofarads to the 97 fF of each pole.
+Both crossings miss on more than one cause. At slow_cold the cold switch is too slow, and at fast_hot_low the LSB follows vbg. The second needs a vbg in the bias block that does not follow the thresholds, after which the ADC mirror should be made exact (longer devices or cascodes). The first needs a faster switch whose effect on the loop the model carries.

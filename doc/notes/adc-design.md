@@ -50,9 +50,7 @@ Three details matter for accuracy:
 
 ## Input poles
 
-vp reaches the sampling switch through 1.35 kohm of rppd with 97 fF of cap_cmim at the switch (node vpf). vref reaches its switch through the same pair (node vrf), so the two switches see the same source when they open. With the tank running, the ripple on vp at twice the oscillator frequency is about 51 mV peak to peak in the pfdcp bench. With the pole and the former switches (2u NMOS and 2u PMOS with its well on vdd), the ripple left at the sample was 0.037 mV at tt, 0.017 mV at the slow corner and 0.10 mV at the fast one. Over the held sample's timing slope (0.47, 0.43 and 0.50 mV/ps) that is 0.079, 0.040 and 0.21 ps (sample_ripple, pfdcp bench). With 4u gates of that kind the fast corner reached 0.34 ps.
-
-Each switch is now a 2u NMOS beside a 4u PMOS whose well sits on the input side (vpf or vrf), so the PMOS has no body effect while tracking. At mid-supply both devices are barely on, and at ss and -40 C the former gate reached 26 kohm, which left the sample several millivolts short (note 'ADC: code error at the slow_cold and fast_hot_low crossings'). The present gate is 1.5 kohm at tt, 2.3 kohm at the slow corner, 0.9 kohm at the fast one and 7 kohm at ss and -40 C. With this gate the ripple at the sample is 0.188 mV at the fast corner, or 0.376 ps against the row's 0.45 ps (`signoff sim signoff/vestigespur.toml pfdcp --corner fast`), so the PMOS should not grow further.
+vp reaches the sampling switch through 1.35 kohm of rppd with 97 fF of cap_cmim at the switch (node vpf). vref reaches its switch through the same pair (node vrf), so the two switches see the same source when they open. With the tank running, the ripple on vp at twice the oscillator frequency is about 51 mV peak to peak in the pfdcp bench. With the pole and the 2u switches, the ripple left at the sample is 0.037 mV at tt, 0.017 mV at the slow corner and 0.10 mV at the fast one. Over the held sample's timing slope (0.47, 0.43 and 0.50 mV/ps) that is 0.079, 0.040 and 0.21 ps (sample_ripple, pfdcp bench). With 4u switches the fast corner reached 0.34 ps, which is why the switches are no wider.
 
 ## Comparator
 
@@ -71,7 +69,7 @@ The StrongARM has a 24u/0.5u input pair, 2u/0.26u latch devices and a 2.75u tail
 | ibias | in | 50 uA from the bias block, into XMB0 |
 | vdd, vss | supply | |
 
-The load on vp is the 97 fF filter cap through 1.35 kohm at all times, and the 190 fF sampling capacitor behind it through the sampling switch while sample is high. The subcircuit sets `.ic` on its two held nodes because they float at DC when the switch is open. A deck that runs .ac or .noise with sar_adc in it needs `option rshunt=1e12` to find its operating point.
+The load on vp is the 97 fF filter cap through 1.35 kohm at all times, and the 190 fF sampling capacitor behind it through a 2 um transmission gate while sample is high. The subcircuit sets `.ic` on its two held nodes because they float at DC when the switch is open. A deck that runs .ac or .noise with sar_adc in it needs `option rshunt=1e12` to find its operating point.
 
 ## Testbench
 
@@ -85,7 +83,7 @@ The adc_comparator testbench measures the comparator alone, with the output inve
 |---|---|---|---|
 | code_err_lsb | 1 | 1 | 1 |
 | sample_delay_ns | 2.00 | 2.39 | 1.69 |
-| ivdd_ma (bias block and ADC) | 0.679 | 0.632 | 0.720 |
+| ivdd_ma (bias block and ADC) | 0.679 | 0.631 | 0.720 |
 | offset_mv, 12 mismatch samples | -2 to 3.5 | -2 to 4 | -2 to 3.5 |
 | noise_mv, 12 mismatch samples | 0.21 to 0.22 | 0.29 to 0.30 | 0.17 to 0.18 |
 
@@ -95,8 +93,8 @@ The converted codes at the three corners, for the test points of the testbench, 
 
 | expected | 0 | 3 | 14 | 25 | 32 | 41 | 52 | 60 | 63 |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 3 | 13 | 24 | 32 | 41 | 52 | 60 | 63 |
-| slow | 0 | 3 | 14 | 24 | 32 | 41 | 51 | 60 | 63 |
+| tt | 0 | 3 | 14 | 24 | 32 | 41 | 52 | 60 | 63 |
+| slow | 0 | 3 | 13 | 24 | 32 | 41 | 51 | 59 | 63 |
 | fast | 0 | 2 | 13 | 24 | 32 | 41 | 53 | 61 | 63 |
 
 The margin is thin. Each corner has points one code off, and the fast corner reads low at the bottom of the window and high at the top because its LSB is about 3% short (see the note on the code error at the slow and fast corners).
@@ -113,4 +111,4 @@ The converter contains about 225 transistors, 146 of them in kit cells (the trac
 
 At the four crossings of the ranges the code error was 3 LSB at ss, wcs, -40 C, 1.14 V and at ff, bcs, 125 C, 1.14 V, and 1 LSB at the other two (`make crossings`, note 'Corners: the block benches at the crossings of the ranges').
 
-With the PMOS wells of the sampling switches on the input side, slow_cold reads 2 LSB and fast_hot_low still 3 LSB. The lag of the sample at -40 C is gone, and what is left at both crossings is the LSB, which follows vbg once the temperature no longer offsets it (note 'ADC: code error at the slow_cold and fast_hot_low crossings'). slow_bcs and fast_wcs stay at 1 LSB (`signoff sim signoff/crossings/crossings.toml adc --corner CROSSING`, schematic).
+A sampling switch with a 4u PMOS whose well sits on the input side brought slow_cold to 2 LSB, but it moved the transistor loop, so it is not in the circuit (note 'ADC: code error at the slow_cold and fast_hot_low crossings').
