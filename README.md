@@ -28,53 +28,49 @@ The datasheet (doc/datasheet.md) gives the ports, the registers, the operating m
 
 | figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| lowest oscillator frequency, GHz | at most 4.35 | 4.214 | 4.147 | 4.257 | schematic, vco bench |
-| highest oscillator frequency, GHz | at least 4.57 | 5.208 | 5.237 | 5.157 | schematic, vco bench |
-| smallest band overlap, MHz | at least 0 | 61.4 | 47.1 | 78.5 | schematic, vco bench |
-| fine span, coarse steps | at least 1.5 | 3.80 | 2.96 | 4.95 | schematic, vco bench |
+| lowest oscillator frequency, GHz | at most 4.35 | 4.219 | 4.152 | 4.263 | schematic, vco bench |
+| highest oscillator frequency, GHz | at least 4.57 | 5.220 | 5.249 | 5.167 | schematic, vco bench |
+| smallest band overlap, MHz | at least 0 | 62.0 | 47.4 | 78.7 | schematic, vco bench |
+| fine span, coarse steps | at least 1.5 | 3.81 | 2.96 | 4.92 | schematic, vco bench |
 | worst thin-oxide gate voltage on the tank once regulated, V | at most 1.65 (project) | 1.40 | 1.32 | 1.47 | schematic, vco bench |
-| oscillator drift -40 to 125 C at fixed codes, fine LSB | at most 86 (project) | 18.1 | | | schematic, vco_drift bench |
+| worst thin-oxide gate voltage while the tank starts from the arrival of ibias, V | at most 1.65 (project) | 1.25 | 1.19 | 1.30 | schematic, vco_start bench, run B |
+| oscillator drift -40 to 125 C at fixed codes, fine LSB | at most 86 (project) | 17.7 | | | schematic, vco_drift bench |
 | DTC range, ps | at least 230 | 339.1 | 439.0 | 262.5 | schematic, dtc bench (first-cut DTC) |
-| DTC INL, each code from the idle state, ps | at most 1 (project) | 0.70 | 0.62 | 0.19 | schematic, dtc bench |
+| DTC INL, each code from the idle state, ps | at most 1 (project) | 0.69 | 0.69 | 0.26 | schematic, dtc bench, run B |
 | DTC jitter at code 255, ps rms | at most 0.2 (project) | 0.58 | 0.82 | 0.43 | schematic, dtc_jitter deck, estimated (not met) |
-| reference spur, dBc | at most -40 | -71.5 | -62.7 | -65.4 | schematic, pfdcp bench |
-| oscillator ripple at the converter's sample over its timing slope, ps | at most 0.45 (project) | 0.079 | 0.040 | 0.209 | schematic, pfdcp bench |
+| reference spur, dBc | at most -40 | -71.6 | -62.7 | -65.1 | schematic, pfdcp bench |
+| oscillator ripple at the converter's sample over its timing slope, ps | at most 0.45 (project) | 0.101 | 0.035 | 0.246 | schematic, pfdcp bench |
 | pump mismatch over vp 0.3 to 0.9 V, % | at most 3 (project) | 0.47 | 2.20 | 0.34 | schematic, pfdcp bench |
 | vp against vdd/2 with the detector held, mV | within 10 (project) | 0.03 | 0.09 | -0.13 | schematic, pfdcp bench |
 | comparator offset, worst of 12 mismatch samples, mV | within 8 (project) | 3.5 | 4.0 | 3.5 | schematic, adc_comparator bench |
 | ADC code error, LSB | at most 1 (project) | 1 | 1 | 1 | schematic, adc bench |
-| quadrature error, worst of 12 mismatch samples, deg | at most 3 | 2.00 | 2.22 | 1.89 | schematic with wire estimates, quad bench, `signoff sim` runs on branch h/int (split DC-coupled lane) |
-| quadrature error, worst of 12 mismatch samples, deg | at most 3 | 1.26 | 2.86 | 1.56 | extracted quadgen, quad bench in the clean-clone `.ci/run` of commit 710c27c |
-| duty-cycle error, worst of 12 mismatch samples, % | recorded | 2.26 | 1.32 | 1.77 | extracted quadgen, the same runs |
-| quadgen supply current, worst of 12 mismatch samples, mA | recorded | 11.01 | 9.36 | 12.49 | extracted quadgen, the same runs |
-| divide-by-2 highest input frequency, GHz | at least 6.0 (project) | 8.0 or more | 7 | 8.0 or more | schematic with wire estimates, quad bench, `signoff sim` runs on branch h/int |
-| divide-by-2 highest input frequency, drawn block, GHz | at least 4.8 | 7 | 6 | 8 | extracted quadgen, quad_fmax deck, `signoff run signoff/quadgen.toml` in the clean-clone `.ci/run` of commit 710c27c |
-| quadgen DRC errors, LVS | 0, match | 0, 369 devices and 13 ports match | | | drawn quadgen, the same run (238 by 94 um, 873 fF of wiring) |
+| quadrature error, worst of 12 mismatch samples, deg | at most 3 | 1.26 | 2.86 | 1.56 | extracted quadgen, quad bench |
+| divide-by-2 highest input frequency, lane loads, GHz | at least 6.0 (project) | 7 | 6 | 8 | extracted quadgen, quad_fmax deck |
+| divide-by-2 highest input frequency, drawn block alone, GHz | at least 4.8 | 7 | 6 | 8 | extracted quadgen, `signoff run signoff/quadgen.toml` of the same `.ci/run` |
+| quadgen DRC errors, LVS | 0, match | 0, match | | | drawn quadgen, the same run (238 by 94 um) |
 | divider count at 29, 30 and 31, 0.3 and 0.75 V a side | 1 (project) | 1 | 1 | 1 | schematic, mmd bench |
 | bias start-up, free ramp and held core at the corner, -40 and 125 C | 1 (project) | 1 | 1 | 1 | schematic, bias bench |
-| integrated jitter 10 kHz to 75 MHz, worst word, ps rms | at most 2.0 | 0.82 | 1.01 | 0.44 | model, estimated, model bench in the clean-clone run of 710c27c |
-| fractional spur after LMS convergence, worst word, dBc | at most -40 | -50.8 | -49.3 | -52.0 | model, the same run |
-| jitter-transfer peaking, worst of three Kvp, dB | at most 1.5 | 0.67 | 0.53 | 1.14 | model, the same run |
-| loop bandwidth, MHz | recorded | 1.55 | 1.75 | 1.39 | model, the same run |
-| LMS settling from the preset, us | recorded | 1.80 | 8.93 | 10.69 | model, the same run |
-| slips after the first ten cycles, transistor loop | at most 0 | 0 | | | schematic, lock bench |
-| residual phase error over the last 32 cycles, ps rms | at most 10 | 3.27 | | | schematic, lock bench |
-| supply power of the whole transistor loop, mW | at most 50 | 16.2 | | | schematic, lock bench |
-| slips, residual ps rms and power mW of the whole transistor loop, drawn block | 0, 10, 50 | 0, 3.85, 20.6 | | | extracted quadgen, the lock bench's script outside signoff on the header and cells of the lock bench of the clean-clone run of d52bbc3 (below) |
+| integrated jitter 10 kHz to 75 MHz, worst word, ps rms | at most 2.0 | 0.82 | 1.01 | 0.44 | model, estimated, model bench |
+| fractional spur after LMS convergence, worst word, dBc | at most -40 | -50.8 | -49.3 | -52.0 | model, model bench |
+| jitter-transfer peaking, worst of three Kvp, dB | at most 1.5 | 0.67 | 0.53 | 1.14 | model, model bench |
+| loop bandwidth, MHz | recorded | 1.55 | 1.75 | 1.39 | model, model bench |
+| LMS settling from the preset, us | recorded | 1.80 | 8.93 | 10.69 | model, model bench |
+| slips after the first ten cycles, whole transistor loop | at most 0 | 0 | | | extracted quadgen, lock bench |
+| residual phase error over the last 32 cycles, ps rms | at most 10 | 3.85 | | | extracted quadgen, lock bench |
+| supply power of the whole transistor loop, mW | at most 50 | 20.6 | | | extracted quadgen, lock bench |
 | slips in the settling run | at most 0 | 0 | 0 | 0 | schematic with a fitted oscillator, loop bench |
-| residual phase error of the settling run over the last 32 cycles, ps rms | at most 10 | 3.75 | 2.82 | 2.45 | schematic with a fitted oscillator, loop bench |
-| model against the settling run, rms per-cycle difference, % | at most 20 | 16.8 | 49.1 | 9.8 | model and loop bench (not met at slow) |
-| ten-cycle divider count error, cycles | at most 0 | 0 | 0 | 0 | schematic, cycles bench |
-| ten-cycle correction of the right sign | 1 | 1 | 1 | 1 | schematic, cycles bench |
-| ten-cycle divider count error and correction sign, drawn block | 0, 1 | 0, 1 | 0, 1 | out of time | extracted quadgen, cycles bench, clean-clone `.ci/run` of commit d52bbc3 |
+| residual phase error of the settling run over the last 32 cycles, ps rms | at most 10 | 1.49 | 1.25 | 1.11 | schematic with a fitted oscillator, loop bench |
+| model against the settling run, rms per-cycle difference, % | at most 20 | 12.9 | 15.9 | 17.7 | model and loop bench |
+| ten-cycle divider count error, cycles | at most 0 | 0 | 0 | 0 | extracted quadgen, cycles bench |
+| ten-cycle correction of the right sign | 1 | 1 | 1 | 1 | extracted quadgen, cycles bench |
 | loop logic outputs unknown after reset | at most 0 | 0 | | | RTL in Icarus, logic bench |
-| failed checks of the cocotb logic bench around the plant | at most 0 | 0 | | | RTL in Icarus under cocotb, logic bench |
+| failed checks of the cocotb logic bench around the plant | at most 0 | 0 | | | RTL in Icarus under cocotb, logic bench (26 cases in run A, and 27 with the word change from 29.000 to 29.003 in `signoff sim signoff/vestigespur.toml logic` on the commit that added it) |
 | routing and antenna violations of the logic | at most 0 | 0 | | | stock OpenROAD flow, flow bench |
 | worst setup slack, slow and fast with a 5% derate, ns | at least 0 | 0.038 | | | stock OpenROAD flow, flow bench |
 | worst hold slack, slow and fast with a 5% derate, ns | at least 0 | 0.056 | | | stock OpenROAD flow, flow bench |
-| output samples of the routed logic differing from the RTL, slow and fast, fb 100 ps late and early | at most 0 | 0 | | | routed netlist in Icarus with the SDF of each corner, flow bench, `signoff sim` on commit 536a564 of branch h/gate |
+| output samples of the routed logic differing from the RTL, slow and fast, fb 100 ps late and early | at most 0 | 0 | | | routed netlist in Icarus with the SDF of each corner, flow bench |
 
-Rows that name no other run come from the whole sign-off of `.ci/run` in a clean clone of commit 277e94f, before quadgen was drawn, so their quadgen was the schematic with wire estimates. The clean-clone `.ci/run` of commit 710c27c, with the drawn block, passed pytest (308), signed off signoff/quadgen.toml (SIGNOFF PASS) and ran the quad bench of the loop's configuration on the extracted block and the model bench, but was stopped after 95 minutes, in its long benches. Its lock bench needed a third pre-run, because the block as committed put the tank on the word at fine 151.5 rather than at the 145 of an earlier drawing, and at about 35 ms a time point on that loaded machine it was heading past its 60 minutes (note 'Extracted quadgen: run time and merged fingers'). The pre-runs now start at 151. The DTC in the loop is still the variable-slope first cut, because the three constant-slope designs that would replace it missed their linearity and history-error targets (notes 'Constant-slope DTC: first attempt, not in the loop', 'Constant-slope DTC: second attempt, bottom-plate DAC' and 'Constant-slope DTC: third attempt, a steered ramp current parked on rppd'). The last of those notes explains why its jitter row, 0.2 ps, is out of reach at the DTC's power on a 1.14 V supply. The model's bandwidth fell from about 2.2 MHz to 1.5 MHz at tt once it carried the pump's weaker pull on an error, which the detector deck measures at every corner.
+Rows that name no other run come from run A, the whole `.ci/run` in a clean clone of commit 18cac62, whose circuits are those of this commit. Run B is `signoff run signoff/vestigespur.toml --release` in a clean clone of commit 851b6c6, which added the vco_start bench and the held divider cell of the DTC bench. Run B also had a converter with a wider sampling switch, since taken out again because it moved the transistor settling run and put the model's agreement over 20 % (note 'ADC: code error at the slow_cold and fast_hot_low crossings'), so its loop figures are not quoted. The DTC in the loop is still the variable-slope first cut, because the three constant-slope designs that would replace it missed their linearity and history-error targets (notes 'Constant-slope DTC: first attempt, not in the loop', 'Constant-slope DTC: second attempt, bottom-plate DAC' and 'Constant-slope DTC: third attempt, a steered ramp current parked on rppd'). The last of those notes explains why its jitter row, 0.2 ps, is out of reach at the DTC's power on a 1.14 V supply.
 
 The rows that are not met yet, and every part of the specification that is not built yet, stand in signoff/pending with their reasons.
 
@@ -82,9 +78,7 @@ The rows that are not met yet, and every part of the specification that is not b
 
 The lock bench (the bench `lock` of the sign-off; `make lock` runs it alone through `signoff sim` at tt) runs the whole loop on transistors at tt with the logic co-simulated in d_cosim: every block of circuits/ on sg13_lv devices, rppd and cap_cmim, quadgen from its extracted layout, the coil's pi model, fcw = 29.7 (1946419 / 2^16) and the DTC gain preset to 168.8 LSB a period (224.5 ps over the 1.3297 ps LSB of the DTC at tt). model/lockrun.py solves the operating point of the slow blocks and holds reset for 30 ns, so that the tank and its tail settle before anything is measured. Two pre-runs of the same deck at fine codes 151 and 159 give the fine code and fraction that put the free-running tank on the word. The run needs the feedback edge that a pre-run at the preset's whole code gives, since the divider's first cycles differ by whole oscillator periods from one code to another. At tt the preset lands on code 151 with the extracted quadgen (206 with the schematic, whose lighter load left the tank faster at the same codes), so the first pre-run serves; otherwise a third pre-run at the preset gives that edge and corrects the fraction. The reference is then placed so that the first comparison after the detector's release sees the feedback edge about 30 ps late, inside the converter's window, and the run lasts 0.45 us. The run also counts the edges of the four outputs after the release and fails unless all four toggle at half the oscillator frequency. The deck nudges both latches of the divide-by-2 and the first cell of the multi-modulus divider out of their symmetric operating points, without which the extracted block at fast found no operating point.
 
-In the clean-clone sign-off of commit 277e94f the bench took 44.0 minutes, 36.1 CPU minutes and 113,752 time points for the 0.45 us run itself, on a machine that ran every ngspice job about 1.5 times slower than the day before (the same run took 23.8 CPU minutes in the sign-off of commit 791ea5b). The first pre-run put the tank at coarse 21 and fine 207.29 (4.455117 GHz at fine 207 against the word's 4.455004 GHz, 0.407 MHz a fine code) and served as the run at the preset, and the first comparison saw the feedback edge 39.8 ps late. No cycle slipped, the residual over the last 32 cycles was 3.27 ps rms about a mean of -19.7 ps, all four outputs toggled, and the supply drew 16.2 mW. The settling run below shows a static error of the same sign from the pump's extra charge. In the sign-off of commit 791ea5b the third pre-run's fraction correction was clamped, the tank started about 0.28 MHz fast, and the mean was -3.7 ps; how much of the difference that start explains was not separated. In the sign-off of commit 017623a the same bench had run away linearly to -340 ps, because the start state forced the oscillator's bias input to the voltage of another diode and its tail filter then drifted over the run (note 'Transistor loop settling to a static error').
-
-With the drawn block the lock bench of the clean-clone run of commit d52bbc3 put the tank at 4.455205 GHz at coarse 21 and fine 151 (0.408 MHz a fine code, preset 151.503), so its first pre-run served as the run at the preset, but on that machine it ran out of its 60 minutes in the 0.45 us run. The same script, `python3 -m model.lockrun --minutes 115`, was then run outside signoff on that bench's corner header and cell netlist. It started 40.2 ps late and slipped no cycle. Over the last 32 cycles the residual was 3.85 ps rms about a mean of -17.5 ps. All four outputs toggled, and the supply drew 20.6 mW. The run took 113,767 time points and 62.5 CPU minutes, and 77.6 minutes in all with the operating point and the pre-runs, which is over the bench's 60 minutes on a machine this slow. doc/lock_transient.png shows its per-cycle error. The cycles bench of the same clean-clone run, on the extracted block, counted no error and corrected with the right sign at tt and slow, and ran out of its 90 minutes at fast.
+In run A the first pre-run put the tank at 4.455205 GHz at coarse 21 and fine 151 (0.408 MHz a fine code, preset 151.503) and served as the run at the preset, and the first comparison saw the feedback edge 40.2 ps late. No cycle slipped, the residual over the last 32 cycles was 3.85 ps rms about a mean of -17.5 ps, all four outputs toggled, and the supply drew 20.6 mW. The bench took 36.4 minutes, 29.3 CPU minutes and 113,767 time points for the 0.45 us run itself. The mean is a few ps early because the pump leaves a little more charge on vp than two clean current pulses would, which the settling run below shows too. In run B, whose converter had the wider sampling switch, the same bench gave 4.29 ps rms about -13.7 ps and 20.6 mW. On a machine that ran every ngspice job about 1.8 times slower (the clean-clone run of commit d52bbc3) the bench ran out of its 60 minutes, and the same script outside signoff then needed 77.6 minutes in all (note 'CI: bench time-outs under load'). doc/lock_transient.png shows the per-cycle error of that run, whose figures equal run A's to the last digit. In the sign-off of commit 017623a the bench had run away linearly to -340 ps, because the start state forced the oscillator's bias input to the voltage of another diode and its tail filter then drifted over the run (note 'Transistor loop settling to a static error').
 
 The ten-cycle bench (`cycles`, model/cyclesrun.py) does the same at every corner, starting its pre-runs on the code where the tank sat on the word at that corner with the extracted quadgen (151, 74 and 188 at tt, slow and fast), and then runs the loop twice for ten reference cycles after the release, once started 30 ps late and once 30 ps early. It prints the divider count against the reference and whether the two runs draw together.
 

@@ -83,7 +83,7 @@ A word outside its range sets cal_status to 11 and leaves the old word running. 
 
 ## Figures
 
-The figures below were printed by the sign-off benches at the three corners of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives). The source column says whether a figure comes from the model, a schematic or the extracted layout of quadgen, and which run printed it. Run A is the whole `signoff run signoff/vestigespur.toml` of `.ci/run` in a clean clone of commit d52bbc3. On the machine of that run every ngspice job ran about 1.8 times slower per time point than in earlier runs, so its model, lock and settling benches ran out of time and its fault runs were stopped. Run B is the same command on commit 710c27c, whose model bench finished, and run C is the same command on commit 277e94f, before quadgen was drawn. The specification's rows and their limits are in the README's table.
+The figures below were printed by the sign-off benches at the three corners of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives). The source column says whether a figure comes from the model, a schematic or the extracted layout of quadgen, and which run printed it. Run A is the whole `signoff run signoff/vestigespur.toml` of `.ci/run` in a clean clone of commit 18cac62, whose circuits are the ones described here. Run B is `signoff run signoff/vestigespur.toml --release` in a clean clone of commit 851b6c6. Its DTC bench holds the divider cell that drives the DTC in its running state from the operating point, which the DTC's INL figures below come from, and it adds the vco_start bench. Its converter had a sampling switch that was taken out again afterwards, so its loop figures are not quoted here. The specification's rows and their limits are in the README's table.
 
 ### Frequency and range
 
@@ -93,8 +93,13 @@ The figures below were printed by the sign-off benches at the three corners of t
 | highest oscillator frequency, GHz | 5.220 | 5.249 | 5.167 | schematic, vco bench, run A |
 | smallest overlap of adjacent coarse bands, MHz | 62.0 | 47.4 | 78.7 | schematic, vco bench, run A |
 | fine span, coarse steps | 3.81 | 2.96 | 4.92 | schematic, vco bench, run A |
+| worst thin-oxide gate voltage on the tank once regulated, V | 1.40 | 1.32 | 1.47 | schematic, vco bench, run A |
+| worst thin-oxide gate voltage while the tank starts from the arrival of ibias, V | 1.25 | 1.19 | 1.30 | schematic, vco_start bench, run B |
+| time from the arrival of ibias to 90% of the regulated swing, us | 0.96 | 1.11 | 0.79 | schematic, vco_start bench, run B |
 | drift at fixed codes from -40 to 125 C, fine LSB | 17.7 | | | schematic, vco_drift bench, run A |
 | DTC range, ps | 339.1 | 439.0 | 262.5 | schematic, dtc bench, run A |
+| DTC INL, each code from the idle state, ps | 0.69 | 0.69 | 0.26 | schematic, dtc bench, run B |
+| DTC delay in a run of edges against the idle sweep, ps | 3.98 | 5.20 | 3.45 | schematic, dtc bench, run B |
 | divide-by-2 highest input frequency, GHz | 7 | 6 | 8 | extracted, quad_fmax deck, run A |
 
 ![Tuning curves](tuning_curves.png)
@@ -105,8 +110,8 @@ The tuning curves (doc/tuning_curves.png, `make plots` from run A) show the freq
 
 | figure | tt | slow | fast | source |
 |---|---|---|---|---|
-| integrated jitter 10 kHz to 75 MHz, worst word, ps rms | 0.82 | 1.01 | 0.44 | model, estimated, run B |
-| fractional spur after LMS convergence, worst word, dBc | -50.8 | -49.3 | -52.0 | model, run B |
+| integrated jitter 10 kHz to 75 MHz, worst word, ps rms | 0.82 | 1.01 | 0.44 | model, estimated, run A |
+| fractional spur after LMS convergence, worst word, dBc | -50.8 | -49.3 | -52.0 | model, run A |
 | reference spur, dBc | -71.6 | -62.7 | -65.1 | schematic, pfdcp bench, run A |
 | DTC jitter at code 255, ps rms | 0.58 | 0.82 | 0.43 | schematic, dtc_jitter deck, estimated, run A |
 | oscillator ripple at the converter's sample over its timing slope, ps | 0.101 | 0.035 | 0.246 | schematic, pfdcp bench, run A |
@@ -135,26 +140,27 @@ The fractional spur depends on the word. Near an integer the residue moves slowl
 
 | figure | tt | slow | fast | source |
 |---|---|---|---|---|
-| jitter-transfer peaking, worst of three Kvp, dB | 0.67 | 0.53 | 1.14 | model, run B |
-| loop bandwidth, MHz | 1.55 | 1.75 | 1.39 | model, run B |
-| LMS settling within 1% from the preset, us | 1.80 | 8.93 | 10.69 | model, run B |
-| ten-cycle divider count error, cycles | 0 | 0 | not finished | extracted quadgen, cycles bench, run A |
-| ten-cycle correction of the right sign | 1 | 1 | not finished | extracted quadgen, cycles bench, run A |
-| slips in the settling run | 0 | 0 | 0 | schematic with a fitted oscillator, loop bench, run C |
-| residual phase error of the settling run, last 32 cycles, ps rms | 3.75 | 2.82 | 2.45 | schematic with a fitted oscillator, loop bench, run C |
+| jitter-transfer peaking, worst of three Kvp, dB | 0.67 | 0.53 | 1.14 | model, run A |
+| loop bandwidth, MHz | 1.55 | 1.75 | 1.39 | model, run A |
+| LMS settling within 1% from the preset, us | 1.80 | 8.93 | 10.69 | model, run A |
+| ten-cycle divider count error, cycles | 0 | 0 | 0 | extracted quadgen, cycles bench, run A |
+| ten-cycle correction of the right sign | 1 | 1 | 1 | extracted quadgen, cycles bench, run A |
+| slips in the settling run | 0 | 0 | 0 | schematic with a fitted oscillator and extracted quadgen, loop bench, run A |
+| residual phase error of the settling run, last 32 cycles, ps rms | 1.49 | 1.25 | 1.11 | schematic with a fitted oscillator, loop bench, run A |
+| model against the settling run, rms per-cycle difference, % | 12.9 | 15.9 | 17.7 | model and loop bench, run A |
 
 | figure | tt | source |
 |---|---|---|
-| slips after the first ten cycles, whole transistor loop | 0 | extracted quadgen, lock run D |
-| residual phase error over the last 32 cycles, ps rms about the mean | 3.85 | extracted quadgen, lock run D |
-| mean phase error over the last 32 cycles, ps | -17.5 | extracted quadgen, lock run D |
-| supply power of the whole loop in lock, mW | 20.6 | extracted quadgen, lock run D |
+| slips after the first ten cycles, whole transistor loop | 0 | extracted quadgen, lock bench, run A |
+| residual phase error over the last 32 cycles, ps rms about the mean | 3.85 | extracted quadgen, lock bench, run A |
+| mean phase error over the last 32 cycles, ps | -17.5 | extracted quadgen, lock bench, run A |
+| supply power of the whole loop in lock, mW | 20.6 | extracted quadgen, lock bench, run A |
 
-Run D is the lock bench's own script, `python3 -m model.lockrun --minutes 115`, run outside signoff on the corner header and cell netlist (extracted quadgen) that run A had given its lock bench. The bench there had run out of its 60 minutes. The whole loop is on transistors at tt with the logic in d_cosim, at fcw 29.7, and starts with the feedback edge 40 ps late. It took 113,767 time points and 62.5 CPU minutes for the 0.45 us run. All four outputs toggled at half the oscillator frequency.
+The lock bench runs the whole loop on transistors at tt with the logic in d_cosim, at fcw 29.7, and starts with the feedback edge 40 ps late. In run A it took 113,767 time points and 29.3 CPU minutes for the 0.45 us run, and 36.4 minutes in all. All four outputs toggled at half the oscillator frequency.
 
 ![Lock transient](lock_transient.png)
 
-The lock transient (doc/lock_transient.png, drawn by `python3 -m model.plots lock --run FOLDER --out doc/lock_transient.png` on the folder of run D) shows the feedback edge against the reference at each cycle after the detector's release. The 40 ps start passes through zero after about 16 cycles (0.11 us). The edge then settles a few ps early, because the pump leaves a little more charge on vp than two clean current pulses would, and the integral path's slow pole (about 0.9 us) is still drawing that offset in over the measured cycles.
+The lock transient (doc/lock_transient.png, drawn by `python3 -m model.plots lock --run FOLDER --out doc/lock_transient.png` on the folder of the same script run outside signoff on the lock bench's header and cells of the clean-clone run of commit d52bbc3, which printed the same slips, residual, mean and power to the last digit as run A) shows the feedback edge against the reference at each cycle after the detector's release. The 40 ps start passes through zero after about 16 cycles (0.11 us). The edge then settles a few ps early, because the pump leaves a little more charge on vp than two clean current pulses would, and the integral path's slow pole (about 0.9 us) is still drawing that offset in over the measured cycles.
 
 ### Quadrature outputs
 
@@ -179,4 +185,4 @@ quadgen is drawn (238 by 94 um). In run A, signoff/quadgen.toml found no error i
 | bias | 0.54 | 0.50 | 0.57 | schematic, bias bench, run A |
 | detector and pump | 0.24 | 0.24 | 0.25 | schematic, pfdcp bench, run A |
 
-The table gives the supply current in mA of each block in its own bench, with the bench's loads, so the rows do not add up to the loop's supply exactly. The whole loop drew 20.6 mW at tt in lock run D, against the specification's 50 mW. In run C, with the schematic quadgen of that commit, the same bench had given 16.2 mW. The difference has not been split by block.
+The table gives the supply current in mA of each block in its own bench, with the bench's loads, so the rows do not add up to the loop's supply exactly. The whole loop drew 20.6 mW at tt in the lock bench of run A, against the specification's 50 mW. With the schematic quadgen of commit 277e94f the same bench had given 16.2 mW. The difference has not been split by block.

@@ -31,7 +31,7 @@ The command was `make crossings JOBS=6` on commit 636785c, which runs `signoff s
 | quad_fmax | divide-by-2 highest input frequency, GHz (at least 4.8, project 6.0) | 6 | 6 | 6 | 7 |
 | mmd | highest frequency, GHz | 5.89 | 6.52 | 5.92 | 9.15 |
 
-The oscillator at fast_wcs still overshoots to 2.10 V before its amplitude loop acts (listed as vco_startup_overshoot), and the pump's ripple at fast_hot_low, 0.415 ps, leaves little margin.
+The oscillator at fast_wcs overshoots to 2.10 V when the vco bench kicks it with its tail already at full current. Started from the arrival of ibias, as the chip starts it, the vco_start bench gave 1.34 V there and 1.17 V at slow_bcs (note 'VCO: start-up overshoot and the tail filter as a soft start'). The pump's ripple at fast_hot_low, 0.415 ps, leaves little margin.
 
 ## What missed
 

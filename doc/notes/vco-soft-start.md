@@ -36,6 +36,8 @@ A 30 ns version of the deck with ibias held on and a 4 fC kick (plain ngspice at
 
 The tank starts at every corner, slow included (ss, wcs passives, 125 C, 1.14 V), and the worst gate voltage of the whole start stays under the 1.65 V of the gate stress row. The swing at the end is within 0.02 V of the vco bench's swing figure (0.885, 0.823 and 0.915 V), so the amplitude loop has taken over without a peak. The project row vco_start_stress now holds startup_peak_v to at most 1.65 V at every corner.
 
+At two crossings of the ranges, `nice -n 5 signoff sim signoff/crossings/crossings.toml vco_start --corner CROSSING` (schematic) gave 1.339 V, a swing of 0.977 V and 1.00 us at fast_wcs (ff, wcs passives, -40 C, 1.26 V), where the full-tail kick of the vco bench reached 2.10 V, and 1.172 V, 0.836 V and 0.90 us at slow_bcs (ss, bcs passives, 125 C, 1.14 V). The other two crossings were not run.
+
 ## Open
 
 The full-tail start of the vco bench still overshoots, and gate_stress_start_v stays printed for a start that the chip does not make. The transient after a coarse code change during band search was not measured.
