@@ -111,9 +111,17 @@ make test     # pytest, then a whole `signoff run` of each configuration in sign
 
 Two more targets repeat one-off runs outside CI. `make crossings` runs each block's shortest bench at the four crossings of the specification's ranges through signoff/crossings/crossings.toml, a configuration with no rows (note 'Corners: the block benches at the crossings of the ranges'). `make plots` draws the datasheet's plots from the output of a whole sign-off run in build/signoff/vestigespur (RUN and NOISE_RUN name other run folders).
 
-`.ci/run` installs the Python packages of requirements.txt and calls `make test`. In a clean clone of commit 277e94f on 8 cores, with an empty HOME, the whole of it took 81 minutes and 493 CPU minutes: pytest 3 minutes (252 passed), the specification rows 62 minutes and the planted faults 16 minutes, and it ended in SIGNOFF OPEN with the three rows of signoff/pending missed (quad_error, model_agreement at slow, dtc_jitter). Every ngspice job ran about 1.5 times slower that day than in the clean-clone run of commit 791ea5b the day before (58 minutes in all). The lock bench took 44.0 of its 60 minutes; the loop bench took 45 to 48 minutes and the cycles bench 41 to 46, which is why their time-outs are now 80 and 90 minutes (note 'CI: bench time-outs under load').
+`.ci/run` installs the Python packages of requirements.txt and calls `make test`. Run A, in a clean clone of commit 18cac62 on 8 cores with an empty HOME, took 97 minutes and 499 CPU minutes: pytest 148 s (335 passed), signoff/quadgen.toml 4.5 minutes (SIGNOFF PASS), the specification rows of signoff/vestigespur.toml 77 minutes (37 of 38 met, dtc_jitter pending) and the planted faults 13 minutes (3 of 3 caught), ending in SIGNOFF OPEN. For its first 25 minutes other simulations shared the cores (note 'CI: bench time-outs under load'). The lock bench started 43 minutes in, behind the quad bench's 36 extracted mismatch samples, and took 36.4 minutes. The CI runs that landed earlier submissions took 55 and 70 minutes. On a machine that runs ngspice about 1.8 times slower, as one did for the clean-clone run of commit d52bbc3, the lock bench needs about 80 minutes and the whole of CI about 3 hours, against the 120 minutes that CI allows.
 
-The clean-clone `.ci/run` of commit d52bbc3, the first with the drawn block in every bench that includes it, did not finish on the machine of this work, where every ngspice job ran about 1.8 times slower per time point than in the run of commit 277e94f (the lock deck took 34.5 to 36.6 ms a time point, with and without the other benches running, against 19 ms). pytest took 5 minutes (308 passed), signoff/quadgen.toml 11 minutes (SIGNOFF PASS) and the specification rows of signoff/vestigespur.toml 139 minutes. Every row that its benches printed was met except dtc_jitter, which is pending. The quad bench's 36 extracted mismatch runs took about 7 CPU minutes each, so the lock, loop and cycles benches started only 55 minutes in. The lock bench ran out of its 60 minutes in its 0.45 us run, after a 15-minute pre-run; the model bench, at its lower priority, ran out of its 30 minutes behind the block benches; the loop bench ran out of its 80 minutes at every corner; and the cycles bench finished at tt and slow (no count error, right sign) but ran out of its 90 minutes at fast. The run was stopped in the fault runs after 2 hours 44 minutes. The model bench now has 50 minutes. On a machine as slow as that one the whole of CI would take about 3 hours, against the 120 minutes that CI allows, and the lock bench would need about 80 minutes. Clean-clone runs of earlier commits took 58 and 81 minutes here, and the CI runs that landed the last two submissions took 55 and 70 minutes. Signoff starts the long benches after the short block benches, in the order of the rows that use them, and the cycles, loop, model and flow benches run at a lower priority so that the lock bench keeps its core. `signoff` is a tool the project needs; it is installed on the machine image and is not part of this repository. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, signoff/pending, which CI prints.
+Run B, `signoff run signoff/vestigespur.toml --release` in a clean clone of commit 851b6c6, took 86 minutes and 510 CPU minutes. Its last line was:
+
+```
+SIGNOFF FAIL vestigespur (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+```
+
+Two rows failed. dtc_jitter (0.82 ps rms at slow against 0.2) is open on the pending list with three recorded attempts, and a release admits it only once the specification marks it out of reach. model_agreement (21.1, 16.4 and 23.3 % against 20) failed because of the wider sampling switch in that commit's converter, which has since been taken out again. The faults were all caught.
+
+Signoff starts the long benches after the short block benches, in the order of the rows that use them, and the cycles, loop, model and flow benches run at a lower priority so that the lock bench keeps its core. `signoff` is a tool the project needs; it is installed on the machine image and is not part of this repository. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, signoff/pending, which CI prints.
 
 ## Layout of the repository
 
