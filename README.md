@@ -94,11 +94,11 @@ signoff/quadgen.toml is the block's own configuration, of kind analog: zero DRC 
 
 The logic (rtl/) holds the modulator, the DTC gain, the converter's SAR control, the integral path with its gear, hold and load, the LMS with its LFSR spacing, enable, load and sticky failure, the start-up sequencer (band search by frequency count over 4096-cycle windows, loop closing, helper-word calibration near integer words, relock), lock and loss-of-lock detection with the fine-end check and the reference watchdog, and the register block with the range-checked frequency word. Its self-checking Icarus benches (tests/logic, tests/lms, tests/integral, run by pytest) each come with planted bugs in tests/faults that make them fail. The d_cosim wrapper (rtl/cosim_top.sv) starts the loop from preset codes with no band search, for the transistor runs. The cocotb bench (tests/cocotb, run by tests/logic_bench.sh as the sign-off's logic bench) closes the logic around an event-driven plant with the model's plan values (model/plant.py) and runs 27 cases from reset: cold starts with band search, the LMS from plus and minus 20% at seven fractions, a calibration that cannot succeed, words out of range, reference loss, reset mid-run, a word change across bands while locked, a word change from 29.000 to 29.003 while locked, and a relock that keeps its calibration. It found one fault in the sequencer (the return from a helper word read a stale lock), which is fixed, and now reports no failed check. The faults that only add noise (a lost dither, a wrong gear) are left to the integral bench, since this bench does not judge noise.
 
-The flow bench (`bash flow/run.sh`) runs the stock OpenROAD flow of ihp-sg13g2 on the logic and times ref and fb as clocks of one period at zero phase, with the ADC interface delays and a 5% derate, at the slow and fast corners (flow/constraint.sdc). The kit's extraction rules hold a single corner, so the flow writes one SPEF and both corners read it. After its route and slack figures the bench runs the gate-level case (tests/gate) on the netlist of the same run. OpenROAD writes an SDF for each corner from the final database, and Icarus simulates the netlist with the kit's cell models, on the late delays at slow and the early ones at fast. The testbench resets the logic and writes the registers for 29.7 (fcw 1946419) with the LMS on and no band search, and a comparator model on a pseudo-random level a few codes around mid-scale drives cmp, so that the loop locks (cycle 152), keeps the gain moving and calibrates (cycle 4512) within the 6000 reference cycles of a run. fb runs 100 ps late in one run and 100 ps early in another. Every output is sampled 1 ps before each rising edge of its own clock and compared with the same run of the RTL, and gate_level_failures counts the differing samples over both offsets and both corners (48,000 samples). In `signoff sim signoff/vestigespur.toml flow` on commit 536a564 of branch h/gate the case printed 0, with 1151 ps from the ref edge to the sample output at slow and 506 ps at fast. With the gain launched on the rising edge of ref again (tests/faults/lms_gain_rising_edge.patch, in a patched copy) the flow still met timing, but the case counted 210 differing samples, all with fb late. That patch is not a fault of the sign-off, since it would cost another flow run. Icarus applies no timing checks, so a violation shows only as a value taken on the wrong edge, and the flow's names and SDF need some rewriting before Icarus takes every delay (note 'Flow: the first gate-level run took almost none of its SDF').
+The flow bench (`bash flow/run.sh`) runs the stock OpenROAD flow of ihp-sg13g2 on the logic and times ref and fb as clocks of one period at zero phase, with the ADC interface delays and a 5% derate, at the slow and fast corners (flow/constraint.sdc). The kit's extraction rules hold a single corner, so the flow writes one SPEF and both corners read it. After its route and slack figures the bench runs the gate-level case (tests/gate) on the netlist of the same run. OpenROAD writes an SDF for each corner from the final database, and Icarus simulates the netlist with the kit's cell models, on the late delays at slow and the early ones at fast. The testbench resets the logic and writes the registers for 29.7 (fcw 1946419) with the LMS on and no band search, and a comparator model on a pseudo-random level a few codes around mid-scale drives cmp, so that the loop locks (cycle 152), keeps the gain moving and calibrates (cycle 4512) within the 6000 reference cycles of a run. fb runs 100 ps late in one run and 100 ps early in another. Every output is sampled 1 ps before each rising edge of its own clock and compared with the same run of the RTL, and gate_level_failures counts the differing samples over both offsets and both corners (48,000 samples). In `signoff sim signoff/vestigespur.toml flow` on commit 536a564 of branch h/gate the case printed 0, as it did in run A, with 1151 ps from the ref edge to the sample output at slow and 506 ps at fast. With the gain launched on the rising edge of ref again (tests/faults/lms_gain_rising_edge.patch, in a patched copy) the flow still met timing, but the case counted 210 differing samples, all with fb late. That patch is not a fault of the sign-off, since it would cost another flow run. Icarus applies no timing checks, so a violation shows only as a value taken on the wrong edge, and the flow's names and SDF need some rewriting before Icarus takes every delay (note 'Flow: the first gate-level run took almost none of its SDF').
 
 ### The model
 
-model/loop.py is a reference-rate phase-domain model of the whole loop. The converter, the integral path and the LMS use the logic's integer arithmetic and match the RTL cycle by cycle (tests/test_model_rtl.py). Its inputs are measured at the corner by model/characterise.py from short simulations of the blocks (about 5 minutes a corner), the pump's extra charge at zero error and its slope against the error included, and model/bench.py sweeps eleven words, the near-integer ones included, for the jitter, fractional spur, peaking, bandwidth and LMS settling. The DTC is measured on both sides of every major transition and fitted with a weight per bit, so the model sees a bit of the wrong weight at every code; a DTC bit at half its weight (tests/faults/dtc_bit4_half_weight.patch) is a [[fault]] of the sign-off that the model bench catches on its fractional spur (-25.6 dBc at tt against -40, `signoff sim` on a patched copy of commit 88e911f). The integral gain is 2^-7 fine LSB per code LSB and conversion, which keeps the jitter-transfer peaking within 1.5 dB in the lowest band at the fast corner (note 'Jitter-transfer peaking at low Kvp'). doc/phase_noise_by_source.png shows the output phase noise by source at the slow corner, drawn by `make plots` from the inputs that the model bench measured there and left in its run folder (model, estimated, `signoff sim signoff/vestigespur.toml model --corner slow --out build/model_slow` on commit 636785c with the bench's time-out raised to 50 minutes, which printed the same five figures as the model bench in the clean-clone run of commit 710c27c).
+model/loop.py is a reference-rate phase-domain model of the whole loop. The converter, the integral path and the LMS use the logic's integer arithmetic and match the RTL cycle by cycle (tests/test_model_rtl.py). Its inputs are measured at the corner by model/characterise.py from short simulations of the blocks (about 5 minutes a corner), the pump's extra charge at zero error and its slope against the error included, and model/bench.py sweeps eleven words, the near-integer ones included, for the jitter, fractional spur, peaking, bandwidth and LMS settling. The DTC is measured on both sides of every major transition and fitted with a weight per bit, so the model sees a bit of the wrong weight at every code; a DTC bit at half its weight (tests/faults/dtc_bit4_half_weight.patch) is a [[fault]] of the sign-off that the model bench catches on its fractional spur (-25.6 dBc at tt against -40, `signoff sim` on a patched copy of commit 88e911f). The integral gain is 2^-7 fine LSB per code LSB and conversion, which keeps the jitter-transfer peaking within 1.5 dB in the lowest band at the fast corner (note 'Jitter-transfer peaking at low Kvp'). doc/phase_noise_by_source.png shows the output phase noise by source at the slow corner, drawn by `make plots` from the inputs that the model bench measured there and left in its run folder (model, estimated, `signoff sim signoff/vestigespur.toml model --corner slow --out build/model_slow` on commit 636785c with the bench's time-out raised to 50 minutes, which printed the same five figures at slow as the model bench of run A).
 
 ## Running
 
