@@ -86,7 +86,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - A change from 29.000 to 29.003 is absorbed by the fine bank and leaves the DTC 16% off, near -22 dBc.
      - serious
      - Load the whole word on a strobe, drop lock, repeat band search and calibration as needed, then raise lock.
-     - Not built yet (pending: fcw_update).
+     - The logic bench changes the word across bands and from 29.000 to 29.003 while locked and ends calibrated at the new word; the numba model and the transistor runs of a word change are not built yet (pending: fcw_update).
    * - S4 fine bank too short
      - Seven bits at 0.5 MHz span 2.3 coarse steps and leave 15 MHz for drift instead of 24 MHz.
      - moderate
@@ -101,7 +101,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - At the fast corner each tank node swung from 0.48 to 1.99 V, so the cross-coupled gates, the varactor, the fine units and the off coarse switches saw more than the 1.65 V the kit allows a sg13_lv gate.
      - serious
      - An amplitude loop that starts from the full tail and regulates the tank's troughs, and bank drivers on a 0.21 vdd rail (R28).
-     - Row vco_gate_stress on vco.gate_stress_v over every code (1.40, 1.32 and 1.47 V at tt, slow and fast). The overshoot for under 1 ns at start-up, before the loop acts, is printed as vco.gate_stress_start_v and stands in signoff/pending (vco_startup_overshoot).
+     - Row vco_gate_stress on vco.gate_stress_v over every code (1.40, 1.32 and 1.47 V at tt, slow and fast). A kick with the tail already at full current, a start only the simulator makes, overshoots for under 1 ns (vco.gate_stress_start_v). Started from the arrival of ibias, the tail comes up through its own filter, and row vco_start_stress holds the whole start to 1.65 V (1.25, 1.19 and 1.30 V).
    * - R15 oscillator ripple at the ADC's sample
      - In the whole-loop run vp carried 42 mV peak to peak at twice the oscillator frequency and about 1.4 mV of it reached the sample, correlated with the residue, so the LMS could settle up to 1% off.
      - serious
