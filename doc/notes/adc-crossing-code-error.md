@@ -66,9 +66,9 @@ Codes from `signoff sim signoff/vestigespur.toml adc --corner tt|slow|fast` and 
 | slow_bcs | 0 | 2 | 13 | 24 | 32 | 41 | 52 | 61 | 63 | 1 |
 | fast_wcs | 0 | 3 | 13 | 24 | 32 | 41 | 52 | 60 | 63 | 1 |
 
-At slow_cold vs now ends 0.5 to 0.9 mV short of vpf (2.5 to 7.0 mV before), most of it the delay of the switch pole behind vpf, which is still rising as vp recovers. The error went from 3 to 2 LSB. What is left there is the LSB, about 4% long, on top of the bench's own lag of vp (1.9 mV at +20 mV, 1.5 mV at tt). fast_hot_low did not move, as expected.
+With that switch, vs at slow_cold ended 0.5 to 0.9 mV short of vpf (2.5 to 7.0 mV before), most of it the delay of the switch pole behind vpf, which is still rising as vp recovers. The error went from 3 to 2 LSB. What is left there is the LSB, about 4% long, on top of the bench's own lag of vp (1.9 mV at +20 mV, 1.5 mV at tt). fast_hot_low did not move, as expected.
 
-The cost is the oscillator ripple at the sample, since the gate is now half the resistance at the fast corner. `signoff sim signoff/vestigespur.toml pfdcp --corner fast` gives sample_ripple = 0.376 ps (at most 0.45), from 0.188 mV over 0.50 mV/ps. The same lock run cut out of that deck, in plain ngspice, gives 0.188 mV with the new switches and 0.123 mV with the former ones. tt and slow were not rerun, where the ripple was far smaller.
+The cost is the oscillator ripple at the sample, since that gate has half the resistance at the fast corner. `signoff sim signoff/vestigespur.toml pfdcp --corner fast` gives sample_ripple = 0.376 ps (at most 0.45), from 0.188 mV over 0.50 mV/ps. The same lock run cut out of that deck, in plain ngspice, gives 0.188 mV with the new switches and 0.123 mV with the former ones. tt and slow were not rerun, where the ripple was far smaller.
 
 The sample delay is unchanged (2.00 ns at tt, 2.39 ns at slow, 1.69 ns at fast, 2.47 ns at slow_cold), and ivdd_ma moved by at most 0.001 mA. circuits/strongarm.sp is unchanged, and `signoff sim signoff/vestigespur.toml adc_comparator --corner tt --samples 12` still gives offsets of -2 to 3.5 mV over the 12 samples.
 
