@@ -48,3 +48,7 @@ The comparator at slow_cold is short of headroom. Its tail node sits at 0.87 V w
 A comparator with more current or more headroom is faster at slow_cold (221 ps and 204 ps at code 0), but its delay then grows faster than the inverse of the slope and the sag gets deeper. None of the four brings slow_cold under 1 ps, and the two crossings need corrections of opposite sign, so none was kept. The slope at the trip point changes by 2.8 to 1 over the codes in this DTC, and a comparator delay that is not linear in the inverse slope turns straight into INL. The constant-slope DTC (pending as dtc_constant_slope) removes that at its root.
 
 These screens were plain ngspice runs (`nice -n 19 ngspice -b`) of scratch decks in build/scratch, built from the header and cells that `signoff sim` wrote for the slow_cold run, with the model sections, temperature and supply swapped for the other corners and the DTC's netlist edited for each change. Each deck runs the ten codes from the idle state and writes the ramp, trip, tail, comparator and output nodes.
+
+## Other decks with the same divider cell
+
+The model's characterisation deck (benches/model_dtc.sp) and the benches of the constant-slope candidates drive their DTC from the same cell with the same nodeset and shunt, and were neither changed nor rerun. The characterisation deck times each code from the divider's own first edge, so an edge a clock late only moves the start, and a half-set cell should shift every code by the same amount, which leaves the gain and INL that the model takes. That is an expectation from the deck's measure, not a run.
