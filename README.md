@@ -113,6 +113,8 @@ Two more targets repeat one-off runs outside CI. `make crossings` runs each bloc
 
 `.ci/run` installs the Python packages of requirements.txt and calls `make test`. Run A, in a clean clone of commit 18cac62 on 8 cores with an empty HOME, took 97 minutes and 499 CPU minutes: pytest 148 s (335 passed), signoff/quadgen.toml 4.5 minutes (SIGNOFF PASS), the specification rows of signoff/vestigespur.toml 77 minutes (37 of 38 met, dtc_jitter pending) and the planted faults 13 minutes (3 of 3 caught), ending in SIGNOFF OPEN. For its first 25 minutes other simulations shared the cores (note 'CI: bench time-outs under load'). The lock bench started 43 minutes in, behind the quad bench's 36 extracted mismatch samples, and took 36.4 minutes. The CI runs that landed earlier submissions took 55 and 70 minutes. On a machine that runs ngspice about 1.8 times slower, as one did for the clean-clone run of commit d52bbc3, the lock bench needs about 80 minutes and the whole of CI about 3 hours, against the 120 minutes that CI allows.
 
+Run C, the same `.ci/run` in a clean clone of commit 2f6be35 (the last commit before these documents that changes a circuit, bench, test or the logic), took 93 minutes and 530 CPU minutes: pytest 161 s (339 passed), signoff/quadgen.toml SIGNOFF PASS, the specification rows 71 minutes (38 of 39 met with the new vco_start_stress row, dtc_jitter pending) and the planted faults 15 minutes (3 of 3 caught), ending in SIGNOFF OPEN. Its lock, settling and model figures equal run A's, since the circuits are the same. For its first 11 minutes the fault runs of run B, two crossing runs of vco_start and one logic bench run shared the cores.
+
 Run B, `signoff run signoff/vestigespur.toml --release` in a clean clone of commit 851b6c6, took 86 minutes and 510 CPU minutes. Its last line was:
 
 ```
