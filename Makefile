@@ -37,13 +37,20 @@ build/va/vco_tune.osdi: va/vco_tune.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
 
-test: all pytest signoff
+# pytest and each configuration side by side, each one's output printed whole as it ends
+SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
+
+test: all
+	@$(MAKE) --no-print-directory -j $(words pytest $(SIGNOFF_RUNS)) --output-sync=target pytest $(SIGNOFF_RUNS)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+signoff: $(SIGNOFF_RUNS)
+
+.PHONY: $(SIGNOFF_RUNS)
+$(SIGNOFF_RUNS): signoff-%:
+	signoff run signoff/$*.toml
 
 # the whole transistor loop at tt with the extracted quadgen, the sign-off's lock bench alone
 lock: all

@@ -36,11 +36,13 @@ Vf7 f7 0 {bitv(fine, 128)}
 * oscillator
 Xvco outp outn vp c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 ibias vdd 0 vco
 
-* noise across the tank
-* A symmetric deck has no noise to start from, and an oscillator that starts late
-* starts on a larger tail. 2 uA rms in 10 ps steps (about 1 uV/rtHz on the tank,
-* a few mV rms) is above the tank's thermal noise, so the start is not late.
-Inoise outp outn dc 0 trrandom(2 10p 0 2u 0)
+* offset across the tank
+* A symmetric deck has nothing to start from. One seeded draw of 2 uA rms steps on
+* across the tank at the first time point and holds to the end. A draw period
+* shorter than the run would set a breakpoint at every draw, and ngspice cuts the
+* step after each one. Before the start the tank also carries about 2 mV of
+* kickback from the free-running divide-by-2.
+Inoise outp outn dc 0 trrandom(2 2u 0 2u 0)
 
 * loads, as in the vco bench
 Xdiv2 outp outn i ib q qb ibdiv vload 0 div2
@@ -51,10 +53,14 @@ Cq q 0 15f
 Cqb qb 0 15f
 Cmmd mmdout 0 20f
 
+.option klu
+
 .control
 set num_threads=1
 
-tran 4p 1.6u 0 4p
+* 8 ps steps, about 25 a cycle, since the bench reads amplitudes and a start
+* time near 1 us and no frequency
+tran 8p 1.6u 0 8p
 let vd = v(outp) - v(outn)
 
 * gate oxide over the whole start, every thin-oxide gate on the tank as in the vco bench

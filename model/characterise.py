@@ -1,9 +1,12 @@
 """Block figures for the loop model, simulated at the corner that signoff sets."""
 
+import contextlib
 import math
 import os
 import sys
+import threading
 import time
+from concurrent import futures
 from pathlib import Path
 
 import numpy as np
@@ -30,6 +33,9 @@ NOISE_PHASES = 16
 # feedback edge of the second aligned detector run, early by this much
 PUMP_SKEW = 20e-12
 
+# window of the ripple run, from its start
+RIPPLE_WINDOW = (9.0e-9, 11.5e-9)
+
 # inner nets probed by name: the converter's sampling capacitor and the DTC's ramp
 ADC_SAMPLE = "xadc.vs"
 DTC_RAMP = "xdtc.ramp"
@@ -45,9 +51,12 @@ KEYS = ["kvp", "kvp_low", "kvp_high", "fine_lsb", "coarse_step", "icp_up", "icp_
 ESTIMATES = {"dtc_jitter", "adc_noise", "osc_pn_1mhz", "osc_flicker_corner", "icp_noise", "ref_jitter",
              "pfd_jitter"}
 
+# ngspice processes of one bench at once, one thread each
+RUNS_AT_ONCE = 4
+
 
 class Setup:
-    def __init__(self, environment, minutes):
+    def __init__(self, environment, minutes, runs=RUNS_AT_ONCE):
         self.folder = os.path.abspath(environment.get("SIGNOFF_DIR", "build/work/charz"))
         os.makedirs(self.folder, exist_ok=True)
         self.header = environment.get("SIGNOFF_HEADER")
@@ -56,21 +65,103 @@ class Setup:
             raise RuntimeError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's models and cells")
         self.vdd = float(environment["SIGNOFF_VDD"])
         self.deadline = time.time() + 60 * minutes
+        self.slots = threading.BoundedSemaphore(runs)
+        self.guard = threading.Lock()
+        self.running = set()
+        self.stopped = False
+
+    @contextlib.contextmanager
+    def slot(self, name):
+        """One of the bench's ngspice slots, or an error once another run has failed."""
+        with self.slots:
+            with self.guard:
+                if self.stopped:
+                    raise RuntimeError(f"{name}: not started, as another run failed")
+            yield
 
     def run(self, body, name, control, extra=()):
         """One ngspice process on a bench body; its output, or an error on any failure."""
         text = lockrun.deck(str(BENCHES / body), self.header, self.netlist, {}, control, extra)
-        left = (self.deadline - time.time()) / 60
-        if left <= 0:
-            raise RuntimeError(f"{name}: no time left")
-        output, _ = lockrun.finish(lockrun.launch(text, self.folder, name), left)
+        with self.slots:
+            left = (self.deadline - time.time()) / 60
+            if left <= 0:
+                raise RuntimeError(f"{name}: no time left")
+            with self.guard:
+                if self.stopped:
+                    raise RuntimeError(f"{name}: not started, as another run failed")
+                run = lockrun.launch(text, self.folder, name)
+                self.running.add(run[1])
+            try:
+                output, _ = lockrun.finish(run, left)
+            finally:
+                with self.guard:
+                    self.running.discard(run[1])
         return output
+
+    def stop(self):
+        """Start no more runs, and kill those running."""
+        with self.guard:
+            self.stopped = True
+            for process in self.running:
+                process.kill()
 
     def table(self, name, columns):
         return cm.load_table(os.path.join(self.folder, name), columns)
 
     def wave(self, name, columns):
         return lockmeasure.load_wave(os.path.join(self.folder, name), columns)
+
+
+class Plan:
+    """Steps that run side by side, each in its own thread once the steps it needs have ended.
+
+    The first step to fail stops the setup's runs. Its error is raised once every thread has ended."""
+
+    def __init__(self, setup):
+        self.setup = setup
+        self.steps = {}
+        self.threads = []
+        self.failure = None
+        self.guard = threading.Lock()
+
+    def add(self, name, function, needs=(), after=()):
+        """Start function on the results of the steps in needs, once those and the steps in after have ended."""
+        waits = [self.steps[step] for step in (*needs, *after)]
+        given = [self.steps[step] for step in needs]
+        future = futures.Future()
+
+        def step():
+            try:
+                for earlier in waits:
+                    earlier.result()
+                result = function(*(earlier.result() for earlier in given))
+            except BaseException as error:
+                with self.guard:
+                    if self.failure is None:
+                        self.failure = error
+                self.setup.stop()
+                future.set_exception(error)
+            else:
+                future.set_result(result)
+
+        thread = threading.Thread(target=step, name=name, daemon=True)
+        self.steps[name] = future
+        self.threads.append(thread)
+        thread.start()
+
+    def results(self):
+        """Every step's result by name, or the first failure."""
+        try:
+            for thread in self.threads:
+                thread.join()
+        except BaseException:
+            self.setup.stop()
+            for thread in self.threads:
+                thread.join()
+            raise
+        if self.failure is not None:
+            raise self.failure
+        return {name: future.result() for name, future in self.steps.items()}
 
 
 def oscillator_control(runs, step_at, stop, names):
@@ -281,14 +372,20 @@ def pump_offset(setup, params):
     return {"pump_offset": offset, "pump_slope": slope, "pump_area": area, "pump_area_slope": area_slope}
 
 
-def ripple(setup, frequency):
-    """Ripple at twice the oscillator frequency on the converter's sampling capacitor while it tracks."""
-    start, stop = 9.0e-9, 11.5e-9
+def ripple(setup):
+    """The tank and the converter's sampling capacitor while it tracks."""
+    stop = RIPPLE_WINDOW[1]
     control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=10",
                f"tran {OSCILLATOR_STEP:.4e} {stop:.4e} 0 {OSCILLATOR_STEP:.4e}", "let vd = v(outp) - v(outn)",
                f"wrdata ripple.txt vd v(vp) v({ADC_SAMPLE})"]
     setup.run("model_ripple.sp", "ripple", control)
-    time_axis, (tank, vp, sample) = setup.table("ripple.txt", ["vd", "v(vp)", f"v({ADC_SAMPLE})"])
+    return setup.table("ripple.txt", ["vd", "v(vp)", f"v({ADC_SAMPLE})"])
+
+
+def ripple_sample(table, frequency):
+    """Ripple at twice the oscillator frequency on the sampling capacitor."""
+    start, stop = RIPPLE_WINDOW
+    time_axis, (tank, vp, sample) = table
     running = cm.window_frequency(time_axis, tank, start, stop)
     if abs(running / frequency - 1) > 0.02:
         raise cm.MeasureError(f"tank at {running / 1e9:.4f} GHz, not near the lock band's {frequency / 1e9:.4f}")
@@ -366,7 +463,7 @@ def converter(setup, rest):
 
 
 def dtc(setup):
-    """Delay at a set of codes, the end-point step and INL at every code, and the jitter of the comparator on the ramp."""
+    """Delay at a set of codes, and the end-point step and INL at every code."""
     half = setup.vdd / 2
     control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
     for code in DTC_CODES:
@@ -381,10 +478,15 @@ def dtc(setup):
     delays = cm.figures(output, [f"delay_{code}" for code in DTC_CODES])
     if min(delays.values()) <= 0:
         raise cm.MeasureError(f"a DTC delay did not measure: {delays}")
-    step, codes, deviation = cm.binary_inl(DTC_CODES, [delays[f"delay_{code}"] for code in DTC_CODES])
+    return cm.binary_inl(DTC_CODES, [delays[f"delay_{code}"] for code in DTC_CODES])
 
-    # The ramp is held by a source at the level where the output turns, found in two sweeps, and the
-    # comparator's output noise over its gain there is the noise at the trip point.
+
+def dtc_noise(setup):
+    """Ramp level where the output turns, and the comparator's noise there referred to the ramp.
+
+    The ramp is held by a source at the level where the output turns, found in two sweeps, and the
+    comparator's output noise over its gain there is the noise at the trip point."""
+    half = setup.vdd / 2
     control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=10", "alterparam code=255", "reset",
                f"dc vhold 0.05 {setup.vdd - 0.05:.3f} 0.002", "let turn = -1",
                f"meas dc turn when v(fb)={half:.4f} cross=1", 'echo "coarse_turn = $&turn"',
@@ -399,7 +501,14 @@ def dtc(setup):
     if not 0 < balance < setup.vdd:
         raise cm.MeasureError(f"the DTC output never turned as its ramp was swept ({balance})")
     grid, (out_noise, in_noise) = setup.table("dtc_noise.txt", ["onoise_spectrum", "inoise_spectrum"])
-    noise = cm.noise_rms(grid, out_noise**2, 10e3, 100e9) / (out_noise[0] / in_noise[0])
+    return balance, cm.noise_rms(grid, out_noise**2, 10e3, 100e9) / (out_noise[0] / in_noise[0])
+
+
+def dtc_figures(setup, inl, trip):
+    """Step and INL, and the comparator's jitter on the slower of the ramps at the end codes."""
+    half = setup.vdd / 2
+    step, codes, deviation = inl
+    balance, noise = trip
     slopes = []
     for code in (DTC_CODES[0], DTC_CODES[-1]):
         time_axis, (ramp, out) = setup.table(f"dtc_ramp_{code}.txt", [f"v({DTC_RAMP})", "v(fb)"])
@@ -409,20 +518,44 @@ def dtc(setup):
             "dtc_inl": [float(value) for value in deviation], "dtc_jitter": noise / min(slopes)}
 
 
+# results of the block steps, in the order of KEYS
+BLOCK_STEPS = ("gain", "oscillator_noise", "detector", "pump", "pump_offset", "ripple_sample", "converter", "dtc_figures")
+
+
+def block_steps(plan):
+    """Add the block runs to a plan, in four chains of ngspice runs.
+
+    The detector's chain (detector, pump, converter) and the oscillator's (gain, kicks, noise) are the
+    longest, at about 5 CPU minutes each at tt. The ripple run and the two DTC runs share the other two slots."""
+    setup = plan.setup
+    plan.add("gain", lambda: oscillator_gain(setup))
+    plan.add("oscillator_noise", lambda gain: oscillator_noise(setup, gain[1]), needs=["gain"])
+    plan.add("detector", lambda: detector(setup))
+    plan.add("pump", lambda found: pump(setup, found["v_ref"]), needs=["detector"])
+    plan.add("pump_offset", lambda found, currents: pump_offset(setup, {**found, **currents}),
+             needs=["detector", "pump"])
+    plan.add("converter", lambda found: converter(setup, found["v_ref"]), needs=["detector"])
+    plan.add("ripple", lambda: ripple(setup))
+    plan.add("ripple_sample", lambda table, gain: ripple_sample(table, gain[1]), needs=["ripple", "gain"])
+    plan.add("dtc_noise", lambda: dtc_noise(setup))
+    plan.add("dtc", lambda: dtc(setup), after=["dtc_noise"])
+    plan.add("dtc_figures", lambda inl, trip: dtc_figures(setup, inl, trip), needs=["dtc", "dtc_noise"])
+
+
+def block_figures(results):
+    """The block figures from the results of block_steps, and the tank frequency at the centre of the lock band."""
+    figures, frequency = results["gain"]
+    figures = dict(figures)
+    for name in BLOCK_STEPS[1:]:
+        figures.update(results[name])
+    return figures, frequency
+
+
 def measure(environment, minutes=25):
     """Every block figure of the loop model at the corner of the environment, in SI units."""
-    setup = Setup(environment, minutes)
-    result = {}
-    gains, frequency = oscillator_gain(setup)
-    result.update(gains)
-    result.update(oscillator_noise(setup, frequency))
-    result.update(detector(setup))
-    result.update(pump(setup, result["v_ref"]))
-    result.update(pump_offset(setup, result))
-    result.update(ripple(setup, frequency))
-    result.update(converter(setup, result["v_ref"]))
-    result.update(dtc(setup))
-    return result
+    plan = Plan(Setup(environment, minutes))
+    block_steps(plan)
+    return block_figures(plan.results())[0]
 
 
 def printable(name, value):

@@ -8,7 +8,8 @@ import time
 import numpy as np
 
 from model import lockmeasure
-from model.lockrun import CORNER_FINE, FINE, PERIOD, ROOT, corner, finish, loop_run, presets, start_state
+from model.lockrun import (CORNER_FINE, FINE, PERIOD, PRERUN_STOP, ROOT, cancel, corner, finish, loop_run, presets,
+                           recorded, settled_runs, start_state)
 
 CYCLES = 10
 
@@ -20,7 +21,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--body", default=str(ROOT / "benches/lock.sp"))
     parser.add_argument("--error", type=float, default=30e-12, help="phase offset of each start, s")
-    parser.add_argument("--prerun", type=float, default=80e-9)
+    parser.add_argument("--prerun", type=float, default=PRERUN_STOP)
     parser.add_argument("--minutes", type=float, default=53, help="for the whole bench")
     args = parser.parse_args(argv)
     begun = time.time()
@@ -31,14 +32,28 @@ def main(argv=None):
     folder = os.path.abspath(os.environ.get("SIGNOFF_DIR", "build/cyclesrun"))
     header, netlist, vdd = corner(folder)
     start = start_state(header, netlist, folder, left())
-    fine_start = CORNER_FINE.get(os.environ.get("SIGNOFF_CORNER", "tt"), FINE)
-    chosen = presets(args.body, header, netlist, folder, vdd, start, args.prerun, left, fine_start)
+    corner_name = os.environ.get("SIGNOFF_CORNER", "tt")
+    fine_start = CORNER_FINE.get(corner_name, FINE)
 
-    # both starts at once, each to a cycle past the tenth after the detector's release
-    stop = chosen.release + (CYCLES + 2) * PERIOD
+    # both starts at once, each to a cycle past the tenth after the detector's release, started on the
+    # recorded presets beside the pre-runs
     probes = ["v(ref)", "v(fb)", "v(hold)"]
-    runs = [loop_run(args.body, header, netlist, folder, name, chosen, error, stop, probes, start)
-            for name, error in (("late", args.error), ("early", -args.error))]
+
+    def measured(chosen):
+        stop = chosen.release + (CYCLES + 2) * PERIOD
+        return [loop_run(args.body, header, netlist, folder, name, chosen, error, stop, probes, start)
+                for name, error in (("late", args.error), ("early", -args.error))]
+
+    guess = recorded(corner_name)
+    started = measured(guess) if guess else []
+    try:
+        found = presets(args.body, header, netlist, folder, vdd, start, args.prerun, left, fine_start)
+    except BaseException:
+        for run in started:
+            cancel(run)
+        raise
+    runs, chosen = settled_runs(started, found, guess, measured)
+    stop = chosen.release + (CYCLES + 2) * PERIOD
     for run in runs:
         finish(run, left())
 
@@ -66,8 +81,9 @@ def main(argv=None):
         print(f"{name} start, errors in ps: " + " ".join(f"{value * 1e12:.1f}" for value in errors[name]), file=sys.stderr)
         print(f"{name}_first_ps = {errors[name][0] * 1e12:.4g}")
         print(f"{name}_last_ps = {errors[name][-1] * 1e12:.4g}")
-    print(f"coarse = {chosen.coarse}")
-    print(f"fine_preset = {chosen.fine:.4f}")
+    print(f"coarse = {found.coarse}")
+    print(f"fine_preset = {found.fine:.4f}")
+    print(f"run_fine = {chosen.fine:.4f}")
     print(f"count_error = {max(counts)}")
     print(f"sign_ok = {sign}")
     print(f"bench_minutes = {(time.time() - begun) / 60:.4g}")

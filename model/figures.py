@@ -62,7 +62,7 @@ def fundamental_hz(fcw):
     return min(fraction, loop.FRACTION_ONE - fraction) / loop.FRACTION_ONE * loop.REFERENCE_HZ
 
 
-def calibrated_run(params, fcw, ripple_phase=0.0, seed=1, noise=None, gain=loop.GAIN_RESET):
+def calibrated_run(params, fcw, ripple_phase=0.0, seed=1, noise=None, gain=loop.GAIN_RESET, calibration_only=False):
     """Run from the gain preset: calibrate (at the helper word where needed), then record.
 
     Returns the result and the first cycle of the record. The oscillator starts on frequency at the
@@ -85,6 +85,8 @@ def calibrated_run(params, fcw, ripple_phase=0.0, seed=1, noise=None, gain=loop.
     else:
         cycles = CALIBRATION + RETURN_SETTLE + record
         changes, lms_off, first = [(CALIBRATION, fcw)], CALIBRATION, CALIBRATION + RETURN_SETTLE
+    if calibration_only:
+        cycles = CALIBRATION
     run = loop.Run(
         cycles=cycles, fcw=start_word, fine=fine, fraction=fraction, gain=gain,
         fcw_lock=fcw, fine_lock=FINE_LOCK, word_changes=changes,
@@ -119,7 +121,8 @@ def settle_figure(params, fcw, seeds=SETTLE_SEEDS):
     (a DTC with a wrong bit weight does this, and shows in the spur)."""
     traces = []
     for seed in range(1, seeds + 1):
-        result, _ = calibrated_run(params, fcw, seed=100 + seed, noise=loop.Noise())
+        # The model steps cycle by cycle, so a run that stops at the calibration's end gives the same gain.
+        result, _ = calibrated_run(params, fcw, seed=100 + seed, noise=loop.Noise(), calibration_only=True)
         traces.append(result.gain[LMS_START:CALIBRATION])
     mean = np.mean(traces, axis=0)
     times = np.arange(len(mean)) * loop.REFERENCE_PERIOD

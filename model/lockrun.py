@@ -39,6 +39,9 @@ FINE_LOW, FINE_HIGH = 16, 239
 COARSE_STEP_FINE = 64
 PRERUN_STEP = 8
 
+# A pre-run needs the held stretch up to the detector's release, which falls at 73.6 ns.
+PRERUN_STOP = 75e-9
+
 
 def subcircuits(path):
     """Names of the subcircuits that a netlist file defines (the cells reach the decks inlined)."""
@@ -186,7 +189,9 @@ def prerun_edges(path, vdd):
     wave = lockmeasure.load_wave(path, ["v(ref)", "v(fb)", "v(hold)", "v(outp)", "v(outn)"])
     times = wave["time"]
     released = lockmeasure.rising_edges(times, vdd - wave["v(hold)"], vdd / 2)
-    end = released[0] if len(released) else times[-1]
+    if not len(released):
+        raise RuntimeError(f"{Path(path).name}: the pre-run ends before the detector's release")
+    end = released[0]
     tank = lockmeasure.rising_edges(times, wave["v(outp)"] - wave["v(outn)"], 0)
     # the last 25 ns of the held stretch: the tank and its tail settle with a time constant near 15 ns
     frequency = lockmeasure.mean_frequency(tank[(tank > end - 25e-9) & (tank < end)])
@@ -299,6 +304,80 @@ def presets(body, header, netlist, folder, vdd, start, prerun_stop, left, fine_s
     return Presets(coarse, preset, f_c, lsb, fb_c[-1], ref_c[0] - 0.1e-9, end)
 
 
+class Recorded(NamedTuple):
+    coarse: int
+    fine: float
+    fb_last: float
+    buffer_delay: float
+    release: float
+
+
+# Presets that the pre-runs of this deck found at each corner on the circuits of commit ca43426, with
+# 75 ns pre-runs (the same fine presets as the 80 ns pre-runs of the sign-off). The measured runs
+# start on them beside the pre-runs and stand only where the pre-runs agree, so the pre-runs leave the
+# bench's critical path but still decide.
+RECORDED = {
+    "tt": Recorded(21, 151.502951, 73.262828e-9, 0.155226e-9, 73.614e-9),
+    "slow": Recorded(21, 74.104290, 67.043933e-9, 0.197585e-9, 73.658e-9),
+    "fast": Recorded(21, 188.315594, 69.190568e-9, 0.122648e-9, 73.574e-9),
+}
+
+# The pre-runs agree on the same coarse and whole fine codes, the fine code within 0.01 (4 kHz, which
+# moves the feedback edge by 6 fs a reference cycle before the integral path takes it up), and the
+# feedback edge and the release within 1 ps (3 % of the 30 ps start error).
+FINE_AGREEMENT = 0.01
+EDGE_AGREEMENT = 1e-12
+
+
+def recorded(corner_name):
+    """The recorded presets of a corner as Presets, or None where there are none."""
+    entry = RECORDED.get(corner_name)
+    if entry is None:
+        return None
+    return Presets(entry.coarse, entry.fine, math.nan, math.nan, entry.fb_last, entry.buffer_delay, entry.release)
+
+
+def disagreement(found, guess):
+    """Why the pre-runs' presets differ from the recorded ones, or an empty string where they agree."""
+    for side in (found, guess):
+        if not all(map(math.isfinite, (side.fine, side.fb_last, side.buffer_delay, side.release))):
+            return f"presets that are not numbers ({side})"
+    if (found.coarse, found.whole) != (guess.coarse, guess.whole):
+        return f"coarse {found.coarse} and fine {found.whole} against {guess.coarse} and {guess.whole}"
+    if not abs(found.fine - guess.fine) <= FINE_AGREEMENT:
+        return f"fine {found.fine:.4f} against {guess.fine:.4f}"
+    edge = (found.fb_last - found.buffer_delay) - (guess.fb_last - guess.buffer_delay)
+    if not abs(edge) <= EDGE_AGREEMENT:
+        return f"feedback edge {edge * 1e12:+.3f} ps from the recorded one"
+    if not abs(found.release - guess.release) <= EDGE_AGREEMENT:
+        return f"release {(found.release - guess.release) * 1e12:+.3f} ps from the recorded one"
+    return ""
+
+
+def cancel(run):
+    """Stop an ngspice run that is no longer wanted."""
+    _, process, log, _, _ = run
+    process.kill()
+    process.wait()
+    log.close()
+
+
+def settled_runs(runs, found, guess, relaunch):
+    """The runs started on the recorded presets where the pre-runs agree, else new ones on the pre-runs'.
+
+    Returns the runs and the presets that they use."""
+    if runs:
+        why = disagreement(found, guess)
+        if not why:
+            print("the pre-runs agree with the recorded presets, so the runs started on them stand", file=sys.stderr)
+            return runs, guess
+        for run in runs:
+            cancel(run)
+        print(f"the pre-runs differ from the recorded presets ({why}), so the runs start again on theirs",
+              file=sys.stderr)
+    return relaunch(found), found
+
+
 def loop_run(body, header, netlist, folder, name, chosen, error, stop, probes, start, gain=GAIN):
     """Start the closed loop from the presets with the feedback edge the given error late; returns the run."""
     logic = build_logic(folder, name, chosen.coarse, chosen.whole, chosen.fraction, gain)
@@ -312,7 +391,7 @@ def main(argv=None):
     parser.add_argument("--body", default=str(ROOT / "benches/lock.sp"))
     parser.add_argument("--stop", type=float, default=450e-9)
     parser.add_argument("--error", type=float, default=30e-12, help="feedback late by this much at the start, s")
-    parser.add_argument("--prerun", type=float, default=80e-9)
+    parser.add_argument("--prerun", type=float, default=PRERUN_STOP)
     parser.add_argument("--minutes", type=float, default=58, help="for the whole run")
     args = parser.parse_args(argv)
     begun = time.time()
@@ -324,12 +403,23 @@ def main(argv=None):
     header, netlist, vdd = corner(folder)
     target = FCW / 2**16 * REFERENCE
     start = start_state(header, netlist, folder, left())
-    chosen = presets(args.body, header, netlist, folder, vdd, start, args.prerun, left, LOCK_FINE)
 
-    # measured run
+    # measured run, started on the recorded presets beside the pre-runs
     probes = ["v(ref)", "v(fb)", "i(vdd)", "v(hold)", "v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)"]
-    output, seconds = finish(loop_run(args.body, header, netlist, folder, "lock", chosen, args.error, args.stop,
-                                      probes, start), left())
+
+    def measured(chosen):
+        return [loop_run(args.body, header, netlist, folder, "lock", chosen, args.error, args.stop, probes, start)]
+
+    guess = recorded(os.environ.get("SIGNOFF_CORNER", "tt"))
+    started = measured(guess) if guess else []
+    try:
+        found = presets(args.body, header, netlist, folder, vdd, start, args.prerun, left, LOCK_FINE)
+    except BaseException:
+        for run in started:
+            cancel(run)
+        raise
+    (run,), used = settled_runs(started, found, guess, measured)
+    output, seconds = finish(run, left())
     try:
         figures, errors = lockmeasure.measure(os.path.join(folder, "lock.txt"), args.stop, vdd,
                                               ref="v(ref)", fb="v(fb)", supply="i(vdd)")
@@ -347,10 +437,11 @@ def main(argv=None):
     first = int(np.searchsorted(ref_edges, released[0]))
     points = re.search(r"(?m)^\s*Transient timepoints\s*=\s*(\d+)", output)
 
-    print(f"coarse = {chosen.coarse}")
-    print(f"fine_preset = {chosen.fine:.4f}")
-    print(f"prerun_ghz = {chosen.frequency / 1e9:.6f}")
-    print(f"fine_lsb_mhz = {chosen.lsb / 1e6:.4f}")
+    print(f"coarse = {found.coarse}")
+    print(f"fine_preset = {found.fine:.4f}")
+    print(f"run_fine = {used.fine:.4f}")
+    print(f"prerun_ghz = {found.frequency / 1e9:.6f}")
+    print(f"fine_lsb_mhz = {found.lsb / 1e6:.4f}")
     print(f"initial_error_ps = {errors[first] * 1e12:.4g}")
     for name in ("slips", "residual_ps", "mean_error_ps", "power_mw", "cycles"):
         print(f"{name} = {figures[name]:.6g}")

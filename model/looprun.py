@@ -264,17 +264,31 @@ def build_logic(folder, name, coarse, fine, fraction, gain):
     return image
 
 
-def characterised(setup):
-    """The model's block figures at the corner, and the tank frequency at the centre of the lock band."""
-    params, centre = characterise.oscillator_gain(setup)
-    params.update(characterise.oscillator_noise(setup, centre))
-    params.update(characterise.detector(setup))
-    params.update(characterise.pump(setup, params["v_ref"]))
-    params.update(characterise.pump_offset(setup, params))
-    params.update(characterise.ripple(setup, centre))
-    params.update(characterise.converter(setup, params["v_ref"]))
-    params.update(characterise.dtc(setup))
-    return params, centre
+def fitted(gain):
+    """The linear law from the oscillator's gain runs."""
+    figures, centre = gain
+    return Fit(centre, figures["coarse_step"], figures["fine_lsb"], figures["kvp"])
+
+
+def characterised(setup, header, netlist, left):
+    """The model's block figures, the fitted law and its errors, the compiled tuning law and the start state.
+
+    The start state's operating point needs none of the block runs, so it takes one of the bench's
+    ngspice slots beside them."""
+    plan = characterise.Plan(setup)
+    characterise.block_steps(plan)
+    plan.add("fit", fitted, needs=["gain"])
+    plan.add("fit_errors", lambda fit: check_fit(setup, fit), needs=["fit"])
+    plan.add("tuning", lambda: compile_tuning(setup.folder))
+
+    def start():
+        with setup.slot("start"):
+            return tracked_start(lockrun.start_state(header, netlist, setup.folder, left()))
+
+    plan.add("start", start, after=["ripple"])
+    results = plan.results()
+    params, _ = characterise.block_figures(results)
+    return params, results["fit"], results["fit_errors"], results["tuning"], results["start"]
 
 
 def check_fit(setup, fit):
@@ -328,9 +342,7 @@ def main(argv=None):
 
     # blocks and the oscillator's fit at this corner
     setup = characterise.Setup(environment, args.minutes)
-    params, centre = characterised(setup)
-    fit = Fit(centre, params["coarse_step"], params["fine_lsb"], params["kvp"])
-    fit_errors = check_fit(setup, fit)
+    params, fit, fit_errors, tuning, start = characterised(setup, header, netlist, left)
     with open(os.path.join(folder, "loop_params.json"), "w") as handle:
         json.dump({**params, "fit": fit._asdict(), "fit_errors": fit_errors}, handle, indent=1, default=float)
 
@@ -344,8 +356,6 @@ def main(argv=None):
     fraction = min(round((fine - whole) * 2**16), 2**16 - 1)
     print(f"presets: coarse {coarse}, fine {fine:.4f}, gain {gain}", file=sys.stderr)
 
-    tuning = compile_tuning(folder)
-    start = tracked_start(lockrun.start_state(header, netlist, folder, left()))
     control_head = [f"pre_osdi {tuning}"]
     deck_params = fit.deck_params()
 

@@ -419,3 +419,68 @@ def test_charge_line_gives_offset_and_slope_in_either_order(order):
 def test_charge_line_needs_two_distinct_numbers(errors, charges):
     with pytest.raises(cm.MeasureError):
         cm.charge_line(errors, charges)
+
+
+# runs side by side
+
+def stand_in_runs(monkeypatch, tmp_path, seconds):
+    """A Setup whose runs are sleeping processes instead of ngspice; the processes it started."""
+    import subprocess
+    import sys
+    import time
+
+    from model import lockrun
+
+    started = []
+
+    def launch(text, folder, name):
+        path = tmp_path / f"{name}.log"
+        log = open(path, "w")
+        process = subprocess.Popen([sys.executable, "-c", f"import time; time.sleep({seconds[name]})"],
+                                   stdout=log, stderr=subprocess.STDOUT)
+        started.append((name, process, sum(earlier.poll() is None for _, earlier, _ in started)))
+        return name, process, log, time.time(), path
+
+    monkeypatch.setattr(lockrun, "deck", lambda *arguments: "")
+    monkeypatch.setattr(lockrun, "launch", launch)
+    environment = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_VDD": "1.2"}
+    return characterise.Setup(environment, 5), started
+
+
+def test_plan_passes_results_in_order_and_keeps_to_the_slots(monkeypatch, tmp_path):
+    names = [f"run_{index}" for index in range(7)]
+    setup, started = stand_in_runs(monkeypatch, tmp_path, {name: 0.3 for name in names})
+    plan = characterise.Plan(setup)
+    for name in names:
+        plan.add(name, lambda name=name: setup.run("body.sp", name, []) is not None and name)
+    plan.add("both", lambda first, last: first + last, needs=["run_0", "run_6"])
+    plan.add("later", lambda: "later", after=["both"])
+    results = plan.results()
+    assert results["both"] == "run_0run_6" and results["later"] == "later"
+    assert sorted(name for name, _, _ in started) == names
+    assert max(alongside for _, _, alongside in started) < characterise.RUNS_AT_ONCE
+
+
+def test_a_failing_step_fails_the_plan_and_stops_the_other_runs(monkeypatch, tmp_path):
+    import time
+
+    setup, started = stand_in_runs(monkeypatch, tmp_path, {"long": 60, "queued": 60, "independent": 60})
+    plan = characterise.Plan(setup)
+    plan.add("long", lambda: setup.run("body.sp", "long", []))
+
+    def failing():
+        while not started:
+            time.sleep(0.01)
+        raise cm.MeasureError("the tank did not start")
+
+    plan.add("failing", failing)
+    plan.add("queued", lambda: setup.run("body.sp", "queued", []), after=["failing"])
+    plan.add("independent", lambda: setup.run("body.sp", "independent", []), after=["long"])
+    begun = time.time()
+    with pytest.raises(cm.MeasureError, match="the tank did not start"):
+        plan.results()
+    assert time.time() - begun < 30
+    assert [name for name, _, _ in started] == ["long"]
+    assert started[0][1].returncode is not None
+    with pytest.raises(RuntimeError, match="another run failed"):
+        setup.run("body.sp", "late", [])

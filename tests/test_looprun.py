@@ -274,3 +274,39 @@ def test_run_failures_count_reversals_and_keep_real_errors():
 def test_run_failures_report_other_errors(line):
     failures, reversals = looprun.run_failures(f"Error: time reversal (1->0) in Icarus Shim VPI!\n{line}\n")
     assert failures == [line] and reversals == 1
+
+
+# characterisation beside the start state
+
+def stand_in_characterisation(monkeypatch, tmp_path, start):
+    from model import characterise
+
+    def block_steps(plan):
+        plan.add("gain", lambda: ({"kvp": 100e6, "fine_lsb": 0.4e6, "coarse_step": 27e6}, 4.455e9))
+        plan.add("ripple", lambda: None)
+
+    monkeypatch.setattr(characterise, "block_steps", block_steps)
+    monkeypatch.setattr(characterise, "block_figures", lambda results: (dict(results["gain"][0]), results["gain"][1]))
+    monkeypatch.setattr(looprun, "check_fit", lambda setup, fit: [fit.flock - 4.455e9])
+    monkeypatch.setattr(looprun, "compile_tuning", lambda folder: "vco_tune.osdi")
+    monkeypatch.setattr(looprun.lockrun, "start_state", start)
+    environment = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_VDD": "1.2"}
+    return characterise.Setup(environment, 5)
+
+
+def test_characterised_gives_the_fit_and_the_start_state(monkeypatch, tmp_path):
+    setup = stand_in_characterisation(monkeypatch, tmp_path, lambda header, netlist, folder, minutes: START_LINES)
+    params, fit, errors, tuning, start = looprun.characterised(setup, "h", "n", lambda: 5)
+    assert params["kvp"] == 100e6 and fit == looprun.Fit(4.455e9, 27e6, 0.4e6, 100e6)
+    assert errors == [0.0] and tuning == "vco_tune.osdi"
+    assert start == looprun.tracked_start(START_LINES)
+
+
+def test_characterised_fails_with_the_start_state(monkeypatch, tmp_path):
+    def start(header, netlist, folder, minutes):
+        raise RuntimeError("start: ngspice failed (1)")
+
+    setup = stand_in_characterisation(monkeypatch, tmp_path, start)
+    with pytest.raises(RuntimeError, match="start: ngspice failed"):
+        looprun.characterised(setup, "h", "n", lambda: 5)
+    assert setup.stopped

@@ -19,7 +19,9 @@ pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice
 
 # Each lane is a steep tanh of a sine of the divided phase theta (in output cycles), so its
 # rising edge sits at theta = lane/4 + skew/360 + asin(level)/(2 pi), and its duty is
-# 50% - asin(level)/pi.
+# 50% - asin(level)/pi. The edges rise in about 16 ps (48 ps at the drawn lanes' samplers),
+# so the quad bench's 5 ps step resolves them. Edges of a few ps fell between its time points
+# and moved the spacings by up to 0.5 degree.
 STAND_IN = """
 .global phase
 .subckt quadgen inp inn ck0 ck90 ck180 ck270 ib_div ib_lane0 ib_lane1 ib_lane2 ib_lane3 vdd vss
@@ -41,7 +43,7 @@ B3 ck270 vss V={lane3}
 
 def lane(index, skew="0", level="0"):
     shift = f"({index}/4 + ({skew})/360)"
-    return f"0.6*(1 + tanh(40*(sin(2*pi*(v(theta) - {shift})) - ({level}))))"
+    return f"0.6*(1 + tanh(10*(sin(2*pi*(v(theta) - {shift})) - ({level}))))"
 
 
 def run(tmp_path, bench=QUAD, skews=("0", "0", "0", "0"), levels=("0", "0", "0", "0"), theta="v(phase)/2", lanes=None):

@@ -76,11 +76,11 @@ The rows that are not met yet, and every part of the specification that is not b
 
 ### The transistor loop
 
-The lock bench (the bench `lock` of the sign-off; `make lock` runs it alone through `signoff sim` at tt) runs the whole loop on transistors at tt with the logic co-simulated in d_cosim: every block of circuits/ on sg13_lv devices, rppd and cap_cmim, quadgen from its extracted layout, the coil's pi model, fcw = 29.7 (1946419 / 2^16) and the DTC gain preset to 168.8 LSB a period (224.5 ps over the 1.3297 ps LSB of the DTC at tt). model/lockrun.py solves the operating point of the slow blocks and holds reset for 30 ns, so that the tank and its tail settle before anything is measured. Two pre-runs of the same deck at fine codes 151 and 159 give the fine code and fraction that put the free-running tank on the word. The run needs the feedback edge that a pre-run at the preset's whole code gives, since the divider's first cycles differ by whole oscillator periods from one code to another. At tt the preset lands on code 151 with the extracted quadgen (206 with the schematic, whose lighter load left the tank faster at the same codes), so the first pre-run serves; otherwise a third pre-run at the preset gives that edge and corrects the fraction. The reference is then placed so that the first comparison after the detector's release sees the feedback edge about 30 ps late, inside the converter's window, and the run lasts 0.45 us. The run also counts the edges of the four outputs after the release and fails unless all four toggle at half the oscillator frequency. The deck nudges both latches of the divide-by-2 and the first cell of the multi-modulus divider out of their symmetric operating points, without which the extracted block at fast found no operating point.
+The lock bench (the bench `lock` of the sign-off; `make lock` runs it alone through `signoff sim` at tt) runs the whole loop on transistors at tt with the logic co-simulated in d_cosim: every block of circuits/ on sg13_lv devices, rppd and cap_cmim, quadgen from its extracted layout, the coil's pi model, fcw = 29.7 (1946419 / 2^16) and the DTC gain preset to 168.8 LSB a period (224.5 ps over the 1.3297 ps LSB of the DTC at tt). model/lockrun.py solves the operating point of the slow blocks and holds reset for 30 ns, so that the tank and its tail settle before anything is measured. Two pre-runs of the same deck at fine codes 151 and 159 give the fine code and fraction that put the free-running tank on the word. The run needs the feedback edge that a pre-run at the preset's whole code gives, since the divider's first cycles differ by whole oscillator periods from one code to another. At tt the preset lands on code 151 with the extracted quadgen (206 with the schematic, whose lighter load left the tank faster at the same codes), so the first pre-run serves; otherwise a third pre-run at the preset gives that edge and corrects the fraction. The reference is then placed so that the first comparison after the detector's release sees the feedback edge about 30 ps late, inside the converter's window, and the run lasts 0.45 us. The pre-runs stop at 75 ns, just after the release at 73.6 ns. So that they do not hold the run back, the run starts on the presets that the pre-runs found at this corner on the same circuits (model/lockrun.py, RECORDED) beside the pre-runs, and it stands only where the pre-runs agree with them: the same coarse and whole fine codes, the fine code within 0.01 and the feedback edge and release within 1 ps. Otherwise it is stopped and started again on the pre-runs' presets, as before. The bench prints the pre-runs' preset (fine_preset) and the one that the run used (run_fine). The run also counts the edges of the four outputs after the release and fails unless all four toggle at half the oscillator frequency. The deck nudges both latches of the divide-by-2 and the first cell of the multi-modulus divider out of their symmetric operating points, without which the extracted block at fast found no operating point.
 
 In run A the first pre-run put the tank at 4.455205 GHz at coarse 21 and fine 151 (0.408 MHz a fine code, preset 151.503) and served as the run at the preset, and the first comparison saw the feedback edge 40.2 ps late. No cycle slipped, the residual over the last 32 cycles was 3.85 ps rms about a mean of -17.5 ps, all four outputs toggled, and the supply drew 20.6 mW. The bench took 36.4 minutes, 29.3 CPU minutes and 113,767 time points for the 0.45 us run itself. The mean is a few ps early because the pump leaves a little more charge on vp than two clean current pulses would, which the settling run below shows too. In run B, whose converter had the wider sampling switch, the same bench gave 4.29 ps rms about -13.7 ps and 20.6 mW. On a machine that ran every ngspice job about 1.8 times slower (the clean-clone run of commit d52bbc3) the bench ran out of its 60 minutes, and the same script outside signoff then needed 77.6 minutes in all (note 'CI: bench time-outs under load'). doc/lock_transient.png shows the per-cycle error of that run, whose figures equal run A's to the last digit. In the sign-off of commit 017623a the bench had run away linearly to -340 ps, because the start state forced the oscillator's bias input to the voltage of another diode and its tail filter then drifted over the run (note 'Transistor loop settling to a static error').
 
-The ten-cycle bench (`cycles`, model/cyclesrun.py) does the same at every corner, starting its pre-runs on the code where the tank sat on the word at that corner with the extracted quadgen (151, 74 and 188 at tt, slow and fast), and then runs the loop twice for ten reference cycles after the release, once started 30 ps late and once 30 ps early. It prints the divider count against the reference and whether the two runs draw together.
+The ten-cycle bench (`cycles`, model/cyclesrun.py) does the same at every corner, starting its pre-runs on the code where the tank sat on the word at that corner with the extracted quadgen (151, 74 and 188 at tt, slow and fast), and then runs the loop twice for ten reference cycles after the release, once started 30 ps late and once 30 ps early. Like the lock bench, it starts both runs on the corner's recorded presets beside the pre-runs and keeps them only where the pre-runs agree. It prints the divider count against the reference and whether the two runs draw together.
 
 The settling run (bench `loop`, model/looprun.py) covers the loop at every corner, since the whole transistor loop takes 5 to 8 CPU seconds a simulated ns. The reference buffer, detector, pump, proportional RC, DTC, converter, bias and the logic in d_cosim stay as they are, and the real varactors stay on vp as its load. The tank and the dividers are replaced: a Verilog-A tuning law (va/vco_tune.va), fitted at the corner from the script's own tank runs, drives the XSPICE controlled oscillator d_osc, and a behavioural divider timed like the transistor one (benches/behav/loop_divider.sv) runs in the same Icarus process as the logic. The fit is checked against the transistor tank at three points (within 2.1 MHz). The run starts about 30 ps late from preset codes and the DTC gain of the corner's own DTC run (R8), takes a 30 ps phase step and a 1 MHz frequency step at 0.5 us, and stops at 2.5 us, and the model is started the same way. The transistor run settles with the feedback edge several ps early, because the pump leaves more charge on vp than two clean current pulses would (about 2 fC at zero error at tt and 5 fC at fast, with about 28% less pull on an error than its DC current gives). The pump's switches also kick vp for a fraction of a ns at each comparison (about -16 mV ns at slow in the detector deck), which moves the oscillator by a fraction of a ps. The model carries the charge, its slope and the kick area from the corner's own detector runs, never fitted to the loop run, and starts from the logic's own state at the release (modulator residue, LFSR, gap and pending conversion), which the bench reads from the run (note 'Settling run with a fitted oscillator').
 
@@ -98,7 +98,7 @@ The flow bench (`bash flow/run.sh`) runs the stock OpenROAD flow of ihp-sg13g2 o
 
 ### The model
 
-model/loop.py is a reference-rate phase-domain model of the whole loop. The converter, the integral path and the LMS use the logic's integer arithmetic and match the RTL cycle by cycle (tests/test_model_rtl.py). Its inputs are measured at the corner by model/characterise.py from short simulations of the blocks (about 5 minutes a corner), the pump's extra charge at zero error and its slope against the error included, and model/bench.py sweeps eleven words, the near-integer ones included, for the jitter, fractional spur, peaking, bandwidth and LMS settling. The DTC is measured on both sides of every major transition and fitted with a weight per bit, so the model sees a bit of the wrong weight at every code; a DTC bit at half its weight (tests/faults/dtc_bit4_half_weight.patch) is a [[fault]] of the sign-off that the model bench catches on its fractional spur (-25.6 dBc at tt against -40, `signoff sim` on a patched copy of commit 88e911f). The integral gain is 2^-7 fine LSB per code LSB and conversion, which keeps the jitter-transfer peaking within 1.5 dB in the lowest band at the fast corner (note 'Jitter-transfer peaking at low Kvp'). doc/phase_noise_by_source.png shows the output phase noise by source at the slow corner, drawn by `make plots` from the inputs that the model bench measured there and left in its run folder (model, estimated, `signoff sim signoff/vestigespur.toml model --corner slow --out build/model_slow` on commit 636785c with the bench's time-out raised to 50 minutes, which printed the same five figures at slow as the model bench of run A).
+model/loop.py is a reference-rate phase-domain model of the whole loop. The converter, the integral path and the LMS use the logic's integer arithmetic and match the RTL cycle by cycle (tests/test_model_rtl.py). Its inputs are measured at the corner by model/characterise.py from short simulations of the blocks, run up to four at a time (about 13 CPU minutes a corner at tt), the pump's extra charge at zero error and its slope against the error included, and model/bench.py sweeps eleven words, the near-integer ones included, for the jitter, fractional spur, peaking, bandwidth and LMS settling. The DTC is measured on both sides of every major transition and fitted with a weight per bit, so the model sees a bit of the wrong weight at every code; a DTC bit at half its weight (tests/faults/dtc_bit4_half_weight.patch) is a [[fault]] of the sign-off that the model bench catches on its fractional spur (-25.6 dBc at tt against -40, `signoff sim` on a patched copy of commit 88e911f). The integral gain is 2^-7 fine LSB per code LSB and conversion, which keeps the jitter-transfer peaking within 1.5 dB in the lowest band at the fast corner (note 'Jitter-transfer peaking at low Kvp'). doc/phase_noise_by_source.png shows the output phase noise by source at the slow corner, drawn by `make plots` from the inputs that the model bench measured there and left in its run folder (model, estimated, `signoff sim signoff/vestigespur.toml model --corner slow --out build/model_slow` on commit 636785c with the bench's time-out raised to 50 minutes, which printed the same five figures at slow as the model bench of run A).
 
 ## Running
 
@@ -106,7 +106,7 @@ Two commands on a fresh machine, from the repository root:
 
 ```
 make lock     # the main job: the typical-corner transistor lock run
-make test     # pytest, then a whole `signoff run` of each configuration in signoff/
+make test     # pytest and a whole `signoff run` of each configuration in signoff/, side by side
 ```
 
 Two more targets repeat one-off runs outside CI. `make crossings` runs each block's shortest bench at the four crossings of the specification's ranges through signoff/crossings/crossings.toml, a configuration with no rows (note 'Corners: the block benches at the crossings of the ranges'). `make plots` draws the datasheet's plots from the output of a whole sign-off run in build/signoff/vestigespur (RUN and NOISE_RUN name other run folders).

@@ -2,7 +2,7 @@
 
 The whole transistor loop runs at 5 to 8 CPU seconds a simulated ns, so a 2 us settling run on transistors would take hours. The loop bench (model/looprun.py, benches/loop.sp) keeps the reference buffer, detector, pump, proportional RC, DTC, converter and bias on transistors, with the logic in d_cosim, and replaces only the oscillator and the multi-modulus divider. The oscillator's varactors stay on vp as its load, and every bias output that fed a replaced block ends in a diode.
 
-The bench first measures the blocks at the corner with the model bench's own functions (model/characterise.py), so the fit and the model's inputs come from the same runs and nothing is cached. The oscillator's tuning law is linear about the lock band:
+The bench first measures the blocks at the corner with the model bench's own functions (model/characterise.py), so the fit and the model's inputs come from the same runs and nothing is cached. The runs that check the fit and the operating point of the start state go beside the block runs, in the same four ngspice slots. The oscillator's tuning law is linear about the lock band:
 
 f = f_lock - coarse_step (coarse - 21) - fine_lsb (fine - 144) + kvp (vp - 0.6)
 

@@ -1,6 +1,6 @@
 # Model characterisation
 
-The loop model takes every block figure from one dictionary, and `model/characterise.py` fills it from transistor simulations at the corner that signoff sets. `measure(environment)` reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_DIR, builds nine decks from the six bench bodies `benches/model_*.sp`, and runs them one after the other in SIGNOFF_DIR, each in its own ngspice process with one thread. A whole run takes 5 to 6 minutes on one core. Nothing is kept between calls, so every figure comes from the simulations of that call. Run as a script it prints each figure as `name = number` (an array as its count and its largest entry) and exits with 1 on any failure: an ngspice error, a measure that did not print, a missing or unreadable output file, a bisection whose answer may lie outside its bracket, or a figure that is not a finite number.
+The loop model takes every block figure from one dictionary, and `model/characterise.py` fills it from transistor simulations at the corner that signoff sets. `measure(environment)` reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_DIR, builds nine decks from the six bench bodies `benches/model_*.sp`, and runs them in SIGNOFF_DIR, each in its own ngspice process with one thread. Runs that need nothing from each other go side by side, at most four at once, in four chains: the oscillator's gain, kick and noise runs, the detector run followed by the pump and converter runs at its rest level, the ripple run, and the two DTC runs. The first run to fail kills the others, and the call fails with its error. At tt the nine decks take about 13 CPU minutes, and the longest chain (detector, then converter) about 5 minutes. Nothing is kept between calls, so every figure comes from the simulations of that call. Run as a script it prints each figure as `name = number` (an array as its count and its largest entry) and exits with 1 on any failure: an ngspice error, a measure that did not print, a missing or unreadable output file, a bisection whose answer may lie outside its bracket, or a figure that is not a finite number.
 
 The decks use the blocks through their ports. Two inner nets are probed by name because no port reaches them: the converter's sampling capacitor (`xadc.vs`) for the ripple and the switch instant, and the DTC's ramp (`xdtc.ramp`) for its jitter. Both names are constants at the top of the script, and a run fails when either net is missing. The detector's flip-flop output and the reference buffer's inner stages are also probed, as their own benches do.
 

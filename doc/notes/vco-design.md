@@ -120,7 +120,7 @@ There is one transient for each coarse code. A 0.4 pC kick across the tank start
 
 The vco_drift bench uses the same circuit and windows and runs three transients at coarse 16 with the fine code stepped as above, at the corner temperature, at -40 C and at 125 C. drift_mhz is the fine 128 frequency at -40 C less that at 125 C, and drift_fine_lsb divides its magnitude by the LSB of the run at the corner temperature.
 
-The vco_start bench holds coarse 0 and fine 0, steps ibias on at 1 ns with 2 uA rms of noise current across the tank, and runs for 1.6 us. It prints the worst gate voltage of the whole start (startup_peak_v), the swing at the end and the time to 90% of it.
+The vco_start bench holds coarse 0 and fine 0, steps ibias on at 1 ns with a seeded 2 uA rms offset current across the tank, and runs for 1.6 us. It prints the worst gate voltage of the whole start (startup_peak_v), the swing at the end and the time to 90% of it.
 
 The gate-stress and start-up measurements of the bench are tested on stub waveforms in tests/test_vco_gate_stress.py and tests/test_vco_startup.py, and those of vco_start in tests/test_vco_start.py.
 

@@ -24,7 +24,7 @@ A few-ns ramp of the tail would not help the bench's kick start, because the ben
 
 ## The vco_start bench
 
-The vco_start bench (`signoff sim signoff/vestigespur.toml vco_start --corner CORNER`) holds coarse 0 and fine 0, steps ibias on at 1 ns with the noise current above, and runs for 1.6 us. It prints startup_peak_v (worst gate voltage over the whole run, the same devices as gate_stress_v), startup_swing_v (differential peak over the last 2.5 ns) and startup_us (from the step to 90% of that swing). It prints nothing when the tank has not started by the end. Its measure is tested on stub waveforms in tests/test_vco_start.py.
+The vco_start bench (`signoff sim signoff/vestigespur.toml vco_start --corner CORNER`) holds coarse 0 and fine 0, steps ibias on at 1 ns with a seeded 2 uA rms offset current across the tank, and runs for 1.6 us. It prints startup_peak_v (worst gate voltage over the whole run, the same devices as gate_stress_v), startup_swing_v (differential peak over the last 2.5 ns) and startup_us (from the step to 90% of that swing). It prints nothing when the tank has not started by the end. Its measure is tested on stub waveforms in tests/test_vco_start.py.
 
 A 30 ns version of the deck with ibias held on and a 4 fC kick (plain ngspice at fast) printed 2.006 V and a swing of 0.935 V, as the full-tail start above. The whole bench then ran at the three sign-off corners, `nice -n 19 signoff sim signoff/vestigespur.toml vco_start --corner CORNER` on the schematic, about 20 minutes each on a machine shared with a CI run:
 
@@ -37,6 +37,28 @@ A 30 ns version of the deck with ibias held on and a 4 fC kick (plain ngspice at
 The tank starts at every corner, slow included (ss, wcs passives, 125 C, 1.14 V), and the worst gate voltage of the whole start stays under the 1.65 V of the gate stress row. The swing at the end is within 0.02 V of the vco bench's swing figure (0.885, 0.823 and 0.915 V), so the amplitude loop has taken over without a peak. The project row vco_start_stress now holds startup_peak_v to at most 1.65 V at every corner.
 
 At two crossings of the ranges, `nice -n 5 signoff sim signoff/crossings/crossings.toml vco_start --corner CROSSING` (schematic) gave 1.339 V, a swing of 0.977 V and 1.00 us at fast_wcs (ff, wcs passives, -40 C, 1.26 V), where the full-tail kick of the vco bench reached 2.10 V, and 1.172 V, 0.836 V and 0.90 us at slow_bcs (ss, bcs passives, 125 C, 1.14 V). The other two crossings were not run.
+
+## Run time
+
+The first version of the bench took 400,000 steps of 4 ps, 14.6 to 15.4 CPU minutes a corner in earlier runs and 30 to 39 on a shared machine. Its noise current never ran as written. ngspice draws a new trrandom value only at a time point that lands on the draw period, and with 4 ps steps that chain broke after the third draw, so the source held 1.81 uA (seed 1) from 20 ps to the end of the run. With steps of 8 ps or more the chain keeps running, and the breakpoint at every draw then cuts the steps so far that a run takes more time points than at 4 ps. Before the start the tank carries about 2 mV of kickback from the free-running divide-by-2.
+
+The bench now holds one seeded draw of 2 uA rms across the tank from the first time point, takes 8 ps steps and uses the KLU solver. That halves the time points (200,000) and cuts the Newton iterations to about 0.6 of the first version's, since each longer step takes a few more. On the shared machine the fast corner took 17 CPU minutes against 39 before. A version with 10 ps steps ran all three corners in 13 to 15.3 CPU minutes:
+
+| figure | corner | 4 ps, seed 1 | 4 ps, seed 2 | 10 ps | 8 ps |
+|---|---|---|---|---|---|
+| startup_peak_v, V | tt | 1.2513 | 1.2513 | 1.2519 | |
+| | slow | 1.1903 | | 1.1912 | |
+| | fast | 1.2981 | | 1.2971 | 1.2984 |
+| startup_swing_v, V | tt | 0.8953 | 0.8953 | 0.8966 | |
+| | slow | 0.8357 | | 0.8380 | |
+| | fast | 0.9191 | | 0.9144 | 0.9199 |
+| startup_us, us | tt | 0.9606 | 0.9609 | 0.9562 | |
+| | slow | 1.1094 | | 1.1087 | |
+| | fast | 0.7936 | | 0.7724 | 0.7974 |
+
+A change of seed moves no figure by more than 0.3 ns or 0.03 mV, so what is left is the error of the longer step. With 10 ps steps the swing at fast read 4.7 mV low, and the start time, which follows the swing because the swing at 90% still rises by about 0.3 mV a ns, read 21 ns early. With 8 ps steps the fast corner is within 0.8 mV and 4 ns of the 4 ps run.
+
+The figures came from `signoff sim signoff/vestigespur.toml vco_start --corner CORNER -j 1` on commit ca43426, the first version with post-processing lines added at slow and fast. Seed 2 and the 8 ps run at fast are the same run decks with `.option seed=2` or the step changed, run by ngspice in the run folder.
 
 ## Open
 
