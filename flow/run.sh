@@ -15,6 +15,11 @@ rm -rf "$work"
 mkdir -p "$work"
 cd "$work"
 
+# The stock flow is run as from a shell of its own. Called under a parallel make (make test runs pytest
+# and the configurations side by side), the flow's make would take the caller's -j and jobserver from
+# MAKEFLAGS and fail at once on its floorplan step ("No rule to make target ... 2_1_floorplan.sdc").
+unset MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES
+
 # below the lock bench, which has the tightest time-out of the sign-off
 if ! nice -n 10 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
         WORK_HOME="$work" NUM_CORES=2 >"$log" 2>&1; then
