@@ -113,6 +113,8 @@ Two more targets repeat one-off runs outside CI. `make crossings` runs each bloc
 
 `.ci/run` installs the Python packages of requirements.txt and calls `make test`. Run A, in a clean clone of commit 18cac62 on 8 cores with an empty HOME, took 97 minutes and 499 CPU minutes: pytest 148 s (335 passed), signoff/quadgen.toml 4.5 minutes (SIGNOFF PASS), the specification rows of signoff/vestigespur.toml 77 minutes (37 of 38 met, dtc_jitter pending) and the planted faults 13 minutes (3 of 3 caught), ending in SIGNOFF OPEN. For its first 25 minutes other simulations shared the cores (note 'CI: bench time-outs under load'). The lock bench started 43 minutes in, behind the quad bench's 36 extracted mismatch samples, and took 36.4 minutes. The CI runs that landed earlier submissions took 55 and 70 minutes. On a machine that runs ngspice about 1.8 times slower, as one did for the clean-clone run of commit d52bbc3, the lock bench needs about 80 minutes and the whole of CI about 3 hours, against the 120 minutes that CI allows.
 
+Run D, the same `.ci/run` in a clean clone of commit b914aab on 8 cores with an empty HOME and nothing else running, took 75 minutes and 556 CPU minutes: pytest 11.0 minutes beside the sign-off (357 passed), signoff/quadgen.toml SIGNOFF PASS, the specification rows 68 minutes (38 of 39 met, dtc_jitter pending) and the planted faults 7 minutes (3 of 3 caught), ending in SIGNOFF OPEN, with every figure as in run C to the digits of the table above (the quad and vco_start benches, which now take longer steps, moved by at most 0.003 degree and 0.5 mV in later digits). Its profile, in CPU minutes: cycles 136 (three corners), loop 106, quad 67 (36 samples), lock 47, vco_start 31, flow 25, model 22, vco 20, quad_fmax 19, faults 19, dtc 14, mmd 12, pfdcp 10, the rest 18 and pytest's own simulations about 10. The lock bench started 17 minutes in and took 36 minutes; the loop bench, from 17 to 68 minutes, set the end. That is still over an hour and 350 CPU minutes; what was changed to get there from the 102.5 minutes and 598 CPU minutes of commit ca43426's run on another machine, and what is left to cut, is in the note 'CI: bench time-outs under load', section 'Cutting CI's time'.
+
 Run C, the same `.ci/run` in a clean clone of commit 2f6be35 (the last commit before these documents that changes a circuit, bench, test or the logic), took 93 minutes and 530 CPU minutes: pytest 161 s (339 passed), signoff/quadgen.toml SIGNOFF PASS, the specification rows 71 minutes (38 of 39 met with the new vco_start_stress row, dtc_jitter pending) and the planted faults 15 minutes (3 of 3 caught), ending in SIGNOFF OPEN. Its lock, settling and model figures equal run A's, since the circuits are the same. For its first 11 minutes the fault runs of run B, two crossing runs of vco_start and one logic bench run shared the cores.
 
 Run B, `signoff run signoff/vestigespur.toml --release` in a clean clone of commit 851b6c6, took 86 minutes and 510 CPU minutes. Its last line was:

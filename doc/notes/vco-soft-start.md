@@ -46,19 +46,19 @@ The bench now holds one seeded draw of 2 uA rms across the tank from the first t
 
 | figure | corner | 4 ps, seed 1 | 4 ps, seed 2 | 10 ps | 8 ps |
 |---|---|---|---|---|---|
-| startup_peak_v, V | tt | 1.2513 | 1.2513 | 1.2519 | |
-| | slow | 1.1903 | | 1.1912 | |
+| startup_peak_v, V | tt | 1.2513 | 1.2513 | 1.2519 | 1.2517 |
+| | slow | 1.1903 | | 1.1912 | 1.1908 |
 | | fast | 1.2981 | | 1.2971 | 1.2984 |
-| startup_swing_v, V | tt | 0.8953 | 0.8953 | 0.8966 | |
-| | slow | 0.8357 | | 0.8380 | |
+| startup_swing_v, V | tt | 0.8953 | 0.8953 | 0.8966 | 0.8962 |
+| | slow | 0.8357 | | 0.8380 | 0.8371 |
 | | fast | 0.9191 | | 0.9144 | 0.9199 |
-| startup_us, us | tt | 0.9606 | 0.9609 | 0.9562 | |
-| | slow | 1.1094 | | 1.1087 | |
+| startup_us, us | tt | 0.9606 | 0.9609 | 0.9562 | 0.9594 |
+| | slow | 1.1094 | | 1.1087 | 1.1091 |
 | | fast | 0.7936 | | 0.7724 | 0.7974 |
 
-A change of seed moves no figure by more than 0.3 ns or 0.03 mV, so what is left is the error of the longer step. With 10 ps steps the swing at fast read 4.7 mV low, and the start time, which follows the swing because the swing at 90% still rises by about 0.3 mV a ns, read 21 ns early. With 8 ps steps the fast corner is within 0.8 mV and 4 ns of the 4 ps run.
+A change of seed moves no figure by more than 0.3 ns or 0.03 mV, so what is left is the error of the longer step. With 10 ps steps the swing at fast read 4.7 mV low, and the start time, which follows the swing because the swing at 90% still rises by about 0.3 mV a ns, read 21 ns early. With 8 ps steps every corner is within 1.4 mV and 4 ns of the 4 ps run.
 
-The figures came from `signoff sim signoff/vestigespur.toml vco_start --corner CORNER -j 1` on commit ca43426, the first version with post-processing lines added at slow and fast. Seed 2 and the 8 ps run at fast are the same run decks with `.option seed=2` or the step changed, run by ngspice in the run folder.
+The figures came from `signoff sim signoff/vestigespur.toml vco_start --corner CORNER -j 1` on commit ca43426, the first version with post-processing lines added at slow and fast. Seed 2 and the 8 ps run at fast are the same run decks with `.option seed=2` or the step changed, run by ngspice in the run folder. The 8 ps figures at tt and slow, and the same ones again at fast, are from the bench as committed in run D, the clean-clone `.ci/run` of commit b914aab, where the bench took 10.4, 9.6 and 10.5 CPU minutes at tt, slow and fast with the other benches sharing the cores (note 'CI: bench time-outs under load').
 
 ## Open
 
