@@ -78,6 +78,6 @@ Every figure of the sign-off table of run D was compared with the README's table
 
 Run D took 75 minutes and 556 CPU minutes, against an hour and 350 CPU minutes. The wall time is over by a quarter, and most of it is the loop bench, which starts at 17 minutes and needs about 50 at a lower priority with the cores full. The CPU is over by 60 %, and no step or length change of the kind made here closes that: the cycles (136), loop (106), quad (67) and lock (47) benches are 64 % of it. The cuts still open, with their sizes in run D:
 
-- The cycles bench runs four 75 ns transistor runs a corner, two of them pre-runs whose held stretch its late and early runs repeat. If the late and early runs measured their own held stretch and the bench judged from it whether their start is good enough for ten cycles (their start error of 30 ps needs the feedback edge to a few ps, not to the 1 ps and 0.01 code that the lock bench's 0.45 us run needs), the two pre-runs could go: about 68 CPU minutes.
+- The cycles bench runs four 75 ns transistor runs a corner, two of them pre-runs whose held stretch its late and early runs repeat. If the late and early runs measured their own held stretch and the bench judged from it whether their start is good enough for ten cycles (their start error of 30 ps needs the feedback edge to a few ps, not to the 1 ps and 0.01 code that the lock bench's 0.45 us run needs), the two pre-runs could go: about 68 CPU minutes. In run D the late and early runs, started on the recorded fractional presets, had the same feedback edges before the release as the pre-run at the preset's whole code to within 0.4 ps at every corner (at tt the last three before the release at 59.9288, 66.5948 and 73.2628 ns in the pre-run, 59.9291, 66.5950 and 73.2631 ns in the early run), read from the runs' waveforms in their run folders. What the runs do not give is the fine LSB, which the second pre-run measures; for ten cycles a bound would do, since a fine code 0.1 off moves the feedback edge by under 1 ps over the 12 periods of the run.
 - The loop bench's transistor run could start on recorded inputs beside its characterisation, as the lock bench's does, and stand only where the characterisation agrees. That would not cut CPU but would take about 13 minutes off the tail.
 - The loop bench repeats the model bench's characterisation at each corner (about 13 CPU minutes a corner), since benches share no results.
