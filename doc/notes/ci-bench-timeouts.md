@@ -60,7 +60,7 @@ The profile was taken by sampling every 3 s the CPU time of each process whose w
 | logic | 18.4 | 19.7 | 1.3 |
 | flow and its gate-level case | 20.0 | 50.0 | 25.1 |
 | vco_start, 3 corners | 49.6 | 61.4 | 30.5 |
-| dtc_jitter, adc_comparator (36 samples), bias, vco_drift | 52.2 | 66.3 | 8.6 |
+| dtc_jitter, adc_comparator (36 samples), bias, vco_drift | 52.2 | 66.3 | 8.7 |
 | quad_fmax, 3 corners | 56.7 | 66.2 | 19.3 |
 | mmd, 3 corners | 60.1 | 66.8 | 11.7 |
 | adc, 3 corners | 64.0 | 67.4 | 7.0 |

@@ -58,7 +58,7 @@ The bench now holds one seeded draw of 2 uA rms across the tank from the first t
 
 A change of seed moves no figure by more than 0.3 ns or 0.03 mV, so what is left is the error of the longer step. With 10 ps steps the swing at fast read 4.7 mV low, and the start time, which follows the swing because the swing at 90% still rises by about 0.3 mV a ns, read 21 ns early. With 8 ps steps every corner is within 1.4 mV and 4 ns of the 4 ps run.
 
-The figures came from `signoff sim signoff/vestigespur.toml vco_start --corner CORNER -j 1` on commit ca43426, the first version with post-processing lines added at slow and fast. Seed 2 and the 8 ps run at fast are the same run decks with `.option seed=2` or the step changed, run by ngspice in the run folder. The 8 ps figures at tt and slow, and the same ones again at fast, are from the bench as committed in run D, the clean-clone `.ci/run` of commit b914aab, where the bench took 10.4, 9.6 and 10.5 CPU minutes at tt, slow and fast with the other benches sharing the cores (note 'CI: bench time-outs under load').
+The figures came from `signoff sim signoff/vestigespur.toml vco_start --corner CORNER -j 1` on commit ca43426, the first version with post-processing lines added at slow and fast. Seed 2 and the 8 ps run at fast are the same run decks with `.option seed=2` or the step changed, run by ngspice in the run folder. The 8 ps figures at tt and slow, and the same ones again at fast, are from the bench as committed (schematic) in run D, the clean-clone `.ci/run` of commit b914aab, where the bench took 10.4, 9.6 and 10.5 CPU minutes at tt, slow and fast with the other benches sharing the cores (note 'CI: bench time-outs under load').
 
 ## Open
 
