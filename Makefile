@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all logic layout va test pytest signoff lock crossings plots clean
+.PHONY: all logic layout va test pytest signoff lock crossings acquisition plots clean
 
 all: logic layout
 
@@ -74,6 +74,17 @@ crossings: all
 	@mkdir -p build
 	signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 		-j $(JOBS) --out build/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
+
+# cold starts from the reset gain over the word range in the logic bench's plant, with each corner's
+# block figures and the slow stress set, outside CI; figures in build/acquisition.log
+ACQUISITION_SETS := tt slow fast slow_stress
+
+acquisition:
+	@mkdir -p build/acquisition
+	@status=0; for set in $(ACQUISITION_SETS); do \
+		$(PYTHON) tests/cocotb/bench.py sweep build/acquisition/$$set --params tests/cases/model_params_$$set.json \
+			--jobs $(JOBS) || status=1; \
+	done > build/acquisition.log 2>&1; cat build/acquisition.log; exit $$status
 
 clean:
 	rm -rf build

@@ -187,3 +187,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - minor
      - RETURN leaves for RUN only on lock with its timer past zero, once the detector has been re-armed.
      - cocotb logic bench: every helper-word LMS case and the relock at 29 + 2^-9 check lock when the status first reads calibrated.
+   * - Lock from the reset gain
+     - At 29.964 uncalibrated residue error spread the codes past the lock window, so lock and the LMS never started.
+     - serious
+     - Lock on the running average, loss beyond 24 codes.
+     - Logic bench cold starts, make acquisition.

@@ -55,6 +55,8 @@ class Plant:
         self.adc_lsb = p["adc_lsb"]
         self.adc_offset = p["adc_offset"]
         self.adc_noise = p["adc_noise"]
+        # the converter's switch opens this long after the reference edge that ends the sample pulse
+        self.sample_delay = p["t_sample"]
         self.offset_hz = offset_hz
         self.random = np.random.default_rng(seed)
 

@@ -1,13 +1,18 @@
 `timescale 1ns / 1ps
 
-// Lock and loss-of-lock from the converter codes. Lock is declared after a
-// run of codes inside a window wide enough for the error of an uncalibrated
-// DTC gain, and lost after a run of codes outside it, when the undithered fine
-// code comes near an end, or when the feedback-domain watchdog sees no
-// reference. The sequencer arms the detector and clears it on its own changes.
+// Lock and loss-of-lock from the running average of four converter codes, the
+// average that drives the integral path. Lock is declared after a run of
+// averages inside the window, and lost after a run outside a wider window,
+// when the undithered fine code comes near an end, or when the feedback-domain
+// watchdog sees no reference. The sequencer arms the detector and clears it on
+// its own changes.
 module lock_detect #(
     // 16 codes is about 29 ps at 0.55 codes a picosecond
     parameter logic [5:0] WINDOW        = 6'd16,
+    // 24 codes (about 44 ps) is beyond the residue error that the average
+    // keeps while the LMS converges from the reset gain, and short of the
+    // converter's ends, where a loop that slips cycles sits.
+    parameter logic [5:0] LOSS_WINDOW   = 6'd24,
     parameter int         LOCK_COUNT    = 16,
     parameter int         UNLOCK_COUNT  = 8,
     parameter logic [7:0] END_MARGIN    = 8'd4,
@@ -19,8 +24,8 @@ module lock_detect #(
     input  logic       fb_rst_n,
     input  logic       arm,
     input  logic       clear,
-    input  logic [5:0] code,
-    input  logic       code_valid,
+    input  logic [7:0] code_sum,
+    input  logic       sum_valid,
     input  logic [7:0] fine_whole,
     output logic       locked,
     output logic       lost,
@@ -32,6 +37,7 @@ module lock_detect #(
     logic [$clog2(LOCK_COUNT+1)-1:0]   inside_count;
     logic [$clog2(UNLOCK_COUNT+1)-1:0] outside_count;
     logic                              in_window;
+    logic                              in_loss_window;
     logic                              lol_ref;
 
     logic [3:0]                        ref_divider;
@@ -40,10 +46,17 @@ module lock_detect #(
     logic                              reference_lost;
     logic [1:0]                        reference_lost_sync;
 
-    assign in_window     = code >= 6'd32 - WINDOW && code <= 6'd32 + WINDOW;
+    // Lock is judged on the average, not on each code, because until the LMS
+    // has calibrated the DTC gain each code carries its own cycle's residue
+    // error (up to about 40 ps at the slow corner from the reset gain),
+    // and the LMS runs only in lock.
+    assign in_window     = {1'b0, code_sum} >= 9'd128 - {1'b0, WINDOW, 2'b00}
+                        && {1'b0, code_sum} <= 9'd128 + {1'b0, WINDOW, 2'b00};
+    assign in_loss_window = {1'b0, code_sum} >= 9'd128 - {1'b0, LOSS_WINDOW, 2'b00}
+                         && {1'b0, code_sum} <= 9'd128 + {1'b0, LOSS_WINDOW, 2'b00};
     assign fine_near_end = fine_whole < END_MARGIN || fine_whole > ~END_MARGIN;
 
-    // lock from runs of codes
+    // lock from runs of averages
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
         if (!ref_rst_n) begin
             inside_count  <= '0;
@@ -59,14 +72,14 @@ module lock_detect #(
             lost <= 1'b0;
             if (locked) begin
                 if (fine_near_end || reference_lost_sync[1]
-                        || (code_valid && !in_window && outside_count == UNLOCK_COUNT - 1)) begin
+                        || (sum_valid && !in_loss_window && outside_count == UNLOCK_COUNT - 1)) begin
                     locked        <= 1'b0;
                     lost          <= 1'b1;
                     inside_count  <= '0;
                     outside_count <= '0;
-                end else if (code_valid)
-                    outside_count <= in_window ? '0 : outside_count + 1'b1;
-            end else if (code_valid) begin
+                end else if (sum_valid)
+                    outside_count <= in_loss_window ? '0 : outside_count + 1'b1;
+            end else if (sum_valid) begin
                 if (!in_window)
                     inside_count <= '0;
                 else if (inside_count == LOCK_COUNT - 1) begin

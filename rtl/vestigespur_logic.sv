@@ -115,7 +115,7 @@ module vestigespur_logic #(
     lock_detect detector (
         .ref_clk(ref_clk), .ref_rst_n(ref_rst_n), .fb(fb), .fb_rst_n(fb_rst_n),
         .arm(detector_arm), .clear(control_written),
-        .code(code), .code_valid(code_valid), .fine_whole(fine_whole),
+        .code_sum(code_sum), .sum_valid(sum_valid), .fine_whole(fine_whole),
         .locked(locked), .lost(lost), .fine_near_end(fine_near_end),
         .lock(lock), .lol(lol)
     );

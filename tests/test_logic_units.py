@@ -13,7 +13,7 @@ FAULTS = ROOT / "tests" / "faults"
 # bench, top module, sources under rtl/ (all of them when None), checks it makes
 BENCHES = [
     ("regs_tb.sv", "regs_tb", ["regs.sv"], 21),
-    ("lock_detect_tb.sv", "lock_detect_tb", ["lock_detect.sv"], 17),
+    ("lock_detect_tb.sv", "lock_detect_tb", ["lock_detect.sv"], 21),
     ("sequencer_tb.sv", "sequencer_tb", None, 34),
 ]
 
@@ -50,6 +50,7 @@ def test_bench_passes(tmp_path, bench, top, sources, checks):
 @pytest.mark.parametrize("patch_name, bench_index", [
     ("regs_range_low_end.patch", 0),
     ("lock_detect_narrow_window.patch", 1),
+    ("lock_detect_loss_window_narrow.patch", 1),
     ("sequencer_search_direction.patch", 2),
 ])
 def test_planted_bug_fails(tmp_path, patch_name, bench_index):

@@ -87,3 +87,43 @@ def test_no_failures_figure_when_the_cases_cannot_run(tmp_path):
     assert not re.search(r"^failures = ", done.stdout, re.MULTILINE)
     assert "no failures figure" in done.stderr
     assert re.search(r"^reset_unknowns = 0$", done.stdout, re.MULTILINE)
+
+
+summarise = BENCH.summarise
+
+
+def sweep_folder(folder, rows):
+    """rows of (case, checks, failures, time to calibrated)."""
+    folder.mkdir()
+    results(folder / "results.xml", [row[0] for row in rows])
+    (folder / "records.jsonl").write_text("".join(
+        json.dumps({"case": name, "checks": checks, "failures": failures, "calibrated_us": at}) + "\n"
+        for name, checks, failures, at in rows))
+    return folder, len(rows)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_sweep_takes_the_slowest_calibration_of_every_folder(tmp_path, order):
+    first = sweep_folder(tmp_path / "a", [("w1", 3, 0, 227.5), ("w2", 3, 0, 412.0)][::order])
+    second = sweep_folder(tmp_path / "b", [("w3", 3, 1, 241.6), ("w4", 3, 3, None)][::order])
+    failures, missed, slowest = summarise([first, second][::order])
+    assert failures == 4
+    assert sorted(missed) == [("w3", 3, 1), ("w4", 3, 3)]
+    assert slowest == 412.0
+
+
+def test_sweep_without_its_times_or_cases_raises(tmp_path):
+    folder, count = sweep_folder(tmp_path / "a", [("w1", 3, 0, 227.5), ("w2", 3, 0, 230.0)])
+    with pytest.raises(TallyError):
+        summarise([(folder, count + 1)])
+    records(folder / "records.jsonl", [("w1", 3, 0), ("w2", 3, 0)])
+    with pytest.raises(TallyError):
+        summarise([(folder, count)])
+
+
+def test_sweep_words_span_the_range_and_its_slow_residues():
+    words = BENCH.sweep_words()
+    assert words[0] == 1900544 and words[-1] == 1996685
+    assert words == sorted(set(words))
+    for ratio in (29.118, 29.882, 29.964, 29.5, 30.46):
+        assert round(ratio * 65536) in words

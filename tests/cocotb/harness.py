@@ -17,7 +17,8 @@ PARAMETERS.pop("_note")
 REFERENCE_HZ = 150e6
 # Edges fall on whole picoseconds, 6667, 6667 and 6666 ps apart, so that the reference averages 150 MHz.
 PERIOD_PS = 1e12 / REFERENCE_HZ
-SAMPLE_PS = 2000.0
+# the comparator answers and the plant reads the codes this long after a reference edge
+DECISION_PS = 2000.0
 FEEDBACK_PULSE_PS = 200.0
 
 ADDRESS_CONTROL = 0x0
@@ -72,10 +73,12 @@ class Loop:
     async def drive(self):
         h = self.handles
         plant = self.plant
+        hold_ps = plant.sample_delay * 1e12
         edge = 1
         rise = edge * PERIOD_PS
-        compare = rise + SAMPLE_PS
+        decide = rise + DECISION_PS
         fall = rise + PERIOD_PS / 2
+        hold = float("inf")
         release = None
         rising = True
         sampling = False
@@ -83,7 +86,7 @@ class Loop:
             # the feedback edge goes back to the plant at its own time, not a rounded one
             due = plant.next_feedback() if release is None else None
             feedback = due * 1e12 if due is not None else None
-            events = [rise, compare, fall] + ([feedback] if feedback is not None else []) \
+            events = [rise, decide, fall, hold] + ([feedback] if feedback is not None else []) \
                 + ([release] if release is not None else [])
             time = min(events)
             await self.until(time)
@@ -94,22 +97,29 @@ class Loop:
                 if rising:
                     h["ref_clk"].value = 1
                     plant.reference_edge(seconds)
+                    if sampling:
+                        hold = time + hold_ps
                 rise = float("inf")
-            elif time == compare:
+            elif time == decide:
                 if rising:
                     plant.set_codes(seconds, int(h["coarse"].value), int(h["fine"].value), bool(h["hold"].value))
-                    if sampling:
+                    # a sample due at the same instant is taken before the comparison
+                    if hold <= time:
                         plant.sample(seconds)
+                        hold = float("inf")
                     h["cmp"].value = int(plant.compare(int(h["dac"].value)))
                     sampling = bool(h["sample"].value)
                     if bool(self.dut.helper_active.value):
                         self.helper_samples += 1
-                compare = float("inf")
+                decide = float("inf")
+            elif time == hold:
+                plant.sample(seconds)
+                hold = float("inf")
             elif time == fall:
                 h["ref_clk"].value = 0
                 edge += 1
                 rise = edge * PERIOD_PS
-                compare = rise + SAMPLE_PS
+                decide = rise + DECISION_PS
                 fall = rise + PERIOD_PS / 2
             elif time == release:
                 plant.set_divider(int(h["p"].value), int(h["dtc_code"].value))
@@ -196,10 +206,10 @@ class Loop:
             self.failures += 1
             self.log.error("FAIL %s (%s)", what, self.state())
 
-    def record(self):
+    def record(self, **figures):
         path = os.environ.get("LOGIC_BENCH_RECORDS")
         if path:
             with open(path, "a") as records:
                 records.write(json.dumps({"case": self.name, "checks": self.checks,
-                                          "failures": self.failures}) + "\n")
+                                          "failures": self.failures, **figures}) + "\n")
         assert self.failures == 0, f"{self.name}: {self.failures} of {self.checks} checks failed"

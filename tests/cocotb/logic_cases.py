@@ -1,16 +1,19 @@
 """Cases of the logic bench, each closed around the plant from a reset."""
 
+import json
+
 import cocotb
 
 from harness import (
     ADDRESS_COARSE, ADDRESS_CONTROL, ADDRESS_FINE, ADDRESS_FRACTION, ADDRESS_GAIN, CONTROL_CALIBRATE,
-    CONTROL_RELOCK, CONTROL_SEARCH, GAIN_RESET, PARAMETERS, REFERENCE_HZ, STATUS_BUSY,
+    CONTROL_RELOCK, CONTROL_SEARCH, GAIN_RESET, PARAMETERS, REFERENCE_HZ, ROOT, STATUS_BUSY,
     STATUS_CALIBRATED, STATUS_FAILED, STATUS_WORD_BAD, Loop,
 )
 from model.plant import COUNT_WINDOW, Plant, band_hz, ideal_gain
 
 STEP_HZ = PARAMETERS["coarse_step"]
 FINE_LSB_HZ = PARAMETERS["fine_lsb"]
+
 WORD_MIN = 1900544
 WORD_MAX = 1996685
 NEAR_INTEGER = 1024
@@ -20,6 +23,8 @@ SEARCH_LIMIT = 45000
 LOCK_LIMIT = 20000
 CALIBRATION_LIMIT = 30000
 LOSS_CYCLES = 450
+# from reset to calibrated, search included
+COLD_LIMIT = 150000
 
 FINE_LOW = 0.15 * 255
 FINE_HIGH = 0.85 * 255
@@ -27,6 +32,17 @@ GAIN_TOLERANCE = 0.01
 # lock point between two fine codes, so that the dither runs
 FINE_LOCK = 0.318
 FINE_PRESET = 100
+
+
+def case_parameters(name):
+    params = json.loads((ROOT / "tests" / "cases" / name).read_text())
+    params.pop("_note")
+    return params
+
+
+# The reset gain is about 30% above the plant's with the slow corner's figures, and 35% with the stress set.
+CORNER_SETS = {"slow corner": case_parameters("model_params_slow.json"),
+               "slow stress set": case_parameters("model_params_slow_stress.json")}
 
 
 def word(ratio):
@@ -46,15 +62,16 @@ def placed(ratio, side):
     return nearest, target - side * (STEP_HZ / 2 - count_hz) - band_hz(PARAMETERS, nearest)
 
 
-def centred(ratio):
+def centred(ratio, params=PARAMETERS):
     """Band and plant offset that lock the word at fine code 128.318 with vp at vref."""
     target = ratio * REFERENCE_HZ
-    coarse = round((band_hz(PARAMETERS, 0) - target) / STEP_HZ)
-    return coarse, target - band_hz(PARAMETERS, coarse) + FINE_LOCK * FINE_LSB_HZ
+    step = params["coarse_step"]
+    coarse = round((band_hz(params, 0) - target) / step)
+    return coarse, target - band_hz(params, coarse) + FINE_LOCK * params["fine_lsb"]
 
 
-def gain_error(gain, ratio):
-    return gain / ideal_gain(PARAMETERS, ratio * REFERENCE_HZ) - 1
+def gain_error(gain, ratio, params=PARAMETERS):
+    return gain / ideal_gain(params, ratio * REFERENCE_HZ) - 1
 
 
 async def close_without_search(loop, ratio, coarse, gain=None):
@@ -108,6 +125,34 @@ async def cold_start(dut, ratio, side):
         loop.check(f"back at the word, fine code in its middle 70% (mean {mean:.1f})",
                    calibrated and locked and FINE_LOW <= mean <= FINE_HIGH)
     loop.check("no loss of lock", loop.read("lol") == 0)
+    loop.record()
+
+
+# Cold starts from the reset gain. Words a little under 30 move the residue slowly, so the proportional
+# node holds part of each cycle's error. With a fraction near 2/17 or 15/17 the conversions 8 and 9
+# cycles apart see almost the same residue, so the running average follows each code.
+COLD_STARTS = [("slow corner", fcw) for fcw in (1962607, 1963721, 1964376, 1965031)] \
+    + [("slow stress set", word(ratio)) for ratio in (29.118, 29.882)]
+
+
+@cocotb.test()
+@cocotb.parametrize((("figures", "fcw"), COLD_STARTS))
+async def uncalibrated_cold_start(dut, figures, fcw):
+    params = CORNER_SETS[figures]
+    ratio = fcw / 65536
+    coarse, offset = centred(ratio, params)
+    loop = Loop(dut, f"cold start at {ratio:.3f} from the reset gain, {figures}", Plant(params, offset_hz=offset))
+    loop.start()
+    loop.log.info("plant gain %.1f against the reset gain %.1f", ideal_gain(params, ratio * REFERENCE_HZ) / 64,
+                  GAIN_RESET / 64)
+    await loop.reset(fcw)
+
+    calibrated = await loop.wait_status(STATUS_CALIBRATED, COLD_LIMIT)
+    loop.check("calibrated within 1 ms of the reset", calibrated)
+    loop.check(f"locked in band {coarse} without a loss",
+               loop.read("lock") == 1 and loop.read("lol") == 0 and loop.read("coarse") == coarse)
+    error = gain_error(await loop.mean_gain(), ratio, params)
+    loop.check(f"gain within 1% ({error:+.2%})", abs(error) <= GAIN_TOLERANCE)
     loop.record()
 
 

@@ -9,8 +9,8 @@ module lock_detect_tb;
     logic       rst_n = 1'b0;
     logic       arm = 1'b0;
     logic       clear = 1'b0;
-    logic [5:0] code = 6'd32;
-    logic       code_valid = 1'b0;
+    logic [7:0] code_sum = 8'd128;
+    logic       sum_valid = 1'b0;
     logic [7:0] fine_whole = 8'd128;
 
     logic       locked, lost, fine_near_end, lock, lol;
@@ -19,7 +19,7 @@ module lock_detect_tb;
 
     lock_detect dut (
         .ref_clk(ref_clk), .ref_rst_n(rst_n), .fb(fb), .fb_rst_n(rst_n),
-        .arm(arm), .clear(clear), .code(code), .code_valid(code_valid),
+        .arm(arm), .clear(clear), .code_sum(code_sum), .sum_valid(sum_valid),
         .fine_whole(fine_whole), .locked(locked), .lost(lost),
         .fine_near_end(fine_near_end), .lock(lock), .lol(lol)
     );
@@ -41,13 +41,14 @@ module lock_detect_tb;
         end
     endtask
 
-    task automatic convert(input logic [5:0] value, input int count);
+    // running averages, in quarter codes
+    task automatic convert(input logic [7:0] value, input int count);
         repeat (count) begin
             @(negedge ref_clk);
-            code       = value;
-            code_valid = 1'b1;
+            code_sum  = value;
+            sum_valid = 1'b1;
             @(negedge ref_clk);
-            code_valid = 1'b0;
+            sum_valid = 1'b0;
             repeat (6) @(negedge ref_clk);
         end
     endtask
@@ -55,6 +56,17 @@ module lock_detect_tb;
     task automatic disarm;
         @(negedge ref_clk) arm = 1'b0;
         @(negedge ref_clk) arm = 1'b1;
+    endtask
+
+    // a run inside the window broken by one average just outside it
+    task automatic broken_run(input logic [7:0] steady, input logic [7:0] stray, input string level);
+        disarm();
+        convert(steady, 10);
+        convert(stray, 1);
+        convert(steady, 15);
+        check({"an average of ", level, " restarts the count"}, !lock);
+        convert(steady, 1);
+        check("lock 16 averages after it", lock && lost_pulses == 0);
     endtask
 
     task automatic pulse_clear;
@@ -67,32 +79,34 @@ module lock_detect_tb;
         rst_n = 1'b1;
         repeat (3) @(negedge ref_clk);
 
-        // codes ignored until armed
-        convert(6'd32, 20);
+        // averages ignored until armed
+        convert(8'd128, 20);
         check("no lock while disarmed", !lock);
         arm = 1'b1;
 
-        // 16 codes inside the window, which spans 16 to 48
-        convert(6'd48, 15);
-        check("no lock after 15 codes inside", !lock);
-        convert(6'd16, 1);
-        check("lock after 16 codes inside, ends of the window included", lock && !lol);
-        disarm();
-        convert(6'd40, 10);
-        convert(6'd49, 1);
-        convert(6'd40, 15);
-        check("a code of 49 restarts the count", !lock);
-        convert(6'd40, 1);
-        check("lock 16 codes after it", lock);
+        // 16 averages inside the window, which spans codes 16 to 48
+        convert(8'd192, 15);
+        check("no lock after 15 averages inside", !lock);
+        convert(8'd64, 1);
+        check("lock after 16 averages inside, ends of the window included", lock && !lol);
+        broken_run(8'd160, 8'd193, "48.25");
+        broken_run(8'd96, 8'd63, "15.75");
 
-        // loss after 8 codes outside, not after 7
-        convert(6'd15, 7);
-        convert(6'd32, 1);
-        check("7 codes outside keep lock", lock && lost_pulses == 0);
-        convert(6'd63, 8);
-        check("8 codes outside lose lock", !lock && lol && lost_pulses == 1);
-        convert(6'd32, 16);
+        // Loss needs 8 averages in a row beyond the loss window, which spans codes 8 to 56.
+        convert(8'd31, 7);
+        convert(8'd128, 1);
+        check("7 averages below the loss window keep lock", lock && lost_pulses == 0);
+        convert(8'd32, 8);
+        convert(8'd224, 8);
+        check("8 averages between the windows keep lock, ends of the loss window included",
+              lock && lost_pulses == 0);
+        convert(8'd225, 8);
+        check("8 averages above the loss window lose lock", !lock && lol && lost_pulses == 1);
+        convert(8'd128, 16);
         check("lock returns and loss-of-lock stays", lock && lol);
+        convert(8'd31, 8);
+        check("8 averages below the loss window lose lock", !lock && lol && lost_pulses == 2);
+        convert(8'd128, 16);
         pulse_clear();
         check("clear ends loss-of-lock", lock && !lol);
 
@@ -102,31 +116,31 @@ module lock_detect_tb;
         check("fine code 4 keeps lock", lock && !lol);
         fine_whole = 8'd3;
         repeat (4) @(negedge ref_clk);
-        check("fine code 3 loses lock", !lock && lol && lost_pulses == 2);
+        check("fine code 3 loses lock", !lock && lol && lost_pulses == 3);
         fine_whole = 8'd251;
         pulse_clear();
-        convert(6'd32, 16);
+        convert(8'd128, 16);
         check("fine code 251 keeps lock", lock && !lol);
         fine_whole = 8'd252;
         repeat (4) @(negedge ref_clk);
-        check("fine code 252 loses lock", !lock && lol && lost_pulses == 3);
+        check("fine code 252 loses lock", !lock && lol && lost_pulses == 4);
         fine_whole = 8'd128;
 
         // a commanded change is no loss
         pulse_clear();
-        convert(6'd32, 16);
+        convert(8'd128, 16);
         disarm();
-        check("disarming drops lock without loss-of-lock", !lock && !lol && lost_pulses == 3);
+        check("disarming drops lock without loss-of-lock", !lock && !lol && lost_pulses == 4);
 
         // reference lost for 2 us, with fb running
-        convert(6'd32, 16);
+        convert(8'd128, 16);
         ref_running = 1'b0;
         #2000;
         check("no reference: lock drops and loss-of-lock rises", !lock && lol);
         ref_running = 1'b1;
-        convert(6'd32, 2);
-        check("reference back: loss-of-lock stays", lol && lost_pulses == 4);
-        convert(6'd32, 16);
+        convert(8'd128, 2);
+        check("reference back: loss-of-lock stays", lol && lost_pulses == 5);
+        convert(8'd128, 16);
         check("lock returns with the reference", lock);
 
         $display("failures = %0d", failures);

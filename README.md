@@ -92,9 +92,9 @@ signoff/quadgen.toml is the block's own configuration, of kind analog: zero DRC 
 
 ### The logic
 
-The logic (rtl/) holds the modulator, the DTC gain, the converter's SAR control, the integral path with its gear, hold and load, the LMS with its LFSR spacing, enable, load and sticky failure, the start-up sequencer (band search by frequency count over 4096-cycle windows, loop closing, helper-word calibration near integer words, relock), lock and loss-of-lock detection with the fine-end check and the reference watchdog, and the register block with the range-checked frequency word. Its self-checking Icarus benches (tests/logic, tests/lms, tests/integral, run by pytest) each come with planted bugs in tests/faults that make them fail. The d_cosim wrapper (rtl/cosim_top.sv) starts the loop from preset codes with no band search, for the transistor runs. The cocotb bench (tests/cocotb, run by tests/logic_bench.sh as the sign-off's logic bench) closes the logic around an event-driven plant with the model's plan values (model/plant.py) and runs 27 cases from reset: cold starts with band search, the LMS from plus and minus 20% at seven fractions, a calibration that cannot succeed, words out of range, reference loss, reset mid-run, a word change across bands while locked, a word change from 29.000 to 29.003 while locked, and a relock that keeps its calibration. It found one fault in the sequencer (the return from a helper word read a stale lock), which is fixed, and now reports no failed check. The faults that only add noise (a lost dither, a wrong gear) are left to the integral bench, since this bench does not judge noise.
+The logic (rtl/) holds the modulator, the DTC gain, the converter's SAR control, the integral path with its gear, hold and load, the LMS with its LFSR spacing, enable, load and sticky failure, the start-up sequencer (band search by frequency count over 4096-cycle windows, loop closing, helper-word calibration near integer words, relock), lock and loss-of-lock detection with the fine-end check and the reference watchdog, and the register block with the range-checked frequency word. Its self-checking Icarus benches (tests/logic, tests/lms, tests/integral, run by pytest) each come with planted bugs in tests/faults that make them fail. The d_cosim wrapper (rtl/cosim_top.sv) starts the loop from preset codes with no band search, for the transistor runs. The cocotb bench (tests/cocotb, run by tests/logic_bench.sh as the sign-off's logic bench) closes the logic around an event-driven plant with the model's plan values (model/plant.py) and runs 33 cases from reset: cold starts with band search, cold starts from the reset gain with the slow corner's block figures at four words a little under 30 and with a slow stress set at two more, the LMS from plus and minus 20% at seven fractions, a calibration that cannot succeed, words out of range, reference loss, reset mid-run, a word change across bands while locked, a word change from 29.000 to 29.003 while locked, and a relock that keeps its calibration. It found a fault in the sequencer (the return from a helper word read a stale lock) and one in lock detection (lock judged on each code was never declared from the reset gain at the slow corner at some words just under 30, so the LMS never started), both fixed, and now reports no failed check. The faults that only add noise (a lost dither, a wrong gear) are left to the integral bench, since this bench does not judge noise.
 
-The flow bench (`bash flow/run.sh`) runs the stock OpenROAD flow of ihp-sg13g2 on the logic and times ref and fb as clocks of one period at zero phase, with the ADC interface delays and a 5% derate, at the slow and fast corners (flow/constraint.sdc). The kit's extraction rules hold a single corner, so the flow writes one SPEF and both corners read it. After its route and slack figures the bench runs the gate-level case (tests/gate) on the netlist of the same run. OpenROAD writes an SDF for each corner from the final database, and Icarus simulates the netlist with the kit's cell models, on the late delays at slow and the early ones at fast. The testbench resets the logic and writes the registers for 29.7 (fcw 1946419) with the LMS on and no band search, and a comparator model on a pseudo-random level a few codes around mid-scale drives cmp, so that the loop locks (cycle 152), keeps the gain moving and calibrates (cycle 4512) within the 6000 reference cycles of a run. fb runs 100 ps late in one run and 100 ps early in another. Every output is sampled 1 ps before each rising edge of its own clock and compared with the same run of the RTL, and gate_level_failures counts the differing samples over both offsets and both corners (48,000 samples). In `signoff sim signoff/vestigespur.toml flow` on commit 536a564 of branch h/gate the case printed 0, as it did in run A, with 1151 ps from the ref edge to the sample output at slow and 506 ps at fast. With the gain launched on the rising edge of ref again (tests/faults/lms_gain_rising_edge.patch, in a patched copy) the flow still met timing, but the case counted 210 differing samples, all with fb late. That patch is not a fault of the sign-off, since it would cost another flow run. Icarus applies no timing checks, so a violation shows only as a value taken on the wrong edge, and the flow's names and SDF need some rewriting before Icarus takes every delay (note 'Flow: the first gate-level run took almost none of its SDF').
+The flow bench (`bash flow/run.sh`) runs the stock OpenROAD flow of ihp-sg13g2 on the logic and times ref and fb as clocks of one period at zero phase, with the ADC interface delays and a 5% derate, at the slow and fast corners (flow/constraint.sdc). The kit's extraction rules hold a single corner, so the flow writes one SPEF and both corners read it. After its route and slack figures the bench runs the gate-level case (tests/gate) on the netlist of the same run. OpenROAD writes an SDF for each corner from the final database, and Icarus simulates the netlist with the kit's cell models, on the late delays at slow and the early ones at fast. The testbench resets the logic and writes the registers for 29.7 (fcw 1946419) with the LMS on and no band search, and a comparator model on a pseudo-random level a few codes around mid-scale drives cmp, so that the loop locks (cycle 153), keeps the gain moving and calibrates (cycle 4512) within the 6000 reference cycles of a run. fb runs 100 ps late in one run and 100 ps early in another. Every output is sampled 1 ps before each rising edge of its own clock and compared with the same run of the RTL, and gate_level_failures counts the differing samples over both offsets and both corners (48,000 samples). In `signoff sim signoff/vestigespur.toml flow` on commit 536a564 of branch h/gate the case printed 0, as it did in run A, with 1151 ps from the ref edge to the sample output at slow and 506 ps at fast. With the gain launched on the rising edge of ref again (tests/faults/lms_gain_rising_edge.patch, in a patched copy) the flow still met timing, but the case counted 210 differing samples, all with fb late. That patch is not a fault of the sign-off, since it would cost another flow run. Icarus applies no timing checks, so a violation shows only as a value taken on the wrong edge, and the flow's names and SDF need some rewriting before Icarus takes every delay (note 'Flow: the first gate-level run took almost none of its SDF').
 
 ### The model
 
@@ -109,7 +109,7 @@ make lock     # the main job: the typical-corner transistor lock run
 make test     # pytest and a whole `signoff run` of each configuration in signoff/, side by side
 ```
 
-Two more targets repeat one-off runs outside CI. `make crossings` runs each block's shortest bench at the four crossings of the specification's ranges through signoff/crossings/crossings.toml, a configuration with no rows (note 'Corners: the block benches at the crossings of the ranges'). `make plots` draws the datasheet's plots from the output of a whole sign-off run in build/signoff/vestigespur (RUN and NOISE_RUN name other run folders).
+Three more targets repeat one-off runs outside CI. `make crossings` runs each block's shortest bench at the four crossings of the specification's ranges through signoff/crossings/crossings.toml, a configuration with no rows (note 'Corners: the block benches at the crossings of the ranges'). `make acquisition` runs cold starts from the reset gain at 252 words over the whole range in the logic bench's plant, with the block figures of each corner and with the slow stress set (note 'Logic: lock never declared from the reset gain at the slow corner'). `make plots` draws the datasheet's plots from the output of a whole sign-off run in build/signoff/vestigespur (RUN and NOISE_RUN name other run folders).
 
 `.ci/run` installs the Python packages of requirements.txt and calls `make test`. Run A, in a clean clone of commit 18cac62 on 8 cores with an empty HOME, took 97 minutes and 499 CPU minutes: pytest 148 s (335 passed), signoff/quadgen.toml 4.5 minutes (SIGNOFF PASS), the specification rows of signoff/vestigespur.toml 77 minutes (37 of 38 met, dtc_jitter pending) and the planted faults 13 minutes (3 of 3 caught), ending in SIGNOFF OPEN. For its first 25 minutes other simulations shared the cores (note 'CI: bench time-outs under load'). The lock bench started 43 minutes in, behind the quad bench's 36 extracted mismatch samples, and took 36.4 minutes. The CI runs that landed earlier submissions took 55 and 70 minutes. On a machine that runs ngspice about 1.8 times slower, as one did for the clean-clone run of commit d52bbc3, the lock bench needs about 80 minutes and the whole of CI about 3 hours, against the 120 minutes that CI allows.
 

@@ -75,9 +75,9 @@ A word outside its range sets cal_status to 11 and leaves the old word running. 
 
 **Band search.** With search enabled the detector stays held and the modulator runs at the full word. Each trial settles for 128 cycles and counts feedback edges over a 4096-cycle window. A count above 4096 is a fast oscillator, and the coarse code is found bit by bit from the top. The kept band and its upper neighbour are then counted again and the nearer of the two is kept. The whole search takes seven windows, about 200 us.
 
-**Acquisition and lock.** The loop is closed from the presets. While the average of four conversions sits at the converter's end codes, the integral path steps at 32 times its normal gain, and it falls back to the normal gain once the average is inside. Lock is declared after 16 conversions in a row within 16 codes of mid-scale (about 29 ps). Loss of lock is declared after 8 conversions outside the window, when the undithered fine code comes within 4 LSB of either end of the bank, or when no reference edge arrives for 64 feedback cycles.
+**Acquisition and lock.** The loop is closed from the presets. While the average of four conversions sits at the converter's end codes, the integral path steps at 32 times its normal gain, and it falls back to the normal gain once the average is inside. Lock is judged on the same running average, not on each code, because until the DTC gain is calibrated each code carries the residue error of its own cycle. Lock is declared after 16 averages in a row within 16 codes of mid-scale (about 29 ps). Loss of lock is declared after 8 averages in a row more than 24 codes from mid-scale (about 44 ps), when the undithered fine code comes within 4 LSB of either end of the bank, or when no reference edge arrives for 64 feedback cycles. The wider loss window keeps a loop that is still calibrating from reporting a loss, since near some words the average follows the residue error for several conversions.
 
-**Calibration.** The LMS runs only in lock. Within 2^-6 of an integer word the residue hardly moves, so the gain cannot be learned there. The sequencer then moves to a helper word 2^-4 toward the middle of the range, calibrates over 512 conversions, returns to the word and holds the gain. cal_status reads 01 once 512 conversions have passed in lock. The gain is clamped to 96 to 256 LSB a period, and cal_status reads 10 once clamped updates outnumber free ones by 64, a DTC whose range cannot reach one period.
+**Calibration.** The LMS runs only in lock. Within 2^-6 of an integer word the residue hardly moves, so the gain cannot be learned there. The sequencer then moves to a helper word 2^-4 toward the middle of the range, calibrates over 512 conversions, returns to the word and holds the gain. cal_status reads 01 once 512 conversions have passed in lock. From a reset with the register defaults and the band search on, it reads 01 about 228 us after the reset at most words, of which the search takes about 200 us, and within 242 us at every word of the range with each corner's block figures (table below). The 17 slowest words of that sweep are the near-integer ones, which calibrate at the helper word and then return. The gain is clamped to 96 to 256 LSB a period, and cal_status reads 10 once clamped updates outnumber free ones by 64, a DTC whose range cannot reach one period.
 
 **Relock.** With relock enabled a loss of lock restarts the sequence from the band search (or from the presets when the search is disabled), keeping the gain. A write to WORD does the same with the new word.
 
@@ -143,6 +143,7 @@ The fractional spur depends on the word. Near an integer the residue moves slowl
 | jitter-transfer peaking, worst of three Kvp, dB | 0.67 | 0.53 | 1.14 | model, run A |
 | loop bandwidth, MHz | 1.55 | 1.75 | 1.39 | model, run A |
 | LMS settling within 1% from the preset, us | 1.80 | 8.93 | 10.69 | model, run A |
+| reset to calibrated status, band search included, slowest of 252 words from 29.000 to 30.467, us | 239.4 | 241.6 | 238.6 | logic RTL in Icarus around the plant, with the corner's block figures from the model bench's characterisation of the schematic, `make acquisition` on commit COMMIT_A |
 | ten-cycle divider count error, cycles | 0 | 0 | 0 | extracted quadgen, cycles bench, run A |
 | ten-cycle correction of the right sign | 1 | 1 | 1 | extracted quadgen, cycles bench, run A |
 | slips in the settling run | 0 | 0 | 0 | schematic with a fitted oscillator and extracted quadgen, loop bench, run A |

@@ -1,6 +1,6 @@
 # Logic: the cocotb bench around the plant
 
-The logic bench closes `vestigespur_logic` around a behavioural plant of the analog side and checks what the loop does from reset. It runs in Icarus under cocotb. The plant (`model/plant.py`) takes its figures from the model's plan values and works on events, so the simulator wakes only at reference edges, feedback edges and the comparator decisions. The 27 cases take under two minutes on one core.
+The logic bench closes `vestigespur_logic` around a behavioural plant of the analog side and checks what the loop does from reset. It runs in Icarus under cocotb. The plant (`model/plant.py`) takes its figures from the model's plan values, except in the cold starts from the reset gain, which take the slow corner's figures, and works on events, so the simulator wakes only at reference edges, feedback edges, the converter's sample and the comparator decisions. The 33 cases take about two and a half minutes on one core.
 
 ## Plant
 
@@ -19,7 +19,7 @@ The oscillator runs at a frequency set by the codes and by vp. Band 0 sits at 4.
 
 Between events the pump current is constant, so vp and its time integral have closed forms, and the oscillator phase follows from them. The divider counts 16 + p oscillator cycles from its last edge, and the feedback edge is that divider edge delayed by the DTC. The codes p and dtc_code are read 200 ps after each feedback edge, as the modulator registers them there, and fb falls at the same time. The logic's coarse, fine and hold are read 2 ns after each reference edge. The detector is held in reset while hold is high, so vp settles to vref.
 
-The converter samples vp 2.0 ns after the reference edge that ends the sample pulse, and the comparator answers each DAC word 2 ns after the edge that set it. Its threshold for word w sits half an LSB above w, so vp at vref converts to 32.
+The converter samples vp t_sample after the reference edge that ends the sample pulse (2.0 ns in the plan values, 2.305 ns in the slow corner's figures), and the comparator answers each DAC word 2 ns after the edge that set it. Its threshold for word w sits half an LSB above w, so vp at vref converts to 32.
 
 The reference edges are placed at whole picoseconds, 6667, 6667 and 6666 ps apart, which keeps 150 MHz on average. The plant uses the exact edge times, and only the edges handed to the simulator are rounded to 1 ps.
 
@@ -40,21 +40,24 @@ Every case starts from a reset with a fresh plant. Each wait is bounded by a cou
 | register write and word change across bands | preset and control writes leave lock and status alone, the strobe drops lock and freezes the LMS, relock in the new band with the same gain and no loss of lock |
 | word change from 29.000 to 29.003 while locked | calibration at 29.000 from a gain 14% low, the strobe dropping lock, then calibrated status, lock and a gain within 1% at the new word, the fine code in its middle 70%, the new word in both domains and no loss of lock |
 | relock at 29 + 2^-9 | calibration from 14% low, then a reference loss, the relock keeping the gain and repeating the helper calibration |
+| cold start from the reset gain at 29.947, 29.964, 29.974 and 29.984 with the slow corner's figures, and at 29.118 and 29.882 with the slow stress set | calibrated status within 1 ms (150000 cycles) of the reset, lock in the centred band with no loss of lock, gain within 1% |
 
 The search targets sit half a coarse step less one count (one count is the target over 4096) from a band centre. In the word change, the fine preset written just before (100) is in effect during the search, so the nearest band is worked out with it.
 
+The cold starts from the reset gain place the word at fine code 128.318 of its nearest band, worked out with the set's own coarse step and fine LSB. The slow corner's figures are the model bench's characterisation at slow (tests/cases/model_params_slow.json), and the stress set (tests/cases/model_params_slow_stress.json) changes some of them by hand, as its note lists. `make acquisition` runs the same cold start at 252 words of the range with the tt, slow and fast sets and the stress set (tests/cocotb/acquisition_cases.py, started by `python3 tests/cocotb/bench.py sweep` in several simulator runs side by side) and prints the failed checks, the missed words and the slowest time from reset to calibrated (note 'Logic: lock never declared from the reset gain at the slow corner').
+
 ## Figures
 
-`tests/logic_bench.sh` runs the Icarus reset test and then the cocotb cases. The simulator's output goes to `cocotb/run.log` in the run folder. Each case appends its number of checks and failed checks to `records.jsonl`, and the script then prints `failures = N` and a `missed:` line for each case with a failed check. A case that ends without its record, a missing or unreadable `results.xml`, or a number of cases other than 26 makes the script exit non-zero and print no figure.
+`tests/logic_bench.sh` runs the Icarus reset test and then the cocotb cases. The simulator's output goes to `cocotb/run.log` in the run folder. Each case appends its number of checks and failed checks to `records.jsonl`, and the script then prints `failures = N` and a `missed:` line for each case with a failed check. A case that ends without its record, a missing or unreadable `results.xml`, or a number of cases other than 33 makes the script exit non-zero and print no figure.
 
 ```
 SIGNOFF_DIR=build/work/cocotb bash tests/logic_bench.sh
 signoff sim signoff/vestigespur.toml logic --corner tt -j 1 --out build/work/cocotb/tt
 ```
 
-Of the planted bugs in tests/faults, the LMS sign flip, the reversed search direction, the narrow lock window, the range check that rejects 29.000 and the LMS pairing offset each raise the count above 11. The acquisition gear at 1x and the missing dither do not, because the loop still locks inside the wait bounds and the checks do not judge noise. The integral bench covers both.
+Of the planted bugs in tests/faults, the LMS sign flip, the reversed search direction, the narrow lock window, the range check that rejects 29.000 and the LMS pairing offset each raised the count above the 11 failures that the bench printed at the time. The acquisition gear at 1x and the missing dither do not, because the loop still locks inside the wait bounds and the checks do not judge noise. The integral bench covers both.
 
-The bench prints `failures = 11` at present. Every miss is the one described in the note 'Logic: the return from a helper word reads calibrated before the loop relocks'. The calibrated gains lie within 0.5% of the expected gain in all fourteen LMS cases and after the relock.
+Those 11 failures were all the fault of the note 'Logic: the return from a helper word reads calibrated before the loop relocks', since fixed. The bench now prints `failures = 0`.
 
 ## A race in the word-change case
 

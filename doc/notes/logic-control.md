@@ -14,7 +14,9 @@ The d_cosim wrapper (`cosim_top`) and the LMS testbench set the control preset t
 
 ## Lock and loss-of-lock
 
-A conversion counts as inside when its code lies within 16 codes of mid-scale (16 to 48). At 0.55 codes a picosecond that is about 29 ps, which accepts the error that an uncalibrated gain leaves (about 25 ps), so the LMS can start. Lock is declared after 16 consecutive codes inside. It is lost after 8 consecutive codes outside, when the undithered fine code comes within 4 LSB of either end (below 4 or above 251), or when the watchdog reports no reference. A loss raises the sticky loss-of-lock flag and, with relock enabled, restarts the sequence with a search. Changes that the sequencer makes itself (a word strobe, the return from a helper word) disarm the detector and raise no flag.
+Lock is judged on the running average of four conversions, the same average that drives the integral path. An average counts as inside when it lies within 16 codes of mid-scale (16 to 48), about 29 ps at 0.55 codes a picosecond. Lock is declared after 16 averages in a row inside. The average is used instead of each code because the LMS runs only in lock, and until it has calibrated the DTC gain each code carries its own cycle's residue error. From the reset gain at the slow corner that error spreads the codes over about 40 codes at words a little under 30, so a run of 16 codes inside the window may never come (note 'Logic: lock never declared from the reset gain at the slow corner').
+
+Lock is lost after 8 averages in a row more than 24 codes from mid-scale (outside 8 to 56), when the undithered fine code comes within 4 LSB of either end (below 4 or above 251), or when the watchdog reports no reference. The loss window is wider than the lock window because at words whose fraction is near 2/17 or 15/17 the conversions 8 and 9 cycles apart see almost the same residue, so the average follows each code and can stay between 16 and 24 codes out for several conversions while the LMS converges. A loop that slips cycles sits at the converter's ends. A loss raises the sticky loss-of-lock flag and, with relock enabled, restarts the sequence with a search. Changes that the sequencer makes itself (a word strobe, the return from a helper word) disarm the detector and raise no flag.
 
 The watchdog runs on fb, since the oscillator keeps running when the reference stops. It watches ref divided by 16, because a toggle at the full rate would alias against a feedback clock of the same frequency, and reports a lost reference after 64 feedback cycles with no change. The lock and lol outputs take that report directly, because the reference domain stops with its clock.
 
@@ -51,7 +53,7 @@ Each bench is a self-checking Icarus testbench under tests/logic, run by tests/t
 | bench | cases | result |
 |---|---|---|
 | regs_tb | reset load, both range ends and one past each, bit 20, helper word on the falling edge, near-integer limits, presets | 21 of 21 checks pass |
-| lock_detect_tb | window ends, 15 and 16 codes, 7 and 8 misses, fine ends 3, 4, 251 and 252, disarm, reference stopped for 2 us | 17 of 17 checks pass |
+| lock_detect_tb | lock window ends, 15 and 16 averages, an average just outside each end, loss window ends, 7 and 8 averages beyond it on each side, fine ends 3, 4, 251 and 252, disarm, reference stopped for 2 us | 21 of 21 checks pass |
 | sequencer_tb | search at 29.000, 29.5 and 30.467 from both sides, calibration from 5% off, word out of range on each side, word change across bands, helper word at 29 + 2^-9, relock after a lost reference, gain beyond the clamp | 34 of 34 checks pass |
 
 The kept band was the nearest one in all six search cases, with the mean fine code between 70 and 160 (the middle 70% is 38 to 217). At 29.000 the fine code is read while the loop sits at the helper word, 9.4 MHz away. The gain settled within 0.4% of the true gain from 5% off, and within 0.1% at the helper word from 9% off.
