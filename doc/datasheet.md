@@ -143,7 +143,7 @@ The fractional spur depends on the word. Near an integer the residue moves slowl
 | jitter-transfer peaking, worst of three Kvp, dB | 0.67 | 0.53 | 1.14 | model, run A |
 | loop bandwidth, MHz | 1.55 | 1.75 | 1.39 | model, run A |
 | LMS settling within 1% from the preset, us | 1.80 | 8.93 | 10.69 | model, run A |
-| reset to calibrated status, band search included, slowest of 252 words from 29.000 to 30.467, us | 239.4 | 241.6 | 238.6 | logic RTL in Icarus around the plant, with the corner's block figures from the model bench's characterisation of the schematic, `make acquisition` on commit COMMIT_A |
+| reset to calibrated status, band search included, slowest of 252 words from 29.000 to 30.467, us | 239.4 | 241.6 | 238.6 | logic RTL in Icarus around the plant, with the corner's block figures from the model bench's characterisation of the schematic, `make acquisition JOBS=6` on the logic and benches of commit 3afaec4 |
 | ten-cycle divider count error, cycles | 0 | 0 | 0 | extracted quadgen, cycles bench, run A |
 | ten-cycle correction of the right sign | 1 | 1 | 1 | extracted quadgen, cycles bench, run A |
 | slips in the settling run | 0 | 0 | 0 | schematic with a fitted oscillator and extracted quadgen, loop bench, run A |
