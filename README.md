@@ -59,18 +59,18 @@ The datasheet (doc/datasheet.md) gives the ports, the registers, the operating m
 | residual phase error over the last 32 cycles, ps rms | at most 10 | 3.85 | | | extracted quadgen, lock bench |
 | supply power of the whole transistor loop, mW | at most 50 | 20.6 | | | extracted quadgen, lock bench |
 | slips in the settling run | at most 0 | 0 | 0 | 0 | schematic with a fitted oscillator, loop bench |
-| residual phase error of the settling run over the last 32 cycles, ps rms | at most 10 | 1.49 | 1.25 | 1.11 | schematic with a fitted oscillator, loop bench |
+| residual phase error of the settling run over the last 32 cycles, ps rms | at most 10 | 1.49 | 1.25 | 0.97 | schematic with a fitted oscillator, loop bench, run E |
 | model against the settling run, rms per-cycle difference, % | at most 20 | 12.9 | 15.9 | 17.7 | model and loop bench |
 | ten-cycle divider count error, cycles | at most 0 | 0 | 0 | 0 | extracted quadgen, cycles bench |
 | ten-cycle correction of the right sign | 1 | 1 | 1 | 1 | extracted quadgen, cycles bench |
-| loop logic outputs unknown after reset | at most 0 | 0 | | | RTL in Icarus, logic bench |
-| failed checks of the cocotb logic bench around the plant | at most 0 | 0 | | | RTL in Icarus under cocotb, logic bench (26 cases in run A, and 27 with the word change from 29.000 to 29.003 in `signoff sim signoff/vestigespur.toml logic` on the commit that added it) |
-| routing and antenna violations of the logic | at most 0 | 0 | | | stock OpenROAD flow, flow bench |
-| worst setup slack, slow and fast with a 5% derate, ns | at least 0 | 0.038 | | | stock OpenROAD flow, flow bench |
-| worst hold slack, slow and fast with a 5% derate, ns | at least 0 | 0.056 | | | stock OpenROAD flow, flow bench |
-| output samples of the routed logic differing from the RTL, slow and fast, fb 100 ps late and early | at most 0 | 0 | | | routed netlist in Icarus with the SDF of each corner, flow bench |
+| loop logic outputs unknown after reset | at most 0 | 0 | | | RTL in Icarus, logic bench, run E |
+| failed checks of the cocotb logic bench around the plant | at most 0 | 0 | | | RTL in Icarus under cocotb, logic bench, run E (33 cases) |
+| routing and antenna violations of the logic | at most 0 | 0 | | | stock OpenROAD flow, flow bench, run E |
+| worst setup slack, slow and fast with a 5% derate, ns | at least 0 | 0.081 | | | stock OpenROAD flow, flow bench, run E |
+| worst hold slack, slow and fast with a 5% derate, ns | at least 0 | 0.062 | | | stock OpenROAD flow, flow bench, run E |
+| output samples of the routed logic differing from the RTL, slow and fast, fb 100 ps late and early | at most 0 | 0 | | | routed netlist in Icarus with the SDF of each corner, flow bench, run E |
 
-Rows that name no other run come from run A, the whole `.ci/run` in a clean clone of commit 18cac62, whose circuits are those of this commit. Run B is `signoff run signoff/vestigespur.toml --release` in a clean clone of commit 851b6c6, which added the vco_start bench and the held divider cell of the DTC bench. Run B also had a converter with a wider sampling switch, since taken out again because it moved the transistor settling run and put the model's agreement over 20 % (note 'ADC: code error at the slow_cold and fast_hot_low crossings'), so its loop figures are not quoted. The DTC in the loop is still the variable-slope first cut, because the three constant-slope designs that would replace it missed their linearity and history-error targets (notes 'Constant-slope DTC: first attempt, not in the loop', 'Constant-slope DTC: second attempt, bottom-plate DAC' and 'Constant-slope DTC: third attempt, a steered ramp current parked on rppd'). The last of those notes explains why its jitter row, 0.2 ps, is out of reach at the DTC's power on a 1.14 V supply.
+Rows that name no other run come from run A, and rows that name run E from the `.ci/run` described under Running, whose logic judges lock on the running average (note 'Logic: lock never declared from the reset gain at the slow corner'). Run A is the whole `.ci/run` in a clean clone of commit 18cac62, whose circuits are those of this commit. Run B is `signoff run signoff/vestigespur.toml --release` in a clean clone of commit 851b6c6, which added the vco_start bench and the held divider cell of the DTC bench. Run B also had a converter with a wider sampling switch, since taken out again because it moved the transistor settling run and put the model's agreement over 20 % (note 'ADC: code error at the slow_cold and fast_hot_low crossings'), so its loop figures are not quoted. The DTC in the loop is still the variable-slope first cut, because the three constant-slope designs that would replace it missed their linearity and history-error targets (notes 'Constant-slope DTC: first attempt, not in the loop', 'Constant-slope DTC: second attempt, bottom-plate DAC' and 'Constant-slope DTC: third attempt, a steered ramp current parked on rppd'). The last of those notes explains why its jitter row, 0.2 ps, is out of reach at the DTC's power on a 1.14 V supply.
 
 The rows that are not met yet, and every part of the specification that is not built yet, stand in signoff/pending with their reasons.
 
@@ -112,6 +112,8 @@ make test     # pytest and a whole `signoff run` of each configuration in signof
 Three more targets repeat one-off runs outside CI. `make crossings` runs each block's shortest bench at the four crossings of the specification's ranges through signoff/crossings/crossings.toml, a configuration with no rows (note 'Corners: the block benches at the crossings of the ranges'). `make acquisition` runs cold starts from the reset gain at 252 words over the whole range in the logic bench's plant, with the block figures of each corner and with the slow stress set (note 'Logic: lock never declared from the reset gain at the slow corner'). `make plots` draws the datasheet's plots from the output of a whole sign-off run in build/signoff/vestigespur (RUN and NOISE_RUN name other run folders).
 
 `.ci/run` installs the Python packages of requirements.txt and calls `make test`. Run A, in a clean clone of commit 18cac62 on 8 cores with an empty HOME, took 97 minutes and 499 CPU minutes: pytest 148 s (335 passed), signoff/quadgen.toml 4.5 minutes (SIGNOFF PASS), the specification rows of signoff/vestigespur.toml 77 minutes (37 of 38 met, dtc_jitter pending) and the planted faults 13 minutes (3 of 3 caught), ending in SIGNOFF OPEN. For its first 25 minutes other simulations shared the cores (note 'CI: bench time-outs under load'). The lock bench started 43 minutes in, behind the quad bench's 36 extracted mismatch samples, and took 36.4 minutes. The CI runs that landed earlier submissions took 55 and 70 minutes. On a machine that runs ngspice about 1.8 times slower, as one did for the clean-clone run of commit d52bbc3, the lock bench needs about 80 minutes and the whole of CI about 3 hours, against the 120 minutes that CI allows.
+
+Run E, the same `.ci/run` in a clean clone of commit ecb925f on 8 cores with an empty HOME and nothing else running, took 72 minutes and 535 CPU minutes: pytest 11.0 minutes beside the sign-off (362 passed), signoff/quadgen.toml SIGNOFF PASS, the specification rows 66 minutes (38 of 39 met, dtc_jitter pending) and the planted faults 6.6 minutes (3 of 3 caught), ending in SIGNOFF OPEN. The worst, least and greatest figure of each row of its sign-off table, and the model, settling and block figures at each corner that its logs print, equal those of the table above to its digits, except the logic's and the flow's rows, which come from a changed logic, and the settling run's residual at fast, 0.97 ps rms against 1.11. Of the changes since run D only the lock detection reaches the settling run, through the logic in d_cosim, whose lock gates the LMS. The cycle at which the LMS starts in that run was not read. The model's agreement with the run stays at 12.9, 15.9 and 17.7 %.
 
 Run D, the same `.ci/run` in a clean clone of commit b914aab on 8 cores with an empty HOME and nothing else running, took 75 minutes and 556 CPU minutes: pytest 11.0 minutes beside the sign-off (357 passed), signoff/quadgen.toml SIGNOFF PASS, the specification rows 68 minutes (38 of 39 met, dtc_jitter pending) and the planted faults 7 minutes (3 of 3 caught), ending in SIGNOFF OPEN, with every figure as in run C to the digits of the table above (the quad and vco_start benches, which now take longer steps, moved by at most 0.003 degree and 0.5 mV in later digits). Its profile, in CPU minutes: cycles 136 (three corners), loop 106, quad 67 (36 samples), lock 47, vco_start 31, flow 25, model 22, vco 20, quad_fmax 19, faults 19, dtc 14, mmd 12, pfdcp 10, the rest 18 and pytest's own simulations about 10. The lock bench started 17 minutes in and took 36 minutes; the loop bench, from 17 to 68 minutes, set the end. That is still over an hour and 350 CPU minutes; what was changed to get there from the 102.5 minutes and 598 CPU minutes of commit ca43426's run on another machine, and what is left to cut, is in the note 'CI: bench time-outs under load', section 'Cutting CI's time'.
 

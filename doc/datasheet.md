@@ -83,7 +83,7 @@ A word outside its range sets cal_status to 11 and leaves the old word running. 
 
 ## Figures
 
-The figures below were printed by the sign-off benches at the three corners of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives). The source column says whether a figure comes from the model, a schematic or the extracted layout of quadgen, and which run printed it. Run A is the whole `signoff run signoff/vestigespur.toml` of `.ci/run` in a clean clone of commit 18cac62, whose circuits are the ones described here. Run B is `signoff run signoff/vestigespur.toml --release` in a clean clone of commit 851b6c6. Its DTC bench holds the divider cell that drives the DTC in its running state from the operating point, which the DTC's INL figures below come from, and it adds the vco_start bench. Its converter had a sampling switch that was taken out again afterwards, so its loop figures are not quoted here. The specification's rows and their limits are in the README's table.
+The figures below were printed by the sign-off benches at the three corners of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives). The source column says whether a figure comes from the model, a schematic or the extracted layout of quadgen, and which run printed it. Run A is the whole `signoff run signoff/vestigespur.toml` of `.ci/run` in a clean clone of commit 18cac62, whose circuits are the ones described here. Run B is `signoff run signoff/vestigespur.toml --release` in a clean clone of commit 851b6c6. Its DTC bench holds the divider cell that drives the DTC in its running state from the operating point, which the DTC's INL figures below come from, and it adds the vco_start bench. Its converter had a sampling switch that was taken out again afterwards, so its loop figures are not quoted here. Run E is the same `signoff run` in a clean clone of commit ecb925f, whose logic judges lock on the running average of the converter codes. The specification's rows and their limits are in the README's table.
 
 ### Frequency and range
 
@@ -147,7 +147,7 @@ The fractional spur depends on the word. Near an integer the residue moves slowl
 | ten-cycle divider count error, cycles | 0 | 0 | 0 | extracted quadgen, cycles bench, run A |
 | ten-cycle correction of the right sign | 1 | 1 | 1 | extracted quadgen, cycles bench, run A |
 | slips in the settling run | 0 | 0 | 0 | schematic with a fitted oscillator and extracted quadgen, loop bench, run A |
-| residual phase error of the settling run, last 32 cycles, ps rms | 1.49 | 1.25 | 1.11 | schematic with a fitted oscillator, loop bench, run A |
+| residual phase error of the settling run, last 32 cycles, ps rms | 1.49 | 1.25 | 0.97 | schematic with a fitted oscillator, loop bench, run E |
 | model against the settling run, rms per-cycle difference, % | 12.9 | 15.9 | 17.7 | model and loop bench, run A |
 
 | figure | tt | source |
