@@ -11,8 +11,16 @@ from cocotb.utils import get_sim_time
 from model.plant import Plant
 
 ROOT = Path(__file__).resolve().parents[2]
-PARAMETERS = json.loads((ROOT / "tests" / "cases" / "model_params_plan.json").read_text())
-PARAMETERS.pop("_note")
+
+
+def read_parameters(path):
+    """A set of the blocks' figures for the plant, without its note."""
+    params = json.loads(Path(path).read_text())
+    params.pop("_note", None)
+    return params
+
+
+PARAMETERS = read_parameters(ROOT / "tests" / "cases" / "model_params_plan.json")
 
 REFERENCE_HZ = 150e6
 # Edges fall on whole picoseconds, 6667, 6667 and 6666 ps apart, so that the reference averages 150 MHz.

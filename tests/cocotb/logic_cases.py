@@ -1,13 +1,11 @@
 """Cases of the logic bench, each closed around the plant from a reset."""
 
-import json
-
 import cocotb
 
 from harness import (
     ADDRESS_COARSE, ADDRESS_CONTROL, ADDRESS_FINE, ADDRESS_FRACTION, ADDRESS_GAIN, CONTROL_CALIBRATE,
     CONTROL_RELOCK, CONTROL_SEARCH, GAIN_RESET, PARAMETERS, REFERENCE_HZ, ROOT, STATUS_BUSY,
-    STATUS_CALIBRATED, STATUS_FAILED, STATUS_WORD_BAD, Loop,
+    STATUS_CALIBRATED, STATUS_FAILED, STATUS_WORD_BAD, Loop, read_parameters,
 )
 from model.plant import COUNT_WINDOW, Plant, band_hz, ideal_gain
 
@@ -34,15 +32,9 @@ FINE_LOCK = 0.318
 FINE_PRESET = 100
 
 
-def case_parameters(name):
-    params = json.loads((ROOT / "tests" / "cases" / name).read_text())
-    params.pop("_note")
-    return params
-
-
 # The reset gain is about 30% above the plant's with the slow corner's figures, and 35% with the stress set.
-CORNER_SETS = {"slow corner": case_parameters("model_params_slow.json"),
-               "slow stress set": case_parameters("model_params_slow_stress.json")}
+CORNER_SETS = {"slow corner": read_parameters(ROOT / "tests" / "cases" / "model_params_slow.json"),
+               "slow stress set": read_parameters(ROOT / "tests" / "cases" / "model_params_slow_stress.json")}
 
 
 def word(ratio):
@@ -135,24 +127,33 @@ COLD_STARTS = [("slow corner", fcw) for fcw in (1962607, 1963721, 1964376, 19650
     + [("slow stress set", word(ratio)) for ratio in (29.118, 29.882)]
 
 
-@cocotb.test()
-@cocotb.parametrize((("figures", "fcw"), COLD_STARTS))
-async def uncalibrated_cold_start(dut, figures, fcw):
-    params = CORNER_SETS[figures]
+async def cold_start_from_reset(dut, name, params, fcw):
+    """Reset at the word with the register defaults, search and calibration on, and check the calibrated
+    status, lock and the learnt gain. Returns the loop, the time to calibrated (us, None if never) and the
+    gain error."""
     ratio = fcw / 65536
     coarse, offset = centred(ratio, params)
-    loop = Loop(dut, f"cold start at {ratio:.3f} from the reset gain, {figures}", Plant(params, offset_hz=offset))
+    loop = Loop(dut, name, Plant(params, offset_hz=offset))
     loop.start()
     loop.log.info("plant gain %.1f against the reset gain %.1f", ideal_gain(params, ratio * REFERENCE_HZ) / 64,
                   GAIN_RESET / 64)
     await loop.reset(fcw)
 
     calibrated = await loop.wait_status(STATUS_CALIBRATED, COLD_LIMIT)
+    calibrated_us = loop.now() * 1e-6 if calibrated else None
     loop.check("calibrated within 1 ms of the reset", calibrated)
     loop.check(f"locked in band {coarse} without a loss",
                loop.read("lock") == 1 and loop.read("lol") == 0 and loop.read("coarse") == coarse)
     error = gain_error(await loop.mean_gain(), ratio, params)
     loop.check(f"gain within 1% ({error:+.2%})", abs(error) <= GAIN_TOLERANCE)
+    return loop, calibrated_us, error
+
+
+@cocotb.test()
+@cocotb.parametrize((("figures", "fcw"), COLD_STARTS))
+async def uncalibrated_cold_start(dut, figures, fcw):
+    name = f"cold start at {fcw / 65536:.3f} from the reset gain, {figures}"
+    loop, _, _ = await cold_start_from_reset(dut, name, CORNER_SETS[figures], fcw)
     loop.record()
 
 

@@ -113,7 +113,7 @@ Three more targets repeat one-off runs outside CI. `make crossings` runs each bl
 
 `.ci/run` installs the Python packages of requirements.txt and calls `make test`. Run A, in a clean clone of commit 18cac62 on 8 cores with an empty HOME, took 97 minutes and 499 CPU minutes: pytest 148 s (335 passed), signoff/quadgen.toml 4.5 minutes (SIGNOFF PASS), the specification rows of signoff/vestigespur.toml 77 minutes (37 of 38 met, dtc_jitter pending) and the planted faults 13 minutes (3 of 3 caught), ending in SIGNOFF OPEN. For its first 25 minutes other simulations shared the cores (note 'CI: bench time-outs under load'). The lock bench started 43 minutes in, behind the quad bench's 36 extracted mismatch samples, and took 36.4 minutes. The CI runs that landed earlier submissions took 55 and 70 minutes. On a machine that runs ngspice about 1.8 times slower, as one did for the clean-clone run of commit d52bbc3, the lock bench needs about 80 minutes and the whole of CI about 3 hours, against the 120 minutes that CI allows.
 
-Run E, the same `.ci/run` in a clean clone of commit ecb925f on 8 cores with an empty HOME and nothing else running, took 72 minutes and 535 CPU minutes: pytest 11.0 minutes beside the sign-off (362 passed), signoff/quadgen.toml SIGNOFF PASS, the specification rows 66 minutes (38 of 39 met, dtc_jitter pending) and the planted faults 6.6 minutes (3 of 3 caught), ending in SIGNOFF OPEN. The worst, least and greatest figure of each row of its sign-off table, and the model, settling and block figures at each corner that its logs print, equal those of the table above to its digits, except the logic's and the flow's rows, which come from a changed logic, and the settling run's residual at fast, 0.97 ps rms against 1.11. Of the changes since run D only the lock detection reaches the settling run, through the logic in d_cosim, whose lock gates the LMS. The cycle at which the LMS starts in that run was not read. The model's agreement with the run stays at 12.9, 15.9 and 17.7 %.
+Run E, the same `.ci/run` in a clean clone of commit ecb925f on 8 cores with an empty HOME and nothing else running, took 72 minutes and 535 CPU minutes: pytest 11.0 minutes beside the sign-off (362 passed), signoff/quadgen.toml SIGNOFF PASS, the specification rows 66 minutes (38 of 39 met, dtc_jitter pending) and the planted faults 6.6 minutes (3 of 3 caught), ending in SIGNOFF OPEN. The loop bench set the end: its settling runs started 16 minutes in and ran side by side for about 48 minutes at each corner (35.0, 33.5 and 34.7 CPU minutes at tt, slow and fast), and the planted faults followed. The cycles bench took 33 to 35 minutes a corner and the lock bench 36.5 minutes (36.3 CPU minutes), both finished before the loop bench. The worst, least and greatest figure of each row of its sign-off table, and the model, settling and block figures at each corner that its logs print, equal those of the table above to its digits, except the logic's and the flow's rows, which come from a changed logic, and the settling run's residual at fast, 0.97 ps rms against 1.11. Of the changes since run D only the lock detection reaches the settling run, through the logic in d_cosim, whose lock gates the LMS. The cycle at which the LMS starts in that run was not read. The model's agreement with the run stays at 12.9, 15.9 and 17.7 %.
 
 Run D, the same `.ci/run` in a clean clone of commit b914aab on 8 cores with an empty HOME and nothing else running, took 75 minutes and 556 CPU minutes: pytest 11.0 minutes beside the sign-off (357 passed), signoff/quadgen.toml SIGNOFF PASS, the specification rows 68 minutes (38 of 39 met, dtc_jitter pending) and the planted faults 7 minutes (3 of 3 caught), ending in SIGNOFF OPEN, with every figure as in run C to the digits of the table above (the quad and vco_start benches, which now take longer steps, moved by at most 0.003 degree and 0.5 mV in later digits). Its profile, in CPU minutes: cycles 136 (three corners), loop 106, quad 67 (36 samples), lock 47, vco_start 31, flow 25, model 22, vco 20, quad_fmax 19, faults 19, dtc 14, mmd 12, pfdcp 10, the rest 18 and pytest's own simulations about 10. The lock bench started 17 minutes in and took 36 minutes; the loop bench, from 17 to 68 minutes, set the end. That is still over an hour and 350 CPU minutes; what was changed to get there from the 102.5 minutes and 598 CPU minutes of commit ca43426's run on another machine, and what is left to cut, is in the note 'CI: bench time-outs under load', section 'Cutting CI's time'.
 
