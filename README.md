@@ -115,7 +115,7 @@ Three more targets repeat one-off runs outside CI. `make crossings` runs each bl
 
 Run E, the same `.ci/run` in a clean clone of commit ecb925f on 8 cores with an empty HOME and nothing else running, took 72 minutes and 535 CPU minutes: pytest 11.0 minutes beside the sign-off (362 passed), signoff/quadgen.toml SIGNOFF PASS, the specification rows 66 minutes (38 of 39 met, dtc_jitter pending) and the planted faults 6.6 minutes (3 of 3 caught), ending in SIGNOFF OPEN. The loop bench set the end: its settling runs started 16 minutes in and ran side by side for about 48 minutes at each corner (35.0, 33.5 and 34.7 CPU minutes at tt, slow and fast), and the planted faults followed. The cycles bench took 33 to 35 minutes a corner and the lock bench 36.5 minutes (36.3 CPU minutes), both finished before the loop bench. The worst, least and greatest figure of each row of its sign-off table, and the model, settling and block figures at each corner that its logs print, equal those of the table above to its digits, except the logic's and the flow's rows, which come from a changed logic, and the settling run's residual at fast, 0.97 ps rms against 1.11. Of the changes since run D only the lock detection reaches the settling run, through the logic in d_cosim, whose lock gates the LMS. The cycle at which the LMS starts in that run was not read. The model's agreement with the run stays at 12.9, 15.9 and 17.7 %.
 
-The same `.ci/run` in a clean clone of commit bc8be6f, whose only changes from ecb925f are in the logic bench's Python and these documents, took 67 minutes and 502 CPU minutes: pytest 362 passed, signoff/quadgen.toml SIGNOFF PASS, the specification rows 61 minutes (38 of 39 met, dtc_jitter pending) and the planted faults 5.8 minutes (3 of 3 caught), ending in SIGNOFF OPEN with the same rows' figures as run E. The loop bench again set the end, at 28 to 30 CPU minutes a corner.
+The same `.ci/run` in a clean clone of commit bc8be6f, whose only changes from ecb925f are in the logic bench's Python and these documents, took 67 minutes and 502 CPU minutes: pytest 362 passed, signoff/quadgen.toml SIGNOFF PASS, the specification rows 61 minutes (38 of 39 met, dtc_jitter pending) and the planted faults 5.8 minutes (3 of 3 caught), ending in SIGNOFF OPEN. Its lock, settling, model agreement, quadrature, logic and flow figures, the ones compared, equal run E's. The loop bench again set the end, at 28 to 30 CPU minutes a corner.
 
 Run D, the same `.ci/run` in a clean clone of commit b914aab on 8 cores with an empty HOME and nothing else running, took 75 minutes and 556 CPU minutes: pytest 11.0 minutes beside the sign-off (357 passed), signoff/quadgen.toml SIGNOFF PASS, the specification rows 68 minutes (38 of 39 met, dtc_jitter pending) and the planted faults 7 minutes (3 of 3 caught), ending in SIGNOFF OPEN, with every figure as in run C to the digits of the table above (the quad and vco_start benches, which now take longer steps, moved by at most 0.003 degree and 0.5 mV in later digits). Its profile, in CPU minutes: cycles 136 (three corners), loop 106, quad 67 (36 samples), lock 47, vco_start 31, flow 25, model 22, vco 20, quad_fmax 19, faults 19, dtc 14, mmd 12, pfdcp 10, the rest 18 and pytest's own simulations about 10. The lock bench started 17 minutes in and took 36 minutes; the loop bench, from 17 to 68 minutes, set the end. That is still over an hour and 350 CPU minutes; what was changed to get there from the 102.5 minutes and 598 CPU minutes of commit ca43426's run on another machine, and what is left to cut, is in the note 'CI: bench time-outs under load', section 'Cutting CI's time'.
 
